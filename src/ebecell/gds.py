@@ -1,0 +1,47 @@
+"""GDS view: the placement is drawn by the runner under `klayout -zz` with the kit's PCells."""
+
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import asdict
+from pathlib import Path
+
+from . import kit
+from .placement import Placement
+
+RUNNER = Path(__file__).parent / "klayout" / "runner.py"
+
+
+def job(placement: Placement, thick_oxide=None) -> dict:
+    return {
+        "name": placement.name,
+        "layers": kit.LAYERS,
+        "devices": [asdict(device) for device in placement.devices],
+        "shapes": [asdict(shape) for shape in placement.shapes],
+        "pins": [asdict(pin) for pin in placement.pins],
+        "labels": [asdict(label) for label in placement.labels],
+        "boundary": placement.boundary,
+        "thick_oxide": thick_oxide,
+    }
+
+
+def write_gds(placement: Placement, path: Path, thick_oxide=None, minutes: float = 5) -> Path:
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise RuntimeError("klayout is not on PATH")
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.pdk_root() / "libs.tech" / "klayout"))
+    with tempfile.TemporaryDirectory(prefix="ebecell-gds-") as scratch:
+        spec = Path(scratch) / "job.json"
+        spec.write_text(json.dumps(job(placement, thick_oxide)))
+        out = Path(scratch) / "out.gds"
+        env.update(EBECELL_JOB=str(spec), EBECELL_GDS=str(out), HOME=scratch)
+        run = subprocess.run([klayout, "-zz", "-r", str(RUNNER)], env=env, capture_output=True, text=True,
+                             timeout=minutes * 60)
+        if run.returncode != 0 or not out.exists():
+            raise RuntimeError(f"klayout failed on {placement.name}: {(run.stderr or run.stdout).strip()[-800:]}")
+        shutil.copyfile(out, path)
+    return path

@@ -1,0 +1,3 @@
+from .cell import TcamCell
+
+__all__ = ["TcamCell"]

@@ -1,0 +1,96 @@
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from ebecell import TcamCell
+from ebecell.spice import write_spice
+
+HAND = Path(__file__).parent / "cases" / "tcam_cell_hand.spice"
+
+
+def devices(text: str) -> Counter:
+    """Each MOS as (model, source and drain, gate, bulk, w, l), so that S/D order and names drop out."""
+    found = Counter()
+    for line in text.splitlines():
+        if not line.upper().startswith("X"):
+            continue
+        _, d, g, s, b, model, *params = line.split()
+        sizes = dict(param.split("=") for param in params)
+        found[(model, frozenset((d.upper(), s.upper())), g.upper(), b.upper(), sizes["w"], sizes["l"])] += 1
+    return found
+
+
+def ports(text: str) -> list[str]:
+    return re.search(r"^\.subckt\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
+
+
+@pytest.mark.parametrize("field, low, high", [("l", 0.45, 0.60), ("wn", 0.30, 0.60), ("wp", 0.30, 0.60)])
+def test_each_range_is_checked_on_both_sides(field, low, high):
+    TcamCell(**{field: low})
+    TcamCell(**{field: high})
+    for value in (round(low - 0.005, 3), round(high + 0.01, 3)):
+        with pytest.raises(ValueError, match=rf"^{field} = "):
+            TcamCell(**{field: value})
+
+
+def test_spice_strings_are_accepted():
+    assert TcamCell(l="0.5u", wn="400n").l == pytest.approx(0.5)
+
+
+def test_gate_length_needs_the_10nm_grid():
+    TcamCell(l=0.46)
+    with pytest.raises(ValueError, match="10 nm grid"):
+        TcamCell(l=0.455)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(ValueError, match="nokit"):
+        TcamCell(kit="nokit")
+
+
+def test_generated_netlist_equals_the_hand_netlist():
+    generated = write_spice(TcamCell().place())
+    hand = HAND.read_text()
+    assert ports(generated) == ports(hand) == ["SH", "SL", "WLA", "WLB", "ML", "VDD", "VSS"]
+    assert devices(generated) == devices(hand)
+    assert sum(devices(generated).values()) == 17
+    assert " m=" not in generated
+
+
+def test_a_changed_hand_netlist_is_seen():
+    swapped = HAND.read_text().replace("XH2 NH QBB VSS VSS", "XH2 NH QB VSS VSS")
+    assert devices(write_spice(TcamCell().place())) != devices(swapped)
+
+
+def test_pitch_and_boundary():
+    placement = TcamCell().place()
+    x0, y0, x1, y1 = placement.boundary
+    assert (x1 - x0, y1 - y0) == pytest.approx((7.15, 5.38))
+    assert placement.area_um2() == pytest.approx(38.467)
+
+
+def test_every_shape_net_is_a_net_of_the_cell():
+    placement = TcamCell().place()
+    nets = set(placement.nets())
+    assert {shape.net for shape in placement.shapes if shape.net} <= nets
+    assert {pin.name for pin in placement.pins} == set(placement.ports)
+
+
+def test_command_writes_three_views(tmp_path):
+    out = tmp_path / "cell"
+    run = subprocess.run([sys.executable, "-m", "ebecell", "cell", "-o", str(out)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert sorted(path.name for path in out.iterdir()) == ["tcam_cell.gds", "tcam_cell.lef", "tcam_cell.spice"]
+
+
+def test_command_refuses_a_narrow_finger_and_writes_nothing(tmp_path):
+    out = tmp_path / "cell"
+    run = subprocess.run([sys.executable, "-m", "ebecell", "cell", "-o", str(out), "--wn", "0.295u"],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stderr.count("\n") == 1 and "wn" in run.stderr
+    assert not out.exists()

@@ -1,0 +1,63 @@
+# ebecell
+
+ebecell generates small ternary CAMs and the analog primitives they are built from, for the 3.3 V
+thick-oxide domain of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos, 3.3 V ±10%, -40 C to 125 C). Every
+block is a Python dataclass whose fields carry units and checked ranges. One placement of the block
+is written three ways: a SPICE subcircuit, a GDS drawn with the kit's SG13_dev PCells under
+`klayout -zz`, and a LEF abstract.
+
+The first block is the ternary cell `tcam_cell`: two six-transistor latches written through SH and
+SL, pass devices NA and NB onto the compare node CO, a two-device hold stack and the single
+match-line pull-down MS, 17 transistors in all. Its datasheet is [docs/tcam_cell.md](docs/tcam_cell.md).
+The tcam16x16 macro, its sense amplifier and the primitives are not built yet. What is still open
+is listed in [signoff/pending](signoff/pending).
+
+## Set-up
+
+Two commands, from the top of a clone with the shared lock in `../shared`:
+
+```sh
+make signoff      # builds every view into build/ and runs the sign-off of tcam16x16
+make test         # makes .venv, installs ebecell with pytest, and runs the tests
+```
+
+CI runs both through `.ci/run`, which also prints the open items, the core count and its run time.
+
+## Tools
+
+The machine must have KLayout, ngspice, Magic, Netgen, Python 3.11 and the IHP SG13G2 kit under
+`$PDK_ROOT`. The project also needs `signoff`, the sign-off command of this machine, which runs the
+kit's DRC deck, Magic and Netgen LVS, extraction, the benches in `benches/` at every corner, and the
+planted faults. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` fails CI.
+
+## Use
+
+```sh
+python3 -m pip install .
+ebecell cell -o build/tcam_cell                       # default sizes
+ebecell cell -o build/wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
+```
+
+Lengths take SPICE values (`0.45u`, `450n`) or plain numbers in um. A value out of range, an unknown
+kit or a garbled option gives a one-line error and a non-zero exit, and nothing in the output folder
+is touched. From Python:
+
+```python
+from ebecell import TcamCell, write_views
+cell = TcamCell(l="0.5u")
+write_views(cell.place(), "build/tcam_cell", thick_oxide=cell.thick_oxide())
+```
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| src/ebecell/ | units, fields, kit facts, placement, the SPICE, GDS and LEF writers, the CLI |
+| src/ebecell/tcam/ | the ternary cell |
+| src/ebecell/klayout/ | the runner that draws a placement under `klayout -zz` |
+| benches/ | ngspice decks for sign-off and characterisation |
+| signoff/ | configurations, the locked limits and the pending list |
+| views/ | committed SPICE and LEF of the cell, checked against a fresh build |
+| tests/ | pytest; tests/cases holds our own inputs, tests/faults the planted faults |
+| docs/, doc/ | datasheets, the macro's requirements, the review table and review notes |

@@ -1,0 +1,78 @@
+# tcam_cell
+
+The ternary cell stores one ternary bit in two latches and compares it with the searched value on
+its own match-line pull-down. It follows the encoding of the architecture: a stored 0 is QA = 0,
+QB = 1, a stored 1 is QA = 1, QB = 0, and a stored X is QA = QB = 0. During a search the compare node
+CO takes SL through NA when QA is high, SH through NB when QB is high, and is held at VSS by the
+stack H1, H2 when both are low. CO drives MS, which discharges ML on a mismatch.
+
+## Layout
+
+Latch A sits in the lower half of the cell and latch B in the upper half, each as an NMOS row on
+its own VSS rail, with their PMOS facing each other across one NWell in the middle. The lower row
+also holds NA, the hold stack and MS. The upper row holds NB. Cells abut on all four sides: the VSS
+rails and their ptap strips are shared with the rows above and below, the VDD strip and NWell run
+through, SH and SL run vertically on Metal2 and WLA, WLB and ML horizontally on Metal3. The cell
+has its own ntap in the middle of the NWell and a ptap strip on each rail.
+
+| Figure | Value |
+|---|---|
+| transistors | 17 (13 sg13_hv_nmos, 4 sg13_hv_pmos) |
+| pitch in an array | 7.15 um by 5.38 um, 38.47 um2 |
+| drawn box of a lone cell (thick oxide and ptap strips past the pitch) | 7.48 um by 6.22 um, 46.53 um2 |
+| wiring capacitance, extracted | 11.13 fF |
+
+The pitch is the product of the two sides that the generator computes. The drawn box and the wiring
+capacitance are the `tcam_cell.area_um2` and `tcam_cell.wiring_fF` figures of
+`signoff run signoff/tcam16x16.toml` (2026-12-23).
+
+## Ports
+
+| Port | Layer | Direction | Function |
+|---|---|---|---|
+| SH, SL | Metal2, vertical | in | search lines, and bit lines of both latches |
+| WLA, WLB | Metal3, horizontal | in | word lines of latch A and latch B |
+| ML | Metal3, horizontal | inout | match line, pulled low on a mismatch |
+| VDD | Metal1, middle strip | supply | |
+| VSS | Metal1, both rails | supply | the two rails are joined by the neighbouring rows |
+
+## Parameters
+
+| Field | Default | Range | Notes |
+|---|---|---|---|
+| l | 0.45 um | 0.45 to 0.60 um | every device, on a 10 nm grid so that the gate columns stay on the 5 nm grid |
+| wn | 0.30 um | 0.30 to 0.60 um | every NMOS, one finger |
+| wp | 0.30 um | 0.30 to 0.60 um | every PMOS, one finger |
+| name | tcam_cell | | cell name |
+
+The default cell and `tcam_cell_wide` (l = 0.5 um, wn = 0.6 um, wp = 0.4 um) are both signed off
+for DRC, LVS and LEF. Other sizes in the ranges are generated but not signed off.
+
+## Operation
+
+A word is written with at most two word-line pulses. Pulse 1 raises WLA and WLB together, with
+(SH, SL) = (1, 0) for a 1 and (0, 1) for a 0 or an X. Pulse 2, only for a word holding an X, raises
+WLB alone with (SH, SL) = (1, 0) on the X bits, which clears QB. The cell must be written after
+power-up, because a latch can come up in the forbidden state QA = QB = 1.
+
+The hold stack is what lets a stored X match. Pulse 2 leaves CO charged to SH through NB, which turns
+off last, and without the stack nothing would discharge it before the next search.
+
+## Measured
+
+The cell_truth bench writes one extracted cell through its own word lines, starting from
+QA = QB = 1, and searches it with every stored and searched value and with X written straight over
+a 1 and over a 0. The CO levels are taken in the search phase.
+
+| Corner | wrong | CO, match (V) | CO, mismatch (V) | CO, stored X (V) | ML margin to VDD/2 (V) |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 0 | 0.000 | 2.345 | 0.000 | 1.650 |
+| ss_hot, 2.97 V, 125 C | 0 | 0.000 | 2.017 | 0.000 | 1.485 |
+| ff_cold, 3.63 V, -40 C | 0 | 0.000 | 2.696 | 0.000 | 1.815 |
+
+Figures from `signoff run signoff/tcam16x16.toml` on the extracted netlist (2026-12-23). CO passes
+a mismatching search line through one NMOS, so it sits about a body-affected threshold below VDD
+(0.95 V at tt, 0.95 V at ss_hot, 0.93 V at ff_cold), which is still well above the threshold of MS.
+The ML margin is set by the mismatch cases, which discharge ML fully within the 2 ns search window.
+The match cases look better than they are by the charge that the bench's precharge device injects
+when CH rises, about 0.25 V above VDD.
