@@ -94,3 +94,11 @@ def test_command_refuses_a_narrow_finger_and_writes_nothing(tmp_path):
     assert run.returncode != 0
     assert run.stderr.count("\n") == 1 and "wn" in run.stderr
     assert not out.exists()
+
+
+def test_parallel_builds_do_not_share_the_kit_scratch_files(tmp_path):
+    runs = [subprocess.Popen([sys.executable, "-m", "ebecell", "cell", "-o", str(tmp_path / f"cell{n}")],
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for n in range(4)]
+    for run in runs:
+        out, err = run.communicate(timeout=120)
+        assert run.returncode == 0, err

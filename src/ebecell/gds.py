@@ -38,7 +38,9 @@ def write_gds(placement: Placement, path: Path, thick_oxide=None, minutes: float
         spec = Path(scratch) / "job.json"
         spec.write_text(json.dumps(job(placement, thick_oxide)))
         out = Path(scratch) / "out.gds"
-        env.update(EBECELL_JOB=str(spec), EBECELL_GDS=str(out), HOME=scratch)
+        # The kit's PCell library writes preprocessed modules into the temporary folder under fixed
+        # names, so parallel runs that share /tmp break each other; each run gets its own.
+        env.update(EBECELL_JOB=str(spec), EBECELL_GDS=str(out), HOME=scratch, TMPDIR=scratch)
         run = subprocess.run([klayout, "-zz", "-r", str(RUNNER)], env=env, capture_output=True, text=True,
                              timeout=minutes * 60)
         if run.returncode != 0 or not out.exists():
