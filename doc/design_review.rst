@@ -16,7 +16,7 @@ Write with CH low corrupts the word
 
 :Finding: The write table said nothing about CH, and column drivers gated by CH turn a write made with CH low into SH = SL = 0 at the cell.
 :Case: With both column lines low, each latch of the word has both nodes pulled low, and the bit it settles to when the word lines fall is not the one written.
-:Run: The write_gated deck on the hand netlist of tcam_cell at tt, ss_hot and ff_cold (2026-12-23). During the 2 ns pulse all four latch nodes sat at one level within 0.1 mV (0.31 V at tt, 0.26 V at ss_hot, 0.36 V at ff_cold), whatever the cell held before. Afterwards stored 1 and stored 0 both came out as X, and the forbidden power-up state came out as 0, at every corner. Those outcomes are set by the small load difference between the latch nodes of the nominal netlist and mean nothing for silicon. With the kit's mismatch models at tt (mos_tt_mismatch, seeds 1 to 20) the same cell ended as 1 in 6 samples, 0 in 5, X in 8 and QA = QB = 1 in 1. The control, with (1, 0) driven and CH low, wrote correctly but pulled the match line to 2.43 V against the precharge device at tt, with 85 uA through it.
+:Run: The write_gated deck on the hand netlist of tcam_cell at tt, ss_hot and ff_cold (2026-12-23). During the 2 ns pulse all four latch nodes sat at one level within 0.1 mV (0.31 V at tt, 0.26 V at ss_hot, 0.36 V at ff_cold), whatever the cell held before. The write_gated_dc deck, the same cell as a DC operating point with both word lines high and SH = SL = 0, gives 0.306 V on all four nodes at tt, which agrees with the transient. Afterwards stored 1 and stored 0 both came out as X, and the forbidden power-up state came out as 0, at every corner. Those outcomes are set by the small load difference between the latch nodes of the nominal netlist and mean nothing for silicon. With the kit's mismatch models at tt (mos_tt_mismatch, seeds 1 to 20) the same cell ended as 1 in 6 samples, 0 in 5, X in 8 and QA = QB = 1 in 1. The control, with (1, 0) driven and CH low, wrote correctly but pulled the match line to 2.43 V against the precharge device at tt, with 85 uA through it.
 :Now: The tcam16x16 macro description, sections Write and Operating rules, requires the drivers to hold SH and SL low while CH is low, every write to be made with CH high after SE, and the Verilog to flag a word line high while CH is low. The cell needs no change. Pending as ``plan:write_during_precharge``.
 
 No wake-up time from EN to the first search

@@ -85,7 +85,9 @@ def generate(block, values: dict, outdir: Path) -> int:
         views.write_views(placement, outdir, thick_oxide=thick_oxide)
     except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         return fail(error)
-    print(f"{placement.name}: {len(placement.devices)} devices, {placement.area_um2():.2f} um2, written to {outdir}")
+    transistors = sum(device.model is not None for device in placement.devices)
+    taps = len(placement.devices) - transistors
+    print(f"{placement.name}: {transistors} transistors, {taps} taps, {placement.area_um2():.2f} um2 boundary, written to {outdir}")
     return 0
 
 

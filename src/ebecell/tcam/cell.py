@@ -35,4 +35,5 @@ class TcamCell:
         return placement
 
     def thick_oxide(self):
-        return layout.thick_oxide(self.place())
+        grid = layout.Grid(self.l, self.wn, self.wp)
+        return layout.thick_oxide((0.0, 0.0, grid.width, grid.height))

@@ -1,10 +1,4 @@
-"""Layout of the 17-transistor ternary cell.
-
-Latch A sits in the lower half and latch B in the upper half, each as an NMOS row on a VSS rail
-with its two PMOS next to the shared NWell in the middle. The cell abuts on all four sides: VSS
-rails and ptap strips are shared with the rows above and below, SH and SL run vertically on
-Metal2, and WLA, WLB and ML run horizontally on Metal3.
-"""
+"""Layout of the 17-transistor ternary cell: latch A below, latch B above, one NWell between them."""
 
 from __future__ import annotations
 
@@ -260,8 +254,8 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell") -> P
     return place
 
 
-def thick_oxide(place: Placement):
+def thick_oxide(boundary):
     """One ThickGateOx box over the cell, far enough past every Activ for TGO.a."""
-    x0, y0, x1, y1 = place.boundary
+    x0, y0, x1, y1 = boundary
     margin = snap_up(R.tgo_over_activ - R.activ_space / 2)
     return (x0 - margin, y0 - STRIP - R.tgo_over_activ, x1 + margin, y1 + STRIP + R.tgo_over_activ)

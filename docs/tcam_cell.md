@@ -74,5 +74,5 @@ Figures from `signoff run signoff/tcam16x16.toml` on the extracted netlist (2026
 a mismatching search line through one NMOS, so it sits about a body-affected threshold below VDD
 (0.95 V at tt, 0.95 V at ss_hot, 0.93 V at ff_cold), which is still well above the threshold of MS.
 The ML margin is set by the mismatch cases, which discharge ML fully within the 2 ns search window.
-The match cases look better than they are by the charge that the bench's precharge device injects
-when CH rises, about 0.25 V above VDD.
+The match cases also gain the charge that the bench's precharge device injects when CH rises,
+which lifts ML a little above VDD, so a weakening on the match side shows late in this margin.
