@@ -81,6 +81,7 @@ let expected = (stored eq 2) | (searched eq 2) | (stored eq searched)
 let point = floor((slot*period + sample)/step + 0.5)
 let wrong = 0
 let ml_margin_v = v(vdd)[0]
+let co_match_worst_v = -v(vdd)[0]
 let case = 0
 while case < length(slot)
   let index = point[case]
@@ -97,6 +98,11 @@ while case < length(slot)
   if margin < ml_margin_v
     let ml_margin_v = margin
   end
+  if expected[case] eq 1
+    if v(xdut.co)[index] > co_match_worst_v
+      let co_match_worst_v = v(xdut.co)[index]
+    end
+  end
   let case = case + 1
 end
 
@@ -109,6 +115,7 @@ print wrong
 print co_match_v
 print co_mismatch_v
 print co_x_v
+print co_match_worst_v
 print ml_margin_v
 .endc
 

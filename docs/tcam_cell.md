@@ -64,11 +64,16 @@ The cell_truth bench writes one extracted cell through its own word lines, start
 QA = QB = 1, and searches it with every stored and searched value and with X written straight over
 a 1 and over a 0. The CO levels are taken in the search phase.
 
-| Corner | wrong | CO, match (V) | CO, mismatch (V) | CO, stored X (V) | ML margin to VDD/2 (V) |
-|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 0 | 0.000 | 2.345 | 0.000 | 1.650 |
-| ss_hot, 2.97 V, 125 C | 0 | 0.000 | 2.017 | 0.000 | 1.485 |
-| ff_cold, 3.63 V, -40 C | 0 | 0.000 | 2.696 | 0.000 | 1.815 |
+| Corner | wrong | CO, match (V) | CO, mismatch (V) | CO, stored X (V) | CO, worst match (V) | ML margin to VDD/2 (V) |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 0 | 0.000 | 2.345 | 0.000 | 0.000 | 1.650 |
+| ss_hot, 2.97 V, 125 C | 0 | 0.000 | 2.017 | 0.000 | 0.000 | 1.485 |
+| ff_cold, 3.63 V, -40 C | 0 | 0.000 | 2.696 | 0.000 | 0.000 | 1.815 |
+| limit | 0 | | at least 1.5 | | -0.1 to 0.2 | |
+
+The limits are rows of our own (cell_truth, cell_co_mismatch and cell_co_match) and hold at every
+corner. The worst match is the highest CO over every search that should match, the hold cases
+included, so a hold stack that only half discharges CO shows there before it flips a result.
 
 Figures from `signoff run signoff/tcam16x16.toml` on the extracted netlist (2026-12-23). CO passes
 a mismatching search line through one NMOS, so it sits about a body-affected threshold below VDD
