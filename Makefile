@@ -16,6 +16,8 @@ venv: .venv/installed
 build:
 	$(EBECELL) cell -o build/tcam_cell
 	$(EBECELL) cell -o build/tcam_cell_wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
+	$(EBECELL) tile -o build/tcam_tile2x2
+	$(EBECELL) tile -o build/tcam_tile2x2_wide --name tcam_tile2x2_wide --l 0.5u --wn 0.6u --wp 0.4u
 
 # refresh the committed views after a change to a generator
 views: build

@@ -17,8 +17,8 @@ __all__ = [
 
 def __getattr__(name):
     # the layout generator may be missing or broken while the rest is in use
-    if name == "TcamCell":
-        from .tcam import TcamCell
+    if name in ("TcamCell", "TcamTile"):
+        from . import tcam
 
-        return TcamCell
+        return getattr(tcam, name)
     raise AttributeError(f"module 'ebecell' has no attribute {name!r}")

@@ -17,10 +17,17 @@ def tcam_cell():
     return TcamCell
 
 
+def tcam_tile():
+    from .tcam import TcamTile
+
+    return TcamTile
+
+
 # Each block command builds one object; its class is imported only when its
 # command runs, so that the other commands work while a generator is broken.
 BLOCKS = {
     "cell": (tcam_cell, "one ternary CAM cell (TcamCell)"),
+    "tile": (tcam_tile, "a small array of ternary CAM cells (TcamTile)"),
 }
 
 
@@ -85,10 +92,18 @@ def generate(block, values: dict, outdir: Path) -> int:
         views.write_views(placement, outdir, thick_oxide=thick_oxide)
     except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         return fail(error)
-    transistors = sum(device.model is not None for device in placement.devices)
-    taps = len(placement.devices) - transistors
+    devices = [device for cell in [placement, *flat(placement)] for device in cell.devices]
+    transistors = sum(device.model is not None for device in devices)
+    taps = len(devices) - transistors
     print(f"{placement.name}: {transistors} transistors, {taps} taps, {placement.area_um2():.2f} um2 boundary, written to {outdir}")
     return 0
+
+
+def flat(placement):
+    """The placement of every instance below placement, once for each time it is placed."""
+    for instance in placement.instances:
+        yield instance.placement
+        yield from flat(instance.placement)
 
 
 def main(argv=None) -> int:

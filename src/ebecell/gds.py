@@ -16,17 +16,24 @@ from .placement import Placement
 RUNNER = Path(__file__).parent / "klayout" / "runner.py"
 
 
-def job(placement: Placement, thick_oxide=None) -> dict:
+def cell_job(placement: Placement, thick_oxide=None) -> dict:
     return {
         "name": placement.name,
-        "layers": kit.LAYERS,
         "devices": [asdict(device) for device in placement.devices],
         "shapes": [asdict(shape) for shape in placement.shapes],
         "pins": [asdict(pin) for pin in placement.pins],
         "labels": [asdict(label) for label in placement.labels],
+        "instances": [{"name": instance.name, "cell": instance.placement.name, "origin": instance.origin}
+                      for instance in placement.instances],
         "boundary": placement.boundary,
-        "thick_oxide": thick_oxide,
+        "thick_oxide": thick_oxide or placement.thick_oxide,
     }
+
+
+def job(placement: Placement, thick_oxide=None) -> dict:
+    """The top cell and every cell below it, the deepest first, for the runner."""
+    cells = [cell_job(child) for child in placement.children()]
+    return {"layers": kit.LAYERS, "cells": cells + [cell_job(placement, thick_oxide)]}
 
 
 def write_gds(placement: Placement, path: Path, thick_oxide=None, minutes: float = 5) -> Path:

@@ -69,12 +69,10 @@ def write_lef(placement: Placement) -> str:
     blocked = {layer: [] for layer in kit.METALS}
     if placement.devices:
         blocked["Metal1"].append(boundary)
-    for shape in placement.shapes:
-        if shape.layer not in blocked:
+    for layer, box in metal(placement):
+        if placement.devices and layer == "Metal1" and inside(box, boundary):
             continue
-        if placement.devices and shape.layer == "Metal1" and inside(shape.box, boundary):
-            continue
-        blocked[shape.layer].append(shape.box)
+        blocked[layer].append(box)
     if any(blocked.values()):
         lines.append("  OBS")
         for layer, boxes in blocked.items():
@@ -85,6 +83,24 @@ def write_lef(placement: Placement) -> str:
 
     lines += [f"END {name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
+
+
+def metal(placement: Placement, dx: float = 0.0, dy: float = 0.0):
+    """Every metal shape of the placement and of the cells placed in it, moved by dx, dy; a cell with
+    devices blocks all of its Metal1, because the PCells draw Metal1 that no placement lists."""
+    for shape in placement.shapes:
+        if shape.layer in kit.METALS:
+            x0, y0, x1, y1 = shape.box
+            yield shape.layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+    for instance in placement.instances:
+        child, (x, y) = instance.placement, instance.origin
+        if child.devices:
+            x0, y0, x1, y1 = child.boundary
+            yield "Metal1", (x0 + x + dx, y0 + y + dy, x1 + x + dx, y1 + y + dy)
+        for pin in child.pins:
+            x0, y0, x1, y1 = pin.box
+            yield pin.layer, (x0 + x + dx, y0 + y + dy, x1 + x + dx, y1 + y + dy)
+        yield from metal(child, x + dx, y + dy)
 
 
 def inside(box, outer) -> bool:

@@ -67,6 +67,21 @@ class Label:
     at: tuple[float, float]
 
 
+@dataclass(frozen=True)
+class Instance:
+    """A placement of our own placed inside another, unrotated, with the net on each of its ports."""
+
+    name: str
+    placement: "Placement"
+    origin: tuple[float, float]
+    nets: dict[str, str]
+
+    def __post_init__(self):
+        if set(self.nets) != set(self.placement.ports):
+            raise ValueError(f"instance {self.name}: nets given for {sorted(self.nets)}, "
+                             f"ports are {sorted(self.placement.ports)}")
+
+
 @dataclass
 class Placement:
     name: str
@@ -76,7 +91,18 @@ class Placement:
     shapes: list[Shape] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
+    instances: list[Instance] = field(default_factory=list)
     comment: str = ""
+    thick_oxide: Box | None = None
+
+    def children(self) -> list[Placement]:
+        """Every placement below this one, each once, the deepest first."""
+        found: dict[str, Placement] = {}
+        for instance in self.instances:
+            for child in [*instance.placement.children(), instance.placement]:
+                if found.setdefault(child.name, child) is not child:
+                    raise ValueError(f"two different placements are named {child.name}")
+        return list(found.values())
 
     def add(self, layer: str, box, net: str | None = None) -> Shape:
         shape = Shape(layer, box, net)
@@ -87,6 +113,8 @@ class Placement:
         seen = dict.fromkeys(self.ports)
         for device in self.devices:
             seen.update(dict.fromkeys(device.nets.values()))
+        for instance in self.instances:
+            seen.update(dict.fromkeys(instance.nets.values()))
         return list(seen)
 
     def area_um2(self) -> float:

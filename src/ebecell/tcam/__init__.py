@@ -1,3 +1,4 @@
 from .cell import TcamCell
+from .tile import TcamTile
 
-__all__ = ["TcamCell"]
+__all__ = ["TcamCell", "TcamTile"]

@@ -32,6 +32,7 @@ class TcamCell:
     def place(self) -> Placement:
         placement = layout.cell_placement(self.l, self.wn, self.wp, self.name)
         placement.comment = repr(self)
+        placement.thick_oxide = self.thick_oxide()
         return placement
 
     def thick_oxide(self):

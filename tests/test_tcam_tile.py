@@ -1,0 +1,63 @@
+import re
+
+import pytest
+
+from ebecell import TcamTile
+from ebecell.lef import write_lef
+from ebecell.spice import write_spice
+from ebecell.tcam.tile import joined
+
+
+@pytest.mark.parametrize("field, low, high", [("rows", 1, 16), ("cols", 1, 16)])
+def test_each_range_is_checked_on_both_sides(field, low, high):
+    TcamTile(**{field: low})
+    TcamTile(**{field: high})
+    for value in (low - 1, high + 1):
+        with pytest.raises(ValueError, match=rf"^{field} = "):
+            TcamTile(**{field: value})
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(ValueError, match="nokit"):
+        TcamTile(kit="nokit")
+
+
+def test_cell_sizes_are_checked_too():
+    with pytest.raises(ValueError, match="^wn = "):
+        TcamTile(wn=0.295)
+
+
+def test_netlist_places_the_cell_once_per_bit():
+    text = write_spice(TcamTile(rows=2, cols=3).place())
+    assert text.count(".subckt tcam_cell ") == 1
+    assert re.findall(r"^X1_2 (.*) tcam_cell$", text, re.M) == ["SH2 SL2 WLA1 WLB1 ML1 VDD VSS"]
+    assert len(re.findall(r"^X\d+_\d+ ", text, re.M)) == 6
+
+
+def test_pins_run_the_whole_tile():
+    tile = TcamTile(rows=3, cols=2).place()
+    x0, y0, x1, y1 = tile.boundary
+    sh = [pin.box for pin in tile.pins if pin.name == "SH1"]
+    wla = [pin.box for pin in tile.pins if pin.name == "WLA2"]
+    assert len(sh) == 1 and (sh[0][1], sh[0][3]) == (y0, y1)
+    assert len(wla) == 1 and (wla[0][0], wla[0][2]) == (x0, x1)
+    assert len([pin for pin in tile.pins if pin.name == "VSS"]) == 4
+
+
+def test_lef_lists_every_port_once():
+    tile = TcamTile().place()
+    text = write_lef(tile)
+    assert sorted(re.findall(r"^  PIN (\S+)", text, re.M)) == sorted(tile.ports)
+
+
+@pytest.mark.parametrize("boxes", [
+    [(0, 0, 1, 2), (0, 2, 1, 4), (0, 4, 1, 5)],
+    [(0, 4, 1, 5), (0, 2, 1, 4), (0, 0, 1, 2)],
+])
+def test_abutting_pieces_join_in_either_order(boxes):
+    assert joined(boxes) == [(0, 0, 1, 5)]
+
+
+def test_pieces_of_other_widths_stay_apart():
+    assert joined([(0, 0, 1, 2), (0, 2, 2, 4)]) == [(0, 0, 1, 2), (0, 2, 2, 4)]
+    assert joined([(0, 0, 1, 2), (0, 3, 1, 4)]) == [(0, 0, 1, 2), (0, 3, 1, 4)]

@@ -37,6 +37,7 @@ everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` fails CI.
 python3 -m pip install .
 ebecell cell -o build/tcam_cell                       # default sizes
 ebecell cell -o build/wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
+ebecell tile -o build/tile --rows 2 --cols 2          # cells stepped as in the array
 ```
 
 Lengths take SPICE values (`0.45u`, `450n`) or plain numbers in um. A value out of range, an unknown

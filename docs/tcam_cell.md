@@ -13,7 +13,9 @@ its own VSS rail, with their PMOS facing each other across one NWell in the midd
 also holds NA, the hold stack and MS. The upper row holds NB. Cells abut on all four sides: the VSS
 rails and their ptap strips are shared with the rows above and below, the VDD strip and NWell run
 through, SH and SL run vertically on Metal2 and WLA, WLB and ML horizontally on Metal3. The cell
-has its own ntap in the middle of the NWell and a ptap strip on each rail.
+has its own ntap in the middle of the NWell and a ptap strip on each rail. The pSD of the rails runs
+to both sides of the cell, so that it merges with the neighbour's instead of leaving a gap narrower
+than pSD.b.
 
 | Figure | Value |
 |---|---|
@@ -46,7 +48,9 @@ capacitance are the `tcam_cell.area_um2` and `tcam_cell.wiring_fF` figures of
 | name | tcam_cell | | cell name |
 
 The default cell and `tcam_cell_wide` (l = 0.5 um, wn = 0.6 um, wp = 0.4 um) are both signed off
-for DRC, LVS and LEF. Other sizes in the ranges are generated but not signed off.
+for DRC, LVS and LEF, alone and as a two-by-two tile (`ebecell tile`, cells stepped without
+mirroring as in the array), which holds the abutment on all four sides to the kit's rules. Other
+sizes in the ranges are generated but not signed off.
 
 ## Operation
 
