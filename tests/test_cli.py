@@ -33,9 +33,6 @@ class StandInCell:
             comment=repr(self),
         )
 
-    def thick_oxide(self):
-        return None
-
 
 @pytest.fixture
 def stand_in(monkeypatch):

@@ -57,7 +57,8 @@ def test_failed_views_leave_earlier_output_alone(two_devices, tmp_path):
 
     # a thick-oxide box that misses the devices makes the runner fail after SPICE and LEF are done
     with pytest.raises(RuntimeError, match="thick-oxide box"):
-        write_views(two_devices, outdir, thick_oxide=(0.0, 0.0, 0.1, 0.1))
+        two_devices.thick_oxide = (0.0, 0.0, 0.1, 0.1)
+        write_views(two_devices, outdir)
     assert snapshot(tmp_path) == before
 
 

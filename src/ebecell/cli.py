@@ -88,8 +88,7 @@ def generate(block, values: dict, outdir: Path) -> int:
     try:
         obj = fields.check(block(**values))
         placement = obj.place()
-        thick_oxide = obj.thick_oxide() if hasattr(obj, "thick_oxide") else None
-        views.write_views(placement, outdir, thick_oxide=thick_oxide)
+        views.write_views(placement, outdir)
     except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         return fail(error)
     devices = [device for cell in [placement, *flat(placement)] for device in cell.devices]

@@ -16,7 +16,7 @@ from .placement import Placement
 RUNNER = Path(__file__).parent / "klayout" / "runner.py"
 
 
-def cell_job(placement: Placement, thick_oxide=None) -> dict:
+def cell_job(placement: Placement) -> dict:
     return {
         "name": placement.name,
         "devices": [asdict(device) for device in placement.devices],
@@ -26,24 +26,24 @@ def cell_job(placement: Placement, thick_oxide=None) -> dict:
         "instances": [{"name": instance.name, "cell": instance.placement.name, "origin": instance.origin}
                       for instance in placement.instances],
         "boundary": placement.boundary,
-        "thick_oxide": thick_oxide or placement.thick_oxide,
+        "thick_oxide": placement.thick_oxide,
     }
 
 
-def job(placement: Placement, thick_oxide=None) -> dict:
+def job(placement: Placement) -> dict:
     """The top cell and every cell below it, the deepest first, for the runner."""
     cells = [cell_job(child) for child in placement.children()]
-    return {"layers": kit.LAYERS, "cells": cells + [cell_job(placement, thick_oxide)]}
+    return {"layers": kit.LAYERS, "cells": cells + [cell_job(placement)]}
 
 
-def write_gds(placement: Placement, path: Path, thick_oxide=None, minutes: float = 5) -> Path:
+def write_gds(placement: Placement, path: Path, minutes: float = 5) -> Path:
     klayout = shutil.which("klayout")
     if klayout is None:
         raise RuntimeError("klayout is not on PATH")
     env = dict(os.environ, KLAYOUT_PATH=str(kit.pdk_root() / "libs.tech" / "klayout"))
     with tempfile.TemporaryDirectory(prefix="ebecell-gds-") as scratch:
         spec = Path(scratch) / "job.json"
-        spec.write_text(json.dumps(job(placement, thick_oxide)))
+        spec.write_text(json.dumps(job(placement)))
         out = Path(scratch) / "out.gds"
         # The kit's PCell library writes preprocessed modules into the temporary folder under fixed
         # names, so parallel runs that share /tmp break each other; each run gets its own.

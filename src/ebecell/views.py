@@ -17,7 +17,7 @@ from .spice import write_spice
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
-def write_views(placement: Placement, outdir, thick_oxide=None) -> list[Path]:
+def write_views(placement: Placement, outdir) -> list[Path]:
     name = placement.name
     if not CELL_NAME.fullmatch(name):
         raise ValueError(f"cell name {name!r} is not a plain identifier")
@@ -37,7 +37,7 @@ def write_views(placement: Placement, outdir, thick_oxide=None) -> list[Path]:
         scratch = Path(tempfile.mkdtemp(prefix=f".{outdir.name}-", dir=outdir.parent))
         for file_name, text in texts.items():
             (scratch / file_name).write_text(text)
-        gds.write_gds(placement, scratch / f"{name}.gds", thick_oxide=thick_oxide)
+        gds.write_gds(placement, scratch / f"{name}.gds")
 
         if outdir.exists():
             for file_name in names:

@@ -10,14 +10,13 @@ from . import layout
 
 
 @dataclass
-class TcamCell:
-    """The all-CMOS ternary cell: two latches, pass devices NA and NB, a hold stack and the pull-down MS."""
+class CellSizes:
+    """Device sizes of the ternary cell, shared by everything that is built from it."""
 
     kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
     l: float = fields.length(0.45, 0.45, 0.60, "gate length of every device")
     wn: float = fields.length(0.30, 0.30, 0.60, "width of every NMOS")
     wp: float = fields.length(0.30, 0.30, 0.60, "width of every PMOS")
-    name: str = "tcam_cell"
 
     def __post_init__(self):
         fields.check(self)
@@ -26,15 +25,24 @@ class TcamCell:
             raise ValueError(f"l = {self.l:g} um is off the 10 nm grid that the cell's gate columns need")
         fields.check_fingers("sg13_hv_nmos", self.wn, 1)
         fields.check_fingers("sg13_hv_pmos", self.wp, 1)
-        if not self.name.isidentifier():
-            raise ValueError(f"name = {self.name!r} is no valid cell name")
+
+
+def check_name(name: str):
+    if not name.isidentifier():
+        raise ValueError(f"name = {name!r} is no valid cell name")
+
+
+@dataclass
+class TcamCell(CellSizes):
+    """The all-CMOS ternary cell: two latches, pass devices NA and NB, a hold stack and the pull-down MS."""
+
+    name: str = "tcam_cell"
+
+    def __post_init__(self):
+        super().__post_init__()
+        check_name(self.name)
 
     def place(self) -> Placement:
         placement = layout.cell_placement(self.l, self.wn, self.wp, self.name)
         placement.comment = repr(self)
-        placement.thick_oxide = self.thick_oxide()
         return placement
-
-    def thick_oxide(self):
-        grid = layout.Grid(self.l, self.wn, self.wp)
-        return layout.thick_oxide((0.0, 0.0, grid.width, grid.height))

@@ -98,8 +98,9 @@ class Grid:
 def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell") -> Placement:
     g = Grid(l, wn, wp)
     width, height = g.width, g.height
-    place = Placement(name=name, ports=list(PORTS), boundary=(0.0, 0.0, width, height),
-                      comment="ternary cell, 17 transistors")
+    boundary = (0.0, 0.0, width, height)
+    place = Placement(name=name, ports=list(PORTS), boundary=boundary, comment="ternary cell, 17 transistors",
+                      thick_oxide=thick_oxide(boundary))
     c, gx = g.contact, g.gate
     half_l = l / 2
 
@@ -125,8 +126,7 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell") -> P
     for y in (0.0, height):
         place.devices.append(Device(name=f"TAP{int(y > 0)}", pcell="ptap1", origin=(snap(R.activ_space / 2), snap(y - STRIP)),
                                     params={"w": um(strip), "l": um(2 * STRIP)}, nets={"tie": "VSS"}))
-    # pSD runs to both sides, so that the strips of neighbouring cells merge instead of leaving a gap under pSD.b
-    for y in (0.0, height):
+        # pSD runs to both sides, so that the strips of neighbouring cells merge instead of leaving a gap under pSD.b
         place.add("pSD", (0, y - STRIP - R.psd_over_ptap, width, y + STRIP + R.psd_over_ptap), "VSS")
     ntap_x = snap_up(c(3) + STRIP + R.nbulay_to_pactiv + R.ntap_nbulay)
     place.devices.append(Device(name="WELL", pcell="ntap1", origin=(ntap_x, snap(g.middle - R.tap_min / 2)),

@@ -4,32 +4,27 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import fields, kit
+from .. import fields
 from ..placement import Instance, Pin, Placement
-from .cell import TcamCell
+from .cell import CellSizes, TcamCell, check_name
 
 BY_ROW = ("WLA", "WLB", "ML", "VDD", "VSS")
 BY_COLUMN = ("SH", "SL")
 
 
 @dataclass
-class TcamTile:
+class TcamTile(CellSizes):
     """rows words of cols bits, with SH and SL numbered by column and the word lines and ML by row."""
 
-    kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
     rows: int = fields.integer(2, 1, 16, "words")
     cols: int = fields.integer(2, 1, 16, "bits a word")
-    l: float = fields.length(0.45, 0.45, 0.60, "gate length of every device")
-    wn: float = fields.length(0.30, 0.30, 0.60, "width of every NMOS")
-    wp: float = fields.length(0.30, 0.30, 0.60, "width of every PMOS")
     name: str = ""
 
     def __post_init__(self):
-        fields.check(self)
+        super().__post_init__()
         self.cell = TcamCell(l=self.l, wn=self.wn, wp=self.wp)
         self.name = self.name or f"tcam_tile{self.rows}x{self.cols}"
-        if not self.name.isidentifier():
-            raise ValueError(f"name = {self.name!r} is no valid cell name")
+        check_name(self.name)
 
     def net(self, port: str, row: int, col: int) -> str:
         if port in ("VDD", "VSS"):
@@ -63,9 +58,6 @@ class TcamTile:
             for box in joined(boxes):
                 tile.pins.append(Pin(net, layer, box, direction, use))
         return tile
-
-    def thick_oxide(self):
-        return None
 
 
 def joined(boxes):

@@ -47,7 +47,7 @@ is touched. From Python:
 ```python
 from ebecell import TcamCell, write_views
 cell = TcamCell(l="0.5u")
-write_views(cell.place(), "build/tcam_cell", thick_oxide=cell.thick_oxide())
+write_views(cell.place(), "build/tcam_cell")
 ```
 
 ## Repository
