@@ -5,8 +5,8 @@ write_gated, one tcam_cell pulsed on both word lines while the column drivers ho
 
 * Drivers gated by CH give SH = SL = 0 to a write made with CH low. Both nodes of each latch are
 * then pulled to the same low level, so the stored bit is lost, and the latch resolves from its own
-* asymmetry when the word lines fall. Here that is the small load difference between the nodes, and
-* in silicon it is mismatch, so the levels after the pulse are not a result to rely on.
+* asymmetry when the word lines fall. Without mismatch that is the small load difference between
+* the nodes, so only the mismatch samples say anything about the outcome.
 * The last slot drives (1, 0) with CH low as a control, which writes but searches the old bit
 * against the precharge device.
 
@@ -51,6 +51,9 @@ xpre ml ch pre vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 cml ml 0 5f
 xdut sh sl wla wlb ml vdd 0 tcam_cell
 
+* a second cell held in the gated write for the DC operating point, which checks the transient level
+xdc 0 0 vdd vdd vdd vdd 0 tcam_cell
+
 * power-up in the forbidden state QA = QB = 1
 .ic v(xdut.qa)={vdd} v(xdut.qab)=0 v(xdut.qb)={vdd} v(xdut.qbb)=0
 
@@ -58,81 +61,66 @@ xdut sh sl wla wlb ml vdd 0 tcam_cell
 
 .control
 set num_threads=1
-run
-linearize v(xdut.qa) v(xdut.qab) v(xdut.qb) v(xdut.qbb) v(ml) i(vprecharge)
 
+* DC level of the held cell, the mean of its four latch nodes
+op
+let level_dc_v = (v(xdc.qa) + v(xdc.qab) + v(xdc.qb) + v(xdc.qbb))/4
+set level_dc = $&level_dc_v
+
+run
+linearize v(xdut.qa) v(xdut.qab) v(xdut.qb) v(xdut.qbb) v(ml) i(vprecharge) v(vdd)
 let qa = v(xdut.qa)
 let qab = v(xdut.qab)
 let qb = v(xdut.qb)
 let qbb = v(xdut.qbb)
+let half = v(vdd)[0]/2
 
-* forbidden state QA = QB = 1
-let first = floor(before/step + 0.5)
-let middle = floor(during/step + 0.5)
-let last = floor(after/step + 0.5)
-let forbidden_qa_before_v = qa[first]
-let forbidden_qb_before_v = qb[first]
-let forbidden_qa_during_v = qa[middle]
-let forbidden_qab_during_v = qab[middle]
-let forbidden_qb_during_v = qb[middle]
-let forbidden_qbb_during_v = qbb[middle]
-let forbidden_qa_after_v = qa[last]
-let forbidden_qb_after_v = qb[last]
+* the larger difference across either latch in the middle of each gated pulse, and what it kept
+let spread_mv = 0
+let forbidden = 0
+let slot = 0
+while slot < 3
+  let middle = floor((slot*period + during)/step + 0.5)
+  let last = floor((slot*period + after)/step + 0.5)
+  let across_a = abs(qa[middle] - qab[middle])*1000
+  let across_b = abs(qb[middle] - qbb[middle])*1000
+  if across_a gt spread_mv
+    let spread_mv = across_a
+  end
+  if across_b gt spread_mv
+    let spread_mv = across_b
+  end
+  if qa[last] gt half and qb[last] gt half
+    let forbidden = 1
+  end
+  let slot = slot + 1
+end
 
-* stored 1
+* stored 1 before the gated pulse
 let first = floor((period + before)/step + 0.5)
 let middle = floor((period + during)/step + 0.5)
 let last = floor((period + after)/step + 0.5)
-let qa_before_v = qa[first]
-let qb_before_v = qb[first]
-let qa_during_v = qa[middle]
-let qab_during_v = qab[middle]
-let qb_during_v = qb[middle]
-let qbb_during_v = qbb[middle]
-let qa_after_v = qa[last]
-let qb_after_v = qb[last]
+let level_v = (qa[middle] + qab[middle] + qb[middle] + qbb[middle])/4
+let level_dc_v = $level_dc
+let level_gap_mv = abs(level_v - level_dc_v)*1000
+let written_one = qa[first] gt half and qb[first] lt half
+let kept_one = qa[last] gt half and qb[last] lt half
 
-* stored 0
-let first = floor((2*period + before)/step + 0.5)
-let middle = floor((2*period + during)/step + 0.5)
-let last = floor((2*period + after)/step + 0.5)
-let zero_qa_before_v = qa[first]
-let zero_qb_before_v = qb[first]
-let zero_qa_during_v = qa[middle]
-let zero_qab_during_v = qab[middle]
-let zero_qb_during_v = qb[middle]
-let zero_qbb_during_v = qbb[middle]
-let zero_qa_after_v = qa[last]
-let zero_qb_after_v = qb[last]
-
-* control, stored 0 written to 1 by driven lines
+* control, stored 0 written to 1 by driven lines against the precharge device
 let first = floor((3*period + before)/step + 0.5)
 let last = floor((3*period + after)/step + 0.5)
 let start = floor((3*period + drive)/step + 0.5)
 let stop = floor((3*period + drive_end)/step + 0.5)
-let driven_qa_before_v = qa[first]
-let driven_qb_before_v = qb[first]
-let driven_qa_after_v = qa[last]
-let driven_qb_after_v = qb[last]
-
-* MS against the precharge device while the driven lines search the old value
+let control_written = qa[first] lt half and qb[first] gt half and qa[last] gt half and qb[last] lt half
 let window = v(ml)[start,stop]
-let driven_ml_min_v = vecmin(window)
+let control_ml_min_v = vecmin(window)
 let window = i(vprecharge)[start,stop]
-let driven_precharge_max_ua = vecmax(window)*1e6
+let control_precharge_ua = vecmax(window)*1e6
 
-print forbidden_qa_before_v forbidden_qb_before_v
-print forbidden_qa_during_v forbidden_qab_during_v forbidden_qb_during_v forbidden_qbb_during_v
-print forbidden_qa_after_v forbidden_qb_after_v
-print qa_before_v qb_before_v
-print qa_during_v qab_during_v qb_during_v qbb_during_v
-print qa_after_v qb_after_v
-print zero_qa_before_v zero_qb_before_v
-print zero_qa_during_v zero_qab_during_v zero_qb_during_v zero_qbb_during_v
-print zero_qa_after_v zero_qb_after_v
-print driven_qa_before_v driven_qb_before_v
-print driven_qa_after_v driven_qb_after_v
-print driven_ml_min_v driven_precharge_max_ua
+print level_dc_v
+print written_one kept_one forbidden
+print spread_mv level_v level_gap_mv
+print control_written control_ml_min_v control_precharge_ua
 .endc
 
 .end

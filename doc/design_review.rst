@@ -1,44 +1,305 @@
 Design review of the tcam16x16 plan
 ===================================
 
-Five cases were filed against the plan of the tcam16x16 macro, and all five hold. Only the ternary cell is built, so the write case is the only one we could simulate. The others touch parts that do not exist yet (the decision deck, the VREF generator, the leakage and pattern benches, the behavioural Verilog). For those we checked the reviewer's reasoning against the architecture and the kit, and the fix now stands as a requirement in the tcam16x16 macro description and as a row of the pending list.
+The plan of the tcam16x16 macro went through three review rounds before and after the ternary cell
+was built, and a second review filed five cases against the plan. Every finding is one row below.
+Rows O, L and B are the first round (ordinary operation, limits and mode changes, budgets), X are
+the two crossing findings of the same round, D and M are the third round (its serious and its minor
+findings), and C1 to C5 are the five cases of the second review, in the order they were filed.
 
-Decision deck presets what it should test
------------------------------------------
+Severity is high where the macro would misbehave in silicon or sign-off would pass a design that
+fails its specification, medium where a check, fault or run could not do its job as planned, and
+low where a figure or a budget line was incomplete. The fixes are written into the architecture and
+into the macro description (docs/tcam16x16.md). Most of them belong to parts that are not built yet,
+and those rows say so and name the item of signoff/pending that keeps them open.
 
-:Finding: The decision deck starts from preset match-line levels and a preset VREF, so the level it judges is typed in rather than made by the search path.
-:Case: A cell slower than the replica leaves the last segment above VREF when SE fires, and the word reads as a match. The 40 mismatch samples cannot see it, because mismatch then acts only on the comparator.
-:Run: None, the decision deck, replica and VREF generator are not built. We confirmed from the kit's mismatch library that an MS of 0.3 um by 0.45 um has a threshold sigma of about 19 mV, the figure the case uses.
-:Now: The tcam16x16 macro description, section Verification, requires the deck to start before CH rises with VREF from its own generator, and the cells, chain and replica to make the line levels and SE in every sample and corner. Pending as ``plan:decision_from_search``.
+Last results are from the CI run of the landing that brought this table in (``.ci/run`` on
+2026-12-23, which ran ``make test`` and ``signoff run signoff/tcam16x16.toml``).
 
-Write with CH low corrupts the word
------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
 
-:Finding: The write table said nothing about CH, and column drivers gated by CH turn a write made with CH low into SH = SL = 0 at the cell.
-:Case: With both column lines low, each latch of the word has both nodes pulled low, and the bit it settles to when the word lines fall is not the one written.
-:Run: The write_gated deck on the hand netlist of tcam_cell at tt, ss_hot and ff_cold (2026-12-23). During the 2 ns pulse all four latch nodes sat at one level within 0.1 mV (0.31 V at tt, 0.26 V at ss_hot, 0.36 V at ff_cold), whatever the cell held before. The write_gated_dc deck, the same cell as a DC operating point with both word lines high and SH = SL = 0, gives 0.306 V on all four nodes at tt, which agrees with the transient. Afterwards stored 1 and stored 0 both came out as X, and the forbidden power-up state came out as 0, at every corner. Those outcomes are set by the small load difference between the latch nodes of the nominal netlist and mean nothing for silicon. With the kit's mismatch models at tt (mos_tt_mismatch, seeds 1 to 20) the same cell ended as 1 in 6 samples, 0 in 5, X in 8 and QA = QB = 1 in 1. The control, with (1, 0) driven and CH low, wrote correctly but pulled the match line to 2.43 V against the precharge device at tt, with 85 uA through it.
-:Now: The tcam16x16 macro description, sections Write and Operating rules, requires the drivers to hold SH and SL low while CH is low, every write to be made with CH high after SE, and the Verilog to flag a word line high while CH is low. The cell needs no change. Pending as ``plan:write_during_precharge``.
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Last result
+   * - O1
+     - The delay figure cannot see the array. With SE from a plain delay chain, CH to MATCH is the
+       chain's delay whatever MS does, so long_pulldown changes nothing until the decision flips.
+     - high
+     - SE from a replica word of the same cells plus a fixed margin; trends taken at the last
+       segment's 50% fall
+     - search_delay and the long_pulldown fault
+     - not built yet (``tcam16x16:spec:search_delay``, ``plan:fault_long_pulldown``)
+   * - O2
+     - MATCH has no defined start. A short bench from the operating point leaves each sense latch
+       metastable (1.35 V at tt), so a dead amplifier can score right.
+     - high
+     - every hold latch set by ``.ic`` opposite to the expected result; delay measured from the CH edge
+     - the array benches
+     - not built yet (``plan:mlsa``, ``tcam16x16:spec:search_delay``)
+   * - O3
+     - sa_input_mismatch cannot break the decision. A full-swing line against a mid-rail VREF leaves
+       about 1.65 V of margin, and input devices 30 and 100 times wider did not flip it.
+     - medium
+     - low-swing sensing, VREF a fixed step below precharge, decoupled and clear of kickback; the
+       patch ratio taken from a sweep and confirmed
+     - sense_decision and the sa_input_mismatch fault
+     - not built yet (``plan:mlsa``, ``plan:fault_sa_input_mismatch``)
+   * - O4
+     - The energy window misses the recharge. One precharge and one evaluation from the operating
+       point start with full segments, so the refill (about 40 fJ a bit) is never counted.
+     - high
+     - the same search twice, integrated from one CH rising edge to the next
+     - search_energy
+     - not built yet (``tcam16x16:spec:search_energy``)
+   * - O5
+     - The pattern bench was outside the budget and ran twice: 16 cycles of 12 to 15 ns on 5,000
+       transistors take 30 to 36 minutes, and the Verilog check repeated it.
+     - medium
+     - cycles of at most 8 ns, ``minutes`` set, expectations generated from the Verilog so one run
+       serves both
+     - pattern
+     - not built yet (``tcam16x16:spec:pattern``, ``plan:verilog_expectations``)
+   * - L1
+     - long_pulldown cannot fail the delay row, for the reason of O1.
+     - medium
+     - as O1; the patch sized so that the delay at ss_hot passes 3 ns while MATCH still resolves
+     - the long_pulldown fault
+     - not built yet (``plan:fault_long_pulldown``)
+   * - L2
+     - No input-pair mismatch breaks a full-swing decision, for the reason of O3. The effect of width
+       was not even monotonic (2 to 8 times flipped a 100 mV difference, 16 to 64 times did not).
+     - medium
+     - as O3; the patch names its device and takes its ratio from a sweep
+     - the sa_input_mismatch fault
+     - not built yet (``plan:fault_sa_input_mismatch``)
+   * - L3
+     - A word mixing X with 0 or 1 passes through QA = QB = 1. Rewriting bit 0 from 0 to 1 while
+       bit 15 becomes X sets QA while QB is still 1 and shorts SH to SL.
+     - high
+     - every word in at most two pulses, X bits written as 0 and then cleared on WLB alone
+     - cell_truth (X written by the two pulses, and over a 1 and a 0); the array pattern with 0 to 1
+       and 1 to 0 next to an X
+     - cell_truth 0 wrong at tt, ss_hot and ff_cold; the pattern is not built yet
+       (``tcam16x16:spec:pattern``)
+   * - L4
+     - Power-up leaves the other words unknown. A pattern that writes only words 0 and 15 leaves 224
+       cells metastable, and in silicon some come up as QA = QB = 1.
+     - high
+     - every word initialised to X first; the datasheet requires a write after power-up; the Verilog
+       starts unknown
+     - cell_truth starts the cell at QA = QB = 1; the array initialisation in the pattern
+     - cell_truth 0 wrong at every corner; the array is not built yet (``tcam16x16:spec:pattern``,
+       ``plan:verilog``)
+   * - L5
+     - A finger below the kit minimum passes the range check. The PCells widen 0.25 um fingers to
+       0.30 um and draw 1.0 um in three fingers as 0.99 um, so GDS and SPICE differ.
+     - high
+     - a finger of at least 0.30 um on the 5 nm grid, for both devices
+     - tests/test_fields.py (0.295 and 0.30 um a finger, 1.0 um in 4 and in 3 fingers, both
+       devices) and tests/test_tcam_cell.py (``--wn 0.295u`` refused, nothing written); the
+       primitives' ``--w`` a finger is not built yet
+     - pass; primitives not built yet (``plan:primitives``)
+   * - B1
+     - Search energy is about twice the limit. A schematic stand-in used 340 fJ a bit, 0.63 pJ a word
+       of it short-circuit current through the reset devices.
+     - high
+     - a footer NMOS on CH in series with each reset device; an energy split in fF a bit; delay
+       checked again at ss_hot with the same sizes
+     - search_energy
+     - not built yet (``tcam16x16:spec:search_energy``)
+   * - B2
+     - A short array run takes 2.5 to 6 times the planned 60 s (about 4 minutes of operating point
+       with ``.ic``, 369 s for 8 ns).
+     - medium
+     - ``uic`` from a complete initial state, only the phases a row needs, a 20 ps step
+     - the array benches
+     - not built yet (``plan:tcam16x16_layout``)
+   * - B3
+     - The pattern bench cannot finish in one run's time limit: 240 ns of stimulus, about 90 minutes
+       extracted.
+     - medium
+     - 2 ns word-line pulses, cycles of at most 8 ns, ``minutes`` set
+     - pattern
+     - not built yet (``tcam16x16:spec:pattern``)
+   * - B4
+     - Faults and own checks repeat the array work on a quarter of the cores (the decision fault
+       alone about 2.7 hours as planned).
+     - medium
+     - the decision deck covers only the SE window; no own check simulates the array again
+     - sense_decision and its fault
+     - not built yet (``tcam16x16:spec:sense_decision``)
+   * - B5
+     - CI cannot end within 60 minutes on 2 cores (about 170 CPU-minutes).
+     - medium
+     - per-run targets as upper bounds, CI time and core count recorded at every landing; the
+       60-minute limit stands
+     - ``.ci/run``, which prints both
+     - 1 configuration; the time and core count of this landing are in its closing note
+   * - X1
+     - The crossing runs could not start as written: ``--at`` takes one setting at a time, and sf and
+       fs need corners of their own.
+     - medium
+     - a crossings configuration with corners of its own
+     - signoff/tcam16x16_crossings.toml
+     - not built yet (``plan:crossings``)
+   * - X2
+     - The crossing of the kit's passive corners against the transistors was missing.
+     - low
+     - res and cap at wcs with ff and at bcs with ss, in the same configuration
+     - signoff/tcam16x16_crossings.toml
+     - not built yet (``plan:crossings``)
+   * - D1
+     - The SE edge pulls the match line down by more than the VREF step. The input gates give up 6
+       to 10 fC when the tail turns on, the floating last segment drops 0.3 to 0.6 V and a shared
+       VREF about 0.13 V, so a match reads as a mismatch at every corner.
+     - high
+     - a reference node per word with the last segment's capacitance, charged to VREF in precharge
+       and isolated by the same switch; the decision deck prints both excursions at SE
+     - sense_decision, sense_corners and the word's decision bench
+     - not built yet (``plan:mlsa``, ``tcam16x16:spec:sense_decision``)
+   * - D2
+     - The input pair alone uses up the 20 mV target, and no check measures offset. 2 um2 a device
+       gives 21 mV at 3 sigma, and minimum latch devices add 7 to 13 mV sigma at the input.
+     - high
+     - the 3-sigma target split between pair and latch; an offset bench by trim search in each of
+       40 samples, held by a row of our own
+     - the sense amplifier's offset row
+     - not built yet (``plan:mlsa``, ``plan:pelgrom_coefficient``)
+   * - D3
+     - No check with mismatch sees the precharge residue. At ss_hot an 8 ns cycle leaves about 2.5 ns
+       of CH low, and the last segment stays about 70 mV low after a mismatch, more than the step
+       less the comparator's offset.
+     - high
+     - a minimum CH-low time in the datasheet; the decision deck starts with the segments
+       discharged and CH low for exactly that time; a margin row above the measured offset
+     - the word's decision bench
+     - not built yet (``plan:decision_from_search``)
+   * - D4
+     - The delay estimate stops at the last segment, while the row is measured at MATCH; with the
+       detector, margin, SE tree, comparator, hold latch, MATCH driver, CH buffer and column drivers
+       the sum is 2.9 to 4.3 ns against 3 ns.
+     - high
+     - a CH-to-MATCH budget at ss_hot stage by stage; the first word measured before the array is
+       assembled
+     - the word's delay bench and search_delay
+     - not built yet (``tcam16x16:spec:search_delay``)
+   * - D5
+     - The CI budget was not redone after the second review: 96 short runs, 83 decision runs of
+       about 3 minutes each, and a pattern of 16 to 48 minutes.
+     - medium
+     - VREF and the word's reference settle within the precharge phase by design; the budget
+       rebuilt from timed runs; solver options chosen by a timed comparison
+     - the timed CI budget in docs/tcam16x16.md
+     - not built yet (``plan:tcam16x16_layout``)
+   * - M1
+     - write_settle must compare the final latch levels with the written value, since a write that
+       never flipped the latch settles at once to its old level.
+     - medium
+     - settling counted to both latch nodes within 10% of the written value's levels
+     - write_settle
+     - not built yet (``tcam16x16:spec:write_settle``)
+   * - M2
+     - The energy split lacks lines for the VREF generator's static current and the crowbar current
+       at CH low, and its sense share (24 fF a word) is below the 29 fF that comparator and replica
+       need.
+     - low
+     - both currents counted inside the shares, and the sense share checked against the drawn
+       comparator and replica
+     - search_energy and the energy split
+     - not built yet (``tcam16x16:spec:search_energy``, ``plan:mlsa``)
+   * - M3
+     - The energy bench must place its one mismatching bit in the first segment.
+     - low
+     - the mismatching bit in the first segment, the paper's condition
+     - search_energy
+     - not built yet (``tcam16x16:spec:search_energy``)
+   * - C1
+     - The decision deck presets what it should test. Preset line levels and a preset VREF mean that
+       a cell slower than the replica leaves the last segment above VREF at SE and reads as a match,
+       and mismatch acts only on the comparator.
+     - high
+     - the deck starts before CH rises, with VREF from its own generator, and the cells, chain and
+       replica make the levels and SE in every sample and corner
+     - sense_decision and sense_corners
+     - not built yet (``plan:decision_from_search``)
+   * - C2
+     - A write with CH low corrupts the word. Column drivers gated by CH give the cell SH = SL = 0,
+       both nodes of each latch meet, and the bit it settles to is not the one written (see the note
+       below).
+     - high
+     - drivers hold SH and SL low while CH is low, every write is made with CH high after SE, and
+       the Verilog flags a word line high while CH is low. The cell needs no change.
+     - write_gated, rows gated_write_spread and gated_write_dc_gap and five printed rows; the
+       drivers and the Verilog are not built
+     - the case holds at every corner: 0.067 mV across a latch at worst (limit 10), the stored 1 kept
+       in none of 40 samples; fix not built yet (``plan:write_during_precharge``)
+   * - C3
+     - No wake-up time from EN to the first search, while VREF starts from its discharged level.
+       About 160 uA into 1 pF of decoupling (an assumed value) takes about 20 ns.
+     - high
+     - CH rises no sooner than a wake-up time after EN, set by a bench from settled standby at
+       every corner
+     - the wake-up bench
+     - not built yet (``plan:wake_time``)
+   * - C4
+     - Standby with CH high floats the match lines. The first segments of matching words drift to
+       mid-rail over milliseconds (about 0.5 V a millisecond for 10 pA on 20 fF), and their inverters
+       then conduct microamps against 100 nA for the array.
+     - high
+     - standby is EN, CH, SH, SL and every word line low; leakage measured in that state; the
+       Verilog flags EN low with CH high
+     - standby_leakage and the Verilog
+     - not built yet (``plan:standby_state``)
+   * - C5
+     - The pattern fallback drops the 16-word array. A column driver strong enough for four words
+       passes on tcam4x16 while tcam16x16 fails to initialise.
+     - high
+     - the row stays on the extracted tcam16x16 with every latch starting at QA = QB = 1; tcam4x16
+       only as an extra
+     - pattern
+     - not built yet (``plan:pattern_full_array``)
 
-No wake-up time from EN to the first search
--------------------------------------------
+Note on C2, the gated write
+---------------------------
 
-:Finding: Nothing limits how soon a search may follow EN rising, and VREF starts from its discharged level.
-:Case: At the current that the energy split leaves for the sense amplifiers and replica (about 160 uA), 1 pF of decoupling needs about 20 ns to reach its level, so a search one cycle after EN can read a mismatching word as a match. We checked this arithmetic against the energy budget of the architecture. The decoupling value is the reviewer's assumption, because the plan gives none.
-:Run: None, VREF, its generator and the sense amplifiers are not built.
-:Now: The tcam16x16 macro description, section Standby and wake-up, requires a wake-up time from EN rising to CH rising, to be set by a bench that searches from a settled standby state at every corner. Its value is not known. Pending as ``plan:wake_time``.
+The write_gated bench writes one extracted tcam_cell properly, then pulses both word lines with
+SH = SL = 0 and CH low, from three starting states (the forbidden power-up state, a stored 1 and a
+stored 0). A last slot drives (1, 0) with CH low as a control. A second cell held in the same bias
+gives the DC operating point in the same run, as a check of the transient level.
 
-Standby with CH high floats the match lines
--------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-:Finding: Standby was defined by EN alone, and CH parked at its inactive high level leaves the first segments of matching words floating.
-:Case: Those lines drift from VDD toward mid-rail on leakage over milliseconds (about 0.5 V a millisecond for 10 pA on 20 fF). A segment inverter with a mid-rail input conducts microamps by the reviewer's estimate, against 100 nA for the whole array. A short leakage transient from preset levels cannot see it.
-:Run: None, the segment links and the leakage bench are not built.
-:Now: The tcam16x16 macro description, sections Standby and wake-up and Operating rules, defines standby as EN, CH, SH, SL and every word line low, requires leakage to be measured in that state, and requires the Verilog to flag EN low with CH high. Pending as ``plan:standby_state``.
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - larger difference across a latch during the pulse (mV)
+     - 0.034
+     - 0.067
+     - 0.020
+   * - latch nodes during the pulse, transient (V)
+     - 0.3056
+     - 0.2570
+     - 0.3572
+   * - the same, DC operating point of the second cell (V)
+     - 0.3056
+     - 0.2570
+     - 0.3572
+   * - precharge device current in the control (uA)
+     - 79.8
+     - 35.8
+     - 145.7
 
-Pattern fallback drops the 16-word array
-----------------------------------------
-
-:Finding: The plan moves the pattern bench to tcam4x16 when an extracted run passes 15 minutes, but the row names tcam16x16 and word 15.
-:Case: The pattern bench is the only one that runs the initialisation, where each column driver must overpower 16 latches and the SH to SL current of cells that came up as QA = QB = 1. A driver strong enough for four words passes on the trimmed array while the real macro fails to initialise.
-:Run: None, the macro, its column drivers and the pattern bench are not built.
-:Now: The tcam16x16 macro description, section Verification, keeps the row on the extracted tcam16x16, with the bench's minutes raised or the row pending if it is too slow, uses tcam4x16 only as an extra, and starts every latch at QA = QB = 1. Pending as ``plan:pattern_full_array``.
+Both nodes of each latch meet, so when the word lines fall the cell resolves from its own asymmetry
+and mismatch. Over 40 mismatch samples at tt the stored 1 survived in none (row gated_write_kept),
+and in 0.7 of the samples at least one of the three starting states ended at QA = QB = 1 (row
+gated_write_forbidden), which shorts SH to SL in the next search. The control wrote correctly, but
+with the precharge on, the cell pulled against the precharge device for the whole pulse. The
+figures are the rows of ``signoff run signoff/tcam16x16.toml``, read per corner from the
+spec/values.csv that the run leaves in build/signoff/tcam16x16, on 2026-12-23.

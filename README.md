@@ -50,6 +50,14 @@ cell = TcamCell(l="0.5u")
 write_views(cell.place(), "build/tcam_cell")
 ```
 
+A bench is run for design work through signoff, on the extracted cell or with `--schematic`, at
+one corner or over mismatch samples:
+
+```sh
+signoff sim signoff/tcam16x16.toml write_gated --corner ss_hot
+signoff sim signoff/tcam16x16.toml cell_truth --schematic --samples 40
+```
+
 ## Repository
 
 | Path | Contents |
@@ -61,4 +69,4 @@ write_views(cell.place(), "build/tcam_cell")
 | signoff/ | configurations, the locked limits and the pending list |
 | views/ | committed SPICE and LEF of the cell, checked against a fresh build |
 | tests/ | pytest; tests/cases holds our own inputs, tests/faults the planted faults |
-| docs/, doc/ | datasheets, the macro's requirements, the review table and review notes |
+| docs/, doc/ | datasheets, the macro's requirements, and the design review table (doc/design_review.rst) |

@@ -42,7 +42,7 @@ SH and SL are also the bit lines of both latches, so a write is made inside a se
 
 No bit passes through QA = QB = 1 in this sequence, whatever it held before. For example, writing 1 0 X X into bits 3 to 0 takes (SH, SL) = (1, 0), (0, 1), (0, 1), (0, 1) on WLA and WLB, then (1, 0), (0, 1), (1, 0), (1, 0) on WLB alone. The word-line pulse is planned at 2 ns, because a latch settled 0.43 ns after the word-line edge at ss_hot in the architecture's first estimate.
 
-A write with CH low does not work. The drivers then hold both column lines low, and each latch of the word has both its nodes pulled to the same low level. In the write_gated deck on the hand netlist of tcam_cell (tt, ss_hot and ff_cold, run on 2026-12-23), all four latch nodes sat at 0.31 V at tt within 0.1 mV of each other during the pulse. When the word lines fall the cell resolves from its own mismatch. With the kit's mismatch models at tt (the same deck on mos_tt_mismatch, seeds 1 to 20, same date) the cell ended as 1, 0 or X, and in one sample as QA = QB = 1. Drivers that were not gated would write, but with the precharge on, every cell on those columns that mismatches the write data would pull against its precharge device (85 uA through the deck's stand-in precharge device at tt in the same run).
+A write with CH low does not work. The drivers then hold both column lines low, and each latch of the word has both its nodes pulled to the same low level (0.31 V at tt, within 0.04 mV of each other across a latch). When the word lines fall the cell resolves from its own asymmetry and mismatch. Over 40 mismatch samples at tt a stored 1 never survived such a pulse, and in 70% of the samples the cell was left at QA = QB = 1 from at least one of three starting states. Drivers that were not gated would write, but with the precharge on, every cell on those columns that mismatches the write data would pull against its precharge device (80 uA through the bench's stand-in precharge device at tt). These figures are the write_gated rows of `signoff run signoff/tcam16x16.toml` on the extracted cell (2026-12-23), and doc/design_review.rst (case C2) lists them at every corner.
 
 ## Power-up and initialisation
 
