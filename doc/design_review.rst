@@ -234,8 +234,8 @@ Last results are from the CI run of the landing that brought this table in (``.c
      - high
      - drivers hold SH and SL low while CH is low, every write is made with CH high after SE, and
        the Verilog flags a word line high while CH is low. The cell needs no change.
-     - write_gated, rows gated_write_spread and gated_write_dc_gap and five printed rows; the
-       drivers and the Verilog are not built
+     - write_gated, with the rows gated_write_spread, gated_write_dc_gap, gated_write_written and
+       gated_write_control and five printed rows; the drivers and the Verilog are not built
      - the case holds at every corner: 0.067 mV across a latch at worst (limit 10), the stored 1 kept
        in none of 40 samples; fix not built yet (``plan:write_during_precharge``)
    * - C3
@@ -299,7 +299,7 @@ gives the DC operating point in the same run, as a check of the transient level.
 Both nodes of each latch meet, so when the word lines fall the cell resolves from its own asymmetry
 and mismatch. Over 40 mismatch samples at tt the stored 1 survived in none (row gated_write_kept),
 and in 0.7 of the samples at least one of the three starting states ended at QA = QB = 1 (row
-gated_write_forbidden), which shorts SH to SL in the next search. The control wrote correctly, but
-with the precharge on, the cell pulled against the precharge device for the whole pulse. The
-figures are the rows of ``signoff run signoff/tcam16x16.toml``, read per corner from the
-spec/values.csv that the run leaves in build/signoff/tcam16x16, on 2026-12-23.
+gated_write_forbidden), which shorts SH to SL in the next search. The control wrote correctly (row
+gated_write_control), but with the precharge on, the cell pulled against the precharge device for
+the whole pulse. The figures are the rows of ``signoff run signoff/tcam16x16.toml``, read per
+corner from the spec/values.csv that the run leaves in build/signoff/tcam16x16, on 2026-12-23.
