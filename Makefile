@@ -2,9 +2,9 @@
 PYTHON ?= .venv/bin/python
 # views are built from this folder's sources, never from an installed copy, so that a patched copy builds its own
 EBECELL ?= PYTHONPATH=src python3 -m ebecell
-CELL ?= tcam16x16
+CONFIGS ?= tcam16x16 primitives
 
-.PHONY: venv build views test signoff clean
+.PHONY: venv build tcam prim rings nets views test signoff clean
 
 venv: .venv/installed
 
@@ -13,21 +13,51 @@ venv: .venv/installed
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-build:
+build: tcam prim
+
+tcam:
 	$(EBECELL) cell -o build/tcam_cell
 	$(EBECELL) cell -o build/tcam_cell_wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
 	$(EBECELL) tile -o build/tcam_tile2x2
 	$(EBECELL) tile -o build/tcam_tile2x2_wide --name tcam_tile2x2_wide --l 0.5u --wn 0.6u --wp 0.4u
 
+# every primitive at its command's defaults, the specification's example pair, and the PMOS forms
+prim:
+	$(EBECELL) prim pair --dev sg13_hv_nmos --w 1.0 --l 0.45 --nf 4 --dummies --ring ptap -o build/pair
+	$(EBECELL) prim pair --name pair_default -o build/pair_default
+	$(EBECELL) prim pair --dev sg13_hv_pmos --name pair_pmos -o build/pair_pmos
+	$(EBECELL) prim mirror -o build/mirror
+	$(EBECELL) prim mirror --dev sg13_hv_pmos --name mirror_pmos -o build/mirror_pmos
+	$(EBECELL) prim array -o build/array
+	$(EBECELL) prim array --pattern ABBA/BAAB --dummies --name array_2row -o build/array_2row
+	$(EBECELL) prim ring -o build/ring
+	$(EBECELL) prim ring --kind ntap --name ring_ntap -o build/ring_ntap
+	$(EBECELL) prim strap -o build/strap
+
+# the guard-ring rule on every primitive that carries transistors
+RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row
+rings:
+	@status=0; for cell in $(RINGED); do printf "%s: " $$cell; klayout -b -r rules/guard_ring.py -rd gds=build/$$cell/$$cell.gds || status=1; done; exit $$status
+
+# cells without transistors, whose nets signoff's lvs does not compare
+nets:
+	@status=0; \
+	klayout -b -r rules/nets.py -rd gds=build/ring/ring.gds -rd ports=VSS || status=1; \
+	klayout -b -r rules/nets.py -rd gds=build/ring_ntap/ring_ntap.gds -rd ports=VDD || status=1; \
+	klayout -b -r rules/nets.py -rd gds=build/strap/strap.gds -rd ports="ML VSS" || status=1; \
+	exit $$status
+
 # refresh the committed views after a change to a generator
 views: build
 	cp build/tcam_cell/tcam_cell.spice build/tcam_cell/tcam_cell.lef views/
+	cp build/pair/pair.spice build/pair/pair.lef build/mirror/mirror.spice build/mirror/mirror.lef views/
 
 test: venv
 	$(PYTHON) -m pytest -q
 
 signoff: build
-	signoff run signoff/$(CELL).toml
+	@status=0; $(MAKE) --no-print-directory rings nets || status=1; \
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 clean:
 	rm -rf build .venv

@@ -13,8 +13,8 @@ low where a figure or a budget line was incomplete. The fixes are written into t
 into the macro description (docs/tcam16x16.md). Most of them belong to parts that are not built yet,
 and those rows say so and name the item of signoff/pending that keeps them open.
 
-Last results are from the CI run of the landing that brought this table in (``.ci/run`` on
-2026-12-23, which ran ``make test`` and ``signoff run signoff/tcam16x16.toml``).
+Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-23, which ran
+``make test``, ``signoff run signoff/tcam16x16.toml`` and ``signoff run signoff/primitives.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -99,11 +99,14 @@ Last results are from the CI run of the landing that brought this table in (``.c
      - A finger below the kit minimum passes the range check. The PCells widen 0.25 um fingers to
        0.30 um and draw 1.0 um in three fingers as 0.99 um, so GDS and SPICE differ.
      - high
-     - a finger of at least 0.30 um on the 5 nm grid, for both devices
+     - ``w`` is the width of one finger, at least 0.30 um on the 5 nm grid for both devices, and
+       the PCell is handed w times its fingers
      - tests/test_fields.py (0.295 and 0.30 um a finger, 1.0 um in 4 and in 3 fingers, both
-       devices) and tests/test_tcam_cell.py (``--wn 0.295u`` refused, nothing written); the
-       primitives' ``--w`` a finger is not built yet
-     - pass; primitives not built yet (``plan:primitives``)
+       devices); tests/test_tcam_cell.py (``--wn 0.295u`` refused, nothing written);
+       tests/test_prim.py (0.295 and 0.30 um and an off-grid finger for the array, pair and
+       mirror of both devices, the example pair's PCells handed w times ng, refused commands
+       writing nothing); the example pair in signoff/primitives.toml
+     - pass; the example pair passes DRC, LVS and LEF
    * - B1
      - Search energy is about twice the limit. A schematic stand-in used 340 fJ a bit, 0.63 pJ a word
        of it short-circuit current through the reset devices.
@@ -168,8 +171,11 @@ Last results are from the CI run of the landing that brought this table in (``.c
      - high
      - the 3-sigma target split between pair and latch; an offset bench by trim search in each of
        40 samples, held by a row of our own
-     - the sense amplifier's offset row
-     - not built yet (``plan:mlsa``, ``plan:pelgrom_coefficient``)
+     - the sense amplifier's offset row; the primitives' pair_offset row holds the kit's mismatch
+       against a Pelgrom hand figure on the example pair
+     - pair_offset 7.73 mV sigma against 7.39 mV by hand (limit 5.91 to 8.87); the kit's 3 nm
+       length draw adds about 1.9 mV at l = 0.45 um, which the architecture does not count; the
+       sense amplifier is not built yet (``plan:mlsa``, ``plan:pelgrom_coefficient``)
    * - D3
      - No check with mismatch sees the precharge residue. At ss_hot an 8 ns cycle leaves about 2.5 ns
        of CH low, and the last segment stays about 70 mV low after a mismatch, more than the step

@@ -15,10 +15,17 @@ __all__ = [
 ]
 
 
+PRIMITIVES = ("DeviceArray", "Pair", "Mirror", "GuardRing", "MatchLineStrap")
+
+
 def __getattr__(name):
-    # the layout generator may be missing or broken while the rest is in use
+    # the layout generators may be missing or broken while the rest is in use
     if name in ("TcamCell", "TcamTile"):
         from . import tcam
 
         return getattr(tcam, name)
+    if name in PRIMITIVES:
+        from . import prim
+
+        return getattr(prim, name)
     raise AttributeError(f"module 'ebecell' has no attribute {name!r}")

@@ -23,11 +23,28 @@ def tcam_tile():
     return TcamTile
 
 
+def primitive(name):
+    def load():
+        from . import prim
+
+        return getattr(prim, name)
+
+    return load
+
+
 # Each block command builds one object; its class is imported only when its
 # command runs, so that the other commands work while a generator is broken.
 BLOCKS = {
     "cell": (tcam_cell, "one ternary CAM cell (TcamCell)"),
     "tile": (tcam_tile, "a small array of ternary CAM cells (TcamTile)"),
+}
+
+PRIMITIVES = {
+    "array": (primitive("DeviceArray"), "unit devices placed by a pattern string (DeviceArray)"),
+    "pair": (primitive("Pair"), "a matched pair, common-centroid or interdigitated (Pair)"),
+    "mirror": (primitive("Mirror"), "a current mirror with an integer ratio (Mirror)"),
+    "ring": (primitive("GuardRing"), "a ptap or ntap guard ring (GuardRing)"),
+    "strap": (primitive("MatchLineStrap"), "a signal strap with VSS shields on both sides (MatchLineStrap)"),
 }
 
 
@@ -61,6 +78,9 @@ def add_block_options(parser: argparse.ArgumentParser, block) -> list[dataclasse
     items = [item for item in dataclasses.fields(block) if item.init]
     for item in items:
         options = dict(dest=item.name, default=None, help=describe(item))
+        if item.metadata.get("kind") == "flag":
+            parser.add_argument("--" + item.name.replace("_", "-"), action="store_true", **options)
+            continue
         if item.metadata.get("kind") == "choice":
             options["choices"] = item.metadata["options"]
         else:
@@ -71,16 +91,25 @@ def add_block_options(parser: argparse.ArgumentParser, block) -> list[dataclasse
     return items
 
 
-def build_parser(command: str | None) -> tuple[Parser, dict]:
+def build_parser(words: list[str]) -> tuple[Parser, dict]:
+    """The parser, with the options of the one block that words name loaded."""
     parser = Parser(prog="ebecell", description="Ternary CAMs and analog primitives for IHP SG13G2, 3.3 V devices.")
     commands = parser.add_subparsers(dest="command", metavar="COMMAND", required=True)
     loaded = {}
-    for name, (load, summary) in BLOCKS.items():
-        sub = commands.add_parser(name, help=summary, description=summary)
+
+    def add(group, name, load, summary, key):
+        sub = group.add_parser(name, help=summary, description=summary)
         sub.add_argument("-o", "--outdir", required=True, type=Path, help="output folder for NAME.spice, .gds, .lef")
-        if name == command:
+        if words[:len(key)] == key:
             block = load()
-            loaded[name] = (sub, block, add_block_options(sub, block))
+            loaded[key[-1] if len(key) == 1 else "/".join(key)] = (sub, block, add_block_options(sub, block))
+
+    for name, (load, summary) in BLOCKS.items():
+        add(commands, name, load, summary, [name])
+    prim = commands.add_parser("prim", help="an analog primitive", description="Analog primitives.")
+    kinds = prim.add_subparsers(dest="primitive", metavar="KIND", required=True)
+    for name, (load, summary) in PRIMITIVES.items():
+        add(kinds, name, load, summary, ["prim", name])
     return parser, loaded
 
 
@@ -94,7 +123,8 @@ def generate(block, values: dict, outdir: Path) -> int:
     devices = [device for cell in [placement, *flat(placement)] for device in cell.devices]
     transistors = sum(device.model is not None for device in devices)
     taps = len(devices) - transistors
-    print(f"{placement.name}: {transistors} transistors, {taps} taps, {placement.area_um2():.2f} um2 boundary, written to {outdir}")
+    counts = f"{transistors} transistors" + (f", {taps} taps" if taps else "")
+    print(f"{placement.name}: {counts}, {placement.area_um2():.2f} um2 boundary, written to {outdir}")
     return 0
 
 
@@ -108,16 +138,18 @@ def flat(placement):
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
 
-    # the command is the first word; the top level takes no option with a value
-    command = next((word for word in argv if not word.startswith("-")), None)
+    # the command (and a primitive's kind) are the first words; the top level takes no option with a value
+    words = [word for word in argv if not word.startswith("-")][:2]
+    command = " ".join(words if words[:1] == ["prim"] else words[:1])
     try:
-        parser, loaded = build_parser(command)
+        parser, loaded = build_parser(words)
     except ImportError as error:
         return fail(f"the {command} generator is not available: {error}")
 
     try:
         args = parser.parse_args(argv)
-        sub, block, items = loaded[args.command]
+        key = f"prim/{args.primitive}" if args.command == "prim" else args.command
+        sub, block, items = loaded[key]
         values = {}
         try:
             if "kit" not in {item.name for item in items}:

@@ -18,6 +18,10 @@ def integer(default: int, lo: int | None = None, hi: int | None = None, doc: str
     return field(default=default, metadata={"kind": "integer", "unit": "", "lo": lo, "hi": hi, "doc": doc})
 
 
+def flag(default: bool = False, doc: str = ""):
+    return field(default=default, metadata={"kind": "flag", "doc": doc})
+
+
 def choice(default: str, options, doc: str = ""):
     options = tuple(options)
     if default not in options:
@@ -30,6 +34,8 @@ def span(item: Field) -> str:
     meta = item.metadata
     if meta.get("kind") == "choice":
         return "one of " + ", ".join(meta["options"])
+    if meta.get("kind") == "flag":
+        return "on or off"
     unit = f" {meta['unit']}" if meta.get("unit") else ""
     lo, hi = meta.get("lo"), meta.get("hi")
     if lo is not None and hi is not None:
@@ -66,6 +72,11 @@ def convert(item: Field, value):
     if kind == "choice":
         if value not in meta["options"]:
             raise ValueError(f"{item.name} = {value!r} is not {span(item)}")
+        return value
+
+    if kind == "flag":
+        if not isinstance(value, bool):
+            raise ValueError(f"{item.name} = {value!r} is not True or False")
         return value
 
     try:

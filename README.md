@@ -9,15 +9,17 @@ is written three ways: a SPICE subcircuit, a GDS drawn with the kit's SG13_dev P
 The first block is the ternary cell `tcam_cell`: two six-transistor latches written through SH and
 SL, pass devices NA and NB onto the compare node CO, a two-device hold stack and the single
 match-line pull-down MS, 17 transistors in all. Its datasheet is [docs/tcam_cell.md](docs/tcam_cell.md).
-The tcam16x16 macro, its sense amplifier and the primitives are not built yet. What is still open
-is listed in [signoff/pending](signoff/pending).
+The analog primitives (a device array by pattern, a matched pair, a current mirror, ptap and ntap
+guard rings and a shielded match-line strap) are in [docs/primitives.md](docs/primitives.md). The
+tcam16x16 macro and its sense amplifier are not built yet. What is still open is listed in
+[signoff/pending](signoff/pending).
 
 ## Set-up
 
 Two commands, from the top of a clone with the shared lock in `../shared`:
 
 ```sh
-make signoff      # builds every view into build/ and runs the sign-off of tcam16x16
+make signoff      # builds every view into build/, runs our own layout checks and signs off both configurations
 make test         # makes .venv, installs ebecell with pytest, and runs the tests
 ```
 
@@ -38,16 +40,18 @@ python3 -m pip install .
 ebecell cell -o build/tcam_cell                       # default sizes
 ebecell cell -o build/wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
 ebecell tile -o build/tile --rows 2 --cols 2          # cells stepped as in the array
+ebecell prim pair --dev sg13_hv_nmos --w 1.0 --l 0.45 --nf 4 --dummies --ring ptap -o build/pair
+ebecell prim mirror --dev sg13_hv_pmos --ratio 2 -o build/mirror
 ```
 
 Lengths take SPICE values (`0.45u`, `450n`) or plain numbers in um. A value out of range, an unknown
-kit or a garbled option gives a one-line error and a non-zero exit, and nothing in the output folder
+kit or device, a garbled pattern or option gives a one-line error and a non-zero exit, and nothing in the output folder
 is touched. From Python:
 
 ```python
-from ebecell import TcamCell, write_views
-cell = TcamCell(l="0.5u")
-write_views(cell.place(), "build/tcam_cell")
+from ebecell import Pair, TcamCell, write_views
+write_views(TcamCell(l="0.5u").place(), "build/tcam_cell")
+write_views(Pair(w=1.0, nf=4, dummies=True).place(), "build/pair")
 ```
 
 A bench is run for design work through signoff, on the extracted cell or with `--schematic`, at
@@ -64,9 +68,11 @@ signoff sim signoff/tcam16x16.toml cell_truth --schematic --samples 40
 |---|---|
 | src/ebecell/ | units, fields, kit facts, placement, the SPICE, GDS and LEF writers, the CLI |
 | src/ebecell/tcam/ | the ternary cell |
+| src/ebecell/prim/ | the primitives: DeviceArray, Pair, Mirror, GuardRing, MatchLineStrap |
+| rules/ | our own KLayout checks: the guard-ring rule, and the nets of cells without transistors |
 | src/ebecell/klayout/ | the runner that draws a placement under `klayout -zz` |
 | benches/ | ngspice decks for sign-off and characterisation |
 | signoff/ | configurations, the locked limits and the pending list |
-| views/ | committed SPICE and LEF of the cell, checked against a fresh build |
+| views/ | committed SPICE and LEF of the cell, the example pair and the mirror, checked against a fresh build |
 | tests/ | pytest; tests/cases holds our own inputs, tests/faults the planted faults |
 | docs/, doc/ | datasheets, the macro's requirements, and the design review table (doc/design_review.rst) |
