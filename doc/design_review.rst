@@ -173,7 +173,7 @@ Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-2
        40 samples, held by a row of our own
      - the sense amplifier's offset row; the primitives' pair_offset row holds the kit's mismatch
        against a Pelgrom hand figure on the example pair
-     - pair_offset 7.73 mV sigma against 7.39 mV by hand (limit 5.91 to 8.87); the kit's 3 nm
+     - pair_offset 7.72 mV sigma against 7.39 mV by hand (limit 5.91 to 8.87); the kit's 3 nm
        length draw adds about 1.9 mV at l = 0.45 um, which the architecture does not count; the
        sense amplifier is not built yet (``plan:mlsa``, ``plan:pelgrom_coefficient``)
    * - D3

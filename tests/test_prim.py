@@ -214,3 +214,23 @@ def test_refused_calls_touch_nothing(tmp_path, capsys, options, words):
     assert snapshot(tmp_path) == before
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("ebecell: error: ") and words in error
+
+
+@pytest.mark.parametrize("options", [{}, {"nf": 4, "dummies": True}, {"dev": "sg13_hv_pmos", "style": "interdigitated", "nf": 3}])
+def test_pair_wiring_is_balanced(options):
+    placement = Pair(**options).place()
+    area = {}
+    for shape in placement.shapes:
+        x0, y0, x1, y1 = shape.box
+        area[(shape.layer, shape.net)] = area.get((shape.layer, shape.net), 0.0) + (x1 - x0) * (y1 - y0)
+    for layer in ("Metal1", "Metal2", "Via1"):
+        assert area[(layer, "DA")] == pytest.approx(area[(layer, "DB")], rel=1e-9)
+        assert area[(layer, "GA")] == pytest.approx(area[(layer, "GB")], rel=1e-9)
+
+
+def test_pair_tracks_have_shields_outside():
+    placement = Pair().place()
+    start = min(shape.box[0] for shape in placement.shapes if shape.layer == "Metal2" and shape.net == "DA")
+    tracks = sorted((shape.box[1], shape.net) for shape in placement.shapes
+                    if shape.layer == "Metal2" and shape.box[0] == start and shape.box[3] - shape.box[1] == pytest.approx(0.2))
+    assert [net for _, net in tracks] == ["VSS", "DB", "DA", "VSS", "S", "VSS", "GA", "GB", "VSS"]

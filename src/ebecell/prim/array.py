@@ -17,7 +17,7 @@ RAIL = {"n": "VSS", "p": "VDD"}
 # Metal2 tracks: width, pitch, and the Metal1 pad around a Via1 on them
 TRACK = R.mn_width
 TRACK_PITCH = snap(R.mn_width + R.mn_space)
-PAD_X = snap(HALF_VIA + R.m1_over_via + 0.0)
+PAD_X = snap(HALF_VIA + R.m1_over_via)
 PAD_Y = snap(HALF_VIA + R.via_endcap)
 # gate bar above the Activ: its Metal1 clears the source/drain columns, its contacts clear the Activ
 BAR_ABOVE = snap(R.m1_space + PAD_Y)
@@ -67,7 +67,10 @@ def fingers_at(x: float, l: float, fingers: int) -> list[float]:
 
 
 def draw_array(name: str, ports: list[str], device: str, w: float, l: float, rows: list[list[Unit]],
-               ring: str, comment: str) -> Placement:
+               ring: str, comment: str, order: tuple[list[str], list[str]] | None = None,
+               balanced: tuple[str, ...] = ()) -> Placement:
+    """order gives the source/drain tracks from the row down and the gate tracks from the bar up, where a
+    net may repeat as a shield; the stubs of the balanced nets all reach the farthest of their tracks."""
     mos = kit.device(device)
     rail = RAIL[mos.polarity]
     place = Placement(name=name, ports=list(ports), boundary=(0.0, 0.0, 1.0, 1.0), comment=comment)
@@ -78,11 +81,14 @@ def draw_array(name: str, ports: list[str], device: str, w: float, l: float, row
     extent = []
     y = 0.0
     for index, units in enumerate(rows):
-        sd_nets = list(dict.fromkeys(net for unit in units for net in (unit.source, unit.drain)))
-        gate_nets = list(dict.fromkeys(unit.gate for unit in units))
-        sd_y = {net: snap(y - SD_FIRST - k * TRACK_PITCH) for k, net in enumerate(sd_nets)}
+        sd_nets, gate_nets = order or track_order(units)
+        sd_tracks = [(net, snap(y - SD_FIRST - k * TRACK_PITCH)) for k, net in enumerate(sd_nets)]
         bar_y = snap(y + w + BAR_ABOVE)
-        gate_y = {net: snap(bar_y + k * TRACK_PITCH) for k, net in enumerate(gate_nets)}
+        gate_tracks = [(net, snap(bar_y + k * TRACK_PITCH)) for k, net in enumerate(gate_nets)]
+        sd_y = first_of(sd_tracks)
+        gate_y = first_of(gate_tracks)
+        sd_reach = min([sd_y[net] for net in balanced if net in sd_y], default=None)
+        gate_reach = max([gate_y[net] for net in balanced if net in gate_y], default=None)
 
         x = 0.0
         for unit in units:
@@ -102,27 +108,28 @@ def draw_array(name: str, ports: list[str], device: str, w: float, l: float, row
             right = max(centres[-1] + HALF_CONT + R.m1_endcap, middle + 0.16)
             place.add("Metal1", (snap(left), bar_y - PAD_Y, snap(right), bar_y + PAD_Y), unit.gate)
             track_y = gate_y[unit.gate]
-            if track_y > bar_y:
-                place.add("Metal1", (middle - PAD_X, bar_y - PAD_Y, middle + PAD_X, track_y + PAD_Y), unit.gate)
+            reach = gate_reach if unit.gate in balanced else track_y
+            if reach > bar_y:
+                place.add("Metal1", (middle - PAD_X, bar_y - PAD_Y, middle + PAD_X, reach + PAD_Y), unit.gate)
             via(place, middle, track_y, unit.gate)
 
             # source and drain columns down to their tracks
             for k, cx in enumerate(columns(x, l, unit.fingers)):
                 net = unit.source if k % 2 == 0 else unit.drain
                 track_y = sd_y[net]
-                place.add("Metal1", (cx - HALF_CONT, track_y, cx + HALF_CONT, y), net)
-                place.add("Metal1", (cx - PAD_X, track_y - PAD_Y, cx + PAD_X, track_y + PAD_Y), net)
+                reach = sd_reach if net in balanced else track_y
+                place.add("Metal1", (cx - HALF_CONT, reach - PAD_Y, cx + HALF_CONT, y), net)
                 via(place, cx, track_y, net)
             x = snap(x + width + R.activ_space)
 
         right = snap(x - R.activ_space)
-        for net, track_y in [*sd_y.items(), *gate_y.items()]:
+        for net, track_y in [*sd_tracks, *gate_tracks]:
             tracks.append(Track(net, track_y, 0.0, right, index))
-        bottom = min(sd_y.values()) - PAD_Y
-        top = max(bar_y + BAR_POLY, max(gate_y.values()) + PAD_Y)
+        bottom = min(track_y for _, track_y in sd_tracks) - PAD_Y
+        top = max(bar_y + BAR_POLY, max(track_y for _, track_y in gate_tracks) + PAD_Y)
         extent.append((0.0, bottom, right, top))
         if index + 1 < len(rows):
-            next_sd = len(dict.fromkeys(n for u in rows[index + 1] for n in (u.source, u.drain)))
+            next_sd = len((order or track_order(rows[index + 1]))[0])
             y = snap_up(top + ROW_SPACE + SD_FIRST + (next_sd - 1) * TRACK_PITCH + PAD_Y)
 
     # a net on more than one track gets a Metal3 spine at the right; the rail instead meets the ring
@@ -163,6 +170,21 @@ def draw_array(name: str, ports: list[str], device: str, w: float, l: float, row
             use = {"VSS": "GROUND", "VDD": "POWER"}.get(track.net, "SIGNAL")
             place.pins.append(Pin(track.net, "Metal2", (track.x0, track.y - half_track, track.x1, track.y + half_track), use=use))
     return rings.finish(place, content, mos.polarity, ring)
+
+
+def track_order(units: list[Unit]) -> tuple[list[str], list[str]]:
+    """Source/drain and gate nets of a row, each once, in the order the units meet them."""
+    sd = list(dict.fromkeys(net for unit in units for net in (unit.source, unit.drain)))
+    return sd, list(dict.fromkeys(unit.gate for unit in units))
+
+
+def first_of(tracks: list[tuple[str, float]]) -> dict[str, float]:
+    """The track each net's stubs land on: the first of its name, which a shield of the same net
+    further out does not replace."""
+    found: dict[str, float] = {}
+    for net, y in tracks:
+        found.setdefault(net, y)
+    return found
 
 
 def via(place: Placement, x: float, y: float, net: str):
@@ -284,8 +306,11 @@ class Pair:
             seen[letter] += 1
         if self.dummies:
             row = with_dummies(row, rail, 0)
+
+        # A and B see the same neighbours and the same stub lengths, with rail shields outside them
+        order = (["S", rail, "DA", "DB", rail], [rail, "GA", "GB", rail])
         return draw_array(self.name, ["DA", "GA", "DB", "GB", "S", rail], self.dev, self.w, self.l, [row],
-                          self.ring, repr(self))
+                          self.ring, repr(self), order=order, balanced=("DA", "DB", "GA", "GB"))
 
 
 @dataclass

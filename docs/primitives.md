@@ -50,7 +50,13 @@ closed ring of the right kind encloses, with the words "guard ring".
 ## Pair
 
 Two devices A and B of `nf` fingers each on a common source. Common-centroid places the units
-ABBA (repeated), interdigitated places them ABAB.
+ABBA (repeated), interdigitated places them ABAB. The wiring of A and B is balanced as well as the
+devices. Below the row the tracks run S, VSS, DA, DB, VSS from the row down, and above it VSS, GA,
+GB, VSS from the gate bars up, so DA and DB (and GA and GB) each have a shield on one side and the
+other on the other. The stubs of both drains reach down to the farther drain track, and those of
+both gates up to the farther gate track, so they cross the same tracks over the same length. The
+row pair_drain_balance holds the two drain capacitances within 2% of each other, and
+pair_gate_balance the two gate capacitances.
 
 | Port | Function |
 |---|---|
@@ -97,6 +103,9 @@ sqrt(2) x 2.70 / sqrt(4) = 1.91 mV, and 7.63 mV in all. We keep the Pelgrom figu
 because it is what the comparator sizing will use, and note that the length term makes the
 simulated sigma read about 3% high at this length. With 40 samples the sigma itself has a 90%
 interval of about 19%, so the fixed seeds keep the row repeatable rather than the window being wide.
+The 40-sample run gives 7.72 mV, 4.5% above the Pelgrom figure. In a design run of the same bench on
+the layout before the tracks were balanced, 300 samples gave 7.63 mV on the extracted pair and
+8.07 mV on the schematic (`signoff sim ... pair_offset --samples 300`).
 
 ## Mirror
 
@@ -187,22 +196,29 @@ ring, and wiring is the extracted wiring capacitance.
 
 | Cell | Built with | Area (um2) | Wiring (fF) |
 |---|---|---|---|
-| pair | the example command | 79.21 | 18.81 |
-| pair_default | `prim pair` | 37.28 | 6.99 |
-| pair_pmos | `prim pair --dev sg13_hv_pmos` | 42.39 | 7.82 |
+| pair | the example command | 90.02 | 23.21 |
+| pair_default | `prim pair` | 49.07 | 11.74 |
+| pair_pmos | `prim pair --dev sg13_hv_pmos` | 54.84 | 12.83 |
 | mirror | `prim mirror` | 89.27 | 15.54 |
 | mirror_pmos | `prim mirror --dev sg13_hv_pmos` | 98.81 | 16.82 |
 | array | `prim array` | 58.80 | 13.70 |
 | array_2row | `prim array --pattern ABBA/BAAB --dummies` | 173.71 | 54.51 |
-| ring | `prim ring` | 21.72 | |
-| ring_ntap | `prim ring --kind ntap` | 34.11 | |
-| strap | `prim strap` | 20.40 | |
+| ring | `prim ring` | 21.72 | 0 |
+| ring_ntap | `prim ring --kind ntap` | 34.11 | 0.54 |
+| strap | `prim strap` | 20.40 | 10.60 |
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| pair_offset | offset sigma, 40 samples at tt (mV) | 5.91 to 8.87 | 7.73 | | |
+| pair_offset | offset sigma, 40 samples at tt (mV) | 5.91 to 8.87 | 7.72 | | |
+| pair_drain_balance | DA against DB (%) | at most 2 | 0.45 | 0.45 | 0.45 |
+| pair_gate_balance | GA against GB (%) | at most 2 | 0.50 | 0.50 | 0.50 |
 | mirror_ratio | ratio error, OUT at V(IN) (%) | -1 to 1 | 0.000 | 0.000 | 0.000 |
 | mirror_ratio_mid | ratio error, OUT at VDD/2 (%) | 1.5 to 14 | 6.33 | 3.70 | 10.29 |
+
+The pair_balance bench reads 7.25 fF on DA and 7.22 fF on DB, and 10.60 fF on GA and 10.55 fF on GB,
+at tt. Before the tracks were balanced the same extraction gave 5.98 fF of wiring on DA against
+3.94 fF on DB (a sum over the capacitors of `signoff extract`, read once while the layout was
+changed, not a committed check).
 
 All cells pass the kit's DRC deck and LEF, and the cells with transistors pass LVS. The bare rings
 and the strap have no transistors, and signoff's LVS refuses a schematic without a device, so
