@@ -228,33 +228,43 @@ def parse_pattern(pattern: str) -> list[str]:
 
 
 @dataclass
-class DeviceArray:
-    """Unit devices of nf fingers placed by a pattern; each letter is one device with its own D, G and S."""
+class MosPrimitive:
+    """The fields and checks that every primitive of transistors shares."""
 
     dev: str = fields.choice("sg13_hv_nmos", tuple(kit.DEVICES), "device")
     w: float = fields.length(1.0, 0.30, 10.0, "width of one finger")
     l: float = fields.length(0.45, 0.40, 10.0, "gate length")
     nf: int = fields.integer(2, 1, 16, "fingers of one unit")
-    pattern: str = "ABBA"
-    dummies: bool = fields.flag(False, "a dummy unit at each end of every row")
+    dummies: bool = fields.flag(False, "a dummy finger at each end of every row")
     ring: str = fields.choice("auto", RING_CHOICES, "guard ring; auto is ptap around NMOS, ntap around PMOS")
-    name: str = "array"
+    name: str = "primitive"
     kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
 
     def __post_init__(self):
         fields.check(self)
         rings.check_name(self.name)
+        self.polarity = kit.device(self.dev).polarity
+        self.rail = RAIL[self.polarity]
+        self.ring = resolve_ring(self.ring, self.polarity)
+
+
+@dataclass
+class DeviceArray(MosPrimitive):
+    """Unit devices of nf fingers placed by a pattern; each letter is one device with its own D, G and S."""
+
+    name: str = "array"
+    pattern: str = "ABBA"
+
+    def __post_init__(self):
+        super().__post_init__()
         check_sizes(self.dev, self.w, self.l, self.nf)
         self.rows = parse_pattern(self.pattern)
-        self.polarity = kit.device(self.dev).polarity
-        self.ring = resolve_ring(self.ring, self.polarity)
 
     def letters(self) -> list[str]:
         return sorted(set("".join(self.rows)))
 
     def place(self) -> Placement:
-        rail = RAIL[self.polarity]
-        ports = [f"{kind}{letter}" for letter in self.letters() for kind in "DGS"] + [rail]
+        ports = [f"{kind}{letter}" for letter in self.letters() for kind in "DGS"] + [self.rail]
         seen: dict[str, int] = {}
         rows = []
         for index, text in enumerate(self.rows):
@@ -262,33 +272,25 @@ class DeviceArray:
             for letter in text:
                 seen[letter] = seen.get(letter, 0) + 1
                 row.append(Unit(f"{letter}{seen[letter] - 1}", self.nf, f"G{letter}", f"D{letter}", f"S{letter}"))
-            rows.append(with_dummies(row, rail, 2 * index) if self.dummies else row)
+            rows.append(with_dummies(row, self.rail, 2 * index) if self.dummies else row)
         return draw_array(self.name, ports, self.dev, self.w, self.l, rows, self.ring, repr(self))
 
 
 @dataclass
-class Pair:
+class Pair(MosPrimitive):
     """Two matched devices A and B of nf fingers each on a common source, common-centroid or interdigitated."""
 
-    dev: str = fields.choice("sg13_hv_nmos", tuple(kit.DEVICES), "device")
     w: float = fields.length(1.0, 0.30, 5.0, "width of one finger")
-    l: float = fields.length(0.45, 0.40, 10.0, "gate length")
     nf: int = fields.integer(2, 1, 16, "fingers of each device")
-    style: str = fields.choice("common_centroid", ("common_centroid", "interdigitated"), "placement of the units")
-    dummies: bool = fields.flag(False, "a dummy finger at each end of the row")
-    ring: str = fields.choice("auto", RING_CHOICES, "guard ring; auto is ptap around NMOS, ntap around PMOS")
     name: str = "pair"
-    kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
+    style: str = fields.choice("common_centroid", ("common_centroid", "interdigitated"), "placement of the units")
 
     def __post_init__(self):
-        fields.check(self)
-        rings.check_name(self.name)
+        super().__post_init__()
         self.unit = 2 if self.nf % 2 == 0 and (self.style == "interdigitated" or self.nf % 4 == 0) else 1
         check_sizes(self.dev, self.w, self.l, self.unit)
         if self.style == "common_centroid" and self.nf % 2:
             raise ValueError(f"nf = {self.nf}: a common-centroid pair needs an even number of fingers")
-        self.polarity = kit.device(self.dev).polarity
-        self.ring = resolve_ring(self.ring, self.polarity)
 
     @property
     def pattern(self) -> str:
@@ -298,7 +300,7 @@ class Pair:
         return "ABBA" * (units // 2)
 
     def place(self) -> Placement:
-        rail = RAIL[self.polarity]
+        rail = self.rail
         seen = {"A": 0, "B": 0}
         row = []
         for letter in self.pattern:
@@ -314,32 +316,24 @@ class Pair:
 
 
 @dataclass
-class Mirror:
+class Mirror(MosPrimitive):
     """A current mirror: a diode-connected reference of nf fingers and ratio equal units on the output."""
 
-    dev: str = fields.choice("sg13_hv_nmos", tuple(kit.DEVICES), "device")
-    w: float = fields.length(1.0, 0.30, 10.0, "width of one finger")
     l: float = fields.length(1.0, 0.40, 10.0, "gate length")
     nf: int = fields.integer(2, 1, 8, "fingers of the reference, and of each output unit")
-    ratio: int = fields.integer(4, 1, 8, "output current over reference current")
-    dummies: bool = fields.flag(False, "a dummy finger at each end of the row")
-    ring: str = fields.choice("auto", RING_CHOICES, "guard ring; auto is ptap around NMOS, ntap around PMOS")
     name: str = "mirror"
-    kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
+    ratio: int = fields.integer(4, 1, 8, "output current over reference current")
 
     def __post_init__(self):
-        fields.check(self)
-        rings.check_name(self.name)
+        super().__post_init__()
         check_sizes(self.dev, self.w, self.l, self.nf)
-        self.polarity = kit.device(self.dev).polarity
-        self.ring = resolve_ring(self.ring, self.polarity)
 
     @property
     def pattern(self) -> str:
         return "O" * (self.ratio // 2) + "R" + "O" * (self.ratio - self.ratio // 2)
 
     def place(self) -> Placement:
-        rail = RAIL[self.polarity]
+        rail = self.rail
         row = []
         outputs = 0
         for letter in self.pattern:
