@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from ebecell import units
 from ebecell.units import format_length, length_um, parse
 
 
@@ -47,3 +48,16 @@ def test_pcell_strings(um, text):
 def test_pcell_strings_refuse_off_grid_and_garbage(um):
     with pytest.raises(ValueError):
         format_length(um)
+
+
+@pytest.mark.parametrize("value, exponent, expected", [
+    ("20f", -15, 20.0), (20, -15, 20.0), ("0.02p", -15, 20.0), ("20m", 0, 0.02), ("0.02", 0, 0.02), (3, 0, 3.0),
+])
+def test_value_in_a_unit(value, exponent, expected):
+    assert units.value_in(value, exponent) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value", ["20mm", "20 fF", "", "f", None, float("inf")])
+def test_value_in_a_unit_refuses_garbled_values(value):
+    with pytest.raises(ValueError):
+        units.value_in(value, -15)

@@ -14,6 +14,18 @@ def length(default: float, lo: float | None = None, hi: float | None = None, doc
     return field(default=default, metadata={"kind": "length", "unit": "um", "lo": lo, "hi": hi, "doc": doc})
 
 
+# unit-carrying kinds besides length: their unit and its power of ten in SI
+QUANTITIES = {"voltage": ("V", 0), "capacitance": ("fF", -15)}
+
+
+def voltage(default: float, lo: float | None = None, hi: float | None = None, doc: str = ""):
+    return field(default=default, metadata={"kind": "voltage", "unit": "V", "lo": lo, "hi": hi, "doc": doc})
+
+
+def capacitance(default: float, lo: float | None = None, hi: float | None = None, doc: str = ""):
+    return field(default=default, metadata={"kind": "capacitance", "unit": "fF", "lo": lo, "hi": hi, "doc": doc})
+
+
 def integer(default: int, lo: int | None = None, hi: int | None = None, doc: str = ""):
     return field(default=default, metadata={"kind": "integer", "unit": "", "lo": lo, "hi": hi, "doc": doc})
 
@@ -80,7 +92,12 @@ def convert(item: Field, value):
         return value
 
     try:
-        number = units.length_um(value) if kind == "length" else whole_number(value)
+        if kind == "length":
+            number = units.length_um(value)
+        elif kind in QUANTITIES:
+            number = units.value_in(value, QUANTITIES[kind][1])
+        else:
+            number = whole_number(value)
     except ValueError as error:
         raise ValueError(f"{item.name}: {error}") from None
     unit = f" {meta['unit']}" if meta["unit"] else ""

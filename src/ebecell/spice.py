@@ -1,4 +1,4 @@
-"""SPICE view: one subcircuit with an X line per kit transistor."""
+"""SPICE view: one subcircuit with an X line per kit transistor or resistor."""
 
 from __future__ import annotations
 
@@ -6,6 +6,11 @@ from .placement import Placement
 
 TERMINALS = ("d", "g", "s", "b")
 PARAMETERS = ("w", "l", "ng")
+
+# kit resistors take their two ends and the substrate, and b is the count of bends
+RESISTORS = ("rppd", "rhigh", "rsil")
+RESISTOR_TERMINALS = ("plus", "minus", "b")
+RESISTOR_PARAMETERS = ("w", "l", "b")
 
 
 def instance_name(name: str) -> str:
@@ -38,12 +43,13 @@ def subcircuit(placement: Placement) -> list[str]:
         if device.model is None:
             continue
         name = unique(instance_name(device.name))
-        missing = [key for key in TERMINALS if key not in device.nets]
-        missing += [key for key in PARAMETERS if key not in device.params]
+        terminals, parameters = (RESISTOR_TERMINALS, RESISTOR_PARAMETERS) if device.model in RESISTORS else (TERMINALS, PARAMETERS)
+        missing = [key for key in terminals if key not in device.nets]
+        missing += [key for key in parameters if key not in device.params]
         if missing:
             raise ValueError(f"device {device.name} of {placement.name} lacks {', '.join(missing)}")
-        nets = [device.nets[key] for key in TERMINALS]
-        values = [f"{key}={device.params[key]}" for key in PARAMETERS]
+        nets = [device.nets[key] for key in terminals]
+        values = [f"{key}={device.params[key]}" for key in parameters]
         lines.append(" ".join([name, *nets, device.model, *values]))
     for instance in placement.instances:
         name = unique(instance_name(instance.name))

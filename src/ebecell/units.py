@@ -50,6 +50,13 @@ def length_um(value) -> float:
     return _finite(mantissa if power is None else mantissa.scaleb(power + 6), value)
 
 
+def value_in(value, exponent: int) -> float:
+    """A value in the unit 10**exponent of its SI unit; a plain number is already in that unit,
+    so value_in("20f", -15) and value_in(20, -15) are both 20 (fF)."""
+    mantissa, power = _split(value)
+    return _finite(mantissa if power is None else mantissa.scaleb(power - exponent), value)
+
+
 def format_length(um) -> str:
     """The PCell form of a length on the 5 nm grid: 0.45 is "0.45u", 1 is "1.0u"."""
     value = length_um(um)
