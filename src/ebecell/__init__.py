@@ -24,6 +24,10 @@ def __getattr__(name):
         from . import tcam
 
         return getattr(tcam, name)
+    if name in ("MatchLineSA", "VrefGenerator"):
+        from . import sense
+
+        return getattr(sense, name)
     if name in PRIMITIVES:
         from . import prim
 

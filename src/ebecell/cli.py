@@ -23,6 +23,15 @@ def tcam_tile():
     return TcamTile
 
 
+def sense(name):
+    def load():
+        from . import sense as blocks
+
+        return getattr(blocks, name)
+
+    return load
+
+
 def primitive(name):
     def load():
         from . import prim
@@ -37,6 +46,8 @@ def primitive(name):
 BLOCKS = {
     "cell": (tcam_cell, "one ternary CAM cell (TcamCell)"),
     "tile": (tcam_tile, "a small array of ternary CAM cells (TcamTile)"),
+    "mlsa": (sense("MatchLineSA"), "the match-line sense amplifier, sized for an offset target (MatchLineSA)"),
+    "vref": (sense("VrefGenerator"), "the VREF generator, a step below VDD, switched by EN (VrefGenerator)"),
 }
 
 PRIMITIVES = {
@@ -121,10 +132,13 @@ def generate(block, values: dict, outdir: Path) -> int:
     except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         return fail(error)
     devices = [device for cell in [placement, *flat(placement)] for device in cell.devices]
-    transistors = sum(device.model is not None for device in devices)
-    taps = len(devices) - transistors
-    counts = f"{transistors} transistors" + (f", {taps} taps" if taps else "")
+    transistors = sum(device.model in kit.DEVICES for device in devices)
+    resistors = sum(device.model is not None and device.model not in kit.DEVICES for device in devices)
+    taps = len(devices) - transistors - resistors
+    counts = f"{transistors} transistors" + (f", {resistors} resistors" if resistors else "") + (f", {taps} taps" if taps else "")
     print(f"{placement.name}: {counts}, {placement.area_um2():.2f} um2 boundary, written to {outdir}")
+    if hasattr(obj, "report"):
+        print(f"{placement.name}: {obj.report()}")
     return 0
 
 

@@ -1,0 +1,109 @@
+"""The match-line sense amplifier: a clocked latch comparator with the word's own reference node."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .. import fields, kit
+from ..draw import snap_up
+from ..placement import Placement
+from ..prim import DeviceArray, Pair
+from ..prim.compose import Part, compose
+from ..prim.ring import check_name
+from . import sizing
+
+PORTS = ["ML", "VREF", "CH", "SE", "MATCH", "VDD", "VSS"]
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+
+# Gate capacitance of sg13_hv_nmos at 3.2 V in strong inversion, 18.96 fF for 4 um2 at tt
+# (scratch AC run, see docs/mlsa.md); the reference capacitor is sized with it.
+CAP_PER_UM2 = 4.74
+CAP_L = 2.0
+# The capacitor differs from c_ref by this much so that the two inputs of the extracted default build
+# balance at tt (the offset bench then reads 0.4 mV). The trim follows the wiring, so it is set again
+# whenever the floorplan changes.
+REF_TRIM = -0.7
+LOGIC_W = 2.0
+LOGIC_L = 0.45
+
+
+@dataclass
+class MatchLineSA:
+    """Comparator of ML against the word's reference node REF, fired by SE, with its result held on MATCH.
+
+    REF is charged to VREF through a PMOS on CH, the same kind of switch that precharges the line, and
+    carries c_ref of gate capacitance so that both inputs give up the same share of their charge at SE."""
+
+    offset_target: float = fields.voltage(0.02, 0.008, 0.04, "3-sigma input-referred offset of the comparator")
+    w_in: float = fields.length(0.0, 0.0, 5.0, "finger width of the input devices; 0 lets the sizing choose")
+    c_ref: float = fields.capacitance(20.0, 12.0, 200.0, "capacitance of the last segment, its precharge device excluded")
+    w_switch: float = fields.length(2.0, 0.6, 10.0, "width of the reference switch, in two fingers")
+    name: str = "mlsa"
+    kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
+
+    def __post_init__(self):
+        fields.check(self)
+        check_name(self.name)
+        if 0 < self.w_in < sizing.FINGER_MIN - fields.SLACK:
+            raise ValueError(f"w_in = {self.w_in:g} um is below the {sizing.FINGER_MIN:g} um finger minimum, "
+                             f"allowed 0 or {sizing.FINGER_MIN:g} to 5 um")
+        if (self.w_switch / 2) < sizing.FINGER_MIN - fields.SLACK or not kit.on_grid(self.w_switch / 2):
+            raise ValueError(f"w_switch = {self.w_switch:g} um does not split into two fingers on the grid")
+        self.sizes = sizing.size(self.offset_target, self.w_in)
+
+    def report(self) -> str:
+        return self.sizes.report()
+
+    def parts(self) -> list[Part]:
+        s = self.sizes
+        n = self.name
+        pair = Pair(dev=NMOS, w=s.pair_w, l=s.pair_l, nf=s.pair_nf, dummies=True, name=f"{n}_pair").place()
+        tail = DeviceArray(dev=NMOS, w=s.tail_w, l=s.tail_l, nf=s.tail_nf, pattern="A" * s.tail_units, dummies=True,
+                           name=f"{n}_tail").place()
+        latch = DeviceArray(dev=NMOS, w=s.latch_w, l=s.latch_l, nf=s.latch_nf, pattern="ABBA", dummies=True,
+                            name=f"{n}_latchn").place()
+        cap_w = (self.c_ref + REF_TRIM) / CAP_PER_UM2 / CAP_L
+        cap_nf = max(1, math.ceil(cap_w / sizing.FINGER_MAX))
+        cap = DeviceArray(dev=NMOS, w=max(sizing.FINGER_MIN, snap_up(cap_w / cap_nf)), l=CAP_L, nf=cap_nf,
+                          pattern="A", name=f"{n}_cref").place()
+        latch_p = DeviceArray(dev=PMOS, w=s.latch_p_w, l=s.latch_p_l, nf=s.latch_p_nf, pattern="AB", dummies=True,
+                              name=f"{n}_latchp").place()
+        reset = DeviceArray(dev=PMOS, w=LOGIC_W, l=LOGIC_L, nf=1, pattern="ABCD", dummies=True,
+                            name=f"{n}_reset").place()
+        switch = DeviceArray(dev=PMOS, w=self.w_switch / 2, l=LOGIC_L, nf=2, pattern="A", dummies=True,
+                             name=f"{n}_switch").place()
+        buffer_n, buffer_p, latch_n, latch_p2 = (
+            DeviceArray(dev=dev, w=LOGIC_W, l=LOGIC_L, nf=1 if dev == NMOS else 2, pattern=pattern, dummies=True,
+                        name=f"{n}_{part}").place()
+            for dev, pattern, part in ((NMOS, "AB", "bufn"), (PMOS, "AB", "bufp"), (NMOS, "ABCDE", "holdn"),
+                                       (PMOS, "ABCDE", "holdp")))
+
+        def devices(*triples, rail):
+            nets = {rail: rail}
+            for letter, (drain, gate, source) in zip("ABCDE", triples):
+                nets.update({f"D{letter}": drain, f"G{letter}": gate, f"S{letter}": source})
+            return nets
+
+        # One column, ordered so that REF, T and the X and OUT nodes stay short: the reference on the
+        # pair's one side, the latch on its other, then the buffers and the NOR latch that holds MATCH.
+        return [
+            Part("XSWITCH", switch, devices(("REF", "CH", "VREF"), rail="VDD")),
+            Part("XCREF", cap, devices(("VSS", "REF", "VSS"), rail="VSS")),
+            Part("XPAIR", pair, {"DA": "X1", "GA": "ML", "DB": "X2", "GB": "REF", "S": "T", "VSS": "VSS"}),
+            Part("XTAIL", tail, devices(("T", "SE", "VSS"), rail="VSS")),
+            Part("XLATCHN", latch, devices(("OUTN", "OUTP", "X1"), ("OUTP", "OUTN", "X2"), rail="VSS")),
+            Part("XRESET", reset, devices(("OUTN", "SE", "VDD"), ("OUTP", "SE", "VDD"), ("X1", "SE", "VDD"),
+                                          ("X2", "SE", "VDD"), rail="VDD")),
+            Part("XLATCHP", latch_p, devices(("OUTN", "OUTP", "VDD"), ("OUTP", "OUTN", "VDD"), rail="VDD")),
+            Part("XBUFN", buffer_n, devices(("SN", "OUTN", "VSS"), ("SP", "OUTP", "VSS"), rail="VSS")),
+            Part("XBUFP", buffer_p, devices(("SN", "OUTN", "VDD"), ("SP", "OUTP", "VDD"), rail="VDD")),
+            Part("XHOLDN", latch_n, devices(("Q", "SP", "VSS"), ("Q", "QB", "VSS"), ("QB", "SN", "VSS"),
+                                            ("QB", "Q", "VSS"), ("MATCH", "QB", "VSS"), rail="VSS")),
+            Part("XHOLDP", latch_p2, devices(("NA", "SP", "VDD"), ("Q", "QB", "NA"), ("NB", "SN", "VDD"),
+                                             ("QB", "Q", "NB"), ("MATCH", "QB", "VDD"), rail="VDD")),
+        ]
+
+    def place(self) -> Placement:
+        return compose(self.name, PORTS, self.parts(), comment=repr(self),
+                       labels=("REF", "OUTN", "OUTP", "QB"))

@@ -1,0 +1,173 @@
+import math
+
+import pytest
+
+from conftest import snapshot
+from ebecell import MatchLineSA, cli
+from ebecell.prim import DeviceArray
+from ebecell.prim.compose import Part, compose
+from ebecell.sense import sizing
+from ebecell.spice import write_spice
+
+
+# offset target, a case just past each end, and garbled or missing values
+
+@pytest.mark.parametrize("target", [0.008, 0.02, 0.04, "8m", "20m", "40m", "0.02"])
+def test_targets_in_range_are_met(target):
+    sizes = MatchLineSA(offset_target=target).sizes
+    assert 3 * sizes.sigma_mv <= (1 - sizing.RESERVE) * sizes.target_mv + 1e-9
+
+
+@pytest.mark.parametrize("target", [0.00795, 0.04005, "7.95m", "40.05m", 0, -0.02, "-20m"])
+def test_targets_out_of_range_fail(target):
+    with pytest.raises(ValueError, match="offset_target .* out of range, allowed 0.008 to 0.04 V"):
+        MatchLineSA(offset_target=target)
+
+
+@pytest.mark.parametrize("target", ["20mm", "20 mV", "", "m", None, float("nan")])
+def test_garbled_targets_fail(target):
+    with pytest.raises(ValueError, match="offset_target"):
+        MatchLineSA(offset_target=target)
+
+
+def test_half_the_target_takes_four_times_the_pair():
+    coarse = sizing.size(0.02)
+    fine = sizing.size(0.01)
+    assert 3.5 < fine.pair_area / coarse.pair_area < 4.5
+    assert 3.5 < fine.latch_area / coarse.latch_area < 4.5
+
+
+def test_smaller_target_never_gives_a_smaller_pair():
+    areas = [sizing.size(target / 1000).pair_area for target in range(8, 41)]
+    assert areas == sorted(areas, reverse=True)
+
+
+def test_hand_figure_of_a_pair():
+    # four fingers of 1 um at 1 um a device: threshold 1.03 * 7.3 / 2, factor 9.07 * 0.5 / 2, and length
+    # and width 15.6 and 3.21 times 0.3 % over the root of the four fingers, times the root of 2 for the pair
+    terms = [1.03 * 7.3 / 2, 9.07 * 0.5 / 2, 15.6 * 0.3 / 2, 3.21 * 0.3 / 2]
+    expected = math.sqrt(2) * math.sqrt(sum(term * term for term in terms))
+    assert sizing.pair_sigma("n", sizing.PAIR, 1.0, 4, 1.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_each_sigma_term_is_counted_once():
+    # unequal terms in both orders: the threshold term alone, then the length term alone
+    only_threshold = sizing.Sensitivity(threshold=1.0, factor=0.0, length=0.0, width=0.0)
+    only_length = sizing.Sensitivity(threshold=0.0, factor=0.0, length=1.0, width=0.0)
+    assert sizing.device_sigma("n", only_threshold, 1.0, 4, 1.0) == pytest.approx(7.3 / 2)
+    assert sizing.device_sigma("n", only_length, 1.0, 4, 1.0) == pytest.approx(0.3 / 2)
+
+
+def test_input_finger_width_is_taken_as_given():
+    sizes = MatchLineSA(w_in=2.0).sizes
+    assert sizes.pair_w == 2.0
+    assert sizes.pair_nf % 4 == 0
+
+
+@pytest.mark.parametrize("w_in", [0.295, 5.005, -1])
+def test_input_finger_out_of_range_fails(w_in):
+    with pytest.raises(ValueError, match="w_in"):
+        MatchLineSA(w_in=w_in)
+
+
+@pytest.mark.parametrize("field, low, high", [("c_ref", 12.0, 200.0), ("w_switch", 0.6, 10.0)])
+def test_other_ranges_on_both_sides(field, low, high):
+    MatchLineSA(**{field: low})
+    MatchLineSA(**{field: high})
+    for value in (low - 0.01, high + 0.01):
+        with pytest.raises(ValueError, match=field):
+            MatchLineSA(**{field: value})
+
+
+def test_report_names_sizes_and_sigmas():
+    text = MatchLineSA().report()
+    assert "input pair" in text and "latch NMOS" in text and "predicted" in text
+
+
+# placement and netlist
+
+def test_ports_and_devices():
+    placement = MatchLineSA().place()
+    assert placement.ports == ["ML", "VREF", "CH", "SE", "MATCH", "VDD", "VSS"]
+    text = write_spice(placement)
+    assert ".subckt mlsa ML VREF CH SE MATCH VDD VSS" in text
+    assert "XPAIR X1 ML X2 REF T VSS mlsa_pair" in text
+
+
+def test_every_part_has_a_ring_of_its_kind():
+    for instance in MatchLineSA().place().instances:
+        kinds = {device.model for device in instance.placement.devices if device.model}
+        rings = {pin.name for pin in instance.placement.pins if pin.layer == "Metal1"}
+        assert rings == ({"VSS"} if kinds == {"sg13_hv_nmos"} else {"VDD"}), instance.name
+
+
+def test_input_pair_is_matched():
+    text = write_spice(MatchLineSA().place())
+    pair = text[text.index(".subckt mlsa_pair"):text.index(".ends mlsa_pair")]
+    line_side = [line.split()[5:] for line in pair.splitlines() if line.startswith("XA")]
+    reference_side = [line.split()[5:] for line in pair.splitlines() if line.startswith("XB")]
+    assert line_side == reference_side and len(line_side) == 2
+
+
+# command
+
+def test_command_prints_sizes(tmp_path, capsys):
+    assert cli.main(["mlsa", "--offset-target", "20m", "-o", str(tmp_path / "mlsa")]) == 0
+    out = capsys.readouterr().out
+    assert "predicted" in out and "sigma" in out
+    assert sorted(path.name for path in (tmp_path / "mlsa").iterdir()) == ["mlsa.gds", "mlsa.lef", "mlsa.spice"]
+
+
+@pytest.mark.parametrize("argv", [
+    ["mlsa", "--offset-target", "7.9m"],
+    ["mlsa", "--offset-target", "41m"],
+    ["mlsa", "--offset-target", "0"],
+    ["mlsa", "--offset-target=-20m"],
+    ["mlsa", "--offset-target", "20mm"],
+    ["mlsa", "--offset-target"],
+])
+def test_bad_target_writes_nothing(tmp_path, capsys, argv):
+    (tmp_path / "keep").write_text("kept")
+    before = snapshot(tmp_path)
+    assert cli.main([*argv, "-o", str(tmp_path / "out")]) in (1, 2)
+    error = capsys.readouterr().err
+    assert error.startswith("ebecell: error:") and error.count("\n") == 1
+    assert snapshot(tmp_path) == before
+
+
+# composition
+
+def small(name, pattern="AB"):
+    return DeviceArray(pattern=pattern, name=name).place()
+
+
+def test_compose_joins_each_net_by_one_line():
+    block = compose("twin", ["A", "B", "VSS"], [
+        Part("X1", small("one"), {"DA": "A", "GA": "B", "SA": "VSS", "DB": "B", "GB": "A", "SB": "VSS", "VSS": "VSS"}),
+        Part("X2", small("two"), {"DA": "B", "GA": "A", "SA": "VSS", "DB": "A", "GB": "B", "SB": "VSS", "VSS": "VSS"}),
+    ])
+    lines = {pin.name for pin in block.pins if pin.layer == "Metal3"}
+    assert lines == {"A", "B", "VSS"}
+    assert block.boundary[:2] == (0.0, 0.0)
+
+
+def test_compose_refuses_a_port_that_reaches_no_part():
+    with pytest.raises(ValueError, match="port C reaches no part"):
+        compose("lone", ["A", "C"], [Part("X1", small("one", "A"), {"DA": "A", "GA": "A", "SA": "A", "VSS": "A"})])
+
+
+def test_compose_refuses_two_parts_of_one_name():
+    part = Part("X1", small("one", "A"), {"DA": "A", "GA": "A", "SA": "A", "VSS": "A"})
+    with pytest.raises(ValueError, match="share a name"):
+        compose("twice", ["A"], [part, part])
+
+
+def test_compose_refuses_nets_that_do_not_fit():
+    # a one-unit array is too narrow for the lines of six nets that all span it
+    nets = {"DA": "N1", "GA": "N2", "SA": "N3", "VSS": "VSS"}
+    parts = [Part(f"X{k}", small(f"unit{k}", "A"), {port: f"{net}_{k % 2}" if port != "VSS" else net
+                                                      for port, net in nets.items()}) for k in range(4)]
+    parts.append(Part("XWIDE", small("wide", "ABCDEFGH"), {
+        **{f"{kind}{letter}": "VSS" for kind in "DGS" for letter in "ABCDEFGH"}, "VSS": "VSS"}))
+    with pytest.raises(ValueError, match="no room for a line"):
+        compose("crowded", ["VSS"], parts)
