@@ -2,9 +2,9 @@
 PYTHON ?= .venv/bin/python
 # views are built from this folder's sources, never from an installed copy, so that a patched copy builds its own
 EBECELL ?= PYTHONPATH=src python3 -m ebecell
-CONFIGS ?= tcam16x16 primitives
+CONFIGS ?= tcam16x16 primitives mlsa
 
-.PHONY: venv build tcam prim rings nets views test signoff clean
+.PHONY: venv build tcam prim mlsa rings nets views test signoff clean
 
 venv: .venv/installed
 
@@ -13,7 +13,7 @@ venv: .venv/installed
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-build: tcam prim
+build: tcam prim mlsa
 
 tcam:
 	$(EBECELL) cell -o build/tcam_cell
@@ -34,8 +34,14 @@ prim:
 	$(EBECELL) prim ring --kind ntap --name ring_ntap -o build/ring_ntap
 	$(EBECELL) prim strap -o build/strap
 
-# the guard-ring rule on every primitive that carries transistors
-RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row
+# the sense amplifier at its default 20 mV target and at 10 mV, and the VREF generator
+mlsa:
+	$(EBECELL) mlsa -o build/mlsa
+	$(EBECELL) mlsa --offset-target 10m --name mlsa_10m -o build/mlsa_10m
+	$(EBECELL) vref -o build/vref
+
+# the guard-ring rule on every cell that carries transistors
+RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m vref
 rings:
 	@status=0; for cell in $(RINGED); do printf "%s: " $$cell; klayout -b -r rules/guard_ring.py -rd gds=build/$$cell/$$cell.gds || status=1; done; exit $$status
 
