@@ -14,7 +14,8 @@ into the macro description (docs/tcam16x16.md). Most of them belong to parts tha
 and those rows say so and name the item of signoff/pending that keeps them open.
 
 Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-23, which ran
-``make test``, ``signoff run signoff/tcam16x16.toml`` and ``signoff run signoff/primitives.toml``).
+``make test`` and ``signoff run`` on signoff/tcam16x16.toml, signoff/primitives.toml and
+signoff/mlsa.toml).
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +48,10 @@ Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-2
      - medium
      - low-swing sensing, VREF a fixed step below precharge, decoupled and clear of kickback; the
        patch ratio taken from a sweep and confirmed
-     - sense_decision and the sa_input_mismatch fault
-     - not built yet (``plan:mlsa``, ``plan:fault_sa_input_mismatch``)
+     - mlsa_decision and the sa_input_mismatch fault of signoff/mlsa.toml; sense_decision of the macro
+     - VREF is VDD/33 below VDD (90.8 to 110.4 mV over the corners); the patch (line-side input device
+       twice as wide) gives one wrong answer at every corner and is caught by mlsa_decision; the
+       macro's row is not built (``plan:fault_sa_input_mismatch``)
    * - O4
      - The energy window misses the recharge. One precharge and one evaluation from the operating
        point start with full segments, so the refill (about 40 fJ a bit) is never counted.
@@ -75,8 +78,10 @@ Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-2
        was not even monotonic (2 to 8 times flipped a 100 mV difference, 16 to 64 times did not).
      - medium
      - as O3; the patch names its device and takes its ratio from a sweep
-     - the sa_input_mismatch fault
-     - not built yet (``plan:fault_sa_input_mismatch``)
+     - the sa_input_mismatch fault of signoff/mlsa.toml
+     - the schematic sweep was again not monotonic across corners (at a ratio of 2 the offset passed
+       +100 mV at ff_cold and -65 mV at ss_hot); the extracted patch reads the single-mismatch line as
+       a match at every corner; the macro's row is not built (``plan:fault_sa_input_mismatch``)
    * - L3
      - A word mixing X with 0 or 1 passes through QA = QB = 1. Rewriting bit 0 from 0 to 1 while
        bit 15 becomes X sets QA while QB is still 1 and shorts SH to SL.
@@ -163,19 +168,23 @@ Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-2
      - high
      - a reference node per word with the last segment's capacitance, charged to VREF in precharge
        and isolated by the same switch; the decision deck prints both excursions at SE
-     - sense_decision, sense_corners and the word's decision bench
-     - not built yet (``plan:mlsa``, ``tcam16x16:spec:sense_decision``)
+     - mlsa_decision with its printed excursions (mlsa_line_kick, mlsa_ref_kick); the word's decision
+       bench, sense_decision and sense_corners
+     - the reference node is built and the decisions hold at every corner and in 40 samples; the fall
+       at SE is 0.4 to 0.8 V, not 0.3 to 0.6, because the pair sized for 20 mV has about 47 fF of gate
+       a side, and the offset moves about 11 mV a fF between the two inputs, so the word must give REF
+       a copy of its last segment (``plan:reference_match``)
    * - D2
      - The input pair alone uses up the 20 mV target, and no check measures offset. 2 um2 a device
        gives 21 mV at 3 sigma, and minimum latch devices add 7 to 13 mV sigma at the input.
      - high
      - the 3-sigma target split between pair and latch; an offset bench by trim search in each of
        40 samples, held by a row of our own
-     - the sense amplifier's offset row; the primitives' pair_offset row holds the kit's mismatch
-       against a Pelgrom hand figure on the example pair
-     - pair_offset 7.72 mV sigma against 7.39 mV by hand (limit 5.91 to 8.87); the kit's 3 nm
-       length draw adds about 1.9 mV at l = 0.45 um, which the architecture does not count; the
-       sense amplifier is not built yet (``plan:mlsa``, ``plan:pelgrom_coefficient``)
+     - mlsa_offset and mlsa_offset_prediction of signoff/mlsa.toml, the avt_* rows of the Pelgrom
+       bench; the primitives' pair_offset row
+     - mlsa_offset -15.6 to +16.9 mV (mean and 3 sigma of 40 samples, limit 20 mV); sigma 5.41 mV
+       against 5.99 mV predicted by the sizing; measured A_VT 7.3 and 4.8 mV um against the kit's 7
+       and 4.5; pair_offset 7.72 mV sigma against 7.39 mV by hand
    * - D3
      - No check with mismatch sees the precharge residue. At ss_hot an 8 ns cycle leaves about 2.5 ns
        of CH low, and the last segment stays about 70 mV low after a mismatch, more than the step
@@ -183,8 +192,9 @@ Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-2
      - high
      - a minimum CH-low time in the datasheet; the decision deck starts with the segments
        discharged and CH low for exactly that time; a margin row above the measured offset
-     - the word's decision bench
-     - not built yet (``plan:decision_from_search``)
+     - mlsa_decision with a hand-set residue of a tenth of the step; the word's decision bench
+     - the comparator reads a matching line a tenth of the step low correctly at every corner and in
+       40 samples; the word that makes the residue is not built (``plan:decision_from_search``)
    * - D4
      - The delay estimate stops at the last segment, while the row is measured at MATCH; with the
        detector, margin, SE tree, comparator, hold latch, MATCH driver, CH buffer and column drivers
@@ -192,16 +202,20 @@ Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-2
      - high
      - a CH-to-MATCH budget at ss_hot stage by stage; the first word measured before the array is
        assembled
-     - the word's delay bench and search_delay
-     - not built yet (``tcam16x16:spec:search_delay``)
+     - mlsa_resolve for the comparator, hold latch and MATCH driver; the word's delay bench and
+       search_delay
+     - SE to MATCH is 2.47 ns at ss_hot against the 0.8 ns we allow it (``mlsa:spec:mlsa_resolve``);
+       the word is not built (``tcam16x16:spec:search_delay``)
    * - D5
      - The CI budget was not redone after the second review: 96 short runs, 83 decision runs of
        about 3 minutes each, and a pattern of 16 to 48 minutes.
      - medium
      - VREF and the word's reference settle within the precharge phase by design; the budget
        rebuilt from timed runs; solver options chosen by a timed comparison
-     - the timed CI budget in docs/tcam16x16.md
-     - not built yet (``plan:tcam16x16_layout``)
+     - vref_settle of signoff/mlsa.toml for VREF; the timed CI budget in docs/tcam16x16.md
+     - VREF is back within 11.5 mV after a 2 ns precharge into 16 references 100 mV low (limit 15);
+       with the charge that REF actually loses in a search it droops much further
+       (``plan:vref_recharge``); the budget is not rebuilt yet (``plan:tcam16x16_layout``)
    * - M1
      - write_settle must compare the final latch levels with the written value, since a write that
        never flipped the latch settles at once to its old level.
@@ -250,8 +264,9 @@ Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-2
      - high
      - CH rises no sooner than a wake-up time after EN, set by a bench from settled standby at
        every corner
-     - the wake-up bench
-     - not built yet (``plan:wake_time``)
+     - vref_wake of signoff/mlsa.toml; the word's first-search bench
+     - VREF reaches 5 mV of its level 509 to 556 ns after EN rises (limit 700 ns); the first-search
+       bench is not built (``plan:wake_time``)
    * - C4
      - Standby with CH high floats the match lines. The first segments of matching words drift to
        mid-rail over milliseconds (about 0.5 V a millisecond for 10 pA on 20 fF), and their inverters

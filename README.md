@@ -11,7 +11,8 @@ SL, pass devices NA and NB onto the compare node CO, a two-device hold stack and
 match-line pull-down MS, 17 transistors in all. Its datasheet is [docs/tcam_cell.md](docs/tcam_cell.md).
 The analog primitives (a device array by pattern, a matched pair, a current mirror, ptap and ntap
 guard rings and a shielded match-line strap) are in [docs/primitives.md](docs/primitives.md). The
-tcam16x16 macro and its sense amplifier are not built yet. What is still open is listed in
+match-line sense amplifier, sized for an offset target, and the VREF generator are in
+[docs/mlsa.md](docs/mlsa.md). The tcam16x16 macro is not built yet. What is still open is listed in
 [signoff/pending](signoff/pending).
 
 ## Set-up
@@ -19,7 +20,7 @@ tcam16x16 macro and its sense amplifier are not built yet. What is still open is
 Two commands, from the top of a clone with the shared lock in `../shared`:
 
 ```sh
-make signoff      # builds every view into build/, runs our own layout checks and signs off both configurations
+make signoff      # builds every view into build/, runs our own layout checks and signs off every configuration
 make test         # makes .venv, installs ebecell with pytest, and runs the tests
 ```
 
@@ -42,6 +43,8 @@ ebecell cell -o build/wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
 ebecell tile -o build/tile --rows 2 --cols 2          # cells stepped as in the array
 ebecell prim pair --dev sg13_hv_nmos --w 1.0 --l 0.45 --nf 4 --dummies --ring ptap -o build/pair
 ebecell prim mirror --dev sg13_hv_pmos --ratio 2 -o build/mirror
+ebecell mlsa --offset-target 20m -o build/mlsa       # prints the chosen sizes and predicted sigmas
+ebecell vref -o build/vref
 ```
 
 Lengths take SPICE values (`0.45u`, `450n`) or plain numbers in um. A value out of range, an unknown
@@ -68,7 +71,8 @@ signoff sim signoff/tcam16x16.toml cell_truth --schematic --samples 40
 |---|---|
 | src/ebecell/ | units, fields, kit facts, placement, the SPICE, GDS and LEF writers, the CLI |
 | src/ebecell/tcam/ | the ternary cell |
-| src/ebecell/prim/ | the primitives: DeviceArray, Pair, Mirror, GuardRing, MatchLineStrap |
+| src/ebecell/prim/ | the primitives: DeviceArray, Pair, Mirror, GuardRing, MatchLineStrap, and the column composer |
+| src/ebecell/sense/ | the sense amplifier, its offset sizing and the VREF generator |
 | rules/ | our own KLayout checks: the guard-ring rule, and the nets of cells without transistors |
 | src/ebecell/klayout/ | the runner that draws a placement under `klayout -zz` |
 | benches/ | ngspice decks for sign-off and characterisation |

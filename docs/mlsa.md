@@ -1,0 +1,213 @@
+# Match-line sense amplifier and VREF generator
+
+Every word ends in a clocked latch comparator that compares its last match-line segment (ML) with a
+reference node of its own (REF). REF is charged to VREF through a PMOS on CH, the same kind of
+switch that precharges the line, and it carries a capacitor the size of a last segment, so that the
+two inputs see the same capacitance when SE fires. VREF is made once for the macro by a resistor
+divider, one step of VDD/33 below VDD, and it is switched off by EN.
+
+```sh
+ebecell mlsa -o build/mlsa                                   # sized for 20 mV at 3 sigma
+ebecell mlsa --offset-target 10m --name mlsa_10m -o build/mlsa_10m
+ebecell vref -o build/vref
+```
+
+```python
+from ebecell import MatchLineSA, write_views
+sa = MatchLineSA(offset_target="20m")
+print(sa.report())
+write_views(sa.place(), "build/mlsa")
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ML | in | last segment of the word's match line |
+| VREF | in | reference level from the VREF generator |
+| CH | in | precharge, active low; REF is connected to VREF while CH is low |
+| SE | in | sense enable; the comparator fires on its rising edge and resets while it is low |
+| MATCH | out | held result, high on match, from one SE to the next |
+| VDD, VSS | supply | 3.3 V domain |
+
+The VREF generator has EN (in, high to enable), VREF (out), VDD and VSS.
+
+## Parameters
+
+| Object | Field | Default | Range | Meaning |
+|---|---|---|---|---|
+| MatchLineSA | offset_target | 20m | 8 to 40 mV | 3-sigma input-referred offset of the whole comparator |
+| | w_in | 0 | 0, or 0.30 to 5 um | finger width of the input devices, 0 lets the sizing choose |
+| | c_ref | 20 fF | 12 to 200 fF | capacitance of the last segment, its precharge device excluded |
+| | w_switch | 2 um | 0.6 to 10 um | width of the reference switch, in two fingers |
+| VrefGenerator | units | 33 | 16 to 64 | equal resistor units of the divider; the step is VDD/units |
+| | r_width, r_length | 0.5, 19.2 um | 0.5 to 2, 5 to 40 um | one rppd unit, about 10 kohm |
+| | switch_w | 80 um | 10 to 120 um | enable switch from VDD to the top of the divider |
+| | decap | 8000 fF | 500 to 20000 fF | gate capacitance on VREF |
+
+A value out of range, zero, negative or garbled (such as `20mm`) stops the command with one line
+and writes nothing.
+
+## Circuit
+
+The comparator is a StrongARM latch. The input pair (ML on XPAIR's A side, REF on its B side) is a
+common-centroid Pair with dummies, and its common source is pulled down by a tail on SE. While SE is
+low, four PMOS hold both outputs and both drains of the pair at VDD. On the SE edge the side with
+the higher input pulls its output down first, and the cross-coupled NMOS and PMOS latch the
+difference to full swing. OUTN falls on a match. Each output drives one inverter, and a NOR latch
+after them holds the answer while SE is low, so MATCH changes only when the next SE fires. The
+inverters keep the NOR latch's load off the comparator outputs. Without them, the latch's held
+state loaded one output more than the other and gave a systematic offset of tens of mV towards the
+previous answer.
+
+REF's capacitor is an NMOS gate (gate on REF, source, drain and bulk on VSS) of c_ref less 0.7 fF,
+at 4.74 fF a um2 (18.96 fF for 4 um2 at 3.2 V and tt, from a scratch AC run). The 0.7 fF balances
+the wiring of the two inputs in the extracted default build, so that the offset bench reads 0.4 mV
+at tt. The trim matters because the input pair draws far more charge from the floating inputs at
+SE than the review assumed (see Kickback below), and it has to be set again when the floorplan
+changes.
+
+Every transistor group is a DeviceArray or Pair of the primitives, each in its own guard ring,
+stacked in one column and joined by vertical Metal3 lines over the parts (src/ebecell/prim/compose.py).
+The guard-ring rule finds every gate enclosed.
+
+The VREF generator is 33 equal rppd units in one row, one unit from the top node to VREF and 32 to
+VSS, so the step is VDD/33 whatever the sheet resistance and temperature do. An 80 um PMOS from VDD
+to the top node, gated by ENB, switches the divider. It adds 0.4 to 0.9% to the step. An NMOS pulls
+VREF to VSS while EN is low, and 8 pF of NMOS gate decouples VREF.
+
+## Sizing for the offset target
+
+The target is the 3-sigma offset of the whole comparator, referred to the input. The sizing keeps
+10% of it for the systematic offset that the reference trim leaves and splits the rest between the
+input pair, the latch NMOS and the latch PMOS. The split is the one that gives the least total gate
+area. Each group is drawn at a fixed gate W/L (4, 8 and 4), so that every term below falls with the
+root of its area, and the areas are grown in steps of 5% until the drawn sizes meet the target.
+
+The offset of one matched pair is the root of the sum of squares of four terms for each of its two
+devices. The extracted netlist draws every finger on its own, and a device of n fingers of width w
+and length l then has these terms:
+
+| Term | Offset sigma |
+|---|---|
+| threshold | S_vt A_VT / sqrt(n w l) |
+| current factor | S_beta 0.5% um / sqrt(n w l) (0.4% um for PMOS) |
+| length | S_l (0.3 nm / l in %) / sqrt(n) |
+| width | S_w (0.3 nm / w in %) / sqrt(n) |
+
+A_VT is our own measured coefficient, 7.3 mV um for sg13_hv_nmos and 4.8 mV um for sg13_hv_pmos
+(see Mismatch coefficient below). The 0.5% um, 0.4% um and the 3 nm spread of drawn length and width
+are the kit's. The sensitivities S are the offsets that benches/mlsa_sensitivity.sp measures on the
+extracted default build at tt when every finger of one device moves by 10 mV of threshold or by 1%
+of current factor, length or width:
+
+| Device | S_vt (mV/mV) | S_beta (mV/%) | S_l (mV/%) | S_w (mV/%) |
+|---|---|---|---|---|
+| input pair | 1.03 | 9.07 | 15.6 | 3.21 |
+| latch NMOS | 0.836 | 2.78 | 5.20 | 0.46 |
+| latch PMOS | 0.197 | 0.72 | 1.54 | 0.46 |
+
+The pair's current-factor and length terms are large because its tail pulls the common source down
+by about 2 V on the SE edge, so the pair decides at a large overdrive. The deck is written from the
+extracted netlist by benches/sensitivity_deck.py, because the extracted devices are numbered, and it
+must be written again when the layout changes.
+
+A worked example for 20 mV: 3 sigma at 90% of the target is 18 mV, so sigma may be 6.0 mV. The
+drawn input pair has 4 fingers of 1.57 um at 1.58 um (9.92 um2 a device). Its four terms are 2.39,
+1.44, 1.48 and 0.31 mV a device, 4.49 mV for the pair. The latch NMOS (4 fingers of 1.81 um at
+0.91 um, 6.59 um2) give 2.38, 0.54, 0.86 and 0.04 mV a device, 3.66 mV for the pair, and the latch
+PMOS (2 fingers of 1.075 um at 0.55 um) give 1.54 mV. Together that is 5.99 mV, 18.0 mV at 3 sigma,
+and `ebecell mlsa` prints these sizes and figures. `ebecell mlsa --offset-target 10m` draws a pair
+of 40.2 um2 a device, four times the area, for a predicted 2.86 mV.
+
+## Measured figures
+
+From `signoff run signoff/mlsa.toml` on the extracted cells, run on this machine before the landing of
+the sense amplifier. The limits are our own and are stated in each row's about.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| mlsa_offset, mean and 3 sigma over 40 samples | within 20 mV | -15.6 to +16.9 mV | | |
+| mlsa_offset_prediction, sigma over 40 samples | 4.79 to 7.19 mV (the sizing's 5.99 within 20%) | 5.41 mV | | |
+| mlsa_decision, wrong answers | 0 | 0 | 0 | 0 |
+| mlsa_decision_mismatch, wrong answers in 40 samples | 0 | 0 | | |
+| mlsa_resolve, SE to MATCH | at most 0.8 ns | 1.51 ns | 2.47 ns | 1.00 ns |
+| match margin before SE (printed) | | 122 mV | 111 mV | 134 mV |
+| mismatch margin before SE (printed) | | 70 mV | 64 mV | 75 mV |
+| line excursion at SE (printed) | | -632 mV | -454 mV | -808 mV |
+| REF excursion at SE (printed) | | -555 mV | -396 mV | -716 mV |
+| REF below VREF at the end of a search (printed) | | 156 mV | 306 mV | 67 mV |
+| vref_level, step below VDD | 88 to 113 mV | 100.5 mV | 90.8 mV | 110.4 mV |
+| vref_level_mismatch, mean and 3 sigma over 40 samples | 97 to 104 mV | 98.8 to 102.3 mV | | |
+| vref_ratio, step against VDD/33 | -1 to 1.5% | 0.55% | 0.89% | 0.36% |
+| vref_wake, EN to within 5 mV | at most 700 ns | 530 ns | 509 ns | 556 ns |
+| vref_settle, after 2 ns into 16 references 100 mV low | at most 15 mV | 11.5 mV | 11.3 mV | 11.5 mV |
+| vref_current, EN high | 7.5 to 13 uA | 10.1 uA | 8.9 uA | 11.2 uA |
+| vref_standby, EN low | at most 20 nA | 0.012 nA | 1.86 nA | 0.046 nA |
+| vref_droop, 60 searches of 2 fC a word (stretch) | 20 mV | 49.2 mV | 48.5 mV | 50.8 mV |
+
+mlsa_resolve is missed and stands in signoff/pending. In a scratch run of the decision bench on a build
+one trim step earlier, the comparator took 0.88 ns at tt and 1.52 ns at ss_hot to pull OUTN through
+half the supply, and the inverter, NOR latch and MATCH driver took the rest. The input pair sized for 20 mV has about 47 fF of gate a side, the tail pulls its
+common source down by about 2 V, and the stacked primitives add about 40 fF of wiring to each output
+of the latch. On an earlier build the schematic alone resolved 2.4 times as fast as the extracted cell (0.76 ns
+against 1.86 ns at tt).
+
+The 40-sample offset sigma (5.41 mV) is 10% below the sizing's prediction (5.99 mV). The sensitivities
+were measured on the extracted default build by benches/mlsa_sensitivity.sp, run with
+`signoff sim signoff/mlsa.toml mlsa_sensitivity` after `python3 benches/sensitivity_deck.py`. A second
+run of that deck on a build with slightly different wiring (the one before the last trim of REF's
+capacitor) gave the NMOS figures within 4% and the latch PMOS ones up to 12% lower. We kept the
+constants of the first run, because new constants change the sizes, and the sizes change the figures
+again.
+
+The areas are 2346 um2 for mlsa, 6746 um2 for mlsa_10m and 4875 um2 for the VREF generator
+(signoff's drawn boxes). The static current of the generator is 1.0 to 1.3 fJ a bit of tcam16x16 for
+an 8 ns search, under a tenth of the sense share of the energy budget.
+
+## Kickback
+
+When SE fires, the input pair's channels form and each input gives up its share of the channel
+charge. With the pair sized for 20 mV, the gate of each input device (about 47 fF) is more than
+twice the 20 fF of the last segment, and both inputs fall by 0.4 to 0.8 V within 300 ps. The
+review's fix, equal capacitance on both inputs, makes this fall common to both, and the decision
+rows show that it holds at every corner. The balance is delicate, though. In scratch runs on the
+extracted default build the offset moved by about 10.5 mV for each fF of difference between the
+line's stand-in and the reference capacitor (22.0 mV and -17.7 mV with the stand-in 2 fF below and
+above the capacitor), and a build with a pair 25% larger than the default had its 110 mV match
+difference reversed by the fall at ss_hot. The word must therefore give REF a copy of its
+last segment (a dummy segment) rather than a capacitor of about the right value, and the word's
+decision deck must show both excursions.
+
+## Decision levels
+
+Until the word exists, the decision bench takes its line levels from a hand calculation. VREF is one
+step (VDD/33) below VDD. A matching line is left a tenth of the step low by the precharge, which is
+the most that the word's minimum CH-low time is to leave (design-review D3). A single-mismatch line
+has fallen two steps when SE fires, because SE comes from a replica detector set at the step plus a
+margin delay of about the same length. The line is driven to these levels through a precharge PMOS
+like the reference switch, and onto a stand-in of NMOS gate capacitance like the reference capacitor.
+
+## Mismatch coefficient
+
+We measure the threshold mismatch of the kit's 3.3 V devices on single transistors with
+benches/pelgrom.sp. The threshold is the gate voltage that draws 100 nA times W/L at 0.1 V
+drain-source voltage, and the bench prints it times the root of the gate area, so that its sigma over
+the mismatch samples is the coefficient A_VT. Over 1,000 samples at tt (a design run,
+`signoff sim` with `--samples 1000`) we find 7.2, 7.3 and 6.9 mV um for sg13_hv_nmos at 0.45, 4 and
+16 um2, and 4.6, 4.8 and 4.6 mV um for sg13_hv_pmos, against the 7 and 4.5 mV um of the kit's
+mismatch library. The kit's current-factor term and its 3 nm spread of length and width add under 1%
+at this current, and a second draw of 1,000 samples moved single figures by up to 7%, so the measured
+and kit figures agree within the error of the estimate. The sizing uses 7.3 and 4.8 mV um, the
+largest figures measured. The rows avt_* hold the 40-sample figures within 30% of the kit's.
+
+## Fault
+
+sa_input_mismatch draws the input device on ML with twice the units of the one on REF
+(tests/faults/sa_input_mismatch.patch, applied to a copy). The ratio comes from a sweep of that
+device's width on the schematic of an earlier build, with the offset bench at every corner. The
+offset was not monotonic in the ratio, as the first review found for full-swing sensing: at a ratio
+of 2 it passed +100 mV at ff_cold, more than the 99 mV match margin, and reached -65 mV at ss_hot.
+On the extracted copy the patch reads the single-mismatch line as a match at all three corners, so
+mlsa_decision counts one wrong answer at each and the fault is caught. The product keeps its
+matched pair.
