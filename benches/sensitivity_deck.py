@@ -74,7 +74,10 @@ def fingers(text: str) -> dict[str, list[tuple[str, str]]]:
     for line in text.splitlines():
         if not line.startswith("X"):
             continue
-        name, drain, gate, source, bulk, model = line.split()[:6]
+        words = line.split()
+        if len(words) < 6:
+            raise SystemExit(f"sensitivity_deck: cannot read the device line {line!r}")
+        name, drain, gate, source, bulk, model = words[:6]
         for group, (kind, want_gate, reach, other, want_bulk) in GROUPS.items():
             if model == f"sg13_hv_{kind}" and gate == want_gate and bulk == want_bulk and {drain, source} == {reach, other}:
                 found[group].append((name.lower(), kind))
