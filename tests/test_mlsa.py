@@ -171,3 +171,17 @@ def test_compose_refuses_nets_that_do_not_fit():
         **{f"{kind}{letter}": "VSS" for kind in "DGS" for letter in "ABCDEFGH"}, "VSS": "VSS"}))
     with pytest.raises(ValueError, match="no room for a line"):
         compose("crowded", ["VSS"], parts)
+
+
+def test_compose_refuses_a_line_over_a_spine():
+    # a two-row array joins each net's two tracks by a Metal3 spine at its right, which a line of a
+    # net from a wider part below must not cross
+    wide = DeviceArray(pattern="ABCDEFGH", name="wide").place()
+    rows = DeviceArray(pattern="AB/BA", name="rows").place()
+    nets_wide = {f"{kind}{letter}": f"N{letter}{kind}" for kind in "DGS" for letter in "ABCDEFGH"}
+    nets_wide["VSS"] = "VSS"
+    nets_rows = {"DA": "NAD", "GA": "NAG", "SA": "NAS", "DB": "NBD", "GB": "NBG", "SB": "NBS", "VSS": "VSS"}
+    parts = [Part("XWIDE", wide, nets_wide), Part("XROWS", rows, nets_rows),
+             Part("XTOP", DeviceArray(pattern="ABCDEFGH", name="top").place(), nets_wide)]
+    with pytest.raises(ValueError, match="crosses Metal3"):
+        compose("spined", ["VSS"], parts)

@@ -85,6 +85,17 @@ def compose(name: str, ports: list[str], parts: list[Part], comment: str = "",
         taken.setdefault(x, []).append(span)
         line_x[net] = x
 
+    # a line must not cross a part's own Metal3 of another net, such as the spine of a two-row array
+    for instance in block.instances:
+        own = [(moved_box(s.box, instance.origin), instance.nets.get(s.net, s.net))
+               for s in instance.placement.shapes if s.layer == "Metal3"]
+        for net, x in line_x.items():
+            ys = [point.y for point in landings[net]]
+            line = (x - LINE / 2 - R.mn_space, min(ys) - END, x + LINE / 2 + R.mn_space, max(ys) + END)
+            for box, other in own:
+                if other != net and box[0] < line[2] and line[0] < box[2] and box[1] < line[3] and line[1] < box[3]:
+                    raise ValueError(f"{name}: the line of {net} crosses Metal3 of {other} in {instance.name}")
+
     # lines, vias and ring ties
     for net, points in landings.items():
         x = line_x[net]
