@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 EBECELL ?= PYTHONPATH=src python3 -m ebecell
 CONFIGS ?= tcam16x16 primitives mlsa
 
-.PHONY: venv build tcam prim mlsa rings nets views test signoff clean
+.PHONY: venv build tcam word prim mlsa rings nets views test signoff clean
 
 venv: .venv/installed
 
@@ -20,6 +20,15 @@ tcam:
 	$(EBECELL) cell -o build/tcam_cell_wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
 	$(EBECELL) tile -o build/tcam_tile2x2
 	$(EBECELL) tile -o build/tcam_tile2x2_wide --name tcam_tile2x2_wide --l 0.5u --wn 0.6u --wp 0.4u
+	$(MAKE) --no-print-directory word
+
+# one word and its replica, their links, and a 128-bit word in 32-cell segments to show that the generator scales
+word:
+	$(EBECELL) link -o build/tcam_link
+	$(EBECELL) link --first --name tcam_link_first -o build/tcam_link_first
+	$(EBECELL) word -o build/tcam_word16
+	$(EBECELL) replica -o build/tcam_replica16
+	$(EBECELL) word --bits 128 --segment 32 -o build/tcam_word128
 
 # every primitive at its command's defaults, the specification's example pair, and the PMOS forms
 prim:
@@ -41,7 +50,7 @@ mlsa:
 	$(EBECELL) vref -o build/vref
 
 # the guard-ring rule on every cell that carries transistors
-RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m vref
+RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m vref tcam_link tcam_link_first
 rings:
 	@status=0; for cell in $(RINGED); do printf "%s: " $$cell; klayout -b -r rules/guard_ring.py -rd gds=build/$$cell/$$cell.gds || status=1; done; exit $$status
 

@@ -23,6 +23,15 @@ def tcam_tile():
     return TcamTile
 
 
+def tcam(name):
+    def load():
+        from . import tcam as blocks
+
+        return getattr(blocks, name)
+
+    return load
+
+
 def sense(name):
     def load():
         from . import sense as blocks
@@ -46,6 +55,9 @@ def primitive(name):
 BLOCKS = {
     "cell": (tcam_cell, "one ternary CAM cell (TcamCell)"),
     "tile": (tcam_tile, "a small array of ternary CAM cells (TcamTile)"),
+    "link": (tcam("SegmentLink"), "a match-line segment link: precharge, inverter and footed reset path (SegmentLink)"),
+    "word": (tcam("TcamWord"), "one TCAM word: cells in segments, links, reference and sense amplifier (TcamWord)"),
+    "replica": (tcam("ReplicaWord"), "the replica word whose last segment times SE (ReplicaWord)"),
     "mlsa": (sense("MatchLineSA"), "the match-line sense amplifier, sized for an offset target (MatchLineSA)"),
     "vref": (sense("VrefGenerator"), "the VREF generator, a step below VDD, switched by EN (VrefGenerator)"),
 }

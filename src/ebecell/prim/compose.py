@@ -43,9 +43,10 @@ class Landing:
 
 
 def compose(name: str, ports: list[str], parts: list[Part], comment: str = "",
-            labels: tuple[str, ...] = ()) -> Placement:
+            labels: tuple[str, ...] = (), open_top: bool = False) -> Placement:
     """parts run from the bottom up, their tracks aligned on the left; labels names inner nets that
-    benches probe, which get a text on their line."""
+    benches probe, which get a text on their line. With open_top every port's line runs up to the
+    block's top edge, where the level above picks it up."""
     block = Placement(name=name, ports=list(ports), boundary=(0.0, 0.0, 1.0, 1.0), comment=comment)
     if len({part.name for part in parts}) != len(parts):
         raise ValueError(f"{name}: two parts share a name")
@@ -62,7 +63,8 @@ def compose(name: str, ports: list[str], parts: list[Part], comment: str = "",
             for landing in landings_of(child, port):
                 landings.setdefault(net, []).append(Landing(
                     snap(landing.x0 + origin[0]), snap(landing.x1 + origin[0]), snap(landing.y + origin[1]), landing.ring))
-        y = snap(origin[1] + by1 + PART_GAP)
+        top = snap(origin[1] + by1)
+        y = snap(top + PART_GAP)
     for port in ports:
         if port not in landings:
             raise ValueError(f"{name}: port {port} reaches no part")
@@ -74,6 +76,8 @@ def compose(name: str, ports: list[str], parts: list[Part], comment: str = "",
         low = max(l.x0 for l in landings[net]) + INSET
         high = min(l.x1 for l in landings[net]) - INSET
         span = (min(l.y for l in landings[net]) - END - SPAN_GAP, max(l.y for l in landings[net]) + END + SPAN_GAP)
+        if open_top and net in ports:
+            span = (span[0], top + SPAN_GAP)
         # every line sits on one grid of LINE_PITCH, so lines of different nets are never closer than that
         x = snap(math.ceil(low / LINE_PITCH - 1e-9) * LINE_PITCH)
         while x <= high:
@@ -92,6 +96,8 @@ def compose(name: str, ports: list[str], parts: list[Part], comment: str = "",
         for net, x in line_x.items():
             ys = [point.y for point in landings[net]]
             line = (x - LINE / 2 - R.mn_space, min(ys) - END, x + LINE / 2 + R.mn_space, max(ys) + END)
+            if open_top and net in ports:
+                line = (line[0], line[1], line[2], top)
             for box, other in own:
                 if other != net and box[0] < line[2] and line[0] < box[2] and box[1] < line[3] and line[1] < box[3]:
                     raise ValueError(f"{name}: the line of {net} crosses Metal3 of {other} in {instance.name}")
@@ -104,6 +110,8 @@ def compose(name: str, ports: list[str], parts: list[Part], comment: str = "",
         if high - low + 2 * END < LINE_MIN:
             high = snap(low + LINE_MIN - 2 * END)
         box = (snap(x - LINE / 2), snap(low - END), snap(x + LINE / 2), snap(high + END))
+        if open_top and net in ports:
+            box = (box[0], box[1], box[2], max(box[3], top))
         if net in ports:
             block.pins.append(Pin(net, "Metal3", box, use={"VSS": "GROUND", "VDD": "POWER"}.get(net, "SIGNAL")))
         else:

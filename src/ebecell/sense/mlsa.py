@@ -39,6 +39,8 @@ class MatchLineSA:
     w_in: float = fields.length(0.0, 0.0, 5.0, "finger width of the input devices; 0 lets the sizing choose")
     c_ref: float = fields.capacitance(20.0, 12.0, 200.0, "capacitance of the last segment, its precharge device excluded")
     w_switch: float = fields.length(2.0, 0.6, 10.0, "width of the reference switch, in two fingers")
+    reference: str = fields.choice("internal", ("internal", "external"),
+                                   "internal draws REF's switch and capacitor; external makes REF a port that the word drives")
     name: str = "mlsa"
     kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
 
@@ -51,6 +53,12 @@ class MatchLineSA:
         if (self.w_switch / 2) < sizing.FINGER_MIN - fields.SLACK or not kit.on_grid(self.w_switch / 2):
             raise ValueError(f"w_switch = {self.w_switch:g} um does not split into two fingers on the grid")
         self.sizes = sizing.size(self.offset_target, self.w_in)
+
+    @property
+    def ports(self) -> list[str]:
+        if self.reference == "external":
+            return ["ML", "REF", "SE", "MATCH", "VDD", "VSS"]
+        return list(PORTS)
 
     def report(self) -> str:
         return self.sizes.report()
@@ -87,9 +95,10 @@ class MatchLineSA:
 
         # One column, ordered so that REF, T and the X and OUT nodes stay short: the reference on the
         # pair's one side, the latch on its other, then the buffers and the NOR latch that holds MATCH.
-        return [
+        reference = [] if self.reference == "external" else [
             Part("XSWITCH", switch, devices(("REF", "CH", "VREF"), rail="VDD")),
-            Part("XCREF", cap, devices(("VSS", "REF", "VSS"), rail="VSS")),
+            Part("XCREF", cap, devices(("VSS", "REF", "VSS"), rail="VSS"))]
+        return reference + [
             Part("XPAIR", pair, {"DA": "X1", "GA": "ML", "DB": "X2", "GB": "REF", "S": "T", "VSS": "VSS"}),
             Part("XTAIL", tail, devices(("T", "SE", "VSS"), rail="VSS")),
             Part("XLATCHN", latch, devices(("OUTN", "OUTP", "X1"), ("OUTP", "OUTN", "X2"), rail="VSS")),
@@ -104,6 +113,8 @@ class MatchLineSA:
                                              ("QB", "Q", "NB"), ("MATCH", "QB", "VDD"), rail="VDD")),
         ]
 
-    def place(self) -> Placement:
-        return compose(self.name, PORTS, self.parts(), comment=repr(self),
-                       labels=("REF", "OUTN", "OUTP", "QB"))
+    def place(self, open_top: bool = False) -> Placement:
+        labels = ("OUTN", "OUTP", "QB") if self.reference == "external" else ("REF", "OUTN", "OUTP", "QB")
+        # picked up from above, the column is stacked the other way up, so that ML and REF stay short
+        parts = self.parts()[::-1] if open_top else self.parts()
+        return compose(self.name, self.ports, parts, comment=repr(self), labels=labels, open_top=open_top)

@@ -37,12 +37,13 @@ class TcamCell(CellSizes):
     """The all-CMOS ternary cell: two latches, pass devices NA and NB, a hold stack and the pull-down MS."""
 
     name: str = "tcam_cell"
+    ml_break: bool = fields.flag(False, "ML stops short of the left edge, for the first cell of a segment")
 
     def __post_init__(self):
         super().__post_init__()
         check_name(self.name)
 
     def place(self) -> Placement:
-        placement = layout.cell_placement(self.l, self.wn, self.wp, self.name)
+        placement = layout.cell_placement(self.l, self.wn, self.wp, self.name, self.ml_break)
         placement.comment = repr(self)
         return placement

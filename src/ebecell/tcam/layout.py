@@ -95,7 +95,8 @@ class Grid:
         return snap(self.height - y)
 
 
-def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell") -> Placement:
+def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_break: bool = False) -> Placement:
+    """ml_break pulls ML back from the left edge, so that a row of cells abutting it starts a new segment."""
     g = Grid(l, wn, wp)
     width, height = g.width, g.height
     boundary = (0.0, 0.0, width, height)
@@ -217,7 +218,8 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell") -> P
     ml_m3 = snap(via_y + 2 * VIA_END - M2_Y)
     place.add("Metal2", (c(8) - M2_X, via_y + VIA_END - M2_Y, c(8) + M2_X, via_y + VIA_END), "ML")
     via(place, 2, c(8), ml_m3, "ML")
-    place.pins.append(Pin("ML", "Metal3", (0, ml_m3 - half_m3, width, ml_m3 + half_m3), direction="INOUT"))
+    ml_left = R.mn_space if ml_break else 0
+    place.pins.append(Pin("ML", "Metal3", (ml_left, ml_m3 - half_m3, width, ml_m3 + half_m3), direction="INOUT"))
 
     # SH of NB in the upper row joins the SH column on Metal3
     sh_m3 = g.mirror(ml_m3)
