@@ -33,15 +33,20 @@ signoff/mlsa.toml).
      - high
      - SE from a replica word of the same cells plus a fixed margin; trends taken at the last
        segment's 50% fall
-     - search_delay and the long_pulldown fault
-     - not built yet (``tcam16x16:spec:search_delay``, ``plan:fault_long_pulldown``)
+     - search_delay and long_pulldown; on one word, word_delay and the word_trend_* rows (SE from
+       tcam_replica16)
+     - SE comes from the replica, whose last segment falls 60 ps after the word's at ss_hot, and the trends
+       print at every corner; word_delay misses (4.57, 7.37, 3.10 ns), so long_pulldown cannot be
+       shown to fail it (``tcam16x16:spec:word_delay``, ``plan:fault_long_pulldown``)
    * - O2
      - MATCH has no defined start. A short bench from the operating point leaves each sense latch
        metastable (1.35 V at tt), so a dead amplifier can score right.
      - high
      - every hold latch set by ``.ic`` opposite to the expected result; delay measured from the CH edge
-     - the array benches
-     - not built yet (``plan:mlsa``, ``tcam16x16:spec:search_delay``)
+     - the word benches (benches/word_decks.py), which set every hold latch against its answer
+     - every word bench starts with ``uic`` from a full initial state and its hold latches set against the
+       answer; the delay is measured from the CH pin; every answer of word_delay, word_decision and
+       word_energy is right
    * - O3
      - sa_input_mismatch cannot break the decision. A full-swing line against a mid-rail VREF leaves
        about 1.65 V of margin, and input devices 30 and 100 times wider did not flip it.
@@ -71,8 +76,9 @@ signoff/mlsa.toml).
      - long_pulldown cannot fail the delay row, for the reason of O1.
      - medium
      - as O1; the patch sized so that the delay at ss_hot passes 3 ns while MATCH still resolves
-     - the long_pulldown fault
-     - not built yet (``plan:fault_long_pulldown``)
+     - long_pulldown on word_delay
+     - the patch is written and clean in DRC and LVS (MS 1.35 um, 38 against 108 uA at ss_hot), but
+       word_delay misses without it, so it has no entry yet (``plan:fault_long_pulldown``)
    * - L2
      - No input-pair mismatch breaks a full-swing decision, for the reason of O3. The effect of width
        was not even monotonic (2 to 8 times flipped a 100 mV difference, 16 to 64 times did not).
@@ -118,15 +124,17 @@ signoff/mlsa.toml).
      - high
      - a footer NMOS on CH in series with each reset device; an energy split in fF a bit; delay
        checked again at ss_hot with the same sizes
-     - search_energy
-     - not built yet (``tcam16x16:spec:search_energy``)
+     - word_energy on one word, each part on its own supply
+     - footers are built in every link but the first; the word measures 733 fJ a bit at tt against 150, 533
+       of it in the word's own segments and comparator (``tcam16x16:spec:word_energy``)
    * - B2
      - A short array run takes 2.5 to 6 times the planned 60 s (about 4 minutes of operating point
        with ``.ic``, 369 s for 8 ns).
      - medium
      - ``uic`` from a complete initial state, only the phases a row needs, a 20 ps step
-     - the array benches
-     - not built yet (``plan:tcam16x16_layout``)
+     - the word benches
+     - the extracted word and replica with four words on the columns run 12 ns with a 20 ps step in 35 to
+       45 s a run with KLU; the array is not built (``plan:tcam16x16_layout``)
    * - B3
      - The pattern bench cannot finish in one run's time limit: 240 ns of stimulus, about 90 minutes
        extracted.
@@ -139,8 +147,9 @@ signoff/mlsa.toml).
        alone about 2.7 hours as planned).
      - medium
      - the decision deck covers only the SE window; no own check simulates the array again
-     - sense_decision and its fault
-     - not built yet (``tcam16x16:spec:sense_decision``)
+     - word_decision and the sa_input_mismatch_word fault
+     - the decision deck covers one precharge and one search (14 ns, about 40 s a run); the fault runs
+       word_decision at the three corners only
    * - B5
      - CI cannot end within 60 minutes on 2 cores (about 170 CPU-minutes).
      - medium
@@ -168,12 +177,10 @@ signoff/mlsa.toml).
      - high
      - a reference node per word with the last segment's capacitance, charged to VREF in precharge
        and isolated by the same switch; the decision deck prints both excursions at SE
-     - mlsa_decision with its printed excursions (mlsa_line_kick, mlsa_ref_kick); the word's decision
-       bench, sense_decision and sense_corners
-     - the reference node is built and the decisions hold at every corner and in 40 samples; the fall
-       at SE is 0.4 to 0.8 V, not 0.3 to 0.6, because the pair sized for 20 mV has about 47 fF of gate
-       a side, and the offset moves about 11 mV a fF between the two inputs, so the word must give REF
-       a copy of its last segment (``plan:reference_match``)
+     - word_decision with its printed excursions (word_kick, word_ref_kick); mlsa_decision
+     - REF is a copy of the last segment (62 and 60 fF of extracted wiring); at SE the line and REF fall
+       together within 10 mV (279 and 272 mV at tt, 170 and 160 at ss_hot, 410 and 404 at ff_cold)
+       and every decision is right
    * - D2
      - The input pair alone uses up the 20 mV target, and no check measures offset. 2 um2 a device
        gives 21 mV at 3 sigma, and minimum latch devices add 7 to 13 mV sigma at the input.
@@ -192,9 +199,10 @@ signoff/mlsa.toml).
      - high
      - a minimum CH-low time in the datasheet; the decision deck starts with the segments
        discharged and CH low for exactly that time; a margin row above the measured offset
-     - mlsa_decision with a hand-set residue of a tenth of the step; the word's decision bench
-     - the comparator reads a matching line a tenth of the step low correctly at every corner and in
-       40 samples; the word that makes the residue is not built (``plan:decision_from_search``)
+     - word_decision, word_margin and word_margin_mismatch, word_restore
+     - the minimum CH-low time is 4 ns (restore 2.99 ns at ss_hot); from discharged segments the match
+       margin at SE is 88, 85 and 90 mV (tt, ss_hot, ff_cold) above the 17 mV row, and 40 samples
+       give no wrong output
    * - D4
      - The delay estimate stops at the last segment, while the row is measured at MATCH; with the
        detector, margin, SE tree, comparator, hold latch, MATCH driver, CH buffer and column drivers
@@ -202,20 +210,19 @@ signoff/mlsa.toml).
      - high
      - a CH-to-MATCH budget at ss_hot stage by stage; the first word measured before the array is
        assembled
-     - mlsa_resolve for the comparator, hold latch and MATCH driver; the word's delay bench and
-       search_delay
-     - SE to MATCH is 2.47 ns at ss_hot against the 0.8 ns we allow it (``mlsa:spec:mlsa_resolve``);
-       the word is not built (``tcam16x16:spec:search_delay``)
+     - word_delay and its stage figures, the budget in docs/tcam16x16.md
+     - measured stage by stage at ss_hot: 7.37 ns against 3, with the comparator (2.43 ns against 0.8) and
+       the chain (first segment 1.25 ns, links 0.41 to 0.61) over budget
+       (``tcam16x16:spec:word_delay``)
    * - D5
      - The CI budget was not redone after the second review: 96 short runs, 83 decision runs of
        about 3 minutes each, and a pattern of 16 to 48 minutes.
      - medium
      - VREF and the word's reference settle within the precharge phase by design; the budget
        rebuilt from timed runs; solver options chosen by a timed comparison
-     - vref_settle of signoff/mlsa.toml for VREF; the timed CI budget in docs/tcam16x16.md
-     - VREF is back within 11.5 mV after a 2 ns precharge into 16 references 100 mV low (limit 15);
-       with the charge that REF actually loses in a search it droops much further
-       (``plan:vref_recharge``); the budget is not rebuilt yet (``plan:tcam16x16_layout``)
+     - the timed CI budget and the solver comparison in docs/tcam16x16.md
+     - KLU gave the default's figures to every printed digit in about 80% of the time and is used in the
+       word decks; the 2-core figure is estimated from CPU time, not run (``plan:word_two_cores``)
    * - M1
      - write_settle must compare the final latch levels with the written value, since a write that
        never flipped the latch settles at once to its old level.

@@ -1,6 +1,6 @@
 # tcam16x16 macro
 
-The tcam16x16 macro is not built yet. This page states what it must do, and every rule on it is a requirement on the design still to be built. Only the ternary cell (tcam_cell) exists today, and no figure of the macro has been measured.
+The tcam16x16 macro is not built yet. This page states what it must do, and every rule on it is a requirement on the design still to be built. The ternary cell (tcam_cell) and one word of the search path (see One word) exist today, and the figures below that were measured come from that word, not from the macro.
 
 The macro is a ternary CAM of 16 words of 16 bits in the 3.3 V thick-oxide domain of SG13G2. Each bit is one tcam_cell, which stores two latch bits (QA and QB) and pulls its word's match line low through a single device (MS) when the searched value differs from the stored one. A word's match line is split into four segments of four cells, chained so that a mismatch in any segment discharges the last one. At the end of each word a clocked comparator compares the last segment with a reference (VREF) when SE fires. SE comes from a replica word beside the array, so it tracks the cells and the segment chain. Column drivers below the array drive the SH and SL lines of every column, and the control corner holds the CH buffer, the SE margin delay and the VREF generator.
 
@@ -70,11 +70,95 @@ VREF is decoupled and starts from its discharged level when EN rises. A search s
 | Standby | EN, CH, SH, SL and every word line low | EN low with CH high |
 | Wake-up | CH rises no sooner than the wake-up time after EN rises | |
 
+## One word
+
+The first word of the search path is built and extracted (tcam_word16, with its replica tcam_replica16). Its cells sit in one row in four segments of four, with a segment link (tcam_link, and tcam_link_first without the reset path) under each segment. A link holds the precharge PMOS on CH (4 um), the segment inverter (4 um PMOS over 1 um NMOS, so that it trips early in the fall) and the reset NMOS gated by the previous segment's inverter, in series with a footer on CH (4 um each). The last segment runs to the sense amplifier in a shielded Metal4 strap. REF runs beside it in a strap of the same length, on the other side of the shared VSS shield, from a copy of the last link whose precharge comes from VREF and a dummy pull-down for every cell of a segment. The extracted wiring of the last segment and of REF is 62 and 60 fF. The replica is the same row of cells and links, searched in bit 0 over a stored 0 in every search. Its last segment drives a detector with a high threshold, one inverter of margin delay and the SE driver, and carries a copy of the comparator's input gate.
+
+CH at the word pins is the buffered CH of the control corner. The column drivers and the CH buffer are not built yet. In the benches they are stand-ins of kit devices, a NAND of the data with a branch of CH of its own followed by a 4 um over 8 um inverter for each column line, and two inverters (24 um over 48 um last) for CH. Kit devices on CH, SE and every column line stand for the other 15 rows.
+
+### Delay budget at ss_hot
+
+The search delay is measured from the CH pin at 50% to MATCH at 50% for one mismatching bit in the first segment (benches/word_delay.sp, run `signoff sim signoff/tcam16x16.toml word_delay --corner ss_hot` on the extracted word at main 2026-12-23). The stages are measured one after the other from the 50% point of the stage before. The CH buffer runs beside the column drivers and turns the precharge off, so it is off the critical path.
+
+| Stage | Budget (ps) | Measured (ps) |
+|---|---|---|
+| CH buffer (stand-in, beside the path) | 300 | 665 |
+| column drive (stand-in) | 300 | 633 |
+| CO | 100 | 74 |
+| first segment, one MS | 400 | 1248 |
+| link 1 | 150 | 606 |
+| link 2 | 150 | 414 |
+| link 3 | 150 | 513 |
+| replica's last segment after the word's | 0 | 60 |
+| replica detector | 150 | 458 |
+| margin delay | 150 | 371 |
+| SE drive | 200 | 393 |
+| comparator, SE to the hold latch | 800 | 2425 |
+| MATCH driver | 100 | 180 |
+| total on the path, 350 ps kept in reserve | 3000 | 7374 |
+
+The word misses the 3 ns limit at every corner: 4.57 ns at tt, 7.37 ns at ss_hot and 3.10 ns at ff_cold. Every stage but CO misses its budget at ss_hot. The comparator is the largest, as it was alone (mlsa_resolve, 2.47 ns at ss_hot), because the input pair sized for 20 mV carries about 47 fF of gate a side and the stacked layout about 40 fF on each latch output. The chain is the second. Each segment carries about 31 fF of extracted wiring (the Metal3 match line over the cells, its drop into the channel and the link's line), which with the devices makes each segment about three times the schematic's load. The schematic word gives 3.76 ns at ss_hot with the same sizes.
+
+### Trends
+
+CH to the 50% fall of the last segment, in ns, from the same runs:
+
+| Mismatching bits | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| one, first segment | 2.17 | 3.49 | 1.49 |
+| two, first segment | 1.77 | 2.82 | 1.22 |
+| every bit | 0.99 | 1.59 | 0.69 |
+| one, last segment | 2.40 | 3.98 | 1.61 |
+
+The delay falls with more mismatching bits at every corner, as the paper reports. It does not fall with a later mismatching segment. A mismatch in the last segment is slower here at every corner, because one cell's 0.3 um MS must discharge the last segment with the comparator's gate and the strap on it, while a mismatch in the first segment reaches the last one through the 4 um reset path.
+
+### Decision and the minimum CH-low time
+
+The decision bench (benches/word_decision.sp) starts in the search after a mismatching one, with both words' segments discharged, REF 0.3 V below VREF and SE high. CH falls 0.5 ns into the run and stays low for exactly the minimum CH-low time. Then one word matches and one mismatches in bit 0. The precharge devices, cells, chain, replica and reference make every level and SE, and VREF is an ideal source at its generator's level.
+
+The minimum CH-low time is 4 ns. A discharged last segment is back within a tenth of the VREF step of VDD 1.96 ns after CH falls at tt, 2.99 ns at ss_hot and 1.41 ns at ff_cold (word_restore), so 4 ns keeps about 1 ns in hand at ss_hot.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| wrong outputs | 0 | 0 | 0 |
+| match margin at SE (mV) | 87.8 | 85.2 | 90.4 |
+| line excursion in the 0.3 ns after SE (mV) | -279 | -170 | -410 |
+| REF excursion in the same time (mV) | -272 | -160 | -404 |
+
+The margin row (word_margin) holds the smaller margin above 17 mV, the largest 3-sigma offset that mlsa_offset measured. Over 40 mismatch samples at tt no output was wrong (`signoff sim ... word_decision --corner tt --samples 40`). The line and REF move within 10 mV of each other at SE, which is what the copy of the last segment is for. Note that both rise above VDD by up to 0.5 V before SE at ss_hot when the comparator's common source is recharged in precharge, so the last segment reads above VDD at CH rising (word_residue is -66 mV at ss_hot).
+
+### Energy
+
+The energy bench (benches/word_energy.sp) searches the word twice with a mismatch in bit 0 and integrates from the second CH rising edge to the third, with CH low for the minimum time and 6 ns of search. Each of the word, the column drivers and the control parts (CH buffer, replica and the loads of the other rows) has its own supply. The columns, the CH buffer and the replica serve all 16 rows, so a sixteenth of their energy is counted for the word.
+
+| Part | Budget (fF a bit) | Measured at tt (fJ) | In fF a bit at 3.3 V |
+|---|---|---|---|
+| match line, links and sense amplifier | 6.5 | 8529 for the word | 49 |
+| search lines and column drivers | 5 | 12084 for 16 rows | 4.3 |
+| CH and SE distribution and the replica | 2 | 39198 for 16 rows | 14 |
+| total | 13.8 (150 fJ) | 733 fJ a bit | 67 |
+
+The word alone uses 3.5 times the whole budget. Its segments carry about three times the planned capacitance, and the 4 um precharge needed for the minimum CH-low time adds to it. The hand calculation of C V squared from the extracted capacitances is not written yet.
+
+### Sign-off run times
+
+The word benches are simulated with ngspice's KLU solver (`.options klu`). In a timed comparison on word_delay at tt it gave the default Sparse 1.3 solver's figures to every printed digit, in 34 to 40 s a run against 40 to 59 s. Gear integration moved delay_ns by 3.5 ps, and reltol=1e-4 changed no figure by more than 1 ps while adding time, so both stay at ngspice's defaults.
+
+| Bench | Runs in signoff run | Wall time a run (s) |
+|---|---|---|
+| word_delay | 3 corners | 35 to 45 |
+| word_decision | 3 corners and 40 samples | about 40 |
+| word_energy | 1 | about 70 |
+| fault sa_input_mismatch_word | rebuild, extraction, 3 corners on a quarter of the cores | see the CI note |
+
+The 40 decision samples took 204 s of wall time on 8 cores. On 2 cores the word benches' 47 runs add about 16 minutes by CPU time, which is an estimate and was not run.
+
 ## Timing and limits
 
 | Figure | Value | Source |
 |---|---|---|
-| search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay, not measured |
+| search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay; one word measures 4.57, 7.37 and 3.10 ns (tt, ss_hot, ff_cold) |
+| CH low | at least 4 ns | word_restore, 2.99 ns at ss_hot |
 | CH rising to a word line rising | at least the search delay | write rule, value follows from the search delay |
 | word-line pulse | 2 ns planned | architecture's first estimate of 0.43 ns settling at ss_hot |
 | write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle, not measured |
