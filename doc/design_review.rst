@@ -148,8 +148,9 @@ signoff/mlsa.toml).
      - medium
      - the decision deck covers only the SE window; no own check simulates the array again
      - word_decision and the sa_input_mismatch_word fault
-     - the decision deck covers one precharge and one search (14 ns, about 40 s a run); the fault runs
-       word_decision at the three corners only
+     - the decision deck covers one precharge and one search (14 ns, about 40 s a run), and the fault runs
+       word_decision at the three corners only; the fault is not caught on the word
+       (``tcam16x16:faults:sa_input_mismatch_word``)
    * - B5
      - CI cannot end within 60 minutes on 2 cores (about 170 CPU-minutes).
      - medium

@@ -1,4 +1,7 @@
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -154,3 +157,11 @@ def test_link_command_first(tmp_path):
     text = (tmp_path / "link" / "tcam_link.spice").read_text()
     assert ".subckt tcam_link ML OUT CH PRE VDD VSS\n" in text
     assert "PREV" not in (tmp_path / "link" / "tcam_link.lef").read_text()
+
+
+def test_committed_word_decks_are_what_the_generator_writes(tmp_path):
+    bench = Path(__file__).resolve().parent.parent / "benches"
+    result = subprocess.run([sys.executable, str(bench / "word_decks.py"), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in ("word_delay.sp", "word_decision.sp", "word_energy.sp"):
+        assert (tmp_path / name).read_text() == (bench / name).read_text(), name

@@ -140,6 +140,10 @@ The energy bench (benches/word_energy.sp) searches the word twice with a mismatc
 
 The word alone uses 3.5 times the whole budget. Its segments carry about three times the planned capacitance, and the 4 um precharge needed for the minimum CH-low time adds to it. The hand calculation of C V squared from the extracted capacitances is not written yet.
 
+### Planted faults on the word
+
+Neither fault of the word is caught yet. The sa_input_mismatch patch, which draws the line-side input device with twice the units, leaves every answer of word_decision right (margins at SE of 77, 109 and 74 mV at tt, ss_hot and ff_cold, from `signoff run signoff/tcam16x16.toml --only faults`). SE fires after the mismatching line has fallen to 0 V, and the wider device reads a matching line only further above REF. The long_pulldown patch (MS drawn 1.35 um long, 38 against 108 uA at ss_hot) has no entry, because word_delay misses on the design at every corner and so cannot show it.
+
 ### Sign-off run times
 
 The word benches are simulated with ngspice's KLU solver (`.options klu`). In a timed comparison on word_delay at tt it gave the default Sparse 1.3 solver's figures to every printed digit, in 34 to 40 s a run against 40 to 59 s. Gear integration moved delay_ns by 3.5 ps, and reltol=1e-4 changed no figure by more than 1 ps while adding time, so both stay at ngspice's defaults.
