@@ -25,3 +25,13 @@ def snapshot(folder: Path) -> dict:
     """Every file under folder with its bytes, and every subfolder."""
     return {str(path.relative_to(folder)): path.read_bytes() if path.is_file() else None
             for path in sorted(folder.rglob("*"))}
+
+
+def refused_without_writing(main, argv: list[str], folder: Path, capsys):
+    """The command exits with one error line and leaves folder exactly as it was."""
+    (folder / "keep").write_text("kept")
+    before = snapshot(folder)
+    assert main([*argv, "-o", str(folder / "out")]) in (1, 2)
+    error = capsys.readouterr().err
+    assert error.startswith("ebecell: error:") and error.count("\n") == 1
+    assert snapshot(folder) == before

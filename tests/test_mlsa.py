@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from conftest import snapshot
+from conftest import refused_without_writing
 from ebecell import MatchLineSA, cli
 from ebecell.prim import DeviceArray
 from ebecell.prim.compose import Part, compose
@@ -127,12 +127,7 @@ def test_command_prints_sizes(tmp_path, capsys):
     ["mlsa", "--offset-target"],
 ])
 def test_bad_target_writes_nothing(tmp_path, capsys, argv):
-    (tmp_path / "keep").write_text("kept")
-    before = snapshot(tmp_path)
-    assert cli.main([*argv, "-o", str(tmp_path / "out")]) in (1, 2)
-    error = capsys.readouterr().err
-    assert error.startswith("ebecell: error:") and error.count("\n") == 1
-    assert snapshot(tmp_path) == before
+    refused_without_writing(cli.main, argv, tmp_path, capsys)
 
 
 # composition

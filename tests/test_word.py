@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import snapshot
+from conftest import refused_without_writing
 from ebecell import cli
 from ebecell.spice import write_spice
 from ebecell.tcam import ReplicaWord, SegmentLink, TcamWord
@@ -134,12 +134,7 @@ def test_largest_and_most_segmented_words_place(bits, segment):
     ["link", "--kit", "nokit"],
 ])
 def test_bad_values_write_nothing(tmp_path, capsys, argv):
-    (tmp_path / "keep").write_text("kept")
-    before = snapshot(tmp_path)
-    assert cli.main([*argv, "-o", str(tmp_path / "out")]) in (1, 2)
-    error = capsys.readouterr().err
-    assert error.startswith("ebecell: error:") and error.count("\n") == 1
-    assert snapshot(tmp_path) == before
+    refused_without_writing(cli.main, argv, tmp_path, capsys)
 
 
 # command
