@@ -95,7 +95,7 @@ def header(title: str, words: list[Word], key: list[int], previous: list[int] | 
         f"xseload 0 se 0 0 sg13_hv_nmos w={round((other + 1) * SE_AREA / 1.0, 2)}u l=1u ng={max(1, other + 1)}",
         "",
     ]
-    # a deck that starts after a search holds the previous key until CH has been low for 0.8 ns
+    # a deck that starts after a search holds the previous key until 1 ns, 0.5 ns after CH falls
     sh, sl = key_lines(key)
     before = key_lines(previous) if previous is not None else (sh, sl)
     for bit in range(BITS):
