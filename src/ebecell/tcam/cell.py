@@ -17,6 +17,7 @@ class CellSizes:
     l: float = fields.length(0.45, 0.45, 0.60, "gate length of every device")
     wn: float = fields.length(0.30, 0.30, 0.60, "width of every NMOS")
     wp: float = fields.length(0.30, 0.30, 0.60, "width of every PMOS")
+    ms_w: float = fields.length(0.30, 0.30, 0.60, "width of the match-line pull-down MS")
 
     def __post_init__(self):
         fields.check(self)
@@ -25,6 +26,7 @@ class CellSizes:
             raise ValueError(f"l = {self.l:g} um is off the 10 nm grid that the cell's gate columns need")
         fields.check_fingers("sg13_hv_nmos", self.wn, 1)
         fields.check_fingers("sg13_hv_pmos", self.wp, 1)
+        fields.check_fingers("sg13_hv_nmos", self.ms_w, 1)
 
 
 def check_name(name: str):
@@ -34,7 +36,7 @@ def check_name(name: str):
 
 @dataclass
 class TcamCell(CellSizes):
-    """The all-CMOS ternary cell: two latches, pass devices NA and NB, a hold stack and the pull-down MS."""
+    """The all-CMOS ternary cell: two latches, pass devices NA and NB with a PMOS each, a hold stack and the pull-down MS on MG."""
 
     name: str = "tcam_cell"
     ml_break: bool = fields.flag(False, "ML stops short of the left edge, for the first cell of a segment")
@@ -44,6 +46,6 @@ class TcamCell(CellSizes):
         check_name(self.name)
 
     def place(self) -> Placement:
-        placement = layout.cell_placement(self.l, self.wn, self.wp, self.name, self.ml_break)
+        placement = layout.cell_placement(self.l, self.wn, self.wp, self.name, self.ml_break, self.ms_w)
         placement.comment = repr(self)
         return placement

@@ -1,4 +1,4 @@
-"""Layout of the 17-transistor ternary cell: latch A below, latch B above, one NWell between them."""
+"""Layout of the 19-transistor ternary cell: latch A below, latch B above, one NWell between them."""
 
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ from ..kit import Rules as R
 from ..placement import Device, Label, Pin, Placement
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-PORTS = ["SH", "SL", "WLA", "WLB", "ML", "VDD", "VSS"]
+PORTS = ["SH", "SL", "WLA", "WLB", "ML", "MG", "VDD", "VSS"]
 
 # contact strip of a finger: half width of the Activ around one contact column
 STRIP = HALF_CONT + R.activ_over_cont
@@ -36,7 +36,11 @@ class Grid:
 
     @property
     def width(self):
-        return snap_up(8 * self.pitch + 2 * STRIP + R.activ_space)
+        return snap_up(self.ms_contact(1) + STRIP + R.activ_space / 2)
+
+    def ms_contact(self, k):
+        """Contacts of MS, on its own diffusion right of the hold stack's VSS contact."""
+        return snap(self.contact(7) + 2 * STRIP + R.activ_space + k * self.pitch)
 
     def contact(self, k):
         return snap(STRIP + R.activ_space / 2 + k * self.pitch)
@@ -95,12 +99,13 @@ class Grid:
         return snap(self.height - y)
 
 
-def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_break: bool = False) -> Placement:
+def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_break: bool = False,
+                   ms_w: float = 0.30) -> Placement:
     """ml_break pulls ML back from the left edge, so that a row of cells abutting it starts a new segment."""
     g = Grid(l, wn, wp)
     width, height = g.width, g.height
     boundary = (0.0, 0.0, width, height)
-    place = Placement(name=name, ports=list(PORTS), boundary=boundary, comment="ternary cell, 17 transistors",
+    place = Placement(name=name, ports=list(PORTS), boundary=boundary, comment="ternary cell, 19 transistors",
                       thick_oxide=thick_oxide(boundary))
     c, gx = g.contact, g.gate
     half_l = l / 2
@@ -108,14 +113,19 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     # kit devices: lower NMOS row, PMOS of latch A, PMOS of latch B, upper NMOS row
     lower = [("A1", "WLA", "SH", "QA"), ("NA1", "QAB", "QA", "VSS"), ("NA2", "QA", "VSS", "QAB"),
              ("A2", "WLA", "QAB", "SL"), ("NA", "QA", "SL", "CO"), ("H1", "QAB", "CO", "NH"),
-             ("H2", "QBB", "NH", "VSS"), ("MS", "CO", "VSS", "ML")]
+             ("H2", "QBB", "NH", "VSS")]
     for k, (device, gate, left, right) in enumerate(lower):
         mos(place, device, NMOS, c(k), g.row, wn, l, gate, left, right, "VSS")
+    # MS sits on a diffusion of its own, its source on the row's match ground
+    mos(place, "MS", NMOS, g.ms_contact(0), g.row, ms_w, l, "CO", "MG", "ML", "VSS")
+    # PMOS beside each pass device, so that CO follows its search line all the way up
+    mos(place, "PNA", PMOS, c(4), g.pmos_row, wp, l, "QAB", "SL", "CO", "VDD")
     mos(place, "PA1", PMOS, c(1), g.pmos_row, wp, l, "QAB", "QA", "VDD", "VDD")
     mos(place, "PA2", PMOS, c(2), g.pmos_row, wp, l, "QA", "VDD", "QAB", "VDD")
     upper_pmos = g.mirror(g.pmos_top)
     mos(place, "PB2", PMOS, c(1), upper_pmos, wp, l, "QB", "QBB", "VDD", "VDD")
     mos(place, "PB1", PMOS, c(2), upper_pmos, wp, l, "QBB", "VDD", "QB", "VDD")
+    mos(place, "PNB", PMOS, c(5), upper_pmos, wp, l, "QBB", "CO", "SH", "VDD")
     upper_row = g.mirror(g.row_top)
     upper = {0: ("B2", "WLB", "SH", "QBB"), 1: ("NB2", "QB", "QBB", "VSS"), 2: ("NB1", "QBB", "VSS", "QB"),
              3: ("B1", "WLB", "QB", "SL"), 5: ("NB", "QB", "CO", "SH")}
@@ -198,11 +208,13 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     # row contacts that carry a Via1 up to Metal2
     via_y = snap(g.row + wn / 2)
     pad_top = snap(g.row + max(wn, snap_up(R.m1_area / (2 * PAD_X))))
-    for k, low, high in ((0, "SH", "SH"), (4, "SL", "SL"), (5, None, "CO"), (8, "ML", None), (6, None, "SH")):
-        both("Metal1", (c(k) - PAD_X, g.row, c(k) + PAD_X, pad_top), low, high)
+    ms_ml, ms_mg = g.ms_contact(1), g.ms_contact(0)
+    for x, low, high in ((c(0), "SH", "SH"), (c(4), "SL", "SL"), (c(5), None, "CO"), (ms_ml, "ML", None), (ms_mg, "MG", None),
+                         (c(6), None, "SH")):
+        both("Metal1", (x - PAD_X, g.row, x + PAD_X, pad_top), low, high)
         for net, y in ((low, via_y), (high, g.mirror(via_y))):
             if net:
-                via(place, 1, c(k), y, net)
+                via(place, 1, x, y, net)
     place.add("Metal1", (c(5) - PAD_X, g.row, c(5) + PAD_X, g.co_track + R.m1_width / 2), "CO")
     via(place, 1, c(5), via_y, "CO")
     # the stack node has no wire, so its pad is widened to the area rule
@@ -216,10 +228,16 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
 
     # ML: row contact up to Metal3 below the word line
     ml_m3 = snap(via_y + 2 * VIA_END - M2_Y)
-    place.add("Metal2", (c(8) - M2_X, via_y + VIA_END - M2_Y, c(8) + M2_X, via_y + VIA_END), "ML")
-    via(place, 2, c(8), ml_m3, "ML")
+    place.add("Metal2", (ms_ml - M2_X, via_y + VIA_END - M2_Y, ms_ml + M2_X, via_y + VIA_END), "ML")
+    via(place, 2, ms_ml, ml_m3, "ML")
     ml_left = R.mn_space if ml_break else 0
     place.pins.append(Pin("ML", "Metal3", (ml_left, ml_m3 - half_m3, width, ml_m3 + half_m3), direction="INOUT"))
+
+    # MG: MS source up to its own Metal3 line between ML and WLA
+    mg_m3 = snap((ml_m3 + wl_m3) / 2)
+    place.add("Metal2", (ms_mg - M2_X, via_y - VIA_END, ms_mg + M2_X, mg_m3 + VIA_END), "MG")
+    via(place, 2, ms_mg, mg_m3, "MG")
+    place.pins.append(Pin("MG", "Metal3", (0, mg_m3 - half_m3, width, mg_m3 + half_m3), direction="INOUT"))
 
     # SH of NB in the upper row joins the SH column on Metal3
     sh_m3 = g.mirror(ml_m3)
@@ -230,9 +248,10 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
 
     # CO: lower contact up to the MS gate, and a Metal2 column to NB in the upper row
     place.add("Metal1", (c(5) - half_m1, g.row_top, c(5) + half_m1, g.co_track + half_m1), "CO")
-    place.add("Metal1", (c(5) - half_m1, g.co_track - half_m1, gx(7) + end, g.co_track + half_m1), "CO")
-    poly_contact(place, gx(7), g.co_track, "CO")
-    place.add("GatPoly", (gx(7) - half_l, g.row_top, gx(7) + half_l, g.co_track + HALF_CONT + R.poly_over_cont), "CO")
+    ms_gate = snap(ms_mg + g.pitch / 2)
+    place.add("Metal1", (c(5) - half_m1, g.co_track - half_m1, ms_gate + end, g.co_track + half_m1), "CO")
+    poly_contact(place, ms_gate, g.co_track, "CO")
+    place.add("GatPoly", (ms_gate - half_l, g.row_top, ms_gate + half_l, g.co_track + HALF_CONT + R.poly_over_cont), "CO")
     place.add("Metal2", (c(5) - half_m2, via_y - VIA_END, c(5) + half_m2, g.mirror(via_y) + VIA_END), "CO")
 
     # QBB to H2: Via1 on the upper QBB column, Metal2 down to a Metal3 run across the middle, Metal2 down to H2
