@@ -1,4 +1,4 @@
-"""Segment links, the word's reference segment and the replica word's SE timing, each built from primitives."""
+"""Segment links as row cells, and the word's reference segment and the replica word's SE timing built from primitives."""
 
 from __future__ import annotations
 
@@ -9,6 +9,8 @@ from ..placement import Placement
 from ..prim import DeviceArray
 from ..prim.compose import Part, compose
 from ..prim.ring import check_name
+from . import link_layout
+from .cell import CellSizes
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -22,47 +24,40 @@ def devices(*triples, rail):
 
 
 @dataclass
-class SegmentLink:
-    """Precharge, inverter and reset path of one match-line segment.
+class SegmentLink(CellSizes):
+    """A row cell of the cell's height between two segments of a word.
 
-    ML is precharged to PRE while CH is low (PRE is VDD in a word and VREF in the reference copy).
-    The inverter drives OUT high once ML has fallen, and PREV, the previous segment's OUT, discharges
-    ML through the reset device and a footer on CH. The footer keeps a discharged previous segment
-    from fighting the precharge while CH is low. The first segment of a word has no reset path."""
+    The segment on its left (MLP) ends in the inverter, whose output OUT gates the reset device that
+    discharges the segment on its right (ML) onto MG. ML is precharged on CH, and the footer connects
+    MG to VSS while CH is high. The first link starts the row and holds only the first segment's
+    precharge device and the row's first footer."""
 
-    first: bool = fields.flag(False, "first segment of a word, without a reset path")
-    w: float = fields.length(1.0, 0.30, 5.0, "finger width of every device")
-    l: float = fields.length(0.45, 0.45, 2.0, "gate length of every device")
-    nf_precharge: int = fields.integer(4, 1, 8, "fingers of the precharge PMOS")
-    nf_reset: int = fields.integer(4, 1, 8, "fingers of the reset NMOS and of its footer, each")
-    nf_inverter_n: int = fields.integer(1, 1, 8, "fingers of the inverter's NMOS")
-    nf_inverter_p: int = fields.integer(4, 1, 16, "fingers of the inverter's PMOS")
+    first: bool = fields.flag(False, "first link of a row: precharge and footer only")
+    precharge_w: float = fields.length(0.60, 0.30, 4.0, "width of the precharge PMOS")
+    inverter_p_w: float = fields.length(1.20, 0.30, 4.0, "width of the inverter's PMOS")
+    inverter_n_w: float = fields.length(0.30, 0.30, 4.0, "width of the inverter's NMOS")
+    reset_w: float = fields.length(1.20, 0.30, 4.0, "width of the reset NMOS")
+    footer_w: float = fields.length(1.20, 0.30, 4.0, "width of the footer NMOS")
     name: str = "tcam_link"
-    kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
 
     def __post_init__(self):
-        fields.check(self)
+        super().__post_init__()
         check_name(self.name)
-        fields.check_fingers(NMOS, self.w, 1)
 
     @property
     def ports(self) -> list[str]:
-        return ["ML", "OUT", "CH", "PRE", "VDD", "VSS"] + ([] if self.first else ["PREV"])
+        return (["ML"] if self.first else ["MLP", "ML"]) + ["CH", "MG", "VDD", "VSS"]
 
-    def parts(self) -> list[Part]:
-        # one unit a finger, so that every device is a whole number of equal units
-        n = "A" * self.nf_inverter_n + ("" if self.first else "B" * self.nf_reset + "C" * self.nf_reset)
-        p = "A" * self.nf_precharge + "B" * self.nf_inverter_p
-        nmos = DeviceArray(dev=NMOS, w=self.w, l=self.l, nf=1, pattern=n, dummies=True, name=f"{self.name}_n").place()
-        pmos = DeviceArray(dev=PMOS, w=self.w, l=self.l, nf=1, pattern=p, dummies=True, name=f"{self.name}_p").place()
-        triples = [("OUT", "ML", "VSS")]
+    def devices(self) -> list[tuple[str, str, float, str, str, str]]:
+        """(name, model, width, drain, gate, source) of every device."""
+        found = [("MP", PMOS, self.precharge_w, "ML", "CH", "VDD"), ("MF", NMOS, self.footer_w, "MG", "CH", "VSS")]
         if not self.first:
-            triples += [("ML", "PREV", "FOOT"), ("FOOT", "CH", "VSS")]
-        return [Part("XN", nmos, devices(*triples, rail="VSS")),
-                Part("XP", pmos, devices(("ML", "CH", "PRE"), ("OUT", "ML", "VDD"), rail="VDD"))]
+            found += [("MIP", PMOS, self.inverter_p_w, "OUT", "MLP", "VDD"), ("MIN", NMOS, self.inverter_n_w, "OUT", "MLP", "VSS"),
+                      ("MR", NMOS, self.reset_w, "ML", "OUT", "MG")]
+        return found
 
     def place(self) -> Placement:
-        return compose(self.name, self.ports, self.parts(), comment=repr(self), open_top=True)
+        return link_layout.link_placement(self)
 
 
 @dataclass
@@ -80,7 +75,16 @@ class ReferenceSegment:
     def __post_init__(self):
         fields.check(self)
         check_name(self.name)
-        self.link = SegmentLink(name=f"{self.name}_link")
+
+    def link_parts(self) -> list[Part]:
+        """Precharge from VREF, and the inverter and footed reset path of the first word's link, so that
+        REF carries what the first word's last segment carried."""
+        w, l = 1.0, 0.45
+        nmos = DeviceArray(dev=NMOS, w=w, l=l, nf=1, pattern="A" + "B" * 4 + "C" * 4, dummies=True,
+                           name=f"{self.name}_link_n").place()
+        pmos = DeviceArray(dev=PMOS, w=w, l=l, nf=1, pattern="A" * 4 + "B" * 4, dummies=True, name=f"{self.name}_link_p").place()
+        return [Part("XN", nmos, devices(("OUTR", "REF", "VSS"), ("REF", "VSS", "FOOT"), ("FOOT", "CH", "VSS"), rail="VSS")),
+                Part("XP", pmos, devices(("REF", "CH", "VREF"), ("OUTR", "REF", "VDD"), rail="VDD"))]
 
     def parts(self) -> list[Part]:
         rows = [self.segment] if self.segment <= 16 else [16] * (self.segment // 16) + ([self.segment % 16] if self.segment % 16 else [])
@@ -89,9 +93,7 @@ class ReferenceSegment:
         pattern = "/".join("A" * count for count in rows)
         pulldowns = DeviceArray(dev=NMOS, w=self.cell_w, l=self.cell_l, nf=1, pattern=pattern, name=f"{self.name}_ms").place()
         return [Part("XMS", pulldowns, devices(("REF", "VSS", "VSS"), rail="VSS")),
-                *[Part(part.name, part.placement, {port: {"ML": "REF", "PRE": "VREF", "PREV": "VSS", "OUT": "OUTR"}.get(net, net)
-                                                   for port, net in part.nets.items()})
-                  for part in self.link.parts()]]
+                *self.link_parts()]
 
     def place(self) -> Placement:
         return compose(self.name, ["REF", "CH", "VREF", "VDD", "VSS"], self.parts(), comment=repr(self),

@@ -1,5 +1,5 @@
-"""One TCAM word and its replica: a row of cells in segments, with the links, the reference segment and
-the sense amplifier (or the replica's SE timing) below a channel of Metal4 tracks."""
+"""One TCAM word and its replica, each one row of cells and links on the cell's pitch, with the sense
+amplifier (or the replica's SE timing) at the row's end."""
 
 from __future__ import annotations
 
@@ -8,25 +8,20 @@ from dataclasses import dataclass
 from .. import fields
 from ..draw import HALF_VIA, snap
 from ..kit import Rules as R
-from ..placement import Instance, Label, Pin, Placement
-from ..prim import MatchLineStrap
-from ..prim.strap import CROSSBAR
+from ..placement import Instance, Pin, Placement
 from ..prim.compose import shifted
 from ..prim.ring import union
 from ..sense import MatchLineSA, size
 from .cell import CellSizes, TcamCell, check_name
-from .layout import Grid
 from .link import ReferenceSegment, ReplicaTiming, SegmentLink
 from .tile import joined
 
 LINE = R.mn_width
 END = snap(HALF_VIA + R.via_endcap)
-SLOT = 0.50
-# the cell row sits at y = 0 and the channel's first track this far below it
-CHANNEL_TOP = -1.50
+PITCH = 0.50
+# the end blocks sit this far right of the row, and their tracks this far above it
 BLOCK_GAP = 1.00
-# Metal3 verticals of different nets keep this far apart, centre to centre
-LINE_CLEAR = snap(LINE + R.mn_space)
+TRACK_GAP = 1.00
 
 
 @dataclass
@@ -54,15 +49,7 @@ class WordBase(CellSizes):
     def last(self) -> str:
         return f"ML{self.segments - 1}"
 
-    def end_blocks(self, x: float) -> list[tuple[str, Placement, dict[str, str]]]:
-        raise NotImplementedError
-
-    def strapped(self) -> list[tuple[str, str]]:
-        """(net, block net) pairs of the shielded runs, ML first."""
-        raise NotImplementedError
-
-    def edge_ports(self) -> list[str]:
-        """Nets whose track runs out to the right edge as a pin."""
+    def end_blocks(self) -> list[tuple[str, Placement, dict[str, str]]]:
         raise NotImplementedError
 
     def block_ports(self) -> list[str]:
@@ -71,233 +58,144 @@ class WordBase(CellSizes):
     @property
     def ports(self) -> list[str]:
         columns = [f"{port}{bit}" for bit in range(self.bits) for port in ("SH", "SL")]
-        return columns + ["WLA", "WLB", "CH", *self.block_ports(), "VDD", "VSS"]
+        return columns + ["WLA", "WLB", "CH", "MG", *self.block_ports(), "VDD", "VSS"]
+
+    def sizes(self) -> dict:
+        return dict(l=self.l, wn=self.wn, wp=self.wp, ms_w=self.ms_w)
+
+    def row(self) -> list[tuple[str, Placement, dict[str, str]]]:
+        """The row from the left: the first link, then each segment's cells followed by the next link."""
+        cell = TcamCell(**self.sizes(), name=f"{self.name}_cell").place()
+        first = SegmentLink(**self.sizes(), first=True, name=f"{self.name}_link0").place()
+        link = SegmentLink(**self.sizes(), name=f"{self.name}_link").place()
+        common = {"CH": "CH", "MG": "MG", "VDD": "VDD", "VSS": "VSS"}
+        row = [("XL0", first, {**common, "ML": "ML0"})]
+        for k in range(self.segments):
+            if k:
+                row.append((f"XL{k}", link, {**common, "MLP": f"ML{k - 1}", "ML": f"ML{k}"}))
+            for bit in range(k * self.segment, (k + 1) * self.segment):
+                nets = {"SH": f"SH{bit}", "SL": f"SL{bit}", "WLA": "WLA", "WLB": "WLB", "ML": f"ML{k}", "MG": "MG",
+                        "VDD": "VDD", "VSS": "VSS"}
+                row.append((f"XC{bit}", cell, nets))
+        return row
 
     def place(self) -> Placement:
         word = Placement(name=self.name, ports=self.ports, boundary=(0.0, 0.0, 1.0, 1.0), comment=repr(self))
-        grid = Grid(self.l, self.wn, self.wp)
-        cells = {brk: TcamCell(l=self.l, wn=self.wn, wp=self.wp, ml_break=brk,
-                               name=f"{self.name}_cell{'b' if brk else ''}").place() for brk in (False, True)}
-        pitch = grid.width
-        seg_width = snap(self.segment * pitch)
 
-        # cells, their column and word-line pins, merged where they abut
+        # the row, each part abutting the one before
+        x = 0.0
+        for name, part, nets in self.row():
+            word.instances.append(Instance(name, part, (snap(x - part.boundary[0]), 0.0), nets))
+            x = snap(x + part.boundary[2] - part.boundary[0])
+        row_end = x
+
+        # column pins, and the row's lines as one pin each over cells and links
         pieces: dict[tuple, list] = {}
-        for bit in range(self.bits):
-            cell = cells[bit % self.segment == 0]
-            x = snap(bit * pitch)
-            nets = {"SH": f"SH{bit}", "SL": f"SL{bit}", "WLA": "WLA", "WLB": "WLB",
-                    "ML": f"ML{bit // self.segment}", "VDD": "VDD", "VSS": "VSS"}
-            word.instances.append(Instance(f"XC{bit}", cell, (x, 0.0), nets))
-            for pin in cell.pins:
-                if pin.name in ("SH", "SL", "WLA", "WLB"):
-                    key = (nets[pin.name], pin.layer, pin.direction)
-                    box = pin.box
-                    pieces.setdefault(key, []).append((box[0] + x, box[1], box[2] + x, box[3]))
+        for instance in word.instances:
+            for pin in instance.placement.pins:
+                net = instance.nets[pin.name]
+                if net.startswith(("SH", "SL")):
+                    pieces.setdefault((net, pin.layer, pin.direction), []).append(moved(pin.box, instance.origin))
         for (net, layer, direction), boxes in pieces.items():
             for box in joined(boxes):
                 word.pins.append(Pin(net, layer, box, direction))
+        cell = word.instances[1].placement
+        link = word.instances[0].placement
+        for net, source in (("WLA", cell), ("WLB", cell), ("MG", cell), ("CH", link)):
+            box = pin_box(source, net)
+            word.pins.append(Pin(net, box and pin_layer(source, net), (0.0, box[1], row_end, box[3]), "INPUT"))
+        for box in [p.box for p in cell.pins if p.name == "VSS"]:
+            word.pins.append(Pin("VSS", "Metal1", (0.0, box[1], row_end, box[3]), use="GROUND"))
+        vdd = pin_box(cell, "VDD")
+        word.pins.append(Pin("VDD", "Metal1", (0.0, vdd[1], row_end, vdd[3]), use="POWER"))
 
-        # channel tracks, from the top down
-        slots: dict[str, float] = {}
-
-        def slot(k):
-            return snap(CHANNEL_TOP - k * SLOT)
-
-        slots["VDD"], slots["CH"] = slot(0), slot(1)
-        for k in range(self.segments - 1):
-            slots[f"ML{k}"] = slot(2)
-            slots[f"OUT{k}"] = slot(3 + k % 2)
-        for k, net in enumerate(self.edge_ports()):
-            slots[net] = slot(5 + k)
-        strap_top = slot(5 + len(self.edge_ports()))
-        strap = MatchLineStrap(metal="Metal4", length=10.0, name=f"{self.name}_strap").place()
-        ml_in_strap = center(pin_box(strap, "ML"))
-        shields = sorted(center(p.box) for p in strap.pins if p.name == "VSS")
-        # the ML run hangs from the high shield and sits on the VSS track; the second run hangs from the VSS track
-        ml_strap_y = snap(strap_top - shields[1])
-        slots["VSS"] = snap(ml_strap_y + shields[0])
-        strapped = self.strapped()
-        slots[strapped[0][0]] = snap(ml_strap_y + ml_in_strap)
-        low = slots["VSS"] - (shields[1] - shields[0])
-        if len(strapped) > 1:
-            second_strap_y = snap(ml_strap_y - (shields[1] - shields[0]))
-            slots[strapped[1][0]] = snap(second_strap_y + ml_in_strap)
-        block_top = snap(low - LINE / 2 - BLOCK_GAP)
-
-        # links below their segments, then the end blocks
-        blocks: list[Instance] = []
-        first = SegmentLink(first=True, name=f"{self.name}_link0").place()
-        other = SegmentLink(name=f"{self.name}_link").place()
-        for k in range(self.segments):
-            link = first if k == 0 else other
-            nets = {"ML": f"ML{k}", "OUT": f"OUT{k}", "CH": "CH", "PRE": "VDD", "VDD": "VDD", "VSS": "VSS"}
-            if k:
-                nets["PREV"] = f"OUT{k - 1}"
-            x = snap(k * seg_width + pitch + BLOCK_GAP)
-            blocks.append(Instance(f"XL{k}", link, (x, snap(block_top - link.boundary[3])), nets))
-        x = snap(blocks[-1].origin[0] + other.boundary[2] + BLOCK_GAP)
-        for name, placement, nets in self.end_blocks(x):
-            blocks.append(Instance(name, placement, (x, snap(block_top - placement.boundary[3])), nets))
-            x = snap(x + placement.boundary[2] + BLOCK_GAP)
-        word.instances += blocks
-
-        # where each net meets the channel: ("up", x) for a block's line, ("down", x) for a stub from the cells
-        touches: dict[str, list[tuple[str, float]]] = {}
-        for block in blocks:
-            for pin in block.placement.pins:
-                if pin.layer == "Metal3":
-                    net = block.nets[pin.name]
-                    touches.setdefault(net, []).append(("up", snap(block.origin[0] + (pin.box[0] + pin.box[2]) / 2)))
-        stubs: list[tuple[str, float]] = []
-        for k in range(self.segments):
-            # ML and VSS drop from the segment's first cell, left of its link
-            stubs.append((f"ML{k}", snap(k * seg_width + grid.gate(6))))
-            stubs.append(("VSS", snap(k * seg_width + grid.contact(2))))
-        for net, x in stubs:
-            touches.setdefault(net, []).append(("down", x))
-        for k in range(self.segments):
-            self.join_rails(word, snap(k * seg_width + grid.contact(7)), grid.height)
-        # the last segment's inverter output drives nothing in the word and stays in its block
-        touches.pop(f"OUT{self.segments - 1}", None)
-        unknown = sorted(set(touches) - set(slots))
-        if unknown:
-            raise ValueError(f"{self.name}: no channel track for {', '.join(unknown)}")
-
-        # Metal3 in the channel: stubs from the cells, lines from the blocks, and the straps' crossbars
-        verticals = []
-        ml_m3_top = center(pin_box(cells[False], "ML"))
-        for net, points in touches.items():
-            for direction, x in points:
-                y = slots[net]
-                if direction == "up":
-                    block = next(b for b in blocks if b.nets.get(line_port(b, x)) == net)
-                    span = (snap(block.origin[1] + block.placement.boundary[3] - 0.01), snap(y + END))
-                    verticals.append((net, x, span[0], span[1]))
-                    word.add("Metal3", (snap(x - LINE / 2), span[0], snap(x + LINE / 2), span[1]), net)
-                elif net == "VSS":
-                    self.drop_vss(word, x)
-                    verticals.append((net, x, snap(y - END), -0.355))
-                    word.add("Metal3", (snap(x - LINE / 2), snap(y - END), snap(x + LINE / 2), -0.355), net)
-                else:
-                    verticals.append((net, x, snap(y - END), ml_m3_top))
-                    word.add("Metal3", (snap(x - LINE / 2), snap(y - END), snap(x + LINE / 2), ml_m3_top), net)
-                via3(word, x, y, net)
-
-        # VDD reaches the cells' strip on Metal4 from above the channel's first track
-        vdd_x = []
-        for k in range(self.segments):
-            x = snap(k * seg_width + grid.contact(8))
-            self.drop_vdd(word, x, grid.middle, slots["VDD"])
-            vdd_x.append(x)
-
-        # straps, as long as the spans of both runs together, with their crossbars past the last via
-        xs = [x for net, _ in strapped for _, x in touches[net]]
-        strap_low = snap((second_strap_y if len(strapped) > 1 else ml_strap_y) - R.mn_space)
-        strap_high = snap(strap_top + LINE / 2 + R.mn_space)
-        crossing = [x for net, x, y0, y1 in verticals if y0 < strap_high and strap_low < y1]
-
-        def clear(end):
-            return all(abs(end - x) > CROSSBAR / 2 + LINE_CLEAR for x in crossing)
-
-        strap_x0, strap_x1 = snap(min(xs) - 1.0), snap(max(xs) + 1.0)
-        while not clear(strap_x0 + CROSSBAR / 2):
-            strap_x0 = snap(strap_x0 - SLOT)
-        while not clear(strap_x1 - CROSSBAR / 2):
-            strap_x1 = snap(strap_x1 + SLOT)
-        strap = MatchLineStrap(metal="Metal4", length=snap(strap_x1 - strap_x0), name=f"{self.name}_strap").place()
-        for k, (net, _) in enumerate(strapped):
-            y = ml_strap_y if k == 0 else second_strap_y
-            word.instances.append(Instance(f"XS{k}", strap, (strap_x0, y), {"ML": net, "VSS": "VSS"}))
-            for shape in strap.shapes:
-                if shape.layer == "Metal3":
-                    verticals.append(("VSS", snap(strap_x0 + center_x(shape.box)), snap(y + shape.box[1]), snap(y + shape.box[3])))
-        check_verticals(self.name, verticals)
-
-        # tracks, with the pins of the ports on them
-        width = max(snap(self.bits * pitch), max(snap(b.origin[0] + b.placement.boundary[2]) for b in blocks))
-        for net, y in slots.items():
-            if net in [n for n, _ in strapped]:
-                continue
-            xs = [x for _, x in touches.get(net, [])] + (vdd_x if net == "VDD" else [])
-            x0, x1 = snap(min(xs) - END), snap(max(xs) + END)
-            if net in ("VDD", "VSS"):
-                x0, x1 = 0.0, width
-            elif net == "CH":
-                x0 = 0.0
-            elif net in self.edge_ports():
-                x1 = width
-            box = (x0, snap(y - LINE / 2), x1, snap(y + LINE / 2))
-            if net in word.ports:
-                word.pins.append(Pin(net, "Metal4", box, use={"VSS": "GROUND", "VDD": "POWER"}.get(net, "SIGNAL")))
-            else:
-                word.add("Metal4", box, net)
-                word.labels.append(Label(net, "Metal4", (x0 + END, y)))
-        for net, _ in strapped:
-            word.labels.append(Label(net, "Metal4", (strap_x0 + 0.5, slots[net])))
-        for k in range(self.segments):
-            word.labels.append(Label(f"ML{k}", "Metal3", (snap(k * seg_width + grid.gate(6)), -1.0)))
-
-        # the cells' rails reach past their boundary
-        extents = [moved(i.placement.boundary, i.origin) for i in word.instances]
-        extents += [moved(p.box, i.origin) for i in word.instances for p in i.placement.pins]
+        self.connect_end_blocks(word, row_end, cell)
+        extents = [moved(i.placement.boundary, i.origin) for i in word.instances] + [p.box for p in word.pins]
         word.boundary = tuple(snap(v) for v in union(extents))
-        oxides = [moved(i.placement.thick_oxide, i.origin) for i in word.instances if i.placement.thick_oxide]
-        word.thick_oxide = union(oxides)
+        word.thick_oxide = union([moved(i.placement.thick_oxide, i.origin) for i in word.instances if i.placement.thick_oxide])
         x0, y0 = word.boundary[:2]
         return shifted(word, -x0, -y0)
 
-    def drop_vss(self, word: Placement, x: float):
-        """Via1 on the cells' lower VSS rail, a Metal2 pad down below the row and a Via2 onto the stub."""
-        word.add("Via1", (snap(x - HALF_VIA), snap(-HALF_VIA), snap(x + HALF_VIA), snap(HALF_VIA)), "VSS")
-        word.add("Metal2", (snap(x - LINE / 2), snap(-0.5 - END), snap(x + LINE / 2), END), "VSS")
-        word.add("Via2", (snap(x - HALF_VIA), snap(-0.5 - HALF_VIA), snap(x + HALF_VIA), snap(-0.5 + HALF_VIA)), "VSS")
+    def connect_end_blocks(self, word: Placement, row_end: float, cell: Placement):
+        """The end blocks hang right of the row from a set of Metal4 tracks above it. The last segment, CH,
+        VDD and VSS climb to their tracks on Metal3 just past the row's end."""
+        height = cell.boundary[3]
+        nets = ["VDD", "VSS", "CH", self.last] + [net for net in self.track_nets() if net not in ("VDD", "VSS", "CH", self.last)]
+        track = {net: snap(height + TRACK_GAP + k * PITCH) for k, net in enumerate(nets)}
+        top = track[nets[-1]]
+        touches: dict[str, list[float]] = {net: [] for net in nets}
 
-    def join_rails(self, word: Placement, x: float, height: float):
-        """The cell's upper and lower VSS rails meet only through the substrate, so a Metal2 strap joins them."""
-        for y in (0.0, height):
-            word.add("Via1", (snap(x - HALF_VIA), snap(y - HALF_VIA), snap(x + HALF_VIA), snap(y + HALF_VIA)), "VSS")
-        word.add("Metal2", (snap(x - LINE / 2), snap(-END), snap(x + LINE / 2), snap(height + END)), "VSS")
+        # row side: the last segment's line, CH from its Metal4 line, and the rails through via stacks
+        ml = pin_box(cell, "ML")
+        ch = pin_box(word.instances[0].placement, "CH")
+        vdd = pin_box(cell, "VDD")
+        climbs = {self.last: (snap(row_end + BLOCK_GAP), center(ml)), "CH": (snap(row_end + BLOCK_GAP + PITCH), center(ch)),
+                  "VSS": (snap(row_end + BLOCK_GAP + 2 * PITCH), 0.0), "VDD": (snap(row_end + BLOCK_GAP + 3 * PITCH), center(vdd))}
+        x_ml = climbs[self.last][0]
+        word.add("Metal3", (row_end - 0.01, ml[1], x_ml + LINE / 2, ml[3]), self.last)
+        word.add("Metal4", (row_end - 0.01, ch[1], climbs["CH"][0] + END, ch[3]), "CH")
+        via(word, "Via3", climbs["CH"][0], center(ch), "CH")
+        for net in ("VSS", "VDD"):
+            x, y = climbs[net]
+            box = [p.box for p in cell.pins if p.name == net][0]
+            word.add("Metal1", (row_end - 0.01, box[1], x + END, box[3]), net)
+            for cut in ("Via1", "Via2"):
+                via(word, cut, x, y, net)
+            word.add("Metal2", (x - LINE / 2, y - 0.40, x + LINE / 2, y + 0.40), net)
+        for net, (x, y) in climbs.items():
+            word.add("Metal3", (x - LINE / 2, snap(y - END), x + LINE / 2, snap(track[net] + END)), net)
+            via(word, "Via3", x, track[net], net)
+            touches[net].append(x)
 
-    def drop_vdd(self, word: Placement, x: float, y: float, track: float):
-        """A via stack on the cells' VDD strip, with pads for the area rules, and Metal4 down to the track."""
-        word.add("Metal1", (snap(x - 0.145), snap(y - 0.25), snap(x + 0.145), snap(y + 0.25)), "VDD")
-        for cut in ("Via1", "Via2", "Via3"):
-            word.add(cut, (snap(x - HALF_VIA), snap(y - HALF_VIA), snap(x + HALF_VIA), snap(y + HALF_VIA)), "VDD")
-        for metal in ("Metal2", "Metal3"):
-            word.add(metal, (snap(x - LINE / 2), snap(y - 0.40), snap(x + LINE / 2), snap(y + 0.40)), "VDD")
-        word.add("Metal4", (snap(x - LINE / 2), snap(track - LINE / 2), snap(x + LINE / 2), snap(y + END)), "VDD")
+        # blocks, their tops just under the first track, their Metal3 lines carried up to the tracks
+        x = snap(climbs["VDD"][0] + BLOCK_GAP)
+        block_top = snap(height + TRACK_GAP - PITCH)
+        for name, placement, nets_of in self.end_blocks():
+            origin = (snap(x - placement.boundary[0]), snap(block_top - placement.boundary[3]))
+            word.instances.append(Instance(name, placement, origin, nets_of))
+            for pin in placement.pins:
+                if pin.layer != "Metal3":
+                    continue
+                net = nets_of[pin.name]
+                line_x = snap(origin[0] + (pin.box[0] + pin.box[2]) / 2)
+                if net in track:
+                    word.add("Metal3", (line_x - LINE / 2, snap(origin[1] + pin.box[3] - 0.01), line_x + LINE / 2,
+                                        snap(track[net] + END)), net)
+                    via(word, "Via3", line_x, track[net], net)
+                    touches[net].append(line_x)
+            x = snap(origin[0] + placement.boundary[2] + BLOCK_GAP)
+        right = x
 
+        # tracks, the block ports among them running out to the right edge as pins
+        for net, y in track.items():
+            x0, x1 = snap(min(touches[net]) - END), snap(max(touches[net]) + END)
+            if net in self.block_ports():
+                word.pins.append(Pin(net, "Metal4", (x0, snap(y - LINE / 2), right, snap(y + LINE / 2))))
+            else:
+                word.add("Metal4", (x0, snap(y - LINE / 2), x1, snap(y + LINE / 2)), net)
+        return top
 
-def line_port(block: Instance, x: float) -> str | None:
-    for pin in block.placement.pins:
-        if pin.layer == "Metal3" and abs(snap(block.origin[0] + (pin.box[0] + pin.box[2]) / 2) - x) < 1e-6:
-            return pin.name
-    return None
-
-
-def check_verticals(name: str, verticals):
-    """Metal3 of different nets in the channel must not come closer than the spacing rule."""
-    for i, (net_a, xa, a0, a1) in enumerate(verticals):
-        for net_b, xb, b0, b1 in verticals[i + 1:]:
-            if net_a != net_b and abs(xa - xb) < LINE_CLEAR - 1e-6 and a0 < b1 + R.mn_space and b0 < a1 + R.mn_space:
-                raise ValueError(f"{name}: Metal3 of {net_a} and {net_b} meet in the channel at x = {xa:g} and {xb:g} um")
-
-
-def via3(word: Placement, x: float, y: float, net: str):
-    word.add("Via3", (snap(x - HALF_VIA), snap(y - HALF_VIA), snap(x + HALF_VIA), snap(y + HALF_VIA)), net)
+    def track_nets(self) -> list[str]:
+        nets = []
+        for _, _, nets_of in self.end_blocks():
+            nets += [net for net in nets_of.values() if net not in nets]
+        return nets
 
 
 def pin_box(placement: Placement, name: str):
     return next(p.box for p in placement.pins if p.name == name)
 
 
+def pin_layer(placement: Placement, name: str) -> str:
+    return next(p.layer for p in placement.pins if p.name == name)
+
+
+def via(word: Placement, cut: str, x: float, y: float, net: str):
+    word.add(cut, (snap(x - HALF_VIA), snap(y - HALF_VIA), snap(x + HALF_VIA), snap(y + HALF_VIA)), net)
+
+
 def center(box) -> float:
     return snap((box[1] + box[3]) / 2)
-
-
-def center_x(box) -> float:
-    return snap((box[0] + box[2]) / 2)
 
 
 def moved(box, origin):
@@ -317,14 +215,8 @@ class TcamWord(WordBase):
     def block_ports(self) -> list[str]:
         return ["SE", "VREF", "MATCH"]
 
-    def edge_ports(self) -> list[str]:
-        return ["SE", "VREF", "MATCH"]
-
-    def strapped(self):
-        return [(self.last, "ML"), ("REF", "REF")]
-
-    def end_blocks(self, x):
-        reference = ReferenceSegment(segment=self.segment, cell_w=self.wn, cell_l=self.l, name=f"{self.name}_ref").place()
+    def end_blocks(self):
+        reference = ReferenceSegment(segment=self.segment, cell_w=self.ms_w, cell_l=self.l, name=f"{self.name}_ref").place()
         amplifier = MatchLineSA(offset_target=self.offset_target, reference="external", name=f"{self.name}_sa").place(open_top=True)
         return [("XREF", reference, {"REF": "REF", "CH": "CH", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
                 ("XSA", amplifier, {"ML": self.last, "REF": "REF", "SE": "SE", "MATCH": "MATCH", "VDD": "VDD", "VSS": "VSS"})]
@@ -333,8 +225,8 @@ class TcamWord(WordBase):
 @dataclass
 class ReplicaWord(WordBase):
     """A word of the same cells whose last segment times SE. Its bench or the macro ties every column but
-    the first to VSS and drives SH0 on the search edge over a stored 0, so that the first segment mismatches
-    in every search. The last segment carries a copy of the sense amplifier's input gate."""
+    the first to VSS and drives SH0 over a stored 0, so that the first segment mismatches in every search.
+    The last segment carries a copy of the sense amplifier's input gate."""
 
     offset_target: float = fields.voltage(0.02, 0.008, 0.04, "offset target of the words' sense amplifiers, for the input-gate copy")
 
@@ -344,13 +236,7 @@ class ReplicaWord(WordBase):
     def block_ports(self) -> list[str]:
         return ["SE"]
 
-    def edge_ports(self) -> list[str]:
-        return ["SE"]
-
-    def strapped(self):
-        return [(self.last, "ML")]
-
-    def end_blocks(self, x):
+    def end_blocks(self):
         sizes = size(self.offset_target, 0.0)
         timing = ReplicaTiming(load_w=sizes.pair_w, load_l=sizes.pair_l, load_nf=sizes.pair_nf,
                                name=f"{self.name}_timing").place()
