@@ -138,7 +138,9 @@ class WordBase(CellSizes):
         for net in ("VSS", "VDD"):
             x, y = climbs[net]
             box = [p.box for p in cell.pins if p.name == net][0]
-            word.add("Metal1", (row_end - 0.01, box[1], x + END, box[3]), net)
+            word.add("Metal1", (row_end - 0.01, box[1], x, box[3]), net)
+            # the VDD strip is narrower than a via, so each stack stands on a pad of its own
+            word.add("Metal1", (x - 0.145, y - 0.25, x + 0.145, y + 0.25), net)
             for cut in ("Via1", "Via2"):
                 via(word, cut, x, y, net)
             word.add("Metal2", (x - LINE / 2, y - 0.40, x + LINE / 2, y + 0.40), net)

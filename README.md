@@ -7,14 +7,15 @@ is written three ways: a SPICE subcircuit, a GDS drawn with the kit's SG13_dev P
 `klayout -zz`, and a LEF abstract.
 
 The first block is the ternary cell `tcam_cell`: two six-transistor latches written through SH and
-SL, pass devices NA and NB onto the compare node CO, a two-device hold stack and the single
-match-line pull-down MS, 17 transistors in all. Its datasheet is [docs/tcam_cell.md](docs/tcam_cell.md).
+SL, pass devices NA and NB onto the compare node CO with a PMOS beside each, a two-device hold stack
+and the single match-line pull-down MS, whose source is the row's match ground MG, 19 transistors in
+all. Its datasheet is [docs/tcam_cell.md](docs/tcam_cell.md).
 The analog primitives (a device array by pattern, a matched pair, a current mirror, ptap and ntap
 guard rings and a shielded match-line strap) are in [docs/primitives.md](docs/primitives.md). The
 match-line sense amplifier, sized for an offset target, and the VREF generator are in
-[docs/mlsa.md](docs/mlsa.md). One word of the search path (`tcam_word16`, its segment links, the
-sense amplifier and the replica word that times SE) is built and characterised in
-[docs/tcam16x16.md](docs/tcam16x16.md). The tcam16x16 macro is not built yet. What is still open is listed in
+[docs/mlsa.md](docs/mlsa.md). One word of the search path (`tcam_word16`, one row of cells and segment
+links on the cell's pitch with the sense amplifier at its end, and the replica word that times SE)
+is built and characterised in [docs/tcam16x16.md](docs/tcam16x16.md). The tcam16x16 macro is not built yet. What is still open is listed in
 [signoff/pending](signoff/pending).
 
 ## Set-up
@@ -47,10 +48,10 @@ ebecell prim pair --dev sg13_hv_nmos --w 1.0 --l 0.45 --nf 4 --dummies --ring pt
 ebecell prim mirror --dev sg13_hv_pmos --ratio 2 -o build/mirror
 ebecell mlsa --offset-target 20m -o build/mlsa       # prints the chosen sizes and predicted sigmas
 ebecell vref -o build/vref
-ebecell word -o build/tcam_word16                     # 16 bits in segments of 4, with links and sense amplifier
+ebecell word -o build/tcam_word16                     # one row: 16 bits in segments of 4, links, sense amplifier
 ebecell replica -o build/tcam_replica16               # the replica word with its SE timing
 ebecell word --bits 128 --segment 32 -o build/w128    # the paper's word of four 32-cell segments
-ebecell link --first -o build/link                    # one segment link, here the first of a word
+ebecell link --first -o build/link                    # one segment link, here the first of a row
 ```
 
 Lengths take SPICE values (`0.45u`, `450n`) or plain numbers in um. A value out of range, an unknown
