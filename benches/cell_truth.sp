@@ -55,12 +55,14 @@ xs12 sh11 sl11 wa11 wb11 sh12 sl12 wa12 wb12 slot start={12*period} write=0  sea
 xs13 sh12 sl12 wa12 wb12 sh13 sl13 wa13 wb13 slot start={13*period} write=2  search=0
 xs14 sh13 sl13 wa13 wb13 sh   sl   wla  wlb  slot start={14*period} write=-1 search=1
 
-* cell, precharge and the rest of the segment
+* cell, precharge, footer and the rest of the segment
 vsupply vdd 0 {vdd}
 vch ch 0 pulse({vdd} 0 {charge} {edge} {edge} {charge_end-charge-edge} {period})
 xpre ml ch vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 cml ml 0 5f
-xdut sh sl wla wlb ml vdd 0 tcam_cell
+* the row's match ground MG, switched to VSS while CH is high, as the links' footers do
+xfoot mg ch 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xdut sh sl wla wlb ml mg vdd 0 tcam_cell
 
 * power-up in the forbidden state QA = QB = 1, which the first write must clear
 .ic v(xdut.qa)={vdd} v(xdut.qab)=0 v(xdut.qb)={vdd} v(xdut.qbb)=0

@@ -49,10 +49,12 @@ vch ch 0 0
 vprecharge vdd pre 0
 xpre ml ch pre vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 cml ml 0 5f
-xdut sh sl wla wlb ml vdd 0 tcam_cell
+* the row's match ground MG, switched to VSS while CH is high, as the links' footers do; off here
+xfoot mg ch 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xdut sh sl wla wlb ml mg vdd 0 tcam_cell
 
 * a second cell held in the gated write for the DC operating point, which checks the transient level
-xdc 0 0 vdd vdd vdd vdd 0 tcam_cell
+xdc 0 0 vdd vdd vdd 0 vdd 0 tcam_cell
 
 * power-up in the forbidden state QA = QB = 1
 .ic v(xdut.qa)={vdd} v(xdut.qab)=0 v(xdut.qb)={vdd} v(xdut.qbb)=0

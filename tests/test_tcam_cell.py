@@ -28,7 +28,8 @@ def ports(text: str) -> list[str]:
     return re.search(r"^\.subckt\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
 
 
-@pytest.mark.parametrize("field, low, high", [("l", 0.45, 0.60), ("wn", 0.30, 0.60), ("wp", 0.30, 0.60)])
+@pytest.mark.parametrize("field, low, high", [("l", 0.45, 0.60), ("wn", 0.30, 0.60), ("wp", 0.30, 0.60),
+                                              ("ms_w", 0.30, 0.60)])
 def test_each_range_is_checked_on_both_sides(field, low, high):
     TcamCell(**{field: low})
     TcamCell(**{field: high})
@@ -55,22 +56,55 @@ def test_unknown_kit_is_refused():
 def test_generated_netlist_equals_the_hand_netlist():
     generated = write_spice(TcamCell().place())
     hand = HAND.read_text()
-    assert ports(generated) == ports(hand) == ["SH", "SL", "WLA", "WLB", "ML", "VDD", "VSS"]
+    assert ports(generated) == ports(hand) == ["SH", "SL", "WLA", "WLB", "ML", "MG", "VDD", "VSS"]
     assert devices(generated) == devices(hand)
-    assert sum(devices(generated).values()) == 17
+    assert sum(devices(generated).values()) == 19
+    models = Counter(model for model, *_ in devices(generated).elements())
+    assert models == {"sg13_hv_nmos": 13, "sg13_hv_pmos": 6}
     assert " m=" not in generated
 
 
-def test_a_changed_hand_netlist_is_seen():
-    swapped = HAND.read_text().replace("XH2 NH QBB VSS VSS", "XH2 NH QB VSS VSS")
-    assert devices(write_spice(TcamCell().place())) != devices(swapped)
+@pytest.mark.parametrize("line, changed", [
+    ("XH2 NH QBB VSS VSS", "XH2 NH QB VSS VSS"),
+    ("XMS ML CO MG VSS", "XMS ML CO VSS VSS"),
+    ("XPNB CO QBB SH VDD", "XPNB CO QB SH VDD"),
+])
+def test_a_changed_hand_netlist_is_seen(line, changed):
+    text = HAND.read_text()
+    assert line in text
+    assert devices(write_spice(TcamCell().place())) != devices(text.replace(line, changed))
+
+
+def test_ms_width_reaches_only_ms():
+    generated = write_spice(TcamCell(ms_w=0.6).place())
+    hand = HAND.read_text().replace("XMS ML CO MG VSS sg13_hv_nmos w=0.3u", "XMS ML CO MG VSS sg13_hv_nmos w=0.6u")
+    assert devices(generated) == devices(hand)
+
+
+def test_a_wider_ms_raises_the_nwell_and_keeps_the_width():
+    # MS's Activ stands above the row, so the PMOS rows and the NWell move up by the difference on both halves
+    default, wide = TcamCell().place(), TcamCell(ms_w=0.6).place()
+    assert default.boundary[2] == wide.boundary[2]
+    assert wide.boundary[3] == pytest.approx(default.boundary[3] + 2 * 0.3)
+    # an MS no wider than the row leaves the pitch alone
+    assert TcamCell(wn=0.6, ms_w=0.45).place().boundary == TcamCell(wn=0.6).place().boundary
 
 
 def test_pitch_and_boundary():
     placement = TcamCell().place()
     x0, y0, x1, y1 = placement.boundary
-    assert (x1 - x0, y1 - y0) == pytest.approx((7.15, 5.38))
-    assert placement.area_um2() == pytest.approx(38.467)
+    assert (x1 - x0, y1 - y0) == pytest.approx((7.66, 5.38))
+    assert placement.area_um2() == pytest.approx(41.2108)
+
+
+def test_mg_runs_the_full_width_between_ml_and_wla():
+    placement = TcamCell().place()
+    x0, _, x1, _ = placement.boundary
+    metal3 = {pin.name: pin.box for pin in placement.pins if pin.layer == "Metal3"}
+    assert set(metal3) == {"WLA", "WLB", "ML", "MG"}
+    for name in ("ML", "MG", "WLA", "WLB"):
+        assert (metal3[name][0], metal3[name][2]) == (x0, x1)
+    assert metal3["ML"][3] < metal3["MG"][1] and metal3["MG"][3] < metal3["WLA"][1]
 
 
 def test_every_shape_net_is_a_net_of_the_cell():
@@ -87,12 +121,14 @@ def test_command_writes_three_views(tmp_path):
     assert sorted(path.name for path in out.iterdir()) == ["tcam_cell.gds", "tcam_cell.lef", "tcam_cell.spice"]
 
 
-def test_command_refuses_a_narrow_finger_and_writes_nothing(tmp_path):
+@pytest.mark.parametrize("option, value, field", [("--wn", "0.295u", "wn"), ("--ms-w", "0.295u", "ms_w"),
+                                                   ("--ms-w", "0.61u", "ms_w")])
+def test_command_refuses_a_size_out_of_range_and_writes_nothing(tmp_path, option, value, field):
     out = tmp_path / "cell"
-    run = subprocess.run([sys.executable, "-m", "ebecell", "cell", "-o", str(out), "--wn", "0.295u"],
+    run = subprocess.run([sys.executable, "-m", "ebecell", "cell", "-o", str(out), option, value],
                          capture_output=True, text=True)
     assert run.returncode != 0
-    assert run.stderr.count("\n") == 1 and "wn" in run.stderr
+    assert run.stderr.count("\n") == 1 and field in run.stderr
     assert not out.exists()
 
 

@@ -22,15 +22,22 @@ def test_unknown_kit_is_refused():
         TcamTile(kit="nokit")
 
 
-def test_cell_sizes_are_checked_too():
-    with pytest.raises(ValueError, match="^wn = "):
-        TcamTile(wn=0.295)
+@pytest.mark.parametrize("field, value", [("wn", 0.295), ("ms_w", 0.295), ("ms_w", 0.61)])
+def test_cell_sizes_are_checked_too(field, value):
+    with pytest.raises(ValueError, match=rf"^{field} = "):
+        TcamTile(**{field: value})
+
+
+def test_ms_width_reaches_the_cell():
+    tile = TcamTile(ms_w=0.5)
+    assert tile.cell.ms_w == 0.5
+    assert "XMS ML CO MG VSS sg13_hv_nmos w=0.5u" in write_spice(tile.place())
 
 
 def test_netlist_places_the_cell_once_per_bit():
     text = write_spice(TcamTile(rows=2, cols=3).place())
     assert text.count(".subckt tcam_cell ") == 1
-    assert re.findall(r"^X1_2 (.*) tcam_cell$", text, re.M) == ["SH2 SL2 WLA1 WLB1 ML1 VDD VSS"]
+    assert re.findall(r"^X1_2 (.*) tcam_cell$", text, re.M) == ["SH2 SL2 WLA1 WLB1 ML1 MG1 VDD VSS"]
     assert len(re.findall(r"^X\d+_\d+ ", text, re.M)) == 6
 
 
@@ -38,10 +45,16 @@ def test_pins_run_the_whole_tile():
     tile = TcamTile(rows=3, cols=2).place()
     x0, y0, x1, y1 = tile.boundary
     sh = [pin.box for pin in tile.pins if pin.name == "SH1"]
-    wla = [pin.box for pin in tile.pins if pin.name == "WLA2"]
     assert len(sh) == 1 and (sh[0][1], sh[0][3]) == (y0, y1)
-    assert len(wla) == 1 and (wla[0][0], wla[0][2]) == (x0, x1)
+    for name in ("WLA2", "ML2", "MG2"):
+        row = [pin.box for pin in tile.pins if pin.name == name]
+        assert len(row) == 1 and (row[0][0], row[0][2]) == (x0, x1)
     assert len([pin for pin in tile.pins if pin.name == "VSS"]) == 4
+
+
+def test_ports_go_by_column_then_by_row():
+    assert TcamTile().place().ports == ["SH0", "SL0", "SH1", "SL1", "WLA0", "WLB0", "ML0", "MG0",
+                                        "WLA1", "WLB1", "ML1", "MG1", "VDD", "VSS"]
 
 
 def test_lef_lists_every_port_once():

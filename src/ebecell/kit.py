@@ -115,6 +115,8 @@ class Rules:
     nwell_to_ptap = 0.62        # NW.f1, thick oxide
     psd_to_ngate = 0.40         # pSD.j1, thick oxide
     psd_over_ptap = 0.03        # pSD.c1
+    psd_over_pactiv = 0.18      # pSD.c
+    psd_to_pgate = 0.40         # pSD.i1, thick oxide: pSD enclosure of a PFET gate
     nbulay_to_nactiv = 1.00     # NBL.e
     nbulay_to_pactiv = 0.50     # NBL.f
     ntap_nbulay = 0.24          # ntap1 draws nBuLay this far past its Activ

@@ -29,6 +29,8 @@ class Grid:
     l: float
     wn: float
     wp: float
+    # MS may be wider than the other NMOS; its Activ then stands above the row, and the NWell with it
+    ms_w: float = 0.30
 
     @property
     def pitch(self):
@@ -58,6 +60,16 @@ class Grid:
         return snap(self.row + self.wn)
 
     @property
+    def ms_top(self):
+        """Top of MS's Activ, on the row's bottom edge like the other NMOS."""
+        return snap(self.row + self.ms_w)
+
+    @property
+    def ms_co_track(self):
+        """CO into the MS gate contact, clear of MS's Activ and of the MG pad below it."""
+        return max(self.co_track, snap(self.ms_top + R.m1_space + R.m1_width / 2))
+
+    @property
     def wl_track(self):
         return snap(self.row_top + R.poly_cont_to_activ + HALF_CONT)
 
@@ -79,7 +91,7 @@ class Grid:
 
     @property
     def pmos_row(self):
-        by_well = self.row_top + R.nwell_to_nactiv + R.nwell_over_pactiv
+        by_well = max(self.row_top, self.ms_top) + R.nwell_to_nactiv + R.nwell_over_pactiv
         by_metal = self.store_track + R.m1_width / 2 + R.m1_space
         return snap_up(max(by_well, by_metal))
 
@@ -102,7 +114,7 @@ class Grid:
 def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_break: bool = False,
                    ms_w: float = 0.30) -> Placement:
     """ml_break pulls ML back from the left edge, so that a row of cells abutting it starts a new segment."""
-    g = Grid(l, wn, wp)
+    g = Grid(l, wn, wp, ms_w)
     width, height = g.width, g.height
     boundary = (0.0, 0.0, width, height)
     place = Placement(name=name, ports=list(PORTS), boundary=boundary, comment="ternary cell, 19 transistors",
@@ -132,17 +144,22 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     for k, (device, gate, left, right) in upper.items():
         mos(place, device, NMOS, c(k), upper_row, wn, l, gate, left, right, "VSS")
 
-    # taps: ptap strips on both rails, one ntap in the middle of the NWell
+    # taps: ptap strips on both rails, one ntap in the middle of the NWell, right of the PMOS
     strip = width - R.activ_space
     for y in (0.0, height):
         place.devices.append(Device(name=f"TAP{int(y > 0)}", pcell="ptap1", origin=(snap(R.activ_space / 2), snap(y - STRIP)),
                                     params={"w": um(strip), "l": um(2 * STRIP)}, nets={"tie": "VSS"}))
         # pSD runs to both sides, so that the strips of neighbouring cells merge instead of leaving a gap under pSD.b
         place.add("pSD", (0, y - STRIP - R.psd_over_ptap, width, y + STRIP + R.psd_over_ptap), "VSS")
-    ntap_x = snap_up(c(3) + STRIP + R.nbulay_to_pactiv + R.ntap_nbulay)
+    # right of PNB, the PMOS that reaches furthest right; the ntap's nBuLay clears MS below it by NBL.e, as the
+    # PMOS rows stand above the taller of the NMOS row and MS
+    ntap_x = snap_up(c(6) + STRIP + R.nbulay_to_pactiv + R.ntap_nbulay)
     place.devices.append(Device(name="WELL", pcell="ntap1", origin=(ntap_x, snap(g.middle - R.tap_min / 2)),
                                 params={"w": um(R.tap_min), "l": um(R.tap_min)}, nets={"tie": "VDD"}))
     place.add("NWell", (0, g.pmos_row - R.nwell_over_pactiv, width, g.mirror(g.pmos_row) + R.nwell_over_pactiv), "VDD")
+    # one pSD over every PMOS, so that the PCells' own pSD leaves no gap under pSD.b between latch A and PNA
+    psd_x = (c(1) - STRIP - R.psd_over_pactiv, c(6) + STRIP + R.psd_over_pactiv)
+    place.add("pSD", (psd_x[0], g.pmos_row - R.psd_to_pgate, psd_x[1], g.mirror(g.pmos_row) + R.psd_to_pgate), "VDD")
 
     def both(layer, box, net_low, net_high):
         """A shape in the lower half and its mirror image in the upper half."""
@@ -208,9 +225,7 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     # row contacts that carry a Via1 up to Metal2
     via_y = snap(g.row + wn / 2)
     pad_top = snap(g.row + max(wn, snap_up(R.m1_area / (2 * PAD_X))))
-    ms_ml, ms_mg = g.ms_contact(1), g.ms_contact(0)
-    for x, low, high in ((c(0), "SH", "SH"), (c(4), "SL", "SL"), (c(5), None, "CO"), (ms_ml, "ML", None), (ms_mg, "MG", None),
-                         (c(6), None, "SH")):
+    for x, low, high in ((c(0), "SH", "SH"), (c(4), "SL", "SL"), (c(5), None, "CO"), (c(6), None, "SH")):
         both("Metal1", (x - PAD_X, g.row, x + PAD_X, pad_top), low, high)
         for net, y in ((low, via_y), (high, g.mirror(via_y))):
             if net:
@@ -221,6 +236,38 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     half_nh = snap_up(R.m1_area / wn / 2)
     place.add("Metal1", (c(6) - half_nh, g.row, c(6) + half_nh, g.row_top), "NH")
 
+    # MS contacts: MG on the left, ML on the right, each with a Via1 at the middle of MS's Activ. The ML pad
+    # stands a Metal1 space right of the MS gate contact; the MG pad is no taller than MS, so that CO passes over it.
+    ms_mg, ms_ml = g.ms_contact(0), g.ms_contact(1)
+    ms_via = snap(g.row + ms_w / 2)
+    place.add("Metal1", (ms_ml - PAD_X, g.row, ms_ml + PAD_X, snap(g.row + max(ms_w, PAD_Y))), "ML")
+    half_mg = max(PAD_X, snap_up(R.m1_area / ms_w / 2))
+    place.add("Metal1", (ms_mg - half_mg, g.row, ms_mg + half_mg, g.ms_top), "MG")
+    via(place, 1, ms_ml, ms_via, "ML")
+    via(place, 1, ms_mg, ms_via, "MG")
+
+    # PNA (lower PMOS row, column 4) and PNB (upper PMOS row, column 5). Their pads stand below and above the
+    # VDD strip; SL and CO go down on Via1 to their Metal2 columns, PNB's SH goes up to NB's SH pad on Metal1.
+    pmos_via = snap(g.pmos_row + wp / 2)
+    pmos_pad = (min(g.pmos_row, snap(g.pmos_top - PAD_Y)), g.pmos_top)
+    for x, net in ((c(4), "SL"), (c(5), "CO")):
+        place.add("Metal1", (x - PAD_X, pmos_pad[0], x + PAD_X, pmos_pad[1]), net)
+        via(place, 1, x, pmos_via, net)
+    place.add("Metal1", (c(5) - PAD_X, g.mirror(pmos_pad[1]), c(5) + PAD_X, g.mirror(pmos_pad[0])), "CO")
+    via(place, 1, c(5), g.mirror(pmos_via), "CO")
+    place.add("Metal1", (c(6) - half_m1, g.mirror(g.pmos_top), c(6) + half_m1, g.mirror(pad_top)), "SH")
+
+    # PNA's gate: QAB from H1's gate column on a poly strap between the NA jog and the PMOS row
+    strap = R.m1_width
+    pna_strap = snap(jog + R.m1_width + R.poly_space)
+    place.add("GatPoly", (gx(5) - half_l, g.cross_track, gx(5) + half_l, pna_strap + strap), "QAB")
+    place.add("GatPoly", (gx(4) - half_l, pna_strap, gx(5) + half_l, pna_strap + strap), "QAB")
+    place.add("GatPoly", (gx(4) - half_l, pna_strap, gx(4) + half_l, g.pmos_row), "QAB")
+    # PNB's gate: QBB from the upper latch gate at column 2 on a poly strap just above the upper PMOS row,
+    # below NB's gate contact
+    pnb_strap = snap(g.mirror(g.pmos_row) + R.poly_to_activ)
+    place.add("GatPoly", (gx(2) - half_l, pnb_strap, gx(5) + half_l, pnb_strap + strap), "QBB")
+
     # SH and SL columns on Metal2
     half_m2 = R.mn_width / 2
     place.pins.append(Pin("SH", "Metal2", (c(0) - half_m2, 0, c(0) + half_m2, height), direction="INPUT"))
@@ -228,14 +275,14 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
 
     # ML: row contact up to Metal3 below the word line
     ml_m3 = snap(via_y + 2 * VIA_END - M2_Y)
-    place.add("Metal2", (ms_ml - M2_X, via_y + VIA_END - M2_Y, ms_ml + M2_X, via_y + VIA_END), "ML")
+    m2_run(place, ms_ml, ml_m3, ms_via, "ML")
     via(place, 2, ms_ml, ml_m3, "ML")
     ml_left = R.mn_space if ml_break else 0
     place.pins.append(Pin("ML", "Metal3", (ml_left, ml_m3 - half_m3, width, ml_m3 + half_m3), direction="INOUT"))
 
     # MG: MS source up to its own Metal3 line between ML and WLA
     mg_m3 = snap((ml_m3 + wl_m3) / 2)
-    place.add("Metal2", (ms_mg - M2_X, via_y - VIA_END, ms_mg + M2_X, mg_m3 + VIA_END), "MG")
+    m2_run(place, ms_mg, ms_via, mg_m3, "MG")
     via(place, 2, ms_mg, mg_m3, "MG")
     place.pins.append(Pin("MG", "Metal3", (0, mg_m3 - half_m3, width, mg_m3 + half_m3), direction="INOUT"))
 
@@ -246,12 +293,19 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     via(place, 2, c(0), sh_m3, "SH")
     place.add("Metal3", (c(0) - VIA_END, sh_m3 - half_m3, c(6) + VIA_END, sh_m3 + half_m3), "SH")
 
-    # CO: lower contact up to the MS gate, and a Metal2 column to NB in the upper row
+    # CO: lower contact up to the MS gate over the MG pad, and a Metal2 column to NB and the PMOS
     place.add("Metal1", (c(5) - half_m1, g.row_top, c(5) + half_m1, g.co_track + half_m1), "CO")
     ms_gate = snap(ms_mg + g.pitch / 2)
-    place.add("Metal1", (c(5) - half_m1, g.co_track - half_m1, ms_gate + end, g.co_track + half_m1), "CO")
-    poly_contact(place, ms_gate, g.co_track, "CO")
-    place.add("GatPoly", (ms_gate - half_l, g.row_top, ms_gate + half_l, g.co_track + HALF_CONT + R.poly_over_cont), "CO")
+    co_ms = g.ms_co_track
+    if co_ms == g.co_track:
+        place.add("Metal1", (c(5) - half_m1, g.co_track - half_m1, ms_gate + end, g.co_track + half_m1), "CO")
+    else:
+        # MS is taller than the row: CO steps up at column 6, clear of H1's gate contact, to pass over the MG pad
+        place.add("Metal1", (c(5) - half_m1, g.co_track - half_m1, c(6) + half_m1, g.co_track + half_m1), "CO")
+        place.add("Metal1", (c(6) - half_m1, g.co_track - half_m1, c(6) + half_m1, co_ms + half_m1), "CO")
+        place.add("Metal1", (c(6) - half_m1, co_ms - half_m1, ms_gate + end, co_ms + half_m1), "CO")
+    poly_contact(place, ms_gate, co_ms, "CO")
+    place.add("GatPoly", (ms_gate - half_l, g.ms_top, ms_gate + half_l, co_ms + HALF_CONT + R.poly_over_cont), "CO")
     place.add("Metal2", (c(5) - half_m2, via_y - VIA_END, c(5) + half_m2, g.mirror(via_y) + VIA_END), "CO")
 
     # QBB to H2: Via1 on the upper QBB column, Metal2 down to a Metal3 run across the middle, Metal2 down to H2
@@ -276,6 +330,12 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
         place.labels.append(Label(text, "Metal1", (x, y)))
     place.labels.append(Label("CO", "Metal2", (c(5), g.middle)))
     return place
+
+
+def m2_run(place, x, y0, y1, net):
+    """Metal2 between two vias at x, with their end caps, lengthened at the top to the area rule."""
+    low, high = min(y0, y1) - VIA_END, max(y0, y1) + VIA_END
+    place.add("Metal2", (x - M2_X, low, x + M2_X, max(high, low + M2_Y)), net)
 
 
 def thick_oxide(boundary):

@@ -8,13 +8,13 @@ from .. import fields
 from ..placement import Instance, Pin, Placement
 from .cell import CellSizes, TcamCell, check_name
 
-BY_ROW = ("WLA", "WLB", "ML", "VDD", "VSS")
+BY_ROW = ("WLA", "WLB", "ML", "MG", "VDD", "VSS")
 BY_COLUMN = ("SH", "SL")
 
 
 @dataclass
 class TcamTile(CellSizes):
-    """rows words of cols bits, with SH and SL numbered by column and the word lines and ML by row."""
+    """rows words of cols bits, with SH and SL numbered by column and the word lines, ML and MG by row."""
 
     rows: int = fields.integer(2, 1, 16, "words")
     cols: int = fields.integer(2, 1, 16, "bits a word")
@@ -22,7 +22,7 @@ class TcamTile(CellSizes):
 
     def __post_init__(self):
         super().__post_init__()
-        self.cell = TcamCell(l=self.l, wn=self.wn, wp=self.wp)
+        self.cell = TcamCell(l=self.l, wn=self.wn, wp=self.wp, ms_w=self.ms_w)
         self.name = self.name or f"tcam_tile{self.rows}x{self.cols}"
         check_name(self.name)
 
@@ -36,7 +36,7 @@ class TcamTile(CellSizes):
         x0, y0, x1, y1 = cell.boundary
         width, height = x1 - x0, y1 - y0
         ports = [f"{port}{col}" for col in range(self.cols) for port in BY_COLUMN]
-        ports += [f"{port}{row}" for row in range(self.rows) for port in ("WLA", "WLB", "ML")]
+        ports += [f"{port}{row}" for row in range(self.rows) for port in ("WLA", "WLB", "ML", "MG")]
         tile = Placement(name=self.name, ports=ports + ["VDD", "VSS"],
                          boundary=(0.0, 0.0, round(self.cols * width, 4), round(self.rows * height, 4)),
                          comment=repr(self))

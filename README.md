@@ -7,8 +7,9 @@ is written three ways: a SPICE subcircuit, a GDS drawn with the kit's SG13_dev P
 `klayout -zz`, and a LEF abstract.
 
 The first block is the ternary cell `tcam_cell`: two six-transistor latches written through SH and
-SL, pass devices NA and NB onto the compare node CO, a two-device hold stack and the single
-match-line pull-down MS, 17 transistors in all. Its datasheet is [docs/tcam_cell.md](docs/tcam_cell.md).
+SL, pass devices NA and NB onto the compare node CO, each with a PMOS beside it (PNA, PNB), a
+two-device hold stack and the single match-line pull-down MS onto the row's match ground MG,
+19 transistors in all. Its datasheet is [docs/tcam_cell.md](docs/tcam_cell.md).
 The analog primitives (a device array by pattern, a matched pair, a current mirror, ptap and ntap
 guard rings and a shielded match-line strap) are in [docs/primitives.md](docs/primitives.md). The
 match-line sense amplifier, sized for an offset target, and the VREF generator are in

@@ -10,23 +10,29 @@ stack H1, H2 when both are low. CO drives MS, which discharges ML on a mismatch.
 
 Latch A sits in the lower half of the cell and latch B in the upper half, each as an NMOS row on
 its own VSS rail, with their PMOS facing each other across one NWell in the middle. The lower row
-also holds NA, the hold stack and MS. The upper row holds NB. Cells abut on all four sides: the VSS
-rails and their ptap strips are shared with the rows above and below, the VDD strip and NWell run
-through, SH and SL run vertically on Metal2 and WLA, WLB and ML horizontally on Metal3. The cell
-has its own ntap in the middle of the NWell and a ptap strip on each rail. The pSD of the rails runs
-to both sides of the cell, so that it merges with the neighbour's instead of leaving a gap narrower
-than pSD.b.
+also holds NA and the hold stack, and MS on a diffusion of its own right of the stack's VSS contact,
+with MG on its left contact and ML on its right. The upper row holds NB. PNA sits in latch A's PMOS
+row beside NA's contact columns (SL and CO), PNB in latch B's PMOS row beside NB's (CO and SH); their
+contacts reach the SL and CO Metal2 columns on Via1, and PNB's SH contact joins NB's on Metal1. PNA's
+gate takes QAB from H1's gate on a poly strap below its row, PNB's takes QBB from latch B's gate
+column on a poly strap above its row. One pSD covers every PMOS. Cells abut on all four sides: the
+VSS rails and their ptap strips are shared with the rows above and below, the VDD strip and NWell run
+through, SH and SL run vertically on Metal2 and WLA, WLB, ML and MG horizontally on Metal3, MG
+between ML and WLA. The cell has its own ntap in the middle of the NWell, right of PNB, and a ptap
+strip on each rail. The pSD of the rails runs to both sides of the cell, so that it merges with the
+neighbour's instead of leaving a gap narrower than pSD.b.
 
 | Figure | Value |
 |---|---|
-| transistors | 17 (13 sg13_hv_nmos, 4 sg13_hv_pmos) |
-| pitch in an array | 7.15 um by 5.38 um, 38.47 um2 |
-| drawn box of a lone cell (thick oxide and ptap strips past the pitch) | 7.48 um by 6.22 um, 46.53 um2 |
-| wiring capacitance, extracted | 11.13 fF |
+| transistors | 19 (13 sg13_hv_nmos, 6 sg13_hv_pmos) |
+| pitch in an array | 7.66 um by 5.38 um, 41.21 um2 |
+| drawn box of a lone cell (thick oxide and ptap strips past the pitch) | 7.99 um by 6.22 um, 49.70 um2 |
+| wiring capacitance, extracted | 13.73 fF |
 
 The pitch is the product of the two sides that the generator computes. The drawn box and the wiring
 capacitance are the `tcam_cell.area_um2` and `tcam_cell.wiring_fF` figures of
-`signoff run signoff/tcam16x16.toml` (2026-12-23).
+`signoff run signoff/tcam16x16.toml --only drc,lvs,lef,pex,rebuilt` (2026-12-23). `tcam_cell_wide`
+has a pitch of 8.06 um by 6.18 um, a drawn box of 58.90 um2 and 14.24 fF of wiring in the same run.
 
 ## Ports
 
@@ -35,6 +41,7 @@ capacitance are the `tcam_cell.area_um2` and `tcam_cell.wiring_fF` figures of
 | SH, SL | Metal2, vertical | in | search lines, and bit lines of both latches |
 | WLA, WLB | Metal3, horizontal | in | word lines of latch A and latch B |
 | ML | Metal3, horizontal | inout | match line, pulled low on a mismatch |
+| MG | Metal3, horizontal | inout | source of MS, the row's match ground, switched to VSS by the link footers while CH is high |
 | VDD | Metal1, middle strip | supply | |
 | VSS | Metal1, both rails | supply | the two rails are joined by the neighbouring rows |
 
@@ -43,14 +50,17 @@ capacitance are the `tcam_cell.area_um2` and `tcam_cell.wiring_fF` figures of
 | Field | Default | Range | Notes |
 |---|---|---|---|
 | l | 0.45 um | 0.45 to 0.60 um | every device, on a 10 nm grid so that the gate columns stay on the 5 nm grid |
-| wn | 0.30 um | 0.30 to 0.60 um | every NMOS, one finger |
+| wn | 0.30 um | 0.30 to 0.60 um | every NMOS but MS, one finger |
 | wp | 0.30 um | 0.30 to 0.60 um | every PMOS, one finger |
+| ms_w | 0.30 um | 0.30 to 0.60 um | MS alone, one finger; wider than wn, its Activ stands above the NMOS row and the PMOS rows, NWell and ntap move up with it on both halves, so the cell is 2 (ms_w - wn) taller |
 | name | tcam_cell | | cell name |
 
 The default cell and `tcam_cell_wide` (l = 0.5 um, wn = 0.6 um, wp = 0.4 um) are both signed off
 for DRC, LVS and LEF, alone and as a two-by-two tile (`ebecell tile`, cells stepped without
 mirroring as in the array), which holds the abutment on all four sides to the kit's rules. Other
-sizes in the ranges are generated but not signed off.
+sizes in the ranges are generated but not signed off; ms_w = 0.45 and 0.6 um at the default sizes,
+ms_w = 0.6 um at the wide sizes, l = 0.6 um with wn = 0.45 um, wp = 0.6 um and ms_w = 0.5 um, and a
+two-by-two tile at ms_w = 0.6 um were found clean in DRC, LVS and LEF in a scratch build (2026-12-23).
 
 ## Operation
 
@@ -70,18 +80,20 @@ a 1 and over a 0. The CO levels are taken in the search phase.
 
 | Corner | wrong | CO, match (V) | CO, mismatch (V) | CO, stored X (V) | CO, worst match (V) | ML margin to VDD/2 (V) |
 |---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 0 | 0.000 | 2.345 | 0.000 | 0.000 | 1.650 |
-| ss_hot, 2.97 V, 125 C | 0 | 0.000 | 2.017 | 0.000 | 0.000 | 1.485 |
-| ff_cold, 3.63 V, -40 C | 0 | 0.000 | 2.696 | 0.000 | 0.000 | 1.815 |
+| tt, 3.3 V, 27 C | 0 | 0.000 | 3.300 | 0.000 | 0.000 | 1.650 |
+| ss_hot, 2.97 V, 125 C | 0 | 0.000 | 2.970 | 0.000 | 0.000 | 1.485 |
+| ff_cold, 3.63 V, -40 C | 0 | 0.000 | 3.630 | 0.000 | 0.000 | 1.815 |
 | limit | 0 | | at least 1.5 | | -0.1 to 0.2 | |
 
 The limits are rows of our own (cell_truth, cell_co_mismatch and cell_co_match) and hold at every
 corner. The worst match is the highest CO over every search that should match, the hold cases
 included, so a hold stack that only half discharges CO shows there before it flips a result.
 
-Figures from `signoff run signoff/tcam16x16.toml` on the extracted netlist (2026-12-23). CO passes
-a mismatching search line through one NMOS, so it sits about a body-affected threshold below VDD
-(0.95 V at tt, 0.95 V at ss_hot, 0.93 V at ff_cold), which is still well above the threshold of MS.
+Figures from `signoff sim signoff/tcam16x16.toml cell_truth --corner tt,ss_hot,ff_cold` on the
+extracted 19-transistor cell (2026-12-23), with MG held at VSS by a kit NMOS footer that CH gates, as
+the links' footers do. CO passes a mismatching search line through NA or NB and the PMOS beside it,
+so it reaches the full search-line level, VDD at every corner (with an NMOS alone, in the
+17-transistor cell, it sat about a body-affected threshold below: 2.345 V at tt).
 The ML margin is set by the mismatch cases, which discharge ML fully within the 2 ns search window.
 The match cases also gain the charge that the bench's precharge device injects when CH rises,
 which lifts ML a little above VDD, so a weakening on the match side shows late in this margin.
