@@ -120,9 +120,9 @@ class WordBase(CellSizes):
         """The end blocks hang right of the row from a set of Metal4 tracks above it. The last segment, CH,
         VDD and VSS climb to their tracks on Metal3 just past the row's end."""
         height = cell.boundary[3]
-        nets = ["VDD", "VSS", "CH", self.last] + [net for net in self.track_nets() if net not in ("VDD", "VSS", "CH", self.last)]
+        blocks = self.track_nets()
+        nets = [net for net in ("VDD", "VSS", "CH", self.last) if net in blocks] + [net for net in blocks if net not in ("VDD", "VSS", "CH", self.last)]
         track = {net: snap(height + TRACK_GAP + k * PITCH) for k, net in enumerate(nets)}
-        top = track[nets[-1]]
         touches: dict[str, list[float]] = {net: [] for net in nets}
 
         # row side: the last segment's line, CH from its Metal4 line, and the rails through via stacks
@@ -131,10 +131,12 @@ class WordBase(CellSizes):
         vdd = pin_box(cell, "VDD")
         climbs = {self.last: (snap(row_end + BLOCK_GAP), center(ml)), "CH": (snap(row_end + BLOCK_GAP + PITCH), center(ch)),
                   "VSS": (snap(row_end + BLOCK_GAP + 2 * PITCH), 0.0), "VDD": (snap(row_end + BLOCK_GAP + 3 * PITCH), center(vdd))}
+        climbs = {net: place for net, place in climbs.items() if net in track}
         x_ml = climbs[self.last][0]
         word.add("Metal3", (row_end - 0.01, ml[1], x_ml + LINE / 2, ml[3]), self.last)
-        word.add("Metal4", (row_end - 0.01, ch[1], climbs["CH"][0] + END, ch[3]), "CH")
-        via(word, "Via3", climbs["CH"][0], center(ch), "CH")
+        if "CH" in climbs:
+            word.add("Metal4", (row_end - 0.01, ch[1], climbs["CH"][0] + END, ch[3]), "CH")
+            via(word, "Via3", climbs["CH"][0], center(ch), "CH")
         for net in ("VSS", "VDD"):
             x, y = climbs[net]
             box = [p.box for p in cell.pins if p.name == net][0]
@@ -175,7 +177,6 @@ class WordBase(CellSizes):
                 word.pins.append(Pin(net, "Metal4", (x0, snap(y - LINE / 2), right, snap(y + LINE / 2))))
             else:
                 word.add("Metal4", (x0, snap(y - LINE / 2), x1, snap(y + LINE / 2)), net)
-        return top
 
     def track_nets(self) -> list[str]:
         nets = []
