@@ -34,7 +34,7 @@ class SegmentLink(CellSizes):
 
     first: bool = fields.flag(False, "first link of a row: precharge and footer only")
     precharge_w: float = fields.length(0.60, 0.30, 4.0, "width of the precharge PMOS")
-    inverter_p_w: float = fields.length(1.20, 0.30, 4.0, "width of the inverter's PMOS")
+    inverter_p_w: float = fields.length(1.80, 0.30, 4.0, "width of the inverter's PMOS")
     inverter_n_w: float = fields.length(0.30, 0.30, 4.0, "width of the inverter's NMOS")
     reset_w: float = fields.length(1.20, 0.30, 4.0, "width of the reset NMOS")
     footer_w: float = fields.length(1.20, 0.30, 4.0, "width of the footer NMOS")
