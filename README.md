@@ -67,7 +67,7 @@ A bench is run for design work through signoff, on the extracted cell or with `-
 one corner or over mismatch samples:
 
 ```sh
-signoff sim signoff/tcam16x16.toml write_gated --corner ss_hot
+signoff sim signoff/tcam16x16.toml cell_write --corner ss_hot
 signoff sim signoff/tcam16x16.toml cell_truth --schematic --samples 40
 ```
 
