@@ -8,9 +8,9 @@ The macro is a ternary CAM of 16 words of 16 bits in the 3.3 V thick-oxide domai
 
 | Pin | Direction | Function |
 |---|---|---|
-| SH[15:0], SL[15:0] | in | search and write data of each column (see Encoding) |
-| WLA[15:0], WLB[15:0] | in | word lines of latches A and B |
-| CH | in | precharge, active low. Its rising edge starts a search. While it is low the column lines are held low inside the macro |
+| SH[15:0], SL[15:0] | in | key and write data of each column (see Encoding). The key is set at least the setup time before CH rises and held while CH is high |
+| WLA[15:0], WLB[15:0] | in | word lines of latches A and B, high only while CH is low |
+| CH | in | precharge, active low. Its rising edge starts a search |
 | EN | in | enables VREF and the sense amplifiers, low in standby |
 | MATCH[15:0] | out | search result, high on match, held until the next search |
 | VDD, VSS | supply | 3.3 V domain |
@@ -27,35 +27,35 @@ A stored X matches every search, and a searched X matches every word. The state 
 
 ## Search
 
-While CH is low every match-line segment is precharged to VDD, and the column drivers hold the column lines low whatever the SH and SL pins carry, so no cell conducts. The search data is set on the pins during this time. The rising edge of CH releases the precharge and lets the drivers pass the pins to the columns, and every mismatching cell starts to discharge its segment. The replica word fires SE once a word with a single mismatch would have fallen well past VREF, and each comparator latches its decision onto MATCH.
+While CH is low every match-line segment is precharged to VDD and the footers in the segment links are off, so the row's match ground MG floats. The key is set on the SH and SL pins during this time, at least the setup time (1 ns) before CH rises. The column drivers are plain buffers, so the key reaches the columns as soon as it is set. A cell that mismatches the key turns its MS on, but with MG floating it only lifts MG to about CO less a threshold and cannot discharge its segment. The rising edge of CH turns the precharge off and the footers on, MG returns to VSS, and every mismatching cell discharges its segment. The key is held while CH is high. The replica word fires SE once a word with a single mismatch would have fallen well past VREF, and each comparator latches its decision onto MATCH.
 
 The search delay is taken from CH rising through 50% to MATCH crossing 50%, with one mismatching bit in the first segment.
 
 ## Write
 
-SH and SL are also the bit lines of both latches, so a write is made inside a search cycle. CH is raised with the write data on the pins, which is also a search of that data, and the word lines are pulsed only after SE has fired. Because the precharge is off, the cells of other words that mismatch the write data only discharge their own segments, and MATCH already holds the result of the cycle. A word is written with at most two pulses.
+SH and SL are also the bit lines of both latches. A write is made while CH is low. The footers are then off and MG floats, so no match line can be discharged whatever the write data do to CO, and the search that follows is a search of the data just written. The write data are set on SH and SL, the word lines rise after the columns carry them and fall before they change, and the key of the next search follows at least the setup time before CH rises. A word is written with at most two pulses of 2 ns, and the two pulses of a word holding an X go into two consecutive CH-low phases.
 
-| Pulse | CH | Word lines | Bits holding 0 or 1 | Bits holding X |
+| Pulse | CH-low phase | Word lines | Bits holding 0 or 1 | Bits holding X |
 |---|---|---|---|---|
-| 1 | high, after SE | WLA and WLB together | their value, as for a search | (SH, SL) = (0, 1) |
-| 2, only if the word holds an X | high, after SE | WLB alone | their value again | (SH, SL) = (1, 0), which clears QB |
+| 1 | the first | WLA and WLB together | their value, as for a search | (SH, SL) = (0, 1) |
+| 2, only if the word holds an X | the next | WLB alone | their value again | (SH, SL) = (1, 0), which clears QB |
 
-No bit passes through QA = QB = 1 in this sequence, whatever it held before. For example, writing 1 0 X X into bits 3 to 0 takes (SH, SL) = (1, 0), (0, 1), (0, 1), (0, 1) on WLA and WLB, then (1, 0), (0, 1), (1, 0), (1, 0) on WLB alone. The word-line pulse is planned at 2 ns, because a latch settled 0.43 ns after the word-line edge at ss_hot in the architecture's first estimate.
+No bit passes through QA = QB = 1 in this sequence, whatever it held before. For example, writing 1 0 X X into bits 3 to 0 takes (SH, SL) = (1, 0), (0, 1), (0, 1), (0, 1) on WLA and WLB in one CH-low phase, then (1, 0), (0, 1), (1, 0), (1, 0) on WLB alone in the next. The search between the two phases sees the half-written word, in which every X bit still holds 0, and the behavioural Verilog gives that result. A write cycle is therefore one search cycle longer than a word without X needs.
 
-A write with CH low does not work. The drivers then hold both column lines low, and each latch of the word has both its nodes pulled to the same low level (0.31 V at tt, within 0.04 mV of each other across a latch). When the word lines fall the cell resolves from its own asymmetry and mismatch. Over 40 mismatch samples at tt a stored 1 never survived such a pulse, and in 70% of the samples the cell was left at QA = QB = 1 from at least one of three starting states. Drivers that were not gated would write, but with the precharge on, every cell on those columns that mismatches the write data would pull against its precharge device (80 uA through the bench's stand-in precharge device at tt). These figures are the write_gated rows of `signoff run signoff/tcam16x16.toml` on the extracted cell (2026-12-23), and doc/design_review.rst (case C2) lists them at every corner.
+The write data reach every word on the columns. In another word a cell that mismatches them turns on MS while MG is still at VSS, and it charges MG from its own segment, which dips by some hundreds of mV before the precharge device restores it. The word lines and the key come later in the phase, so the segment is back at VDD long before CH rises. The cell_write bench holds this case and the written cells themselves. Its figures are in docs/tcam_cell.md.
 
 ## Power-up and initialisation
 
-The latches power up in no defined state, and a cell can come up as QA = QB = 1. Every word must be written after power-up before its MATCH output is used. Initialisation leaves the whole array at X in two write cycles, both with CH high after SE:
+The latches power up in no defined state, and a cell can come up as QA = QB = 1. Every word must be written after power-up before its MATCH output is used. Initialisation leaves the whole array at X in two consecutive CH-low phases:
 
 1. every WLA together, with (SH, SL) = (0, 1) on every column, which clears QA
 2. every WLB together, with (SH, SL) = (1, 0) on every column, which clears QB
 
-Each column driver must overpower the 16 latches of its column at once, and in the first cycle also carry the SH to SL current of every cell in its column that came up as QA = QB = 1.
+Each column driver must overpower the 16 latches of its column at once, and in the first phase also carry the SH to SL current of every cell in its column that came up as QA = QB = 1.
 
 ## Standby and wake-up
 
-Standby is EN, CH, SH, SL and every word line low. CH low keeps every segment precharged, so the segment inverters see full-rail inputs, and the column lines held low keep every MS off. EN low switches off VREF and the sense amplifiers. We do not allow CH to be parked high in standby. The first segments of matching words would then float at VDD, drift toward mid-rail on leakage over milliseconds, and leave their inverters conducting.
+Standby is EN, CH, SH, SL and every word line low. CH low keeps every segment precharged, so the segment inverters see full-rail inputs, and SH and SL low keep every MS off. EN low switches off VREF and the sense amplifiers. We do not allow CH to be parked high in standby. The first segments of matching words would then float at VDD, drift toward mid-rail on leakage over milliseconds, and leave their inverters conducting.
 
 VREF is decoupled and starts from its discharged level when EN rises. A search started before it has settled can read a mismatching word as a match, so CH must stay low for a wake-up time after EN rises. That time is not known yet. It will be set by a bench that searches from a settled standby state at every corner.
 
@@ -63,9 +63,9 @@ VREF is decoupled and starts from its discharged level when EN rises. A search s
 
 | Rule | Requirement | Flagged by the behavioural Verilog |
 |---|---|---|
-| Column lines in precharge | The column drivers hold SH and SL low while CH is low | |
-| Write with CH high | WLA and WLB are high only while CH is high, rise after SE has fired and fall before CH falls. SH and SL are stable while a word line is high | a word line high while CH is low |
-| Write sequence | A word is written as in the write table | QA = QB = 1 in any cell |
+| Key setup and hold | SH and SL carry the key at least the setup time (1 ns) before CH rises and do not change while CH is high | a change of SH or SL while CH is high |
+| Write with CH low | WLA and WLB are high only while CH is low. They rise after SH and SL carry the write data and fall before SH and SL change | a word line high while CH is high |
+| Write sequence | A word is written as in the write table, its two pulses in two consecutive CH-low phases | QA = QB = 1 in any cell |
 | Write after power-up | Every word is written before its MATCH output is used | every cell starts unknown, so an unwritten word gives MATCH = X |
 | Standby | EN, CH, SH, SL and every word line low | EN low with CH high |
 | Wake-up | CH rises no sooner than the wake-up time after EN rises | |
@@ -163,9 +163,9 @@ The 40 decision samples took 204 s of wall time on 8 cores. On 2 cores the word 
 |---|---|---|
 | search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay; one word measures 4.57, 7.37 and 3.10 ns (tt, ss_hot, ff_cold) |
 | CH low | at least 4 ns | word_restore, 2.99 ns at ss_hot |
-| CH rising to a word line rising | at least the search delay | write rule, value follows from the search delay |
-| word-line pulse | 2 ns planned | architecture's first estimate of 0.43 ns settling at ss_hot |
-| write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle, not measured |
+| SH and SL to CH rising (key setup) | at least 1 ns | search rule, applied exactly by cell_write |
+| word-line pulse | 2 ns, only while CH is low | write rule |
+| write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle; one cell on its own column stand-in settles within 0.35 ns (cell_write_settle) |
 | EN rising to CH rising (wake-up) | not yet known | wake-up bench, not built |
 | search energy | at most 150 fJ per bit per search at tt | limit of row search_energy, not measured |
 | standby leakage | at most 100 nA at 27 C, every process | limit of row standby_leakage, not measured |
@@ -180,5 +180,5 @@ The rows are those of the architecture's Verification section. The operating rul
 | standby_leakage | Leakage is measured in standby as defined above, with the match lines held by the precharge devices |
 | pattern | The row runs on the extracted tcam16x16, on words 0 and 15. If one run takes over 15 minutes, the bench's minutes are raised or the row is listed as pending. tcam4x16 is only an extra run |
 | pattern | Every latch starts at QA = QB = 1, so the initialisation is checked against the worst power-up state |
-| pattern, write_settle | Every write follows the write table with CH high after SE |
+| pattern, write_settle | Every write follows the write table, with the word lines high only while CH is low and the two pulses of a word holding an X in two consecutive CH-low phases |
 | wake-up (new bench, no row yet) | From a settled standby state with VREF discharged, EN rises and CH follows after the wake-up time. The first search holds a matching word and a word with a single mismatch, at every corner |

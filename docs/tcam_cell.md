@@ -54,13 +54,53 @@ sizes in the ranges are generated but not signed off.
 
 ## Operation
 
-A word is written with at most two word-line pulses. Pulse 1 raises WLA and WLB together, with
-(SH, SL) = (1, 0) for a 1 and (0, 1) for a 0 or an X. Pulse 2, only for a word holding an X, raises
-WLB alone with (SH, SL) = (1, 0) on the X bits, which clears QB. The cell must be written after
-power-up, because a latch can come up in the forbidden state QA = QB = 1.
+A word is written with at most two word-line pulses, each while CH is low, so the footers are off and
+MG floats. Pulse 1 raises WLA and WLB together, with (SH, SL) = (1, 0) for a 1 and (0, 1) for a 0 or
+an X. Pulse 2, only for a word holding an X, raises WLB alone in the next CH-low phase with
+(SH, SL) = (1, 0) on the X bits, which clears QB. The word lines rise after SH and SL carry the write
+data and fall before they change. The key of the next search is then set at least the setup time
+(1 ns) before CH rises and held while CH is high. The cell must be written after power-up, because a
+latch can come up in the forbidden state QA = QB = 1.
 
 The hold stack is what lets a stored X match. Pulse 2 leaves CO charged to SH through NB, which turns
 off last, and without the stack nothing would discharge it before the next search.
+
+### Write
+
+The cell_write bench writes one cell on a stand-in of its segment and column: the precharge PMOS
+(0.6 um) and 10 fF on ML, the footer (1.2 um) and 4 fF on MG, plain buffers of kit devices on SH and
+SL, and the drains of the other 15 rows. Each case starts with ML precharged, MG at VSS and, where the
+stored value allows, CO high because the previous key mismatches it. The seven writes are 0 to 1,
+1 to 0, X to 1, X to 0, and 1, 0 and QA = QB = 1 to X in two phases, and each is searched with a key
+that matches the written value. Two cells of another word see the same write data, which mismatch
+them, and keep their value.
+
+The settling time runs from the word line's 50% point to the first sample after which both nodes of
+both latches stay within 10% of the written value's levels. A latch that has left its start state
+before the write, or never settles, reads 100 ns. The droop is ML below VDD as CH starts to rise,
+taken before the CH edge because the edge kicks ML above VDD through the precharge device's
+overlap, and the reference segment sees the same kick. The decision affords a tenth of the reference
+step (VDD/33), which is 10 mV at tt, 9 mV at ss_hot and 11 mV at ff_cold.
+
+| Corner | settling, worst (ns) | droop at CH rising (mV) | droop over allowed | largest dip (mV) | neighbours disturbed |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.23 | 0.007 | 0.0007 | 341 | 0 |
+| ss_hot, 2.97 V, 125 C | 0.35 | 0.45 | 0.049 | 305 | 0 |
+| ff_cold, 3.63 V, -40 C | 0.17 | 0.001 | 0.0001 | 359 | 0 |
+| limit | at most 5 | | at most 1 | | 0 |
+
+These are the rows cell_write_settle, cell_write_droop, cell_write_neighbours and cell_write_peak
+from `signoff sim signoff/tcam16x16.toml cell_write --corner CORNER --schematic` (2026-12-23), on the
+schematic netlist, because the cell's layout with MG is still being drawn. As a second check, a
+separate deck with ideal column lines and `meas` crossings at a 1 ps step put the 1 to 0 write at tt
+at 0.216 ns against 0.23 ns here, and a hand estimate from the kit's DC currents gives about 0.2 ns.
+
+The largest dip comes from a cell whose CO rises with the write data while MG is still at VSS. It
+charges MG from its own segment, and the precharge device restores the segment well before CH rises.
+MG is one line along the row, so in the word it carries about 25 fF (1.2 fF a cell as planned, with
+the footers and reset devices) rather than the bench's 4 fF. With
+`--at mg_load=25f` the dip grows to 0.91 V at tt and the droop at CH rising stays below 0.7 mV at
+ss_hot.
 
 ## Measured
 
