@@ -165,7 +165,7 @@ The 40 decision samples took 204 s of wall time on 8 cores. On 2 cores the word 
 | CH low | at least 4 ns | word_restore, 2.99 ns at ss_hot |
 | SH and SL to CH rising (key setup) | at least 1 ns | search rule, applied exactly by cell_write |
 | word-line pulse | 2 ns, only while CH is low | write rule |
-| write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle; one cell on its own column stand-in settles within 0.35 ns (cell_write_settle) |
+| write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle; one extracted cell on a stand-in of its column settles within 0.53 ns at ss_hot (cell_write_settle) |
 | EN rising to CH rising (wake-up) | not yet known | wake-up bench, not built |
 | search energy | at most 150 fJ per bit per search at tt | limit of row search_energy, not measured |
 | standby leakage | at most 100 nA at 27 C, every process | limit of row standby_leakage, not measured |

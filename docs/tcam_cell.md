@@ -94,23 +94,25 @@ step (VDD/33), which is 10 mV at tt, 9 mV at ss_hot and 11 mV at ff_cold.
 
 | Corner | settling, worst (ns) | droop at CH rising (mV) | droop over allowed | largest dip (mV) | neighbours disturbed |
 |---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 0.23 | 0.007 | 0.0007 | 341 | 0 |
-| ss_hot, 2.97 V, 125 C | 0.35 | 0.45 | 0.049 | 305 | 0 |
-| ff_cold, 3.63 V, -40 C | 0.17 | 0.001 | 0.0001 | 359 | 0 |
+| tt, 3.3 V, 27 C | 0.33 | 0.015 | 0.0015 | 333 | 0 |
+| ss_hot, 2.97 V, 125 C | 0.53 | 0.68 | 0.076 | 269 | 0 |
+| ff_cold, 3.63 V, -40 C | 0.23 | 0.0003 | 0.00003 | 353 | 0 |
 | limit | at most 5 | | at most 1 | | 0 |
 
 These are the rows cell_write_settle, cell_write_droop, cell_write_neighbours and cell_write_peak
-from `signoff sim signoff/tcam16x16.toml cell_write --corner CORNER --schematic` (2026-12-23), on the
-schematic netlist, because the cell's layout with MG is still being drawn. As a second check, a
-separate deck with ideal column lines and `meas` crossings at a 1 ps step put the 1 to 0 write at tt
-at 0.216 ns against 0.23 ns here, and a hand estimate from the kit's DC currents gives about 0.2 ns.
+from `signoff sim signoff/tcam16x16.toml cell_write --corner CORNER` on the extracted cell
+(2026-12-23). The slowest write is a second pulse (X from a half-written 0) at ss_hot, and the 2 ns
+pulse keeps a wide margin over it. The schematic gives 0.23, 0.35 and 0.17 ns, and the extracted
+wiring accounts for the rest. As a second check, a separate deck with ideal column lines and `meas`
+crossings at a 1 ps step put the 1 to 0 write at tt at 0.297 ns on the same extracted netlist,
+against 0.31 ns here, and a hand estimate from the kit's DC currents and the schematic's node
+capacitance gives about 0.2 ns against the schematic's 0.23 ns.
 
 The largest dip comes from a cell whose CO rises with the write data while MG is still at VSS. It
 charges MG from its own segment, and the precharge device restores the segment well before CH rises.
 MG is one line along the row, so in the word it carries about 25 fF (1.2 fF a cell as planned, with
-the footers and reset devices) rather than the bench's 4 fF. With
-`--at mg_load=25f` the dip grows to 0.91 V at tt and the droop at CH rising stays below 0.7 mV at
-ss_hot.
+the footers and reset devices) rather than the bench's 4 fF. With `--at mg_load=25f` the dip grows
+to 0.83 V at tt and 0.74 V at ss_hot, and the droop at CH rising is still only 1.1 mV at ss_hot.
 
 ## Measured
 
