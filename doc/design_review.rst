@@ -1,11 +1,13 @@
 Design review of the tcam16x16 plan
 ===================================
 
-The plan of the tcam16x16 macro went through three review rounds before and after the ternary cell
-was built, and a second review filed five cases against the plan. Every finding is one row below.
-Rows O, L and B are the first round (ordinary operation, limits and mode changes, budgets), X are
-the two crossing findings of the same round, D and M are the third round (its serious and its minor
-findings), and C1 to C5 are the five cases of the second review, in the order they were filed.
+The plan of the tcam16x16 macro went through four review rounds before and after the ternary cell
+and the first word were built, and a second review filed five cases against the plan. Every finding
+is one row below. Rows O, L and B are the first round (ordinary operation, limits and mode changes,
+budgets), X are the two crossing findings of the same round, D and M are the third round (its
+serious and its minor findings), C1 to C5 are the five cases of the second review, in the order
+they were filed, and R1 to R5 are the fourth round, on the footed match line and the word as one
+row.
 
 Severity is high where the macro would misbehave in silicon or sign-off would pass a design that
 fails its specification, medium where a check, fault or run could not do its job as planned, and
@@ -257,15 +259,14 @@ signoff/mlsa.toml).
      - not built yet (``plan:decision_from_search``)
    * - C2
      - A write with CH low corrupts the word. Column drivers gated by CH give the cell SH = SL = 0,
-       both nodes of each latch meet, and the bit it settles to is not the one written (see the note
-       below).
+       both nodes of each latch meet, and the bit it settles to is not the one written.
      - high
-     - drivers hold SH and SL low while CH is low, every write is made with CH high after SE, and
-       the Verilog flags a word line high while CH is low. The cell needs no change.
-     - write_gated, with the rows gated_write_spread, gated_write_dc_gap, gated_write_written and
-       gated_write_control and five printed rows; the drivers and the Verilog are not built
-     - the case holds at every corner: 0.067 mV across a latch at worst (limit 10), the stored 1 kept
-       in none of 40 samples; fix not built yet (``plan:write_during_precharge``)
+     - withdrawn with the gated drivers. The column drivers are plain buffers, the key is set during
+       precharge, and a write is made while CH is low with the footers off (R5), so the cell always
+       sees the write data
+     - cell_write, with the rows cell_write_settle, cell_write_droop and cell_write_neighbours
+     - the write_gated rows were removed with the old rule; under the new rule every write settles
+       within 0.53 ns at ss_hot (limit 5 ns) and no neighbour is disturbed, see R5
    * - C3
      - No wake-up time from EN to the first search, while VREF starts from its discharged level.
        About 160 uA into 1 pF of decoupling (an assumed value) takes about 20 ns.
@@ -292,43 +293,47 @@ signoff/mlsa.toml).
        only as an extra
      - pattern
      - not built yet (``plan:pattern_full_array``)
-
-Note on C2, the gated write
----------------------------
-
-The write_gated bench writes one extracted tcam_cell properly, then pulses both word lines with
-SH = SL = 0 and CH low, from three starting states (the forbidden power-up state, a stored 1 and a
-stored 0). A last slot drives (1, 0) with CH low as a control. A second cell held in the same bias
-gives the DC operating point in the same run, as a check of the transient level.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - larger difference across a latch during the pulse (mV)
-     - 0.034
-     - 0.067
-     - 0.020
-   * - latch nodes during the pulse, transient (V)
-     - 0.3056
-     - 0.2570
-     - 0.3572
-   * - the same, DC operating point of the second cell (V)
-     - 0.3056
-     - 0.2570
-     - 0.3572
-   * - precharge device current in the control (uA)
-     - 79.8
-     - 35.8
-     - 145.7
-
-Both nodes of each latch meet, so when the word lines fall the cell resolves from its own asymmetry
-and mismatch. Over 40 mismatch samples at tt the stored 1 survived in none (row gated_write_kept),
-and in 0.7 of the samples at least one of the three starting states ended at QA = QB = 1 (row
-gated_write_forbidden), which shorts SH to SL in the next search. The control wrote correctly (row
-gated_write_control), but with the precharge on, the cell pulled against the precharge device for
-the whole pulse. The figures are the rows of ``signoff run signoff/tcam16x16.toml``, read per
-corner from the spec/values.csv that the run leaves in build/signoff/tcam16x16, on 2026-12-23.
+   * - R1
+     - The example comparator cannot meet the margin rule at any step. A comparator of 2 um inputs
+       and 1 um latch devices read offsets from -98 to +42 mV over 8 samples at tt, so 1.5 times its
+       3-sigma offset needs about 215 mV of match margin, while the three-step rule caps the step
+       near 240 mV at ss_hot.
+     - high
+     - MatchLineSA(w_in=2.0) sized first from its measured offset by the offset method, for 20 to
+       30 mV, and the reference step chosen after it
+     - the next issue (the sense amplifier on the row pitch); mlsa_offset and word_margin
+     - not built yet; the word still carries the first word's 20 mV comparator
+       (``plan:comparator_offset_sizing``)
+   * - R2
+     - The decision deck tests only the fast key case. With the next key already on discharged
+       segments CO bootstraps and the first segment falls in 341 ps (2.4 V below REF at SE, ss_hot),
+       while a key changed in precharge takes 451 ps and sits only 0.88 V below REF.
+     - high
+     - the mismatching word comes from a matching search with its key changed exactly the setup
+       time before CH rises, the matching word keeps the discharged start, and the replica's cell
+       sees the same slow case
+     - the next issue; word_decision and the replica
+     - not built yet; the decision deck puts the next key on in the precharge it starts in, not
+       yet the setup time before CH (``plan:decision_slow_key``)
+   * - R4
+     - The CI run count is short by about 44. The rows need about 58 runs, and signoff reruns a
+       fault's rows alone, so about 100 runs against the plan's 55, with 60 s a run unproven on
+       5,500 transistors.
+     - medium
+     - the table recounted, one extracted array run timed before the array's benches are written,
+       and the table rebuilt from it
+     - the macro issue; the CI time and core count of every landing
+     - not built yet (``plan:ci_run_count``)
+   * - R5
+     - A two-pulse write does not fit the pattern's cycle. With word lines high only while CH is
+       low, two 2 ns pulses need 4 ns of CH low besides the data edges and the key setup.
+     - medium
+     - the two pulses go into two consecutive CH-low phases, the datasheet gives the write cycle,
+       and the Verilog models the search of the half-written word
+     - cell_write (rows cell_write_settle, cell_write_droop, cell_write_neighbours and the printed
+       cell_write_peak), whose two-pulse cases put the pulses into two CH-low phases; the Verilog
+       is not built (``plan:verilog``)
+     - every write settles within 0.33, 0.53 and 0.23 ns of the word-line edge (tt, ss_hot,
+       ff_cold; limit 5 ns), ML is at most 0.68 mV below VDD when CH rises at ss_hot (0.076 of the
+       9 mV allowed), and no neighbour is disturbed, on the extracted cell
+       (``signoff sim signoff/tcam16x16.toml cell_write`` at each corner, 2026-12-23)
