@@ -154,9 +154,93 @@ def test_link_command_first(tmp_path):
     assert "PREV" not in (tmp_path / "link" / "tcam_link.lef").read_text()
 
 
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+DECK_NAMES = ("word_delay.sp", "word_decision.sp", "word_energy.sp", "word_held.sp", "word_capacitance.sp")
+
+
 def test_committed_word_decks_are_what_the_generator_writes(tmp_path):
-    bench = Path(__file__).resolve().parent.parent / "benches"
-    result = subprocess.run([sys.executable, str(bench / "word_decks.py"), str(tmp_path)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(BENCHES / "word_decks.py"), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for name in ("word_delay.sp", "word_decision.sp", "word_energy.sp"):
-        assert (tmp_path / name).read_text() == (bench / name).read_text(), name
+    for name in DECK_NAMES:
+        assert (tmp_path / name).read_text() == (BENCHES / name).read_text(), name
+
+
+@pytest.fixture(scope="module")
+def decks():
+    sys.path.insert(0, str(BENCHES))
+    import word_decks
+
+    return word_decks
+
+
+def pwl_edges(deck, source):
+    """Start times in ns of the ramps of a PWL source, with the level each ramp goes to."""
+    points = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.M)[1].split()
+    pairs = list(zip(points[::2], points[1::2]))
+    return [(float(time.rstrip("n")), level) for (time, before), (_, level) in zip(pairs, pairs[1:]) if before != level]
+
+
+@pytest.mark.parametrize("name", ["word_delay", "word_decision", "word_energy"])
+def test_key_is_set_one_ns_before_ch_rises(decks, name):
+    deck = getattr(decks, name)()
+    rises = [time for time, level in pwl_edges(deck, "vchin") if level != "0"]
+    keys = sorted({time for source in re.findall(r"^(vdsh\d+|vdsl\d+) ", deck, re.M) for time, _ in pwl_edges(deck, source)})
+    assert keys and all(round(rise - 1.0, 6) in keys for rise in rises[:len(keys)])
+    assert all(any(abs(rise - 1.0 - key) < 1e-6 for rise in rises) for key in keys)
+
+
+def test_column_drivers_have_no_ch_input(decks):
+    deck = decks.word_delay()
+    assert ".subckt column d line vdd vss" in deck
+    assert not re.search(r"^x(d|l)s[hl]\d+ .*\bchc?\b", deck, re.M)
+
+
+def test_delay_deck_measures_the_new_chain(decks):
+    deck = decks.word_delay()
+    for stage, start, stop in [("first_segment", "v(ch)", "v(xw1.xl1.out)"), ("link2", "v(xw1.xl1.out)", "v(xw1.xl2.out)"),
+                               ("link3", "v(xw1.xl2.out)", "v(xw1.xl3.out)"), ("link4", "v(xw1.xl3.out)", "v(xw1.ml3)")]:
+        assert re.search(rf"^meas tran {stage} trig {re.escape(start)} .* targ {re.escape(stop)} ", deck, re.M), stage
+        assert f"{stage}_ps" in deck.split("print ch_buffer_ps", 1)[1].split("\n", 1)[0]
+
+
+def test_every_deck_starts_with_mg_and_link_outputs_set(decks):
+    for deck in (decks.word_delay(), decks.word_decision(), decks.word_energy(), decks.word_held()):
+        ic = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
+        assert "v(rep_mg)=0" in ic and all(f"v(xrep.xl{k}.out)=" in ic for k in (1, 2, 3))
+        assert re.search(r"v\(w\w+_mg\)=0", ic)
+        assert not re.search(r"^\.?tran .*uic", deck, re.M)
+
+
+def test_decision_holds_ch_low_for_the_minimum(decks):
+    falls_and_rises = pwl_edges(decks.word_decision(), "vchin")
+    (fall, low), (rise, high) = falls_and_rises
+    assert (low, high) == ("0", "{vdd}") and rise - fall == pytest.approx(decks.CH_LOW_MIN)
+
+
+def test_voltage_pairs_cover_the_compare_node(decks):
+    pairs = decks.voltage_pairs("w1", 0)
+    cell = pairs["cell"]
+    for pair in ("co_sh", "co_sl", "co_qab", "co_qbb", "co_vss", "co_mg"):
+        assert pair in cell, pair
+    assert cell["co_sh"] == ("v(sh0)", "v(xw1.xc0.co)")
+    assert {"mg_ml", "mg_out", "ml_out"} <= set(pairs["link2"])
+    assert not any(first == second for part in pairs.values() for first, second in part.values())
+
+
+def test_voltage_figure_is_the_largest_of_its_parts(decks):
+    lines = decks.voltage_measures("w1", 0)
+    names = [line.split()[1] for line in lines if line.startswith("let dv_")]
+    assert len(names) == len(set(names))
+    device = [line for line in lines if line.startswith("let device_v")]
+    assert device == ["let device_v = cell_v", "let device_v = max(device_v, link_v)"]
+    assert lines[-1].startswith("print device_v cell_v link_v co_sh_v")
+
+
+def test_capacitance_deck_drives_each_node_at_its_precharge_level(decks):
+    deck = decks.word_capacitance()
+    for k in range(4):
+        assert f"vml{k} xw.ml{k} 0 {{vdd}} ac 0" in deck
+        assert f"alter @vml{k}[acmag] = 1" in deck
+    assert "vref xw.ref 0 {vdd-vdd/33} ac 0" in deck and "vmg mg 0 0 ac 0" in deck
+    assert "vch ch 0 {vdd}" in deck
+    assert re.search(r"^print seg0_ff seg1_ff seg2_ff seg3_ff ref_ff mg_ff segment_ff", deck, re.M)
