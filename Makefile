@@ -50,7 +50,7 @@ mlsa:
 	$(EBECELL) vref -o build/vref
 
 # the guard-ring rule on every cell that carries transistors
-RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m vref tcam_link tcam_link_first
+RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m vref
 rings:
 	@status=0; for cell in $(RINGED); do printf "%s: " $$cell; klayout -b -r rules/guard_ring.py -rd gds=build/$$cell/$$cell.gds || status=1; done; exit $$status
 

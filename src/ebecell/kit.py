@@ -113,8 +113,10 @@ class Rules:
     nwell_to_nactiv = 0.62      # NW.d1, thick oxide
     nwell_over_ntap = 0.62      # NW.e1, thick oxide
     nwell_to_ptap = 0.62        # NW.f1, thick oxide
+    nwell_space_other = 1.80    # NW.b1, wells of different nets
     psd_to_ngate = 0.40         # pSD.j1, thick oxide
     psd_over_ptap = 0.03        # pSD.c1
+    psd_to_nactiv = 0.18        # pSD.d
     nbulay_to_nactiv = 1.00     # NBL.e
     nbulay_to_pactiv = 0.50     # NBL.f
     ntap_nbulay = 0.24          # ntap1 draws nBuLay this far past its Activ

@@ -1,49 +1,352 @@
-"""Layout of a segment link on the cell's row pitch."""
+"""Layout of a segment link as a row cell of the ternary cell's height."""
 
 from __future__ import annotations
 
-import math
+from dataclasses import dataclass
 
-from ..draw import mos, snap, um
+from .. import fields
+from ..draw import HALF_CONT, HALF_VIA, snap, snap_up, um
+from ..kit import Rules as R
 from ..placement import Device, Label, Pin, Placement
 from .layout import STRIP, Grid, thick_oxide
 
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+PCELLS = {NMOS: "nmosHV", PMOS: "pmosHV"}
+
+# gate tap past the end of a finger: poly contact with Via1 stacked on it
+GATE_VIA = snap(R.poly_cont_to_activ + HALF_CONT)
+GATE_POLY = snap(GATE_VIA + HALF_CONT + R.poly_over_cont)
+GATE_PAD_Y = snap(HALF_CONT + R.m1_endcap)
+GATE_PAD_IN = snap(GATE_VIA - HALF_VIA - R.via_endcap)
+GATE_PAD_OUT = snap(GATE_PAD_IN + snap_up(R.m1_area / (2 * GATE_PAD_Y)))
+
+# Via1 pad on a contact row, long enough for the Metal1 area rule on a short finger
+BAR = HALF_CONT
+ROW_PAD_Y = snap(HALF_VIA + R.m1_over_via)
+ROW_PAD_X = snap_up(max(HALF_VIA + R.via_endcap, R.m1_area / (4 * ROW_PAD_Y)))
+
+VIA_END = snap(HALF_VIA + R.via_endcap)
+LINE = R.mn_width / 2
+LINE_MIN = snap_up(R.mn_area / R.mn_width)
+TRACK = snap(R.mn_width + R.mn_space)
+# the PCell's gate runs this far past the finger; two free ends face each other across GAP
+ENDCAP = R.poly_endcap
+GAP = snap(2 * ENDCAP + R.poly_space)
+# p-Activ to n-Activ across the edge of the well
+WELL_GAP = snap(R.nwell_over_pactiv + R.nwell_to_nactiv)
+
+
+@dataclass(frozen=True)
+class Turned:
+    """A kit device turned a quarter turn: its fingers run along x and its contact rows are stacked in y."""
+
+    x0: float
+    x1: float
+    y0: float
+    pitch: float
+    ng: int
+
+    def row(self, k):
+        return snap(self.y0 + STRIP + k * self.pitch)
+
+    def gate(self, k):
+        return snap(self.row(k) + self.pitch / 2)
+
+    @property
+    def top(self):
+        return snap(self.y0 + 2 * STRIP + self.ng * self.pitch)
+
+    @property
+    def middle(self):
+        return snap((self.x0 + self.x1) / 2)
+
+
+class Frame:
+    """Rails, tracks and well band of the cell's row, read from the cell's own placement."""
+
+    def __init__(self, link):
+        from .cell import TcamCell
+
+        cell = TcamCell(l=link.l, wn=link.wn, wp=link.wp, ms_w=link.ms_w).place()
+        self.grid = Grid(link.l, link.wn, link.wp)
+        self.pitch = self.grid.pitch
+        self.height = cell.boundary[3]
+        pins = {}
+        for pin in cell.pins:
+            pins.setdefault(pin.name, []).append(pin)
+        self.vss = sorted(pin.box for pin in pins["VSS"])
+        self.vdd = pins["VDD"][0].box
+        self.ml, self.mg = pins["ML"][0].box, pins["MG"][0].box
+        wells = [shape.box for shape in cell.shapes if shape.layer == "NWell"]
+        self.well = (min(box[1] for box in wells), max(box[3] for box in wells))
+
+        # free Metal3 between the word lines, which the word draws straight over the link
+        low = snap(pins["WLA"][0].box[3] + R.mn_space)
+        high = snap(pins["WLB"][0].box[1] - R.mn_space)
+        self.ml_return, self.out, self.ch = (snap(low + LINE + k * TRACK) for k in (0, 1, 2))
+        if self.ch + LINE > high:
+            raise ValueError(f"{cell.name}: {high - low:.3f} um between WLA and WLB is too little for the link's three tracks")
+
+        # NMOS rows start a space above the tap strip and stop short of the VDD strip
+        psd_top = STRIP + R.psd_over_ptap
+        self.lane = snap_up(max(STRIP + R.activ_space, psd_top + R.psd_to_nactiv,
+                                psd_top + R.psd_to_ngate - STRIP - R.activ_cont_to_poly))
+        room = self.vdd[1] - R.m1_space - ROW_PAD_Y - (self.lane + STRIP)
+        self.lane_fingers = max(1, int(room / self.pitch + 1e-6))
+
+        # PMOS source row on the VDD strip, a drain row below it and, with two fingers, one above
+        self.vdd_y = snap((self.vdd[1] + self.vdd[3]) / 2)
+        self.pmos_y0 = snap(self.vdd_y - self.pitch - STRIP)
+        if self.pmos_y0 - R.nwell_over_pactiv < STRIP + R.nwell_to_ptap:
+            raise ValueError(f"{cell.name}: the row is too low for the link's PMOS rows inside their well")
+
+    @property
+    def ml_y(self):
+        return snap((self.ml[1] + self.ml[3]) / 2)
+
+    @property
+    def mg_y(self):
+        return snap((self.mg[1] + self.mg[3]) / 2)
+
+
+def fingers(model, w, most):
+    """The most fingers, up to most, into which w splits on the grid."""
+    for ng in range(most, 1, -1):
+        try:
+            fields.check_fingers(model, w, ng)
+            return ng
+        except ValueError:
+            continue
+    fields.check_fingers(model, w, 1)
+    return 1
+
+
+class Drawing:
+    def __init__(self, link):
+        self.link = link
+        self.frame = Frame(link)
+        self.place = Placement(name=link.name, ports=list(link.ports), boundary=(0.0, 0.0, 1.0, 1.0), comment=repr(link))
+
+    def add(self, layer, x0, y0, x1, y1, net):
+        self.place.add(layer, (snap(x0), snap(y0), snap(x1), snap(y1)), net)
+
+    def turned(self, name, model, w, ng, x0, y0, drain, gate, source, bulk) -> Turned:
+        finger = fields.check_fingers(model, w, ng)
+        x1 = snap(x0 + finger)
+        params = {"w": um(w), "l": um(self.link.l), "ng": str(ng)}
+        # R90 puts the PCell's Activ left of its origin, so the origin is the finger's right end
+        self.place.devices.append(Device(name, PCELLS[model], params, (x1, snap(y0)),
+                                         {"d": drain, "g": gate, "s": source, "b": bulk}, model, "R90"))
+        return Turned(snap(x0), x1, snap(y0), self.frame.pitch, ng)
+
+    def nmos(self, name, w, x0, lane, nets):
+        """An NMOS in the lower or upper lane; its outer rows face the rail."""
+        ng = fingers(NMOS, w, self.frame.lane_fingers)
+        length = 2 * STRIP + ng * self.frame.pitch
+        y0 = self.frame.lane if lane == "lower" else snap(self.frame.height - self.frame.lane - length)
+        return self.turned(name, NMOS, w, ng, x0, y0, *nets, "VSS")
+
+    def pmos(self, name, w, x0, nets):
+        ng = fingers(PMOS, w, 2)
+        return self.turned(name, PMOS, w, ng, x0, self.frame.pmos_y0, *nets, "VDD")
+
+    def gate_tap(self, device: Turned, k, side, net):
+        """Poly contact and Via1 on gate k past the left (side -1) or right (side +1) end, the gates joined by poly."""
+        edge = device.x0 if side < 0 else device.x1
+        y = device.gate(k)
+        x = snap(edge + side * GATE_VIA)
+        half_poly = HALF_CONT + R.poly_over_cont
+        self.add("GatPoly", min(edge, edge + side * GATE_POLY), y - half_poly, max(edge, edge + side * GATE_POLY),
+                 y + half_poly, net)
+        if device.ng > 1:
+            inner, outer = edge + side * R.poly_to_activ, edge + side * GATE_POLY
+            self.add("GatPoly", min(inner, outer), device.gate(0) - half_poly, max(inner, outer),
+                     device.gate(device.ng - 1) + half_poly, net)
+        self.add("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT, net)
+        inner, outer = edge + side * GATE_PAD_IN, edge + side * GATE_PAD_OUT
+        self.add("Metal1", min(inner, outer), y - GATE_PAD_Y, max(inner, outer), y + GATE_PAD_Y, net)
+        self.via(1, x, y, net)
+        return x
+
+    def row_via(self, device: Turned, k, x, net):
+        y = device.row(k)
+        self.add("Metal1", x - ROW_PAD_X, y - ROW_PAD_Y, x + ROW_PAD_X, y + ROW_PAD_Y, net)
+        if x < device.x0 or x > device.x1:
+            self.add("Metal1", min(x, device.x0), y - BAR, max(x, device.x1), y + BAR, net)
+        self.via(1, x, y, net)
+
+    def via(self, level, x, y, net):
+        self.add(f"Via{level}", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA, net)
+
+    def riser(self, x, ys, net, vias=()):
+        """A Metal2 line at x over the given heights, with Via2 at each of vias."""
+        low, high = snap(min(ys) - VIA_END), snap(max(ys) + VIA_END)
+        if high - low < LINE_MIN:
+            grow = snap_up((LINE_MIN - (high - low)) / 2)
+            low, high = low - grow, high + grow
+        self.add("Metal2", x - LINE, low, x + LINE, high, net)
+        for y in vias:
+            self.via(2, x, y, net)
+
+    def track(self, y, x_from, x_to, net, layer="Metal3"):
+        self.add(layer, min(x_from, x_to) - VIA_END, y - LINE, max(x_from, x_to) + VIA_END, y + LINE, net)
+
+    def joint(self, device: Turned, rows, x, net):
+        """Metal1 at x joining the given rows past the device's right end."""
+        ys = [device.row(k) for k in rows]
+        self.add("Metal1", x, min(ys) - BAR, x + R.m1_width, max(ys) + BAR, net)
+        for y in ys:
+            self.add("Metal1", device.x1, y - BAR, x + R.m1_width, y + BAR, net)
+        return snap(x + R.m1_width)
+
+    def to_rail(self, device: Turned, k, net):
+        y = device.row(k)
+        if y < self.frame.height / 2:
+            self.add("Metal1", device.x0, 0.0, device.x1, y, net)
+        else:
+            self.add("Metal1", device.x0, y, device.x1, self.frame.height, net)
+
 
 def link_placement(link) -> Placement:
-    g = Grid(link.l, link.wn, link.wp)
-    cell_pins = {pin.name: pin for pin in cell_pins_of(link)}
-    devices = link.devices()
-    width = snap(max(2.0, sum(math.ceil(w / 0.3 - 1e-6) * g.pitch + 0.5 for _, _, w, *_ in devices) + 2.0))
-    boundary = (0.0, 0.0, width, g.height)
-    place = Placement(name=link.name, ports=list(link.ports), boundary=boundary, comment=repr(link),
-                      thick_oxide=thick_oxide(boundary))
+    drawing = Drawing(link)
+    frame, place = drawing.frame, drawing.place
+    height = frame.height
 
-    # devices, provisional positions
-    x = 1.0
-    for name, model, w, drain, gate, source in devices:
-        fingers = math.ceil(w / 0.3 - 1e-6)
-        y = g.row if model.endswith("nmos") else g.pmos_row
-        device = mos(place, name, model, x, y, w, link.l, gate, source, drain, "VSS" if model.endswith("nmos") else "VDD")
-        place.devices[-1] = Device(device.name, device.pcell, dict(device.params, ng=str(fingers)), device.origin,
-                                   device.nets, device.model)
-        x = snap(x + fingers * g.pitch + 0.5)
+    # well tap at the left edge, on the VDD strip
+    tap_x = R.nwell_over_ntap
+    tap_y = snap(frame.vdd_y - R.tap_min / 2)
+    place.devices.append(Device("WELL", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)}, (tap_x, tap_y), {"tie": "VDD"}))
+    p_start = snap(tap_x + R.tap_min + R.ntap_nbulay + R.nbulay_to_pactiv)
 
-    # rails and lines at the cell's tracks
-    for name in ("VSS", "VDD", "MG"):
-        for pin in [p for p in cell_pins_of(link) if p.name == name]:
-            place.pins.append(Pin(name, pin.layer, (0.0, pin.box[1], width, pin.box[3]), pin.direction, pin.use))
-    ml = cell_pins["ML"].box
+    # PMOS: the inverter's beside the tap, then the precharge device with its gate facing the NMOS
     if link.first:
-        place.pins.append(Pin("ML", "Metal3", (snap(width / 2), ml[1], width, ml[3])))
+        mp = drawing.pmos("MP", link.precharge_w, p_start, ("ML", "CH", "VDD"))
+        p_left = mp
     else:
-        place.pins.append(Pin("MLP", "Metal3", (0.0, ml[1], snap(width / 3), ml[3])))
-        place.pins.append(Pin("ML", "Metal3", (snap(2 * width / 3), ml[1], width, ml[3])))
-        place.labels.append(Label("OUT", "Metal1", (snap(width / 2), g.middle)))
-    place.pins.append(Pin("CH", "Metal4", (0.0, snap(g.middle - 0.1), width, snap(g.middle + 0.1)), "INPUT"))
+        mip = drawing.pmos("MIP", link.inverter_p_w, p_start, ("OUT", "MLP", "VDD"))
+        mlp_gate = drawing.gate_tap(mip, 0, -1, "MLP")
+        out_p = max(mip.middle, snap(mlp_gate + TRACK))
+        pad_right = snap(out_p + ROW_PAD_X)
+        finger = fields.check_fingers(PMOS, link.precharge_w, fingers(PMOS, link.precharge_w, 2))
+        offset = min(snap(finger / 2), snap(finger - TRACK + GATE_VIA))
+        mp_x0 = max(snap(mip.x1 + GAP), snap(pad_right + R.m1_space),
+                    snap(max(pad_right, mip.x1) + R.m1_space + ROW_PAD_X - offset))
+        mp = drawing.pmos("MP", link.precharge_w, mp_x0, ("ML", "CH", "VDD"))
+        p_left = mip
+    drains = [0, 2] if mp.ng == 2 else [0]
+    ml_p = min(mp.middle, snap(mp.x1 - TRACK + GATE_VIA))
+    ch_p = drawing.gate_tap(mp, 0, 1, "CH")
+    for k in drains:
+        drawing.row_via(mp, k, ml_p, "ML")
+    well_right = snap(mp.x1 + R.nwell_over_pactiv)
+    pmos_top = max(mp.top, p_left.top)
+    x_n = snap(mp.x1 + WELL_GAP)
+
+    # NMOS: the first link holds only the footer; the others the inverter and reset device in the lower lane
+    # and the footer above them
+    if link.first:
+        mf = drawing.nmos("MF", link.footer_w, x_n, "lower", ("MG", "CH", "VSS"))
+        ch_n = drawing.gate_tap(mf, mf.ng - 1, -1, "CH")
+        mg_x = max(mf.middle, snap(ch_n + TRACK))
+        drawing.row_via(mf, 1, mg_x, "MG")
+        drawing.riser(mg_x, [mf.row(1), frame.mg_y], "MG", [frame.mg_y])
+        drawing.to_rail(mf, 0, "VSS")
+        n_right = mf.x1
+        reach = mg_x + ROW_PAD_X
+        if mf.ng == 2:
+            reach = drawing.joint(mf, [0, 2], snap(max(mf.x1, reach) + R.m1_space), "VSS")
+        drawing.riser(ch_n, [mf.gate(mf.ng - 1), frame.ch], "CH", [frame.ch])
+        drawing.riser(ml_p, [frame.ml_y] + [mp.row(k) for k in drains], "ML", [frame.ml_y])
+        ml_from = ml_p
+    else:
+        mn = drawing.nmos("MIN", link.inverter_n_w, x_n, "lower", ("OUT", "MLP", "VSS"))
+        mlp_n = drawing.gate_tap(mn, 0, -1, "MLP")
+        out_n = max(mn.middle, snap(mlp_n + TRACK))
+        drawing.row_via(mn, 1, out_n, "OUT")
+        drawing.to_rail(mn, 0, "VSS")
+        wall = max(mn.x1, snap(out_n + ROW_PAD_X))
+        if mn.ng == 2:
+            wall = drawing.joint(mn, [0, 2], snap(wall + R.m1_space), "VSS")
+
+        # reset device: MG column on its left, ML column near its gate on the right
+        finger = fields.check_fingers(NMOS, link.reset_w, fingers(NMOS, link.reset_w, frame.lane_fingers))
+        mr_x0 = max(snap(mn.x1 + GAP), snap(wall + R.m1_space))
+        mr_x1 = max(snap(mr_x0 + finger), snap(out_n + 3 * TRACK - GATE_VIA),
+                    snap(wall + R.m1_space + ROW_PAD_X + 2 * TRACK - GATE_VIA))
+        mr = drawing.nmos("MR", link.reset_w, snap(mr_x1 - finger), "lower", ("ML", "OUT", "MG"))
+        out_r = drawing.gate_tap(mr, 0, 1, "OUT")
+        ml_r = snap(out_r - TRACK)
+        mg_r = snap(ml_r - TRACK)
+        drawing.row_via(mr, 1, ml_r, "ML")
+        sources = [0, 2] if mr.ng == 2 else [0]
+        for k in sources:
+            drawing.row_via(mr, k, mg_r, "MG")
+
+        # footer in the upper lane, its MG row reaching the reset device's MG column
+        mf = drawing.nmos("MF", link.footer_w, x_n, "upper", ("MG", "CH", "VSS"))
+        ch_n = drawing.gate_tap(mf, 0, -1, "CH")
+        drawing.row_via(mf, mf.ng - 1, mg_r, "MG")
+        drawing.to_rail(mf, mf.ng, "VSS")
+        reach = max(mf.x1, snap(mg_r + ROW_PAD_X))
+        if mf.ng == 2:
+            reach = drawing.joint(mf, [0, 2], snap(reach + R.m1_space), "VSS")
+        n_right = max(mr.x1, mf.x1)
+        reach = max(reach, snap(out_r + GATE_PAD_OUT - GATE_VIA))
+
+        # risers and the tracks between the word lines
+        drawing.riser(mlp_gate, [frame.ml_y, mip.gate(0)], "MLP", [frame.ml_y])
+        drawing.riser(mlp_n, [frame.ml_y, mn.gate(0)], "MLP", [frame.ml_y])
+        inverter_drains = [0, 2] if mip.ng == 2 else [0]
+        for k in inverter_drains:
+            drawing.row_via(mip, k, out_p, "OUT")
+        drawing.riser(out_p, [frame.out] + [mip.row(k) for k in inverter_drains], "OUT", [frame.out])
+        drawing.riser(out_n, [mn.row(1), frame.out], "OUT", [frame.out])
+        drawing.riser(out_r, [mr.gate(0), frame.out], "OUT", [frame.out])
+        drawing.track(frame.out, out_p, out_r, "OUT")
+        drawing.riser(ml_r, [frame.ml_y, mr.row(1), frame.ml_return], "ML", [frame.ml_y, frame.ml_return])
+        drawing.riser(ml_p, [frame.ml_return] + [mp.row(k) for k in drains], "ML", [frame.ml_return])
+        drawing.track(frame.ml_return, ml_p, ml_r, "ML")
+        drawing.riser(mg_r, [mr.row(0), frame.mg_y, mf.row(mf.ng - 1)], "MG", [frame.mg_y])
+        drawing.riser(ch_n, [frame.ch, mf.gate(0)], "CH", [frame.ch])
+        place.pins.append(Pin("MLP", "Metal3", (0.0, frame.ml[1], snap(mlp_n + VIA_END), frame.ml[3]), "INPUT"))
+        place.labels.append(Label("OUT", "Metal2", (out_n, snap((mn.row(1) + frame.out) / 2))))
+        ml_from = ml_r
+
+    drawing.riser(ch_p, [mp.gate(0), frame.ch], "CH", [frame.ch])
+    drawing.track(frame.ch, ch_p, ch_n, "CH")
+    for x in (ch_p, ch_n):
+        drawing.via(3, x, frame.ch, "CH")
+
+    # width: the well stub at the right edge and its own spacing, and a different-net well gap in the link alone
+    width = snap_up(max(n_right + WELL_GAP, reach + R.m1_space / 2, well_right + R.nwell_space_other + R.nwell_to_nactiv))
+    place.boundary = (0.0, 0.0, width, height)
+    place.thick_oxide = thick_oxide(place.boundary)
+
+    # wells: the band from the left edge over the PMOS, a bulge around their rows, and a stub at the right edge
+    band = frame.well
+    drawing.add("NWell", 0.0, band[0], well_right, band[1], "VDD")
+    drawing.add("NWell", p_start - R.nwell_over_pactiv, frame.pmos_y0 - R.nwell_over_pactiv, well_right,
+                pmos_top + R.nwell_over_pactiv, "VDD")
+    drawing.add("NWell", snap(width - R.nwell_to_nactiv), band[0], width, band[1], "VDD")
+
+    # tap strips and rails as in the cell, and a Metal2 strap that ties the two VSS rails
+    strip = snap(width - R.activ_space)
+    for index, y in enumerate((0.0, height)):
+        place.devices.append(Device(f"TAP{index}", "ptap1", {"w": um(strip), "l": um(2 * STRIP)},
+                                    (snap(R.activ_space / 2), snap(y - STRIP)), {"tie": "VSS"}))
+        drawing.add("pSD", 0.0, y - STRIP - R.psd_over_ptap, width, y + STRIP + R.psd_over_ptap, "VSS")
+    strap = snap(width - R.mn_space / 2 - LINE)
+    low, high = snap(R.mn_space / 2 + VIA_END), snap(height - R.mn_space / 2 - VIA_END)
+    for y, rail in ((low, 0.0), (high, height)):
+        drawing.add("Metal1", strap - ROW_PAD_Y, min(rail, y - VIA_END), strap + ROW_PAD_Y, max(rail, y + VIA_END), "VSS")
+        drawing.via(1, strap, y, "VSS")
+    drawing.riser(strap, [low, high], "VSS")
+    for box in frame.vss:
+        place.pins.append(Pin("VSS", "Metal1", (0.0, box[1], width, box[3]), use="GROUND"))
+    place.pins.append(Pin("VDD", "Metal1", (0.0, frame.vdd[1], width, frame.vdd[3]), use="POWER"))
+
+    # row lines: the segment on the right runs in to the link's devices, MG and CH pass straight through
+    place.pins.append(Pin("ML", "Metal3", (snap(ml_from - VIA_END), frame.ml[1], width, frame.ml[3])))
+    place.pins.append(Pin("MG", "Metal3", (0.0, frame.mg[1], width, frame.mg[3])))
+    place.pins.append(Pin("CH", "Metal4", (0.0, snap(frame.ch - LINE), width, snap(frame.ch + LINE)), "INPUT"))
     return place
-
-
-def cell_pins_of(link):
-    from .cell import TcamCell
-
-    return TcamCell(l=link.l, wn=link.wn, wp=link.wp, ms_w=link.ms_w).place().pins
