@@ -72,90 +72,151 @@ VREF is decoupled and starts from its discharged level when EN rises. A search s
 
 ## One word
 
-The first word of the search path is built and extracted (tcam_word16, with its replica tcam_replica16). Its cells sit in one row in four segments of four, with a segment link (tcam_link, and tcam_link_first without the reset path) under each segment. A link holds the precharge PMOS on CH (4 um), the segment inverter (4 um PMOS over 1 um NMOS, so that it trips early in the fall) and the reset NMOS gated by the previous segment's inverter, in series with a footer on CH (4 um each). The last segment runs to the sense amplifier in a shielded Metal4 strap. REF runs beside it in a strap of the same length, on the other side of the shared VSS shield, from a copy of the last link whose precharge comes from VREF and a dummy pull-down for every cell of a segment. The extracted wiring of the last segment and of REF is 62 and 60 fF. The replica is the same row of cells and links, searched in bit 0 over a stored 0 in every search. Its last segment drives a detector with a high threshold, one inverter of margin delay and the SE driver, and carries a copy of the comparator's input gate.
+One word of the search path is built as a single row on the cell's pitch (tcam_word16, with its replica tcam_replica16). The row starts with tcam_link_first, and then each segment's four cells are followed by a tcam_link, so that the row reads link, four cells, link, four cells and so on. The old sense amplifier and reference segment still hang at the row's end and keep their design until the next issue. Each cell's MS ends on MG, one line of the whole row, and every link holds a footer from MG to VSS on CH. A link between two segments also holds the precharge PMOS of the segment on its right, the inverter of the segment on its left, and the reset NMOS that discharges the right segment onto MG when that inverter's output (OUT) rises. The reset devices are not gated during precharge (see below).
 
-CH at the word pins is the buffered CH of the control corner. The column drivers and the CH buffer are not built yet. In the benches they are stand-ins of kit devices, a NAND of the data with a branch of CH of its own followed by a 4 um over 8 um inverter for each column line, and two inverters (24 um over 48 um last) for CH. Kit devices on CH, SE and every column line stand for the other 15 rows.
+| Device | Field | Width (um) | Chosen for |
+|---|---|---|---|
+| precharge PMOS (MP) | precharge_w | 0.6 | restores the last segment with the node table's load in 2.7 ns at ss_hot |
+| inverter PMOS (MIP) | inverter_p_w | 1.8 | each link within 200 ps at ss_hot with about 16% in hand on a 15 fF segment |
+| inverter NMOS (MIN) | inverter_n_w | 0.3 | a high trip point, so OUT rises early in the fall |
+| reset NMOS (MR) | reset_w | 1.2 | the link delay against the energy of the OUT swing |
+| footer NMOS (MF) | footer_w | 1.2 | clears MG within the first segment's budget |
+| cell pull-down (MS) | ms_w | 0.3 | the first segment meets its budget at the minimum width |
+
+The sizes come from schematic runs at ss_hot and tt with the node table's budget loads added as lumped capacitors (15 fF on each segment, 1.2 fF of wiring a cell on MG). There the first segment took 382 ps after a mismatching search with the key held, and the links 168, 162 and 144 ps. Wider devices bought little, because the energy of the row is almost all in the old sense amplifier and reference segment. A reset device of 1.8 um, for example, takes the links on the extracted word from 194 and 189 ps to 174 and 170 ps at ss_hot and costs 5.9 fJ a bit at tt.
+
+### How the benches drive the word
+
+The benches are written by benches/word_decks.py, and tests/test_word.py holds the committed decks equal to its output. The key is set on SH and SL 1 ns before the CH pin rises, during precharge, and held while CH is high. The column drivers are plain buffers of kit devices with no CH input, and the CH buffer is two kit inverters (24 um over 48 um last). Kit devices on CH, SE and every column line stand for the other rows. The replica's SH0 is low during precharge and rises with the key, so that its mismatching cell sees the slow case of a key changed in precharge.
+
+Every deck starts from a full state of the word: the latches, CO and the hold node of every cell, each segment and link output, MG, REF and the comparator's latches. We do not start with uic. The kit's PSP devices then begin without their gate charge, and every gate node jumps in the first step (ML0 read 0.77 V instead of 3.3 V at the first point). Instead the operating point is solved with these nodes held by .ic, which also settles the nodes they drive. A deck starts either in precharge (word_delay, with the global mask as the previous key, so MG starts at VSS exactly) or at the end of a search with CH and SE high (word_decision, word_energy and word_held).
+
+| Bench | What it runs |
+|---|---|
+| word_delay | four words mismatching in bit 0, bits 0 and 1, every bit and bit 15, searched 1 ns after the key is set |
+| word_decision | a matching word whose segments were discharged by the previous search, and a word that matched the previous search and mismatches in bit 0, CH low for exactly the minimum time |
+| word_energy | one search of a word mismatching in bit 0, 8 of the 16 key bits changed in the precharge after it |
+| word_held | a mismatching key held through the precharge and into the next search, at ff_cold, for the device voltages |
+| word_capacitance | AC on each segment, REF and MG at their precharge levels, CH high, every cell matching |
 
 ### Delay budget at ss_hot
 
-The search delay is measured from the CH pin at 50% to MATCH at 50% for one mismatching bit in the first segment (benches/word_delay.sp, run `signoff sim signoff/tcam16x16.toml word_delay --corner ss_hot` on the extracted word at main 2026-12-23). The stages are measured one after the other from the 50% point of the stage before. The CH buffer runs beside the column drivers and turns the precharge off, so it is off the critical path.
+The stages follow the chain from the 50% point of the stage before. The first segment runs from CH at the word to the first link's OUT rising, so that the footers' clearing of MG is inside it. Links 2 and 3 run from one OUT to the next, and link 4 from the last OUT to the last segment's fall. The figures are from `signoff sim signoff/tcam16x16.toml word_delay --samples 0`, with and without `--schematic`, after the drawn cell (b35159f) and links (4f8bb1c) were merged. The word's layout is LVS clean there but not yet DRC clean (NBL.b beside the links, V1.c1 and M4.d at the row's end).
 
-| Stage | Budget (ps) | Measured (ps) |
-|---|---|---|
-| CH buffer (stand-in, beside the path) | 300 | 665 |
-| column drive (stand-in) | 300 | 633 |
-| CO | 100 | 74 |
-| first segment, one MS | 400 | 1248 |
-| link 1 | 150 | 606 |
-| link 2 | 150 | 414 |
-| link 3 | 150 | 513 |
-| replica's last segment after the word's | 0 | 60 |
-| replica detector | 150 | 458 |
-| margin delay | 150 | 371 |
-| SE drive | 200 | 393 |
-| comparator, SE to the hold latch | 800 | 2425 |
-| MATCH driver | 100 | 180 |
-| total on the path, 350 ps kept in reserve | 3000 | 7374 |
+| Stage at ss_hot | Budget (ps) | Schematic (ps) | Extracted (ps) |
+|---|---|---|---|
+| CH buffer (stand-in) | 400 | 442 | 483 |
+| footers clear MG, first segment through its inverter | 600 (our row 550) | 144 | 252 |
+| link 2 | 200 | 93 | 194 |
+| link 3 | 200 | 90 | 189 |
+| link 4 | 200 (our row) | 75 | 244 |
+| replica's last segment after the word's | | 174 | 247 |
+| replica detector | | 168 | 506 |
+| margin delay | | 176 | 377 |
+| SE drive | | 281 | 400 |
+| link 4 and SE, together | 150 | 875 | 1774 |
+| comparator | 200 | 1363 | 2526 |
+| MATCH driver | 350 | 39 | 177 |
+| total | 2100 | 3046 | 5595 |
 
-The word misses the 3 ns limit at every corner: 4.57 ns at tt, 7.37 ns at ss_hot and 3.10 ns at ff_cold. Every stage but CO misses its budget at ss_hot. The comparator is the largest, as it was alone (mlsa_resolve, 2.47 ns at ss_hot), because the input pair sized for 20 mV carries about 47 fF of gate a side and the stacked layout about 40 fF on each latch output. The chain is the second. Each segment carries about 31 fF of extracted wiring (the Metal3 match line over the cells, its drop into the channel and the link's line), which with the devices makes each segment about three times the schematic's load. The schematic word gives 3.76 ns at ss_hot with the same sizes.
+The cells and links meet their budgets. The first segment keeps 298 ps of its own row's 550, and links 2 and 3 keep only 6 and 11 ps. Link 4 misses by 44 ps because the last segment still carries the old sense amplifier's input and strap (42 fF). The CH buffer stand-in misses by 83 ps. The replica timing misses its share by 1.62 ns and the comparator by 2.33 ns, so the word misses 3 ns at ss_hot (5.60 ns) and at tt (3.56 ns) and meets it at ff_cold (2.47 ns).
+
+| Stage, extracted (ps) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| first segment through its inverter | 182 | 252 | 131 |
+| link 2 | 122 | 194 | 84 |
+| link 3 | 119 | 189 | 83 |
+| link 4 | 156 | 244 | 112 |
+| CH to MATCH | 3560 | 5595 | 2474 |
+
+With the key held through precharge after a mismatching search (word_held), MG is higher when CH rises. On the schematic at ss_hot the first segment then takes 148 ps against 144 ps in word_delay.
 
 ### Trends
 
-CH to the 50% fall of the last segment, in ns, from the same runs:
+CH to the 50% fall of the last segment, in ns, extracted:
 
 | Mismatching bits | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| one, first segment | 2.17 | 3.49 | 1.49 |
-| two, first segment | 1.77 | 2.82 | 1.22 |
-| every bit | 0.99 | 1.59 | 0.69 |
-| one, last segment | 2.40 | 3.98 | 1.61 |
+| one, first segment | 0.93 | 1.36 | 0.68 |
+| two, first segment | 0.88 | 1.30 | 0.64 |
+| every bit | 0.56 | 0.82 | 0.41 |
+| one, last segment | 0.73 | 0.99 | 0.57 |
 
-The delay falls with more mismatching bits at every corner, as the paper reports. It does not fall with a later mismatching segment. A mismatch in the last segment is slower here at every corner, because one cell's 0.3 um MS must discharge the last segment with the comparator's gate and the strap on it, while a mismatch in the first segment reaches the last one through the 4 um reset path.
+The delay falls with more mismatching bits, and a mismatch in the last segment is now faster than one in the first, as in the paper.
+
+### Node capacitances
+
+The word_capacitance bench holds each node at its precharge level with a source and takes C from the imaginary part of the source's current at 10 MHz. The figures hardly move with the corner (within 1%), and the table gives tt.
+
+| Node | Budget | Schematic (fF) | Extracted (fF) |
+|---|---|---|---|
+| segment 1 (ML0) | at most 15 fF | 3.8 | 11.3 |
+| segments 2 and 3 (ML1, ML2) | at most 15 fF | 4.2 | 13.6 |
+| segment 4 (ML3), with the old comparator's input and strap | at most 15 fF | 12.8 | 41.7 |
+| MG, the whole row, footers on | about 1.5 fF a cell | 11.3 (0.70 a cell) | 52.3 (3.27 a cell) |
+| REF, the old reference segment | ML3 within 2% | 23.3 | 76.0 (82% above ML3) |
+
+MG is more than twice its budget. Of its 42 fF of extracted wiring, 15.7 fF couple to WLA and 17.3 fF to the four segments, so the MG line of the cell is the place to look. MG floating in precharge (footers off) reads 46.7 fF from the 1 fC probe of word_delay.
+
+We checked segment 2 once by hand against build/extracted/tcam_word16.spice (`signoff extract signoff/tcam16x16.toml tcam_word16`). The capacitors on ml1 add up to 10.55 fF (4.55 fF to MG, 2.06 fF to VSS, 1.19 fF to the next OUT, 0.73 fF to WLA). Its devices add about 4.5 fF by hand from the kit's junction, overlap and oxide parameters: 0.39 fF of NMOS junctions (0.64 um2 and 7.1 um at 3.3 V reverse bias), 0.60 fF of NMOS overlap, 0.32 fF of the precharge PMOS drains, 0.63 fF of the inverter's NMOS gate and about 2.6 fF of its PMOS gate near flat band, which is the uncertain part (1.6 to 3.6 fF). The hand figure of 15.1 fF (14.1 to 16.1) is within 11% of the bench's 13.6 fF.
+
+MG holds 69 fC at tt, 42 fC at ss_hot and 95 fC at ff_cold when the CH pin rises in word_delay (MG at 1.48, 0.90 and 2.02 V times its floating capacitance, word_mg_charge). After a mismatching search with the key held it stands at 2.59 V at ff_cold.
 
 ### Decision and the minimum CH-low time
 
-The decision bench (benches/word_decision.sp) starts in the search after a mismatching one, with both words' segments discharged, REF 0.3 V below VREF and SE high. CH falls 0.5 ns into the run and stays low for exactly the minimum CH-low time. Then one word matches and one mismatches in bit 0. The precharge devices, cells, chain, replica and reference make every level and SE, and VREF is an ideal source at its generator's level.
+The minimum CH-low time is now 5 ns. A discharged last segment is back within a tenth of the VREF step of VDD 2.86 ns after CH falls at tt, 4.56 ns at ss_hot and 2.00 ns at ff_cold on the extracted word (word_restore), because the old comparator's input and strap keep ML3 at 42 fF. With the node table's loads on the schematic (ML3 at 24 fF, the old input included) it came back in 2.69 ns at ss_hot, so the minimum can come down to about 3.5 ns once the comparator is on the row pitch.
 
-The minimum CH-low time is 4 ns. A discharged last segment is back within a tenth of the VREF step of VDD 1.96 ns after CH falls at tt, 2.99 ns at ss_hot and 1.41 ns at ff_cold (word_restore), so 4 ns keeps about 1 ns in hand at ss_hot.
-
-| Figure | tt | ss_hot | ff_cold |
+| Figure, extracted | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| wrong outputs | 0 | 0 | 0 |
-| match margin at SE (mV) | 87.8 | 85.2 | 90.4 |
-| line excursion in the 0.3 ns after SE (mV) | -279 | -170 | -410 |
-| REF excursion in the same time (mV) | -272 | -160 | -404 |
+| wrong outputs | 1 | 0 | 1 |
+| match margin at SE (mV) | -73 | 376 | -97 |
+| line excursion in the 0.3 ns after SE (mV) | -573 | -413 | -760 |
+| REF excursion in the same time (mV) | -398 | -213 | -561 |
+| residue when CH rises (mV) | 0.1 | -216 | -0.1 |
 
-The margin row (word_margin) holds the smaller margin above 17 mV, the largest 3-sigma offset that mlsa_offset measured. Over 40 mismatch samples at tt no output was wrong (`signoff sim ... word_decision --corner tt --samples 40`). The line and REF move within 10 mV of each other at SE, which is what the copy of the last segment is for. Note that both rise above VDD by up to 0.5 V before SE at ss_hot when the comparator's common source is recharged in precharge, so the last segment reads above VDD at CH rising (word_residue is -66 mV at ss_hot).
+The matching word reads a mismatch at tt and ff_cold. ML3 and REF no longer carry the same capacitance (41.7 against 76.0 fF), so SE's kick pulls ML3 further than REF and below it. The mismatching word decides right at every corner. On the schematic the match is wrong at every corner for the same reason (12.8 against 23.3 fF).
 
 ### Energy
 
-The energy bench (benches/word_energy.sp) searches the word twice with a mismatch in bit 0 and integrates from the second CH rising edge to the third, with CH low for the minimum time and 6 ns of search. Each of the word, the column drivers and the control parts (CH buffer, replica and the loads of the other rows) has its own supply. The columns, the CH buffer and the replica serve all 16 rows, so a sixteenth of their energy is counted for the word.
+word_energy gives 394.5 fJ a bit at tt on the extracted word (349.3 on the schematic): the word's own supply 4674 fJ, the columns 5404 fJ for 16 rows and the control parts 20802 fJ for 16 rows. A schematic run with each part on a supply of its own, with CH low for 3.5 ns, splits the energy as below.
 
-| Part | Budget (fF a bit) | Measured at tt (fJ) | In fF a bit at 3.3 V |
+| Part | Budget (fJ a bit) | Schematic at tt (fJ a bit) |
+|---|---|---|
+| segments, MG and their precharge | 45 | 32.8 |
+| link inverters | 10 | 9.6 |
+| sense amplifier, reference segment and MATCH | 34 | 222 |
+| search lines and column drivers | 22 | 20.3 |
+| CH, SE, replica and VREF | 26 | 65.7 |
+
+The old reference segment alone takes 111 fJ a bit. After SE, REF sits near 1.7 V for the rest of the search and its 4 um inverter conducts from VDD to VSS. The comparator takes another 111 fJ. The CH share carries the old reference segment's 8 um of gates on CH in every row.
+
+### Reset devices in precharge
+
+The reset devices are not gated. We tried a series NMOS on CH between each reset device and MG (the cheapest gate, one device a link), on the schematic with and without the budget loads.
+
+| Figure | Ungated | Gated, 1.2 um | Gated, reset and gate 1.8 um |
 |---|---|---|---|
-| match line, links and sense amplifier | 6.5 | 8529 for the word | 49 |
-| search lines and column drivers | 5 | 12084 for 16 rows | 4.3 |
-| CH and SE distribution and the replica | 2 | 39198 for 16 rows | 14 |
-| total | 13.8 (150 fJ) | 733 fJ a bit | 67 |
+| MG when CH rises, held key, ss_hot (V) | 1.99 | 1.99 | 1.98 |
+| first segment, held key, ss_hot (ps) | 148 | 149 | 163 |
+| links 2, 3, 4, held key, ss_hot (ps) | 93, 90, 81 | 121, 114, 132 | 113, 107, 103 |
+| the same with budget loads (ps) | 168, 162, 144 | 216, 212, 232 | 186, 183, 174 |
+| energy at tt, CH low 3.5 ns (fJ a bit) | 350.8 | 354.5 | 366.6 |
 
-The word alone uses 3.5 times the whole budget. Its segments carry about three times the planned capacitance, and the 4 um precharge needed for the minimum CH-low time adds to it. The hand calculation of C V squared from the extracted capacitances is not written yet.
+Gating does take the reset devices' charge off MG: in the replica, whose key is released while CH is low, MG stood at 0.91 V when the key returned without the gate and 0.25 V below VSS with it. But a mismatching cell lifts MG to about CO less a threshold through its own MS within the 1 ns of key setup (1.83 V at ss_hot for a word that matched the previous search), so MG is as high at the CH edge either way. The gate only adds CH load and series resistance.
 
-### Planted faults on the word
+### Device voltages
 
-Neither fault of the word is caught yet. The sa_input_mismatch patch, which draws the line-side input device with twice the units, leaves every answer of word_decision right (margins at SE of 77, 109 and 74 mV at tt, ss_hot and ff_cold, from `signoff run signoff/tcam16x16.toml --only faults`). SE fires after the mismatching line has fallen to 0 V, and the wider device reads a matching line only further above REF. The long_pulldown patch (MS drawn 1.35 um long, 38 against 108 uA at ss_hot) has no entry, because word_delay misses on the design at every corner and so cannot show it.
+The ff_cold runs print the largest terminal-to-terminal voltage of every device of the mismatching cell and of the word's links (device_v, with cell_v, link_v and the pairs named in the review). CO stays within its search line with the PMOS beside each pass device. With the key held through precharge (word_held, extracted, ff_cold) CO is never more than 0.14 V from SH, and the cell's largest voltage is 3.69 V. The links' largest is 4.39 V, between ML3 and the last link's OUT. When the old comparator's common source recharges after SE falls, its input pair lifts ML3 above VDD (to about 4.4 V), and in word_decision MG is pushed about 0.2 V below VSS by CH falling at the same time, which gives 4.45 V across the last reset device. word_delay stays at 3.84 V and the replica at 3.75 V. The key edges of the stand-in drivers add about 0.3 V across a pass device in word_decision (3.90 V between CO and SH).
+
+| Figure at ff_cold, extracted (V) | word_held | word_decision | word_delay |
+|---|---|---|---|
+| device_v | 4.39 | 4.45 | 3.84 |
+| cell_v | 3.69 | 3.90 | 3.84 |
+| link_v | 4.39 | 4.45 | 3.73 |
 
 ### Sign-off run times
 
-The word benches are simulated with ngspice's KLU solver (`.options klu`). In a timed comparison on word_delay at tt it gave the default Sparse 1.3 solver's figures to every printed digit, in 34 to 40 s a run against 40 to 59 s. Gear integration moved delay_ns by 3.5 ps, and reltol=1e-4 changed no figure by more than 1 ps while adding time, so both stay at ngspice's defaults.
-
-| Bench | Runs in signoff run | Wall time a run (s) |
-|---|---|---|
-| word_delay | 3 corners | 35 to 45 |
-| word_decision | 3 corners and 40 samples | about 40 |
-| word_energy | 1 | about 70 |
-| fault sa_input_mismatch_word | rebuild, extraction, 3 corners on a quarter of the cores | see the CI note |
-
-The 40 decision samples took 204 s of wall time on 8 cores. On 2 cores the word benches' 47 runs add about 16 minutes by CPU time, which is an estimate and was not run.
+The extracted word_delay, word_decision, word_energy, word_held and word_capacitance runs (11 in all, one corner each, no samples) took 72 s of wall time on 3 cores. On the schematic word_delay takes about 25 s, word_decision and word_energy about 15 s, word_held 11 s and word_capacitance 3 s. The 40 decision samples were not rerun.
 
 ## Timing and limits
 
