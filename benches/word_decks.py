@@ -22,8 +22,8 @@ EDGE = 0.05
 SETUP = 1.0
 FALL = 0.2
 # CH low in the decision and energy decks, the datasheet's minimum. A discharged last segment is back within a
-# tenth of the VREF step 4.63 ns after CH falls at ss_hot on the extracted word (word_decision.restore_ns), because
-# the old sense amplifier's strap and input hold ML3 at 42 fF. Segments of 15 fF come back in 2.7 ns.
+# tenth of the VREF step 4.6 ns after CH falls at ss_hot on the extracted word (word_decision.restore_ns), because
+# the old sense amplifier's strap and input hold ML3 at 42 fF. With the node table's loads it takes 2.7 ns.
 CH_LOW_MIN = 5.0
 LENGTH = 0.45
 
