@@ -174,7 +174,7 @@ The minimum CH-low time is now 5 ns. A discharged last segment is back within a 
 | REF excursion in the same time (mV) | -398 | -213 | -561 |
 | residue when CH rises (mV) | 0.1 | -216 | -0.1 |
 
-The matching word reads a mismatch at tt and ff_cold. ML3 and REF no longer carry the same capacitance (41.7 against 76.0 fF), so SE's kick pulls ML3 further than REF and below it. The mismatching word decides right at every corner. On the schematic the match is wrong at every corner for the same reason (12.8 against 23.3 fF).
+The matching word reads a mismatch at tt and ff_cold. ML3 and REF no longer carry the same capacitance (41.7 against 76.0 fF), so SE's kick pulls ML3 further than REF and below it. The mismatching word decides right at every corner. Over 40 mismatch samples at tt (`signoff sim signoff/tcam16x16.toml word_decision --corner tt --samples 40`) every sample reads the match wrong, with margins from -76 to -68 mV. On the schematic the match is wrong at every corner for the same reason (12.8 against 23.3 fF).
 
 ### Energy
 
