@@ -62,13 +62,15 @@ class SegmentLink(CellSizes):
 
 @dataclass
 class ReferenceSegment:
-    """The reference node of a word: a copy of the last segment's link with its precharge on VREF, and
-    one dummy pull-down for every cell of a segment, held off, so that REF carries the junctions and
-    gates that ML carries and both inputs of the sense amplifier lose the same share of charge at SE."""
+    """The reference node of a word: copies of the last segment's precharge device, on VREF, and of its
+    reset device and pull-downs, held off, so that REF carries the junctions and gates that the last
+    segment carries and both inputs of the sense amplifier lose the same share of charge at SE."""
 
     segment: int = fields.integer(4, 1, 32, "cells a segment")
     cell_w: float = fields.length(0.30, 0.30, 0.60, "width of the cell's pull-down MS")
     cell_l: float = fields.length(0.45, 0.45, 0.60, "length of the cell's pull-down MS")
+    precharge_w: float = fields.length(0.60, 0.30, 4.0, "width of the link's precharge PMOS")
+    reset_w: float = fields.length(1.20, 0.30, 4.0, "width of the link's reset NMOS")
     name: str = "tcam_ref"
     kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
 
@@ -76,28 +78,20 @@ class ReferenceSegment:
         fields.check(self)
         check_name(self.name)
 
-    def link_parts(self) -> list[Part]:
-        """Precharge from VREF, and the inverter and footed reset path of the first word's link, so that
-        REF carries what the first word's last segment carried."""
-        w, l = 1.0, 0.45
-        nmos = DeviceArray(dev=NMOS, w=w, l=l, nf=1, pattern="A" + "B" * 4 + "C" * 4, dummies=True,
-                           name=f"{self.name}_link_n").place()
-        pmos = DeviceArray(dev=PMOS, w=w, l=l, nf=1, pattern="A" * 4 + "B" * 4, dummies=True, name=f"{self.name}_link_p").place()
-        return [Part("XN", nmos, devices(("OUTR", "REF", "VSS"), ("REF", "VSS", "FOOT"), ("FOOT", "CH", "VSS"), rail="VSS")),
-                Part("XP", pmos, devices(("REF", "CH", "VREF"), ("OUTR", "REF", "VDD"), rail="VDD"))]
-
     def parts(self) -> list[Part]:
         rows = [self.segment] if self.segment <= 16 else [16] * (self.segment // 16) + ([self.segment % 16] if self.segment % 16 else [])
         if len(set(rows)) > 1:
             raise ValueError(f"segment = {self.segment} does not split into equal rows of dummy pull-downs")
         pattern = "/".join("A" * count for count in rows)
         pulldowns = DeviceArray(dev=NMOS, w=self.cell_w, l=self.cell_l, nf=1, pattern=pattern, name=f"{self.name}_ms").place()
+        reset = DeviceArray(dev=NMOS, w=self.reset_w, l=self.cell_l, nf=1, pattern="A", dummies=True, name=f"{self.name}_reset").place()
+        precharge = DeviceArray(dev=PMOS, w=self.precharge_w, l=self.cell_l, nf=1, pattern="A", dummies=True, name=f"{self.name}_pre").place()
         return [Part("XMS", pulldowns, devices(("REF", "VSS", "VSS"), rail="VSS")),
-                *self.link_parts()]
+                Part("XR", reset, devices(("REF", "VSS", "VSS"), rail="VSS")),
+                Part("XP", precharge, devices(("REF", "CH", "VREF"), rail="VDD"))]
 
     def place(self) -> Placement:
-        return compose(self.name, ["REF", "CH", "VREF", "VDD", "VSS"], self.parts(), comment=repr(self),
-                       open_top=True, labels=("OUTR",))
+        return compose(self.name, ["REF", "CH", "VREF", "VDD", "VSS"], self.parts(), comment=repr(self), open_top=True)
 
 
 @dataclass
