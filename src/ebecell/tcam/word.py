@@ -18,6 +18,7 @@ from .tile import joined
 
 LINE = R.mn_width
 END = snap(HALF_VIA + R.via_endcap)
+VIA1_PAD = snap(HALF_VIA + R.m1_over_via)
 PITCH = 0.50
 # the end blocks sit this far right of the row, and their tracks this far above it
 BLOCK_GAP = 1.00
@@ -117,10 +118,12 @@ class WordBase(CellSizes):
         return shifted(word, -x0, -y0)
 
     def connect_end_blocks(self, word: Placement, row_end: float, cell: Placement):
-        """The end blocks hang right of the row from a set of Metal4 tracks above it. The last segment, CH,
-        VDD and VSS climb to their tracks on Metal3 just past the row's end."""
+        """The end blocks hang right of the row from a set of Metal4 tracks above it. The last segment, VDD, VSS
+        and CH, where a block takes it, climb to their tracks on Metal3 just past the row's end."""
         height = cell.boundary[3]
-        nets = ["VDD", "VSS", "CH", self.last] + [net for net in self.track_nets() if net not in ("VDD", "VSS", "CH", self.last)]
+        # CH climbs only where an end block takes it; a track with one climb would be a stub below the area rule
+        row_nets = ["VDD", "VSS", "CH", self.last] if "CH" in self.track_nets() else ["VDD", "VSS", self.last]
+        nets = row_nets + [net for net in self.track_nets() if net not in row_nets]
         track = {net: snap(height + TRACK_GAP + k * PITCH) for k, net in enumerate(nets)}
         top = track[nets[-1]]
         touches: dict[str, list[float]] = {net: [] for net in nets}
@@ -131,14 +134,18 @@ class WordBase(CellSizes):
         vdd = pin_box(cell, "VDD")
         climbs = {self.last: (snap(row_end + BLOCK_GAP), center(ml)), "CH": (snap(row_end + BLOCK_GAP + PITCH), center(ch)),
                   "VSS": (snap(row_end + BLOCK_GAP + 2 * PITCH), 0.0), "VDD": (snap(row_end + BLOCK_GAP + 3 * PITCH), center(vdd))}
+        climbs = {net: place for net, place in climbs.items() if net in track}
         x_ml = climbs[self.last][0]
         word.add("Metal3", (row_end - 0.01, ml[1], x_ml + LINE / 2, ml[3]), self.last)
-        word.add("Metal4", (row_end - 0.01, ch[1], climbs["CH"][0] + END, ch[3]), "CH")
-        via(word, "Via3", climbs["CH"][0], center(ch), "CH")
+        if "CH" in climbs:
+            word.add("Metal4", (row_end - 0.01, ch[1], climbs["CH"][0] + END, ch[3]), "CH")
+            via(word, "Via3", climbs["CH"][0], center(ch), "CH")
         for net in ("VSS", "VDD"):
             x, y = climbs[net]
             box = [p.box for p in cell.pins if p.name == net][0]
             word.add("Metal1", (row_end - 0.01, box[1], x + END, box[3]), net)
+            # the VDD strip is thinner than a Via1 with its enclosure
+            word.add("Metal1", (x - END, y - VIA1_PAD, x + END, y + VIA1_PAD), net)
             for cut in ("Via1", "Via2"):
                 via(word, cut, x, y, net)
             word.add("Metal2", (x - LINE / 2, y - 0.40, x + LINE / 2, y + 0.40), net)
