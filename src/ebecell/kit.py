@@ -119,6 +119,7 @@ class Rules:
     psd_to_nactiv = 0.18        # pSD.d
     nbulay_to_nactiv = 1.00     # NBL.e
     nbulay_to_pactiv = 0.50     # NBL.f
+    nbulay_space = 1.50         # NBL.b
     ntap_nbulay = 0.24          # ntap1 draws nBuLay this far past its Activ
     tap_min = 0.78              # ntap1 and ptap1 smallest side
     tgo_over_activ = 0.27       # TGO.a

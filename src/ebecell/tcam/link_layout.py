@@ -32,6 +32,9 @@ TRACK = snap(R.mn_width + R.mn_space)
 # the PCell's gate runs this far past the finger; two free ends face each other across GAP
 ENDCAP = R.poly_endcap
 GAP = snap(2 * ENDCAP + R.poly_space)
+# the deck's buried layer under a wide well: the well shrunk by BURIED_SHRINK and grown back to BURIED_INSET
+BURIED_SHRINK = 1.495
+BURIED_INSET = 1.0
 # p-Activ to n-Activ across the edge of the well
 WELL_GAP = snap(R.nwell_over_pactiv + R.nwell_to_nactiv)
 
@@ -208,6 +211,16 @@ class Drawing:
 
 
 def link_placement(link) -> Placement:
+    place, buried = draw(link, R.nbulay_to_pactiv)
+    if buried:
+        # The kit's deck grows a buried layer a micron inside a well of this size, which must keep NBL.b from
+        # the tap's own buried layer, so the PMOS move right until it does.
+        place, _ = draw(link, snap(R.nbulay_space - BURIED_INSET + R.nwell_over_pactiv))
+    return place
+
+
+def draw(link, tap_gap):
+    """The link with its PMOS tap_gap past the tap's buried layer, and whether the deck grows one under their well."""
     drawing = Drawing(link)
     frame, place = drawing.frame, drawing.place
     height = frame.height
@@ -216,7 +229,7 @@ def link_placement(link) -> Placement:
     tap_x = R.nwell_over_ntap
     tap_y = snap(frame.vdd_y - R.tap_min / 2)
     place.devices.append(Device("WELL", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)}, (tap_x, tap_y), {"tie": "VDD"}))
-    p_start = snap(tap_x + R.tap_min + R.ntap_nbulay + R.nbulay_to_pactiv)
+    p_start = snap(tap_x + R.tap_min + R.ntap_nbulay + tap_gap)
 
     # PMOS: the inverter's beside the tap, then the precharge device with its gate facing the NMOS
     if link.first:
@@ -349,4 +362,5 @@ def link_placement(link) -> Placement:
     place.pins.append(Pin("ML", "Metal3", (snap(ml_from - VIA_END), frame.ml[1], width, frame.ml[3])))
     place.pins.append(Pin("MG", "Metal3", (0.0, frame.mg[1], width, frame.mg[3])))
     place.pins.append(Pin("CH", "Metal4", (0.0, snap(frame.ch - LINE), width, snap(frame.ch + LINE)), "INPUT"))
-    return place
+    bulge = (well_right - (p_start - R.nwell_over_pactiv), pmos_top - frame.pmos_y0 + 2 * R.nwell_over_pactiv)
+    return place, min(bulge) > 2 * BURIED_SHRINK
