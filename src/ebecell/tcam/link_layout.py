@@ -86,8 +86,9 @@ class Frame:
         # free Metal3 between the word lines, which the word draws straight over the link
         low = snap(pins["WLA"][0].box[3] + R.mn_space)
         high = snap(pins["WLB"][0].box[1] - R.mn_space)
-        self.ml_return, self.out, self.ch = (snap(low + LINE + k * TRACK) for k in (0, 1, 2))
-        if self.ch + LINE > high:
+        # CH runs between the two lines that move in opposite directions during a search
+        self.ml_return, self.ch, self.out = (snap(low + LINE + k * TRACK) for k in (0, 1, 2))
+        if self.out + LINE > high:
             raise ValueError(f"{cell.name}: {high - low:.3f} um between WLA and WLB is too little for the link's three tracks")
 
         # NMOS rows start a space above the tap strip and stop short of the VDD strip
