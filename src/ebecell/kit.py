@@ -117,6 +117,8 @@ class Rules:
     psd_to_ngate = 0.40         # pSD.j1, thick oxide
     psd_over_ptap = 0.03        # pSD.c1
     psd_to_nactiv = 0.18        # pSD.d
+    psd_over_pactiv = 0.18      # pSD.c
+    psd_to_pgate = 0.40         # pSD.i1, thick oxide: pSD enclosure of a PFET gate
     nbulay_to_nactiv = 1.00     # NBL.e
     nbulay_to_pactiv = 0.50     # NBL.f
     nbulay_space = 1.50         # NBL.b
