@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import fields
+from .. import fields, units
 from ..draw import HALF_CONT, HALF_VIA, snap, snap_up, um
 from ..kit import Rules as R
 from ..placement import Device, Label, Pin, Placement
@@ -80,6 +80,10 @@ class Frame:
         self.vss = sorted(pin.box for pin in pins["VSS"])
         self.vdd = pins["VDD"][0].box
         self.ml, self.mg = pins["ML"][0].box, pins["MG"][0].box
+        # buried layer of the cell's well tap, from its right edge
+        taps = [device for device in cell.devices if device.pcell == "ntap1"]
+        self.tap_margin = min(snap(cell.boundary[2] - device.origin[0] - units.length_um(device.params["w"])
+                                   - R.ntap_nbulay) for device in taps)
         wells = [shape.box for shape in cell.shapes if shape.layer == "NWell"]
         self.well = (min(box[1] for box in wells), max(box[3] for box in wells))
 
@@ -226,8 +230,8 @@ def draw(link, tap_gap):
     frame, place = drawing.frame, drawing.place
     height = frame.height
 
-    # well tap at the left edge, on the VDD strip
-    tap_x = R.nwell_over_ntap
+    # well tap near the left edge, on the VDD strip, its buried layer NBL.b clear of the one in the cell on the left
+    tap_x = snap_up(max(R.nwell_over_ntap, R.nbulay_space - frame.tap_margin + R.ntap_nbulay))
     tap_y = snap(frame.vdd_y - R.tap_min / 2)
     place.devices.append(Device("WELL", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)}, (tap_x, tap_y), {"tie": "VDD"}))
     p_start = snap(tap_x + R.tap_min + R.ntap_nbulay + tap_gap)
