@@ -8,6 +8,7 @@ from .. import fields, units
 from ..draw import HALF_CONT, HALF_VIA, snap, snap_up, um
 from ..kit import Rules as R
 from ..placement import Device, Label, Pin, Placement
+from .cell import TcamCell
 from .layout import STRIP, Grid, thick_oxide
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -68,11 +69,8 @@ class Frame:
     """Rails, tracks and well band of the cell's row, read from the cell's own placement."""
 
     def __init__(self, link):
-        from .cell import TcamCell
-
         cell = TcamCell(l=link.l, wn=link.wn, wp=link.wp, ms_w=link.ms_w).place()
-        self.grid = Grid(link.l, link.wn, link.wp)
-        self.pitch = self.grid.pitch
+        self.pitch = Grid(link.l, link.wn, link.wp).pitch
         self.height = cell.boundary[3]
         pins = {}
         for pin in cell.pins:
@@ -226,6 +224,10 @@ def link_placement(link) -> Placement:
 
 def draw(link, tap_gap):
     """The link with its PMOS tap_gap past the tap's buried layer, and whether the deck grows one under their well."""
+    # Every device is a PCell turned a quarter turn, so that one finger can take any width of its field: the row
+    # leaves under 2 um for a finger between a rail and the VDD strip, and a width such as 3.335 um splits into no
+    # equal fingers on the grid. The NMOS keep 0.62 um from the well, so it covers the PMOS only and a stub of
+    # the band meets the cell at the right edge.
     drawing = Drawing(link)
     frame, place = drawing.frame, drawing.place
     height = frame.height
@@ -270,7 +272,7 @@ def draw(link, tap_gap):
         drawing.riser(mg_x, [mf.row(1), frame.mg_y], "MG", [frame.mg_y])
         drawing.to_rail(mf, 0, "VSS")
         n_right = mf.x1
-        reach = mg_x + ROW_PAD_X
+        reach = snap(mg_x + ROW_PAD_X)
         if mf.ng == 2:
             reach = drawing.joint(mf, [0, 2], snap(max(mf.x1, reach) + R.m1_space), "VSS")
         drawing.riser(ch_n, [mf.gate(mf.ng - 1), frame.ch], "CH", [frame.ch])
