@@ -116,11 +116,12 @@ class Rules:
     nwell_space_other = 1.80    # NW.b1, wells of different nets
     psd_to_ngate = 0.40         # pSD.j1, thick oxide
     psd_over_ptap = 0.03        # pSD.c1
+    psd_to_nactiv = 0.18        # pSD.d
     psd_over_pactiv = 0.18      # pSD.c
     psd_to_pgate = 0.40         # pSD.i1, thick oxide: pSD enclosure of a PFET gate
-    psd_to_nactiv = 0.18        # pSD.d
     nbulay_to_nactiv = 1.00     # NBL.e
     nbulay_to_pactiv = 0.50     # NBL.f
+    nbulay_space = 1.50         # NBL.b
     ntap_nbulay = 0.24          # ntap1 draws nBuLay this far past its Activ
     tap_min = 0.78              # ntap1 and ptap1 smallest side
     tgo_over_activ = 0.27       # TGO.a

@@ -4,10 +4,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import fields
+from .. import fields, units
 from ..draw import HALF_CONT, HALF_VIA, snap, snap_up, um
 from ..kit import Rules as R
 from ..placement import Device, Label, Pin, Placement
+from .cell import TcamCell
 from .layout import STRIP, Grid, thick_oxide
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -32,6 +33,9 @@ TRACK = snap(R.mn_width + R.mn_space)
 # the PCell's gate runs this far past the finger; two free ends face each other across GAP
 ENDCAP = R.poly_endcap
 GAP = snap(2 * ENDCAP + R.poly_space)
+# the deck's buried layer under a wide well: the well shrunk by BURIED_SHRINK and grown back to BURIED_INSET
+BURIED_SHRINK = 1.495
+BURIED_INSET = 1.0
 # p-Activ to n-Activ across the edge of the well
 WELL_GAP = snap(R.nwell_over_pactiv + R.nwell_to_nactiv)
 
@@ -65,11 +69,8 @@ class Frame:
     """Rails, tracks and well band of the cell's row, read from the cell's own placement."""
 
     def __init__(self, link):
-        from .cell import TcamCell
-
         cell = TcamCell(l=link.l, wn=link.wn, wp=link.wp, ms_w=link.ms_w).place()
-        self.grid = Grid(link.l, link.wn, link.wp)
-        self.pitch = self.grid.pitch
+        self.pitch = Grid(link.l, link.wn, link.wp).pitch
         self.height = cell.boundary[3]
         pins = {}
         for pin in cell.pins:
@@ -77,14 +78,19 @@ class Frame:
         self.vss = sorted(pin.box for pin in pins["VSS"])
         self.vdd = pins["VDD"][0].box
         self.ml, self.mg = pins["ML"][0].box, pins["MG"][0].box
+        # buried layer of the cell's well tap, from its right edge
+        taps = [device for device in cell.devices if device.pcell == "ntap1"]
+        self.tap_margin = min(snap(cell.boundary[2] - device.origin[0] - units.length_um(device.params["w"])
+                                   - R.ntap_nbulay) for device in taps)
         wells = [shape.box for shape in cell.shapes if shape.layer == "NWell"]
         self.well = (min(box[1] for box in wells), max(box[3] for box in wells))
 
         # free Metal3 between the word lines, which the word draws straight over the link
         low = snap(pins["WLA"][0].box[3] + R.mn_space)
         high = snap(pins["WLB"][0].box[1] - R.mn_space)
-        self.ml_return, self.out, self.ch = (snap(low + LINE + k * TRACK) for k in (0, 1, 2))
-        if self.ch + LINE > high:
+        # CH runs between the two lines that move in opposite directions during a search
+        self.ml_return, self.ch, self.out = (snap(low + LINE + k * TRACK) for k in (0, 1, 2))
+        if self.out + LINE > high:
             raise ValueError(f"{cell.name}: {high - low:.3f} um between WLA and WLB is too little for the link's three tracks")
 
         # NMOS rows start a space above the tap strip and stop short of the VDD strip
@@ -208,15 +214,29 @@ class Drawing:
 
 
 def link_placement(link) -> Placement:
+    place, buried = draw(link, R.nbulay_to_pactiv)
+    if buried:
+        # The kit's deck grows a buried layer a micron inside a well of this size, which must keep NBL.b from
+        # the tap's own buried layer, so the PMOS move right until it does.
+        place, _ = draw(link, snap(R.nbulay_space - BURIED_INSET + R.nwell_over_pactiv))
+    return place
+
+
+def draw(link, tap_gap):
+    """The link with its PMOS tap_gap past the tap's buried layer, and whether the deck grows one under their well."""
+    # Every device is a PCell turned a quarter turn, so that one finger can take any width of its field: the row
+    # leaves under 2 um for a finger between a rail and the VDD strip, and a width such as 3.335 um splits into no
+    # equal fingers on the grid. The NMOS keep 0.62 um from the well, so it covers the PMOS only and a stub of
+    # the band meets the cell at the right edge.
     drawing = Drawing(link)
     frame, place = drawing.frame, drawing.place
     height = frame.height
 
-    # well tap at the left edge, on the VDD strip
-    tap_x = R.nwell_over_ntap
+    # well tap near the left edge, on the VDD strip, its buried layer NBL.b clear of the one in the cell on the left
+    tap_x = snap_up(max(R.nwell_over_ntap, R.nbulay_space - frame.tap_margin + R.ntap_nbulay))
     tap_y = snap(frame.vdd_y - R.tap_min / 2)
     place.devices.append(Device("WELL", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)}, (tap_x, tap_y), {"tie": "VDD"}))
-    p_start = snap(tap_x + R.tap_min + R.ntap_nbulay + R.nbulay_to_pactiv)
+    p_start = snap(tap_x + R.tap_min + R.ntap_nbulay + tap_gap)
 
     # PMOS: the inverter's beside the tap, then the precharge device with its gate facing the NMOS
     if link.first:
@@ -252,7 +272,7 @@ def link_placement(link) -> Placement:
         drawing.riser(mg_x, [mf.row(1), frame.mg_y], "MG", [frame.mg_y])
         drawing.to_rail(mf, 0, "VSS")
         n_right = mf.x1
-        reach = mg_x + ROW_PAD_X
+        reach = snap(mg_x + ROW_PAD_X)
         if mf.ng == 2:
             reach = drawing.joint(mf, [0, 2], snap(max(mf.x1, reach) + R.m1_space), "VSS")
         drawing.riser(ch_n, [mf.gate(mf.ng - 1), frame.ch], "CH", [frame.ch])
@@ -349,4 +369,5 @@ def link_placement(link) -> Placement:
     place.pins.append(Pin("ML", "Metal3", (snap(ml_from - VIA_END), frame.ml[1], width, frame.ml[3])))
     place.pins.append(Pin("MG", "Metal3", (0.0, frame.mg[1], width, frame.mg[3])))
     place.pins.append(Pin("CH", "Metal4", (0.0, snap(frame.ch - LINE), width, snap(frame.ch + LINE)), "INPUT"))
-    return place
+    bulge = (well_right - (p_start - R.nwell_over_pactiv), pmos_top - frame.pmos_y0 + 2 * R.nwell_over_pactiv)
+    return place, min(bulge) > 2 * BURIED_SHRINK

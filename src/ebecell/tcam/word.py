@@ -18,6 +18,7 @@ from .tile import joined
 
 LINE = R.mn_width
 END = snap(HALF_VIA + R.via_endcap)
+VIA1_PAD = snap(HALF_VIA + R.m1_over_via)
 PITCH = 0.50
 # the end blocks sit this far right of the row, and their tracks this far above it
 BLOCK_GAP = 1.00
@@ -117,12 +118,14 @@ class WordBase(CellSizes):
         return shifted(word, -x0, -y0)
 
     def connect_end_blocks(self, word: Placement, row_end: float, cell: Placement):
-        """The end blocks hang right of the row from a set of Metal4 tracks above it. The last segment, CH,
-        VDD and VSS climb to their tracks on Metal3 just past the row's end."""
+        """The end blocks hang right of the row from a set of Metal4 tracks above it. The last segment, VDD, VSS
+        and CH, where a block takes it, climb to their tracks on Metal3 just past the row's end."""
         height = cell.boundary[3]
-        blocks = self.track_nets()
-        nets = [net for net in ("VDD", "VSS", "CH", self.last) if net in blocks] + [net for net in blocks if net not in ("VDD", "VSS", "CH", self.last)]
+        # CH climbs only where an end block takes it; a track with one climb would be a stub below the area rule
+        row_nets = ["VDD", "VSS", "CH", self.last] if "CH" in self.track_nets() else ["VDD", "VSS", self.last]
+        nets = row_nets + [net for net in self.track_nets() if net not in row_nets]
         track = {net: snap(height + TRACK_GAP + k * PITCH) for k, net in enumerate(nets)}
+        top = track[nets[-1]]
         touches: dict[str, list[float]] = {net: [] for net in nets}
 
         # row side: the last segment's line, CH from its Metal4 line, and the rails through via stacks
@@ -140,9 +143,9 @@ class WordBase(CellSizes):
         for net in ("VSS", "VDD"):
             x, y = climbs[net]
             box = [p.box for p in cell.pins if p.name == net][0]
-            word.add("Metal1", (row_end - 0.01, box[1], x, box[3]), net)
-            # the VDD strip is narrower than a via, so each stack stands on a pad of its own
-            word.add("Metal1", (x - 0.145, y - 0.25, x + 0.145, y + 0.25), net)
+            word.add("Metal1", (row_end - 0.01, box[1], x + END, box[3]), net)
+            # the VDD strip is thinner than a Via1 with its enclosure
+            word.add("Metal1", (x - END, y - VIA1_PAD, x + END, y + VIA1_PAD), net)
             for cut in ("Via1", "Via2"):
                 via(word, cut, x, y, net)
             word.add("Metal2", (x - LINE / 2, y - 0.40, x + LINE / 2, y + 0.40), net)
@@ -177,6 +180,7 @@ class WordBase(CellSizes):
                 word.pins.append(Pin(net, "Metal4", (x0, snap(y - LINE / 2), right, snap(y + LINE / 2))))
             else:
                 word.add("Metal4", (x0, snap(y - LINE / 2), x1, snap(y + LINE / 2)), net)
+        return top
 
     def track_nets(self) -> list[str]:
         nets = []
