@@ -347,7 +347,7 @@ def word_delay() -> str:
     probe_end = 0.3
     key_time = probe_end + 0.1
     rise = key_time + SETUP
-    stop = rise + 6.0
+    stop = rise + 8.0
     stimulus = Stimulus(keys=[(0.0, [2] * BITS), (key_time, [1] * BITS)], ch=[(0.0, 0), (rise, 1)],
                         replica=[(0.0, 0), (key_time, 1)])
     lines = header("word_delay, search delay of tcam_word16 from CH to MATCH with SE from the replica word; "
