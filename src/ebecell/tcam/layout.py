@@ -280,18 +280,19 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     ml_left = R.mn_space if ml_break else 0
     place.pins.append(Pin("ML", "Metal3", (ml_left, ml_m3 - half_m3, width, ml_m3 + half_m3), direction="INOUT"))
 
-    # MG: MS source up to its own Metal3 line between ML and WLA
-    mg_m3 = snap((ml_m3 + wl_m3) / 2)
-    m2_run(place, ms_mg, ms_via, mg_m3, "MG")
-    via(place, 2, ms_mg, mg_m3, "MG")
-    place.pins.append(Pin("MG", "Metal3", (0, mg_m3 - half_m3, width, mg_m3 + half_m3), direction="INOUT"))
-
     # SH of NB in the upper row joins the SH column on Metal3
     sh_m3 = g.mirror(ml_m3)
     place.add("Metal2", (c(6) - M2_X, g.mirror(via_y) - VIA_END, c(6) + M2_X, g.mirror(via_y) - VIA_END + M2_Y), "SH")
     via(place, 2, c(6), sh_m3, "SH")
     via(place, 2, c(0), sh_m3, "SH")
     place.add("Metal3", (c(0) - VIA_END, sh_m3 - half_m3, c(6) + VIA_END, sh_m3 + half_m3), "SH")
+
+    # MG runs between WLB and the SH jog, which hold still during a search, and not beside ML, because the
+    # footers pull MG down as evaluation starts and that edge would couple into every matching segment.
+    mg_m3 = snap((g.mirror(wl_m3) + sh_m3) / 2)
+    m2_run(place, ms_mg, ms_via, mg_m3, "MG")
+    via(place, 2, ms_mg, mg_m3, "MG")
+    place.pins.append(Pin("MG", "Metal3", (0, mg_m3 - half_m3, width, mg_m3 + half_m3), direction="INOUT"))
 
     # CO: lower contact up to the MS gate over the MG pad, and a Metal2 column to NB and the PMOS
     place.add("Metal1", (c(5) - half_m1, g.row_top, c(5) + half_m1, g.co_track + half_m1), "CO")
