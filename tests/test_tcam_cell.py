@@ -97,14 +97,21 @@ def test_pitch_and_boundary():
     assert placement.area_um2() == pytest.approx(41.2108)
 
 
-def test_mg_runs_the_full_width_between_ml_and_wla():
-    placement = TcamCell().place()
-    x0, _, x1, _ = placement.boundary
+@pytest.mark.parametrize("sizes", [{}, {"l": 0.5, "wn": 0.6, "wp": 0.4}, {"ms_w": 0.6}])
+def test_mg_runs_the_full_width_clear_of_ml(sizes):
+    # MG falls as evaluation starts, so it lies above WLB, at least 3 um from its own row's ML and 1 um
+    # from the ML of a row stepped above
+    placement = TcamCell(**sizes).place()
+    x0, _, x1, height = placement.boundary
     metal3 = {pin.name: pin.box for pin in placement.pins if pin.layer == "Metal3"}
     assert set(metal3) == {"WLA", "WLB", "ML", "MG"}
     for name in ("ML", "MG", "WLA", "WLB"):
         assert (metal3[name][0], metal3[name][2]) == (x0, x1)
-    assert metal3["ML"][3] < metal3["MG"][1] and metal3["MG"][3] < metal3["WLA"][1]
+    assert metal3["WLB"][3] < metal3["MG"][1]
+    assert metal3["MG"][1] - metal3["ML"][3] >= 3.0
+    assert height + metal3["ML"][1] - metal3["MG"][3] >= 1.0
+    jog = [shape.box for shape in placement.shapes if shape.layer == "Metal3" and shape.net == "SH"]
+    assert all(metal3["MG"][3] < box[1] for box in jog)
 
 
 def test_every_shape_net_is_a_net_of_the_cell():

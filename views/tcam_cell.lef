@@ -70,7 +70,7 @@ MACRO tcam_cell
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.815 7.66 1.015 ;
+        RECT 0 4.365 7.66 4.565 ;
     END
   END MG
   OBS
@@ -82,8 +82,8 @@ MACRO tcam_cell
       RECT 3.06 0.955 3.26 1.675 ;
       RECT 3.06 3.705 3.26 4.425 ;
       RECT 7.305 0.155 7.505 0.875 ;
-      RECT 6.475 0.585 6.675 1.305 ;
       RECT 5.135 4.505 5.335 5.225 ;
+      RECT 6.475 0.585 6.675 4.61 ;
       RECT 4.305 0.585 4.505 4.795 ;
       RECT 0.985 2.545 1.185 4.02 ;
       RECT 5.55 1.7 5.75 2.835 ;
