@@ -17,22 +17,35 @@ contacts reach the SL and CO Metal2 columns on Via1, and PNB's SH contact joins 
 gate takes QAB from H1's gate on a poly strap below its row, PNB's takes QBB from latch B's gate
 column on a poly strap above its row. One pSD covers every PMOS. Cells abut on all four sides: the
 VSS rails and their ptap strips are shared with the rows above and below, the VDD strip and NWell run
-through, SH and SL run vertically on Metal2 and WLA, WLB, ML and MG horizontally on Metal3, MG
-between ML and WLA. The cell has its own ntap in the middle of the NWell, right of PNB, and a ptap
-strip on each rail. The pSD of the rails runs to both sides of the cell, so that it merges with the
-neighbour's instead of leaving a gap narrower than pSD.b.
+through, SH and SL run vertically on Metal2 and WLA, WLB, ML and MG horizontally on Metal3. The
+cell has its own ntap in the middle of the NWell, right of PNB, and a ptap strip on each rail. The
+pSD of the rails runs to both sides of the cell, so that it merges with the neighbour's instead of
+leaving a gap narrower than pSD.b.
+
+MG is kept away from ML. We put it in the upper half, midway between WLB and the SH jog of NB (y =
+4.365 to 4.565 um in the default cell), and MS's source climbs to it on a Metal2 column of its own
+right of the QBB column. Its Metal3 neighbours are then WLB and SH, which hold still during a search.
+MG itself moves. It floats during precharge, mismatching cells charge it to about 1.9 V (ss_hot)
+to 2.6 V (ff_cold), and the footers pull it to VSS within about 100 ps of CH rising. Beside ML, as
+the first layout had it, that edge coupled about 4.3 fF into each four-cell segment and dropped a
+matching segment by about 100 mV at ss_hot, which is more than the reference step. In the extracted
+`tcam_word16` the coupling from MG to each segment is now 0.29 fF (ML0), 0.74 fF (ML1, ML2) and
+0.69 fF (ML3), against 4.33, 4.62, 4.62 and 3.96 fF before. Most of what is left sits in each link,
+where the reset device's MG and ML columns run side by side on Metal2. In an array stepped without
+mirroring, MG is 1.0 um below the ML of the row above, which adds about 0.09 fF a cell to that row's
+segments (0.19 fF over two cells in the extracted `tcam_tile2x2`).
 
 | Figure | Value |
 |---|---|
 | transistors | 19 (13 sg13_hv_nmos, 6 sg13_hv_pmos) |
 | pitch in an array | 7.66 um by 5.38 um, 41.21 um2 |
 | drawn box of a lone cell (thick oxide and ptap strips past the pitch) | 7.99 um by 6.22 um, 49.70 um2 |
-| wiring capacitance, extracted | 13.73 fF |
+| wiring capacitance, extracted | 13.87 fF |
 
 The pitch is the product of the two sides that the generator computes. The drawn box and the wiring
 capacitance are the `tcam_cell.area_um2` and `tcam_cell.wiring_fF` figures of
-`signoff run signoff/tcam16x16.toml --only drc,lvs,lef,pex,rebuilt` (2026-12-23). `tcam_cell_wide`
-has a pitch of 8.06 um by 6.18 um, a drawn box of 58.90 um2 and 14.24 fF of wiring in the same run.
+`signoff run signoff/tcam16x16.toml --only drc,lvs,lef,pex,rebuilt` (2026-12-24). `tcam_cell_wide`
+has a pitch of 8.06 um by 6.18 um, a drawn box of 58.90 um2 and 14.45 fF of wiring in the same run.
 
 ## Ports
 
@@ -41,7 +54,7 @@ has a pitch of 8.06 um by 6.18 um, a drawn box of 58.90 um2 and 14.24 fF of wiri
 | SH, SL | Metal2, vertical | in | search lines, and bit lines of both latches |
 | WLA, WLB | Metal3, horizontal | in | word lines of latch A and latch B |
 | ML | Metal3, horizontal | inout | match line, pulled low on a mismatch |
-| MG | Metal3, horizontal | inout | source of MS, the row's match ground, switched to VSS by the link footers while CH is high |
+| MG | Metal3, horizontal, between WLB and the SH jog | inout | source of MS, the row's match ground, switched to VSS by the link footers while CH is high |
 | VDD | Metal1, middle strip | supply | |
 | VSS | Metal1, both rails | supply | the two rails are joined by the neighbouring rows |
 
@@ -60,7 +73,7 @@ for DRC, LVS and LEF, alone and as a two-by-two tile (`ebecell tile`, cells step
 mirroring as in the array), which holds the abutment on all four sides to the kit's rules. Other
 sizes in the ranges are generated but not signed off; ms_w = 0.45 and 0.6 um at the default sizes,
 ms_w = 0.6 um at the wide sizes, l = 0.6 um with wn = 0.45 um, wp = 0.6 um and ms_w = 0.5 um, and a
-two-by-two tile at ms_w = 0.6 um were found clean in DRC, LVS and LEF in a scratch build (2026-12-23).
+two-by-two tile at ms_w = 0.6 um were found clean in DRC, LVS and LEF in a scratch build (2026-12-24).
 
 ## Operation
 
@@ -94,14 +107,14 @@ step (VDD/33), which is 10 mV at tt, 9 mV at ss_hot and 11 mV at ff_cold.
 
 | Corner | settling, worst (ns) | droop at CH rising (mV) | droop over allowed | largest dip (mV) | neighbours disturbed |
 |---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 0.33 | 0.015 | 0.0015 | 333 | 0 |
-| ss_hot, 2.97 V, 125 C | 0.53 | 0.68 | 0.076 | 269 | 0 |
-| ff_cold, 3.63 V, -40 C | 0.23 | 0.0003 | 0.00003 | 353 | 0 |
+| tt, 3.3 V, 27 C | 0.33 | 0.011 | 0.0011 | 402 | 0 |
+| ss_hot, 2.97 V, 125 C | 0.53 | 0.57 | 0.064 | 359 | 0 |
+| ff_cold, 3.63 V, -40 C | 0.23 | 0.013 | 0.0012 | 437 | 0 |
 | limit | at most 5 | | at most 1 | | 0 |
 
 These are the rows cell_write_settle, cell_write_droop, cell_write_neighbours and cell_write_peak
 from `signoff sim signoff/tcam16x16.toml cell_write --corner CORNER` on the extracted cell
-(2026-12-23). The slowest write is a second pulse (X from a half-written 0) at ss_hot, and the 2 ns
+(2026-12-24). The slowest write is a second pulse (X from a half-written 0) at ss_hot, and the 2 ns
 pulse keeps a wide margin over it. The schematic gives 0.23, 0.35 and 0.17 ns, and the extracted
 wiring accounts for the rest. As a second check, a separate deck with ideal column lines and `meas`
 crossings at a 1 ps step put the 1 to 0 write at tt at 0.297 ns on the same extracted netlist,
@@ -112,7 +125,13 @@ The largest dip comes from a cell whose CO rises with the write data while MG is
 charges MG from its own segment, and the precharge device restores the segment well before CH rises.
 MG is one line along the row, so in the word it carries about 25 fF (1.2 fF a cell as planned, with
 the footers and reset devices) rather than the bench's 4 fF. With `--at mg_load=25f` the dip grows
-to 0.83 V at tt and 0.74 V at ss_hot, and the droop at CH rising is still only 1.1 mV at ss_hot.
+to 0.87 V at tt and 0.80 V at ss_hot, and the droop at CH rising is still only 1.1 mV at ss_hot.
+
+Because MG lies above WLB, nothing stands between ML and WLA, and the word-line edges reach ML
+directly (2.2 fF a segment in the extracted word, 0.7 fF when MG ran between them). Writes in which
+CO does not move dip ML by about 50 mV (17 mV with MG between), and the largest dips are 70 to 90 mV
+deeper than they were. The word lines move only while CH is low, so the precharge device restores
+ML before the search, as the droop column shows.
 
 ## Measured
 
@@ -132,7 +151,7 @@ corner. The worst match is the highest CO over every search that should match, t
 included, so a hold stack that only half discharges CO shows there before it flips a result.
 
 Figures from `signoff sim signoff/tcam16x16.toml cell_truth --corner tt,ss_hot,ff_cold` on the
-extracted 19-transistor cell (2026-12-23), with MG held at VSS by a kit NMOS footer that CH gates, as
+extracted 19-transistor cell (2026-12-24), with MG held at VSS by a kit NMOS footer that CH gates, as
 the links' footers do. CO passes a mismatching search line through NA or NB and the PMOS beside it,
 so it reaches the full search-line level, VDD at every corner (with an NMOS alone, in the
 17-transistor cell, it sat about a body-affected threshold below: 2.345 V at tt).
