@@ -288,15 +288,16 @@ def draw(link, tap_gap):
         if mn.ng == 2:
             wall = drawing.joint(mn, [0, 2], snap(wall + R.m1_space), "VSS")
 
-        # reset device: MG column on its left, ML column near its gate on the right
+        # reset device: MG column on its left, ML column near its gate on the right. The two columns stand
+        # two tracks apart, because MG falls as evaluation starts and couples into ML at the Metal2 space.
         finger = fields.check_fingers(NMOS, link.reset_w, fingers(NMOS, link.reset_w, frame.lane_fingers))
         mr_x0 = max(snap(mn.x1 + GAP), snap(wall + R.m1_space))
-        mr_x1 = max(snap(mr_x0 + finger), snap(out_n + 3 * TRACK - GATE_VIA),
-                    snap(wall + R.m1_space + ROW_PAD_X + 2 * TRACK - GATE_VIA))
+        mr_x1 = max(snap(mr_x0 + finger), snap(out_n + 4 * TRACK - GATE_VIA),
+                    snap(wall + R.m1_space + ROW_PAD_X + 3 * TRACK - GATE_VIA))
         mr = drawing.nmos("MR", link.reset_w, snap(mr_x1 - finger), "lower", ("ML", "OUT", "MG"))
         out_r = drawing.gate_tap(mr, 0, 1, "OUT")
         ml_r = snap(out_r - TRACK)
-        mg_r = snap(ml_r - TRACK)
+        mg_r = snap(ml_r - 2 * TRACK)
         drawing.row_via(mr, 1, ml_r, "ML")
         sources = [0, 2] if mr.ng == 2 else [0]
         for k in sources:

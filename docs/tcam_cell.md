@@ -29,9 +29,10 @@ MG itself moves. It floats during precharge, mismatching cells charge it to abou
 to 2.6 V (ff_cold), and the footers pull it to VSS within about 100 ps of CH rising. Beside ML, as
 the first layout had it, that edge coupled about 4.3 fF into each four-cell segment and dropped a
 matching segment by about 100 mV at ss_hot, which is more than the reference step. In the extracted
-`tcam_word16` the coupling from MG to each segment is now 0.29 fF (ML0), 0.74 fF (ML1, ML2) and
-0.69 fF (ML3), against 4.33, 4.62, 4.62 and 3.96 fF before. Most of what is left sits in each link,
-where the reset device's MG and ML columns run side by side on Metal2. In an array stepped without
+`tcam_word16` the coupling from MG to each segment is now 0.29 fF (ML0), 0.47 fF (ML1, ML2) and
+0.42 fF (ML3), against 4.33, 4.62, 4.62 and 3.96 fF before. About half of what is left sits in each
+link, around the reset device, whose MG and ML columns stand two Metal2 tracks apart for this
+reason (at the Metal2 space they added another 0.27 fF a link). In an array stepped without
 mirroring, MG is 1.0 um below the ML of the row above, which adds about 0.09 fF a cell to that row's
 segments (0.19 fF over two cells in the extracted `tcam_tile2x2`).
 
@@ -128,7 +129,7 @@ the footers and reset devices) rather than the bench's 4 fF. With `--at mg_load=
 to 0.87 V at tt and 0.80 V at ss_hot, and the droop at CH rising is still only 1.1 mV at ss_hot.
 
 Because MG lies above WLB, nothing stands between ML and WLA, and the word-line edges reach ML
-directly (2.2 fF a segment in the extracted word, 0.7 fF when MG ran between them). Writes in which
+directly (2.3 fF a segment in the extracted word, 0.7 fF when MG ran between them). Writes in which
 CO does not move dip ML by about 50 mV (17 mV with MG between), and the largest dips are 70 to 90 mV
 deeper than they were. The word lines move only while CH is low, so the precharge device restores
 ML before the search, as the droop column shows.
