@@ -22,9 +22,10 @@ EDGE = 0.05
 SETUP = 1.0
 FALL = 0.2
 # CH low in the decision and energy decks, the datasheet's minimum. A discharged last segment is back within a
-# tenth of the VREF step 4.6 ns after CH falls at ss_hot on the extracted word (word_decision.restore_ns), because
-# the old sense amplifier's strap and input hold ML3 at 42 fF. With the node table's loads it takes 2.7 ns.
-CH_LOW_MIN = 5.0
+# tenth of the VREF step 4.7 ns after CH falls at ss_hot on the extracted word (word_decision.restore_ns), and
+# the old sense amplifier then lifts ML3 and REF above their levels when SE falls late in precharge; at 5 ns they
+# were still 0.49 V high when CH rose at ss_hot and the match margin went negative, at 6 ns it is 90 mV.
+CH_LOW_MIN = 6.0
 LENGTH = 0.45
 
 
@@ -394,7 +395,7 @@ def word_decision() -> str:
     words = [Word("wa", [0] * BITS), Word("wb", [1] + [0] * (BITS - 1))]
     rise = FALL + CH_LOW_MIN
     key_time = rise - SETUP
-    stop = rise + 6.0
+    stop = rise + 8.0
     stimulus = Stimulus(keys=[(0.0, prior), (key_time, key)], ch=[(0.0, 1), (FALL, 0), (rise, 1)],
                         replica=[(0.0, 1), (FALL, 0), (key_time, 1)], prior=prior)
     lines = header("word_decision, a full match and a single mismatch from the precharge after a mismatching search; "
