@@ -72,7 +72,7 @@ VREF is decoupled and starts from its discharged level when EN rises. A search s
 
 ## One word
 
-One word of the search path is built as a single row on the cell's pitch (tcam_word16, with its replica tcam_replica16). The row starts with tcam_link_first, and then each segment's four cells are followed by a tcam_link, so that the row reads link, four cells, link, four cells and so on. The old sense amplifier and reference segment still hang at the row's end and keep their design until the next issue. Each cell's MS ends on MG, one line of the whole row, and every link holds a footer from MG to VSS on CH. A link between two segments also holds the precharge PMOS of the segment on its right, the inverter of the segment on its left, and the reset NMOS that discharges the right segment onto MG when that inverter's output (OUT) rises. The reset devices are not gated during precharge (see below).
+One word of the search path is built as a single row on the cell's pitch (tcam_word16, with its replica tcam_replica16). The row starts with tcam_link_first, and then each segment's four cells are followed by a tcam_link, so that the row reads link, four cells, link, four cells and so on. The first word's sense amplifier still hangs at the row's end, with a reference segment of primitives beside it, until the next issue draws both on the row pitch. Each cell's MS ends on MG, one line of the whole row, and every link holds a footer from MG to VSS on CH. A link between two segments also holds the precharge PMOS of the segment on its right, the inverter of the segment on its left, and the reset NMOS that discharges the right segment onto MG when that inverter's output (OUT) rises. The reset devices are not gated during precharge (see below).
 
 | Device | Field | Width (um) | Chosen for |
 |---|---|---|---|
@@ -83,7 +83,9 @@ One word of the search path is built as a single row on the cell's pitch (tcam_w
 | footer NMOS (MF) | footer_w | 1.2 | clears MG within the first segment's budget |
 | cell pull-down (MS) | ms_w | 0.3 | the first segment meets its budget at the minimum width |
 
-The sizes come from schematic runs at ss_hot and tt with the node table's budget loads added as lumped capacitors (15 fF on each segment, 1.2 fF of wiring a cell on MG). There the first segment took 382 ps after a mismatching search with the key held, and the links 168, 162 and 144 ps. Wider devices bought little, because the energy of the row is almost all in the old sense amplifier and reference segment. A reset device of 1.8 um, for example, takes the links on the extracted word from 194 and 189 ps to 174 and 170 ps at ss_hot and costs 5.9 fJ a bit at tt.
+The sizes come from schematic runs at ss_hot and tt with the node table's budget loads added as lumped capacitors (15 fF on each segment, 1.2 fF of wiring a cell on MG). There the first segment took 382 ps after a mismatching search with the key held, and the links 168, 162 and 144 ps. Wider devices bought little, because the energy of the row is almost all in the old sense amplifier and reference segment. A reset device of 1.8 um, for example, took links 2 and 3 on the extracted word from 194 and 189 ps to 174 and 170 ps at ss_hot and cost 5.9 fJ a bit at tt, in a run before MG was moved off the match line.
+
+The link is drawn with every device turned a quarter turn, so that its fingers run along the row between a rail and the VDD strip, which lets any width in the fields' range be drawn. At the default sizes tcam_link is 8.775 um wide and tcam_link_first 6.125 um, against 7.66 um for a cell, so the 16-bit row is 155.0 um long. Most of a link's width is fixed cost (its well tap and the buried-layer spacing, and the 0.62 um gaps between its well and its NMOS). Each segment's Metal3 line runs straight into the link on its left to the precharge and reset drains and into the link on its right to the inverter's gates, MG and CH pass through on their own tracks, and the link ties the row's two VSS rails together. The word is 192.6 by 87.2 um (16807 um2) while the first word's sense amplifier hangs at its end, and the row itself is one cell pitch (5.38 um) tall.
 
 ### How the benches drive the word
 
@@ -101,35 +103,33 @@ Every deck starts from a full state of the word: the latches, CO and the hold no
 
 ### Delay budget at ss_hot
 
-The stages follow the chain from the 50% point of the stage before. The first segment runs from CH at the word to the first link's OUT rising, so that the footers' clearing of MG is inside it. Links 2 and 3 run from one OUT to the next, and link 4 from the last OUT to the last segment's fall. The figures are from `signoff sim signoff/tcam16x16.toml word_delay --samples 0`, with and without `--schematic`, after the drawn cell (b35159f) and links (4f8bb1c) were merged. The word's layout is LVS clean there but not yet DRC clean (NBL.b beside the links, V1.c1 and M4.d at the row's end).
+The stages follow the chain from the 50% point of the stage before. The first segment runs from CH at the word to the first link's OUT rising, so that the footers' clearing of MG is inside it. Links 2 and 3 run from one OUT to the next, and link 4 from the last OUT to the last segment's fall. The schematic figures are from `signoff sim signoff/tcam16x16.toml word_delay --schematic --samples 0` and the extracted ones from `signoff run signoff/tcam16x16.toml` on main after the row was clean in DRC, LVS and LEF (2026-12-24).
 
 | Stage at ss_hot | Budget (ps) | Schematic (ps) | Extracted (ps) |
 |---|---|---|---|
-| CH buffer (stand-in) | 400 | 442 | 483 |
-| footers clear MG, first segment through its inverter | 600 (our row 550) | 144 | 252 |
-| link 2 | 200 | 93 | 194 |
-| link 3 | 200 | 90 | 189 |
-| link 4 | 200 (our row) | 75 | 244 |
-| replica's last segment after the word's | | 174 | 247 |
-| replica detector | | 168 | 506 |
-| margin delay | | 176 | 377 |
+| CH buffer (stand-in) | 400 | 366 | 402 |
+| footers clear MG, first segment through its inverter | 600 (our row 550) | 163 | 299 |
+| link 2 | 200 | 100 | 183 |
+| link 3 | 200 | 96 | 179 |
+| link 4 | 200 (our row) | 83 | 222 |
+| replica's last segment after the word's | | 186 | 218 |
+| replica detector | | 172 | 504 |
+| margin delay | | 177 | 377 |
 | SE drive | | 281 | 400 |
-| link 4 and SE, together | 150 | 875 | 1774 |
-| comparator | 200 | 1363 | 2526 |
+| link 4 and SE, together | 150 | 899 | 1721 |
+| comparator | 200 | 1815 | 3024 |
 | MATCH driver | 350 | 39 | 177 |
-| total | 2100 | 3046 | 5595 |
+| total, CH pin to MATCH | 2100 | 3478 | 5985 |
 
-The cells and links meet their budgets. The first segment keeps 298 ps of its own row's 550, and links 2 and 3 keep only 6 and 11 ps. Link 4 misses by 44 ps because the last segment still carries the old sense amplifier's input and strap (42 fF). The CH buffer stand-in misses by 83 ps. The replica timing misses its share by 1.62 ns and the comparator by 2.33 ns, so the word misses 3 ns at ss_hot (5.60 ns) and at tt (3.56 ns) and meets it at ff_cold (2.47 ns).
+The first segment keeps 251 ps of its own row's 550 ps, and links 2 and 3 keep 17 and 21 ps of their 200 ps. Link 4 misses by 22 ps, because the last segment still carries the first word's comparator input and its route to the block at the row's end (37 fF against 11 fF). The replica timing and the comparator are the first word's and miss their shares by 1.57 ns and 2.82 ns, so the word misses 3 ns at ss_hot (5.98 ns) and at tt (3.82 ns) and meets it at ff_cold (2.65 ns). The next issue draws both on the row pitch.
 
 | Stage, extracted (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| first segment through its inverter | 182 | 252 | 131 |
-| link 2 | 122 | 194 | 84 |
-| link 3 | 119 | 189 | 83 |
-| link 4 | 156 | 244 | 112 |
-| CH to MATCH | 3560 | 5595 | 2474 |
-
-With the key held through precharge after a mismatching search (word_held), MG is higher when CH rises. On the schematic at ss_hot the first segment then takes 148 ps against 144 ps in word_delay.
+| first segment through its inverter | 210 | 299 | 155 |
+| link 2 | 117 | 183 | 82 |
+| link 3 | 115 | 179 | 81 |
+| link 4 | 145 | 222 | 105 |
+| CH pin to MATCH | 3821 | 5985 | 2648 |
 
 ### Trends
 
@@ -137,48 +137,51 @@ CH to the 50% fall of the last segment, in ns, extracted:
 
 | Mismatching bits | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| one, first segment | 0.93 | 1.36 | 0.68 |
-| two, first segment | 0.88 | 1.30 | 0.64 |
-| every bit | 0.56 | 0.82 | 0.41 |
-| one, last segment | 0.73 | 0.99 | 0.57 |
+| one, first segment | 0.88 | 1.29 | 0.65 |
+| two, first segment | 0.83 | 1.22 | 0.61 |
+| every bit | 0.51 | 0.74 | 0.38 |
+| one, last segment | 0.70 | 0.97 | 0.54 |
 
 The delay falls with more mismatching bits, and a mismatch in the last segment is now faster than one in the first, as in the paper.
 
 ### Node capacitances
 
-The word_capacitance bench holds each node at its precharge level with a source and takes C from the imaginary part of the source's current at 10 MHz. The figures hardly move with the corner (within 1%), and the table gives tt.
+The word_capacitance bench holds each node at its precharge level with a source and takes C from the imaginary part of the source's current at 10 MHz. The figures move by less than 1% with the corner, and the table gives tt.
 
 | Node | Budget | Schematic (fF) | Extracted (fF) |
 |---|---|---|---|
-| segment 1 (ML0) | at most 15 fF | 3.8 | 11.3 |
-| segments 2 and 3 (ML1, ML2) | at most 15 fF | 4.2 | 13.6 |
-| segment 4 (ML3), with the old comparator's input and strap | at most 15 fF | 12.8 | 41.7 |
-| MG, the whole row, footers on | about 1.5 fF a cell | 11.3 (0.70 a cell) | 52.3 (3.27 a cell) |
-| REF, the old reference segment | ML3 within 2% | 23.3 | 76.0 (82% above ML3) |
+| segment 1 (ML0) | at most 15 fF | 3.7 | 9.0 |
+| segments 2 and 3 (ML1, ML2) | at most 15 fF | 4.1 | 11.0 |
+| segment 4 (ML3), with the first word's comparator input and route | at most 15 fF | 12.8 | 37.1 |
+| MG, the whole row, footers on | about 1.5 fF a cell | 11.9 (0.75 a cell) | 54.9 (3.4 a cell) |
+| REF, the reference segment | ML3 within 2% | 13.2 | 38.0 (2.5% above ML3) |
 
-MG is more than twice its budget. Of its 42 fF of extracted wiring, 15.7 fF couple to WLA and 17.3 fF to the four segments, so the MG line of the cell is the place to look. MG floating in precharge (footers off) reads 46.7 fF from the 1 fC probe of word_delay.
+MG runs on its own Metal3 line between WLB and the cell's SH jog, clear of the match line. Its first place, beside ML, coupled 4.0 to 4.6 fF into each segment, and when the footers cleared MG at the start of a search that dropped a matching last segment by about 100 mV at ss_hot, the whole reference step. Now each segment couples 0.29 to 0.47 fF to MG, most of it inside the links. MG itself is still more than twice its budget, because 16.4 fF of its 44.6 fF of wiring couple to WLB, which is quiet during a search.
 
-We checked segment 2 once by hand against build/extracted/tcam_word16.spice (`signoff extract signoff/tcam16x16.toml tcam_word16`). The capacitors on ml1 add up to 10.55 fF (4.55 fF to MG, 2.06 fF to VSS, 1.19 fF to the next OUT, 0.73 fF to WLA). Its devices add about 4.5 fF by hand from the kit's junction, overlap and oxide parameters: 0.39 fF of NMOS junctions (0.64 um2 and 7.1 um at 3.3 V reverse bias), 0.60 fF of NMOS overlap, 0.32 fF of the precharge PMOS drains, 0.63 fF of the inverter's NMOS gate and about 2.6 fF of its PMOS gate near flat band, which is the uncertain part (1.6 to 3.6 fF). The hand figure of 15.1 fF (14.1 to 16.1) is within 11% of the bench's 13.6 fF.
+We checked segment 2 once by hand against build/extracted/tcam_word16.spice (`signoff extract signoff/tcam16x16.toml tcam_word16`). The capacitors on ml1 add up to 7.95 fF (2.30 fF to WLA, 2.14 fF to VSS, 0.69 fF to CH, 0.68 fF to the next link's OUT, 0.47 fF to MG). Its devices add about 4.5 fF by hand from the kit's junction, overlap and oxide parameters, of which the inverter's PMOS gate near flat band is the uncertain part (1.6 to 3.6 fF). The hand figure of 12.5 fF (11.5 to 13.5) is 13% above the bench's 11.0 fF.
 
-MG holds 69 fC at tt, 42 fC at ss_hot and 95 fC at ff_cold when the CH pin rises in word_delay (MG at 1.48, 0.90 and 2.02 V times its floating capacitance, word_mg_charge). After a mismatching search with the key held it stands at 2.59 V at ff_cold.
+The reference segment is a copy of the last segment's precharge device (on VREF), reset device and four pull-downs, held off, built from primitives as before. Note that ML3 and REF couple 7.2 fF to each other on their neighbouring Metal4 tracks to the block at the row's end.
+
+MG holds 83 fC at tt, 59 fC at ss_hot and 107 fC at ff_cold when the CH pin rises in word_delay (its level times its floating capacitance, word_mg_charge). After a mismatching search with the key held it stands at 2.61 V at ff_cold.
 
 ### Decision and the minimum CH-low time
 
-The minimum CH-low time is now 5 ns. A discharged last segment is back within a tenth of the VREF step of VDD 2.86 ns after CH falls at tt, 4.56 ns at ss_hot and 2.00 ns at ff_cold on the extracted word (word_restore), because the old comparator's input and strap keep ML3 at 42 fF. With the node table's loads on the schematic (ML3 at 24 fF, the old input included) it came back in 2.69 ns at ss_hot, so the minimum can come down to about 3.5 ns once the comparator is on the row pitch.
+The minimum CH-low time is now 6 ns. A discharged last segment is back within a tenth of the VREF step of VDD 2.93 ns after CH falls at tt, 4.69 ns at ss_hot and 2.05 ns at ff_cold (word_restore), because the first word's comparator input keeps ML3 at 37 fF. SE then falls late in precharge, and the first word's comparator lifts ML3 and REF above their levels as its common source recharges. With CH low for 5 ns the last segment was still 0.49 V above VDD when CH rose at ss_hot and the match margin was -22 mV. At 6 ns it is 90 mV. With the node table's loads on the schematic the segment came back in 2.7 ns at ss_hot, so the minimum can come down once the comparator is on the row pitch.
 
 | Figure, extracted | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| wrong outputs | 1 | 0 | 1 |
-| match margin at SE (mV) | -73 | 376 | -97 |
-| line excursion in the 0.3 ns after SE (mV) | -573 | -413 | -760 |
-| REF excursion in the same time (mV) | -398 | -213 | -561 |
-| residue when CH rises (mV) | 0.1 | -216 | -0.1 |
+| wrong outputs | 0 | 0 | 0 |
+| match margin at SE (mV) | 133 | 90 | 128 |
+| line excursion in the 0.3 ns after SE (mV) | -744 | -463 | -948 |
+| REF excursion in the same time (mV) | -702 | -434 | -906 |
+| residue when CH rises (mV) | -0.9 | -311 | -0.2 |
+| MG when CH rises, matching word (V) | 2.16 | 1.78 | 2.54 |
 
-The matching word reads a mismatch at tt and ff_cold. ML3 and REF no longer carry the same capacitance (41.7 against 76.0 fF), so SE's kick pulls ML3 further than REF and below it. The mismatching word decides right at every corner. Over 40 mismatch samples at tt (`signoff sim signoff/tcam16x16.toml word_decision --corner tt --samples 40`) every sample reads the match wrong, with margins from -76 to -68 mV. On the schematic the match is wrong at every corner for the same reason (12.8 against 23.3 fF).
+Over 40 mismatch samples at tt no output was wrong, with match margins from 131.8 to 134.7 mV (word_decision_mismatch and word_margin_mismatch in `signoff run`). The mismatching word's line is at 0 V when SE fires (2.4 V below REF at ss_hot), so this deck shows no offset yet, which is why the sa_input_mismatch fault still passes on the word.
 
 ### Energy
 
-word_energy gives 394.5 fJ a bit at tt on the extracted word (349.3 on the schematic): the word's own supply 4674 fJ, the columns 5404 fJ for 16 rows and the control parts 20802 fJ for 16 rows. A schematic run with each part on a supply of its own, with CH low for 3.5 ns, splits the energy as below.
+word_energy gives 380 fJ a bit at tt on the extracted word: the word's own supply 4597 fJ, the columns 5417 fJ for 16 rows and the control parts 18364 fJ for 16 rows. A schematic run with each part on a supply of its own, with CH low for 3.5 ns and the first word's reference segment, split the energy as below.
 
 | Part | Budget (fJ a bit) | Schematic at tt (fJ a bit) |
 |---|---|---|
@@ -188,7 +191,7 @@ word_energy gives 394.5 fJ a bit at tt on the extracted word (349.3 on the schem
 | search lines and column drivers | 22 | 20.3 |
 | CH, SE, replica and VREF | 26 | 65.7 |
 
-The old reference segment alone takes 111 fJ a bit. After SE, REF sits near 1.7 V for the rest of the search and its 4 um inverter conducts from VDD to VSS. The comparator takes another 111 fJ. The CH share carries the old reference segment's 8 um of gates on CH in every row.
+In that split the first word's reference segment took 111 fJ a bit, because REF sat near 1.7 V after SE and its 4 um inverter conducted. The reference segment has no inverter now. The extracted word used 395 fJ a bit with the first word's reference segment and CH low for 5 ns, and uses 380 fJ a bit as built. The comparator takes about 111 fJ a bit and stays until the next issue.
 
 ### Reset devices in precharge
 
@@ -206,24 +209,24 @@ Gating does take the reset devices' charge off MG: in the replica, whose key is 
 
 ### Device voltages
 
-The ff_cold runs print the largest terminal-to-terminal voltage of every device of the mismatching cell and of the word's links (device_v, with cell_v, link_v and the pairs named in the review). CO stays within its search line with the PMOS beside each pass device. With the key held through precharge (word_held, extracted, ff_cold) CO is never more than 0.14 V from SH, and the cell's largest voltage is 3.69 V. The links' largest is 4.39 V, between ML3 and the last link's OUT. When the old comparator's common source recharges after SE falls, its input pair lifts ML3 above VDD (to about 4.4 V), and in word_decision MG is pushed about 0.2 V below VSS by CH falling at the same time, which gives 4.45 V across the last reset device. word_delay stays at 3.84 V and the replica at 3.75 V. The key edges of the stand-in drivers add about 0.3 V across a pass device in word_decision (3.90 V between CO and SH).
+The ff_cold runs print the largest terminal-to-terminal voltage of every device of the mismatching cell and of the word's links (device_v, with cell_v, link_v and the pairs named in the review). CO stays within its search line with the PMOS beside each pass device. With the key held through precharge (word_held, extracted, ff_cold) CO is never more than 0.15 V from SH and the cell's largest voltage is 3.69 V. The links' largest is 4.52 V, between ML3 and the last link's OUT. When the first word's comparator recharges its common source after SE falls, its input pair lifts ML3 above VDD (to about 4.5 V), and in word_decision CH falling also pushes MG about 0.2 V below VSS, which gives 4.68 V across the last reset device. Both stand in signoff/pending until the comparator is redrawn. The key edges of the stand-in drivers add about 0.3 V across a pass device in word_decision (3.90 V between CO and SH).
 
 | Figure at ff_cold, extracted (V) | word_held | word_decision | word_delay |
 |---|---|---|---|
-| device_v | 4.39 | 4.45 | 3.84 |
-| cell_v | 3.69 | 3.90 | 3.84 |
-| link_v | 4.39 | 4.45 | 3.73 |
+| device_v | 4.52 | 4.68 | 3.91 |
+| cell_v | 3.69 | 3.90 | |
+| link_v | 4.52 | 4.68 | |
 
 ### Sign-off run times
 
-The extracted word_delay, word_decision, word_energy, word_held and word_capacitance runs (11 in all, one corner each, no samples) took 72 s of wall time on 3 cores. On the schematic word_delay takes about 25 s, word_decision and word_energy about 15 s, word_held 11 s and word_capacitance 3 s. The 40 decision samples were not rerun.
+`signoff run signoff/tcam16x16.toml` took 205 s of wall time on 8 cores (spec 147 s, faults 58 s), with 84 simulation runs, the 40 decision samples among them.
 
 ## Timing and limits
 
 | Figure | Value | Source |
 |---|---|---|
-| search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay; one word measures 4.57, 7.37 and 3.10 ns (tt, ss_hot, ff_cold) |
-| CH low | at least 4 ns | word_restore, 2.99 ns at ss_hot |
+| search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay; one word measures 3.82, 5.98 and 2.65 ns (tt, ss_hot, ff_cold) |
+| CH low | at least 6 ns | the first word's comparator lifts ML3 and REF late in precharge at ss_hot; word_restore is 4.69 ns there |
 | SH and SL to CH rising (key setup) | at least 1 ns | search rule, applied exactly by cell_write |
 | word-line pulse | 2 ns, only while CH is low | write rule |
 | write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle; one extracted cell on a stand-in of its column settles within 0.53 ns at ss_hot (cell_write_settle) |
