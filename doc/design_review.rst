@@ -15,7 +15,7 @@ low where a figure or a budget line was incomplete. The fixes are written into t
 into the macro description (docs/tcam16x16.md). Most of them belong to parts that are not built yet,
 and those rows say so and name the item of signoff/pending that keeps them open.
 
-Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-23, which ran
+Last results are from the CI run of the latest landing (``.ci/run`` on 2026-12-24, which ran
 ``make test`` and ``signoff run`` on signoff/tcam16x16.toml, signoff/primitives.toml and
 signoff/mlsa.toml).
 
@@ -37,8 +37,8 @@ signoff/mlsa.toml).
        segment's 50% fall
      - search_delay and long_pulldown; on one word, word_delay and the word_trend_* rows (SE from
        tcam_replica16)
-     - SE comes from the replica, whose last segment falls 60 ps after the word's at ss_hot, and the trends
-       print at every corner; word_delay misses (4.57, 7.37, 3.10 ns), so long_pulldown cannot be
+     - SE comes from the replica, whose last segment falls 218 ps after the word's at ss_hot, and the trends
+       print at every corner; word_delay misses (3.82, 5.98, 2.65 ns), so long_pulldown cannot be
        shown to fail it (``tcam16x16:spec:word_delay``, ``plan:fault_long_pulldown``)
    * - O2
      - MATCH has no defined start. A short bench from the operating point leaves each sense latch
@@ -127,8 +127,9 @@ signoff/mlsa.toml).
      - a footer NMOS on CH in series with each reset device; an energy split in fF a bit; delay
        checked again at ss_hot with the same sizes
      - word_energy on one word, each part on its own supply
-     - footers are built in every link but the first; the word measures 733 fJ a bit at tt against 150, 533
-       of it in the word's own segments and comparator (``tcam16x16:spec:word_energy``)
+     - the footed row of the fourth round replaces the series footers: one footer from MG to VSS in every
+       link; the word measures 380 fJ a bit at tt against 150, most of it in the first word's comparator
+       and its loads (``tcam16x16:spec:word_energy``)
    * - B2
      - A short array run takes 2.5 to 6 times the planned 60 s (about 4 minutes of operating point
        with ``.ic``, 369 s for 8 ns).
@@ -203,9 +204,9 @@ signoff/mlsa.toml).
      - a minimum CH-low time in the datasheet; the decision deck starts with the segments
        discharged and CH low for exactly that time; a margin row above the measured offset
      - word_decision, word_margin and word_margin_mismatch, word_restore
-     - the minimum CH-low time is 4 ns (restore 2.99 ns at ss_hot); from discharged segments the match
-       margin at SE is 88, 85 and 90 mV (tt, ss_hot, ff_cold) above the 17 mV row, and 40 samples
-       give no wrong output
+     - the minimum CH-low time is 6 ns (restore 4.69 ns at ss_hot, and the first word's comparator lifts
+       ML3 late in precharge); from discharged segments the match margin at SE is 133, 90 and 128 mV
+       (tt, ss_hot, ff_cold) above the 17 mV row, and 40 samples give no wrong output (131.8 mV at least)
    * - D4
      - The delay estimate stops at the last segment, while the row is measured at MATCH; with the
        detector, margin, SE tree, comparator, hold latch, MATCH driver, CH buffer and column drivers
@@ -214,9 +215,9 @@ signoff/mlsa.toml).
      - a CH-to-MATCH budget at ss_hot stage by stage; the first word measured before the array is
        assembled
      - word_delay and its stage figures, the budget in docs/tcam16x16.md
-     - measured stage by stage at ss_hot: 7.37 ns against 3, with the comparator (2.43 ns against 0.8) and
-       the chain (first segment 1.25 ns, links 0.41 to 0.61) over budget
-       (``tcam16x16:spec:word_delay``)
+     - measured stage by stage at ss_hot on the footed row: 5.98 ns against 3; the first segment (299 ps)
+       and links 2 and 3 (183, 179 ps) meet their budgets, link 4 (222 ps), the replica timing and the
+       first word's comparator (3.02 ns) do not (``tcam16x16:spec:word_delay``)
    * - D5
      - The CI budget was not redone after the second review: 96 short runs, 83 decision runs of
        about 3 minutes each, and a pattern of 16 to 48 minutes.
@@ -315,6 +316,20 @@ signoff/mlsa.toml).
      - the next issue; word_decision and the replica
      - not built yet; the decision deck puts the next key on in the precharge it starts in, not
        yet the setup time before CH (``plan:decision_slow_key``)
+   * - R3
+     - CO bootstraps above the supply. With NMOS-only pass devices and the key held through
+       precharge, ML and MG lift the floating CO through MS to 4.5 V at ff_cold (4.7 V in a replica
+       with a tied key), across NB and NH1 on every cycle.
+     - high
+     - a PMOS beside each pass device (19 transistors) ties CO to its search line; the ff_cold benches
+       print every device's largest terminal-to-terminal voltage, held within 4.0 V
+     - word_held (key held through precharge), word_decision and word_delay at ff_cold, rows
+       word_voltage_cell_held, word_voltage_cell_decision, word_voltage_held, word_voltage_decision,
+       word_voltage_held_replica and word_voltage_delay
+     - in the cell the fix holds: CO stays within 0.15 V of SH with the key held, and the cell's
+       devices within 3.69 V (3.90 V in word_decision); the replica reaches 3.84 V. The word's row
+       misses at 4.52 V across the last link's reset device, because the first word's comparator lifts
+       ML3 to about 4.5 V (``tcam16x16:spec:word_voltage_held``)
    * - R4
      - The CI run count is short by about 44. The rows need about 58 runs, and signoff reruns a
        fault's rows alone, so about 100 runs against the plan's 55, with 60 s a run unproven on
