@@ -314,8 +314,9 @@ signoff/mlsa.toml).
        time before CH rises, the matching word keeps the discharged start, and the replica's cell
        sees the same slow case
      - the next issue; word_decision and the replica
-     - not built yet; the decision deck puts the next key on in the precharge it starts in, not
-       yet the setup time before CH (``plan:decision_slow_key``)
+     - the deck part is built: the mismatching word matched the previous search and its key changes
+       exactly 1 ns before CH rises, and the replica's cell sees its key change in precharge; SE is
+       not yet taken from the earliest safe replica tap (``plan:decision_slow_key``)
    * - R3
      - CO bootstraps above the supply. With NMOS-only pass devices and the key held through
        precharge, ML and MG lift the floating CO through MS to 4.5 V at ff_cold (4.7 V in a replica
