@@ -102,9 +102,9 @@ class WordBase(CellSizes):
                 word.pins.append(Pin(net, layer, box, direction))
         cell = word.instances[1].placement
         link = word.instances[0].placement
-        for net, source in (("WLA", cell), ("WLB", cell), ("MG", cell), ("CH", link)):
+        for net, source, direction in (("WLA", cell, "INPUT"), ("WLB", cell, "INPUT"), ("MG", cell, "INOUT"), ("CH", link, "INPUT")):
             box = pin_box(source, net)
-            word.pins.append(Pin(net, box and pin_layer(source, net), (0.0, box[1], row_end, box[3]), "INPUT"))
+            word.pins.append(Pin(net, pin_layer(source, net), (0.0, box[1], row_end, box[3]), direction))
         for box in [p.box for p in cell.pins if p.name == "VSS"]:
             word.pins.append(Pin("VSS", "Metal1", (0.0, box[1], row_end, box[3]), use="GROUND"))
         vdd = pin_box(cell, "VDD")
@@ -121,11 +121,12 @@ class WordBase(CellSizes):
         """The end blocks hang right of the row from a set of Metal4 tracks above it. The last segment, VDD, VSS
         and CH, where a block takes it, climb to their tracks on Metal3 just past the row's end."""
         height = cell.boundary[3]
+        blocks = self.end_blocks()
+        block_nets = list(dict.fromkeys(net for _, _, nets_of in blocks for net in nets_of.values()))
         # CH climbs only where an end block takes it; a track with one climb would be a stub below the area rule
-        row_nets = ["VDD", "VSS", "CH", self.last] if "CH" in self.track_nets() else ["VDD", "VSS", self.last]
-        nets = row_nets + [net for net in self.track_nets() if net not in row_nets]
+        row_nets = ["VDD", "VSS", "CH", self.last] if "CH" in block_nets else ["VDD", "VSS", self.last]
+        nets = row_nets + [net for net in block_nets if net not in row_nets]
         track = {net: snap(height + TRACK_GAP + k * PITCH) for k, net in enumerate(nets)}
-        top = track[nets[-1]]
         touches: dict[str, list[float]] = {net: [] for net in nets}
 
         # row side: the last segment's line, CH from its Metal4 line, and the rails through via stacks
@@ -157,7 +158,7 @@ class WordBase(CellSizes):
         # blocks, their tops just under the first track, their Metal3 lines carried up to the tracks
         x = snap(climbs["VDD"][0] + BLOCK_GAP)
         block_top = snap(height + TRACK_GAP - PITCH)
-        for name, placement, nets_of in self.end_blocks():
+        for name, placement, nets_of in blocks:
             origin = (snap(x - placement.boundary[0]), snap(block_top - placement.boundary[3]))
             word.instances.append(Instance(name, placement, origin, nets_of))
             for pin in placement.pins:
@@ -180,13 +181,6 @@ class WordBase(CellSizes):
                 word.pins.append(Pin(net, "Metal4", (x0, snap(y - LINE / 2), right, snap(y + LINE / 2))))
             else:
                 word.add("Metal4", (x0, snap(y - LINE / 2), x1, snap(y + LINE / 2)), net)
-        return top
-
-    def track_nets(self) -> list[str]:
-        nets = []
-        for _, _, nets_of in self.end_blocks():
-            nets += [net for net in nets_of.values() if net not in nets]
-        return nets
 
 
 def pin_box(placement: Placement, name: str):
