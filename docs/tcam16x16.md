@@ -219,7 +219,7 @@ The ff_cold runs print the largest terminal-to-terminal voltage of every device 
 
 ### Sign-off run times
 
-`signoff run signoff/tcam16x16.toml` took 205 s of wall time on 8 cores (spec 147 s, faults 58 s), with 84 simulation runs, the 40 decision samples among them.
+In the CI run on a clean clone (`.ci/run`, 8 cores, 2026-12-24) the spec check of `signoff run signoff/tcam16x16.toml` took 139 s and the faults 57 s, with the 40 decision samples among the spec runs. The whole CI run took 868 s.
 
 ## Timing and limits
 
