@@ -39,13 +39,12 @@ class TcamCell(CellSizes):
     """The all-CMOS ternary cell: two latches, pass devices NA and NB with a PMOS each, a hold stack and the pull-down MS on MG."""
 
     name: str = "tcam_cell"
-    ml_break: bool = fields.flag(False, "ML stops short of the left edge, for the first cell of a segment")
 
     def __post_init__(self):
         super().__post_init__()
         check_name(self.name)
 
     def place(self) -> Placement:
-        placement = layout.cell_placement(self.l, self.wn, self.wp, self.name, self.ml_break, self.ms_w)
+        placement = layout.cell_placement(self.l, self.wn, self.wp, self.name, self.ms_w)
         placement.comment = repr(self)
         return placement

@@ -111,9 +111,7 @@ class Grid:
         return snap(self.height - y)
 
 
-def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_break: bool = False,
-                   ms_w: float = 0.30) -> Placement:
-    """ml_break pulls ML back from the left edge, so that a row of cells abutting it starts a new segment."""
+def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ms_w: float = 0.30) -> Placement:
     g = Grid(l, wn, wp, ms_w)
     width, height = g.width, g.height
     boundary = (0.0, 0.0, width, height)
@@ -277,8 +275,7 @@ def cell_placement(l: float, wn: float, wp: float, name: str = "tcam_cell", ml_b
     ml_m3 = snap(via_y + 2 * VIA_END - M2_Y)
     m2_run(place, ms_ml, ml_m3, ms_via, "ML")
     via(place, 2, ms_ml, ml_m3, "ML")
-    ml_left = R.mn_space if ml_break else 0
-    place.pins.append(Pin("ML", "Metal3", (ml_left, ml_m3 - half_m3, width, ml_m3 + half_m3), direction="INOUT"))
+    place.pins.append(Pin("ML", "Metal3", (0, ml_m3 - half_m3, width, ml_m3 + half_m3), direction="INOUT"))
 
     # SH of NB in the upper row joins the SH column on Metal3
     sh_m3 = g.mirror(ml_m3)
