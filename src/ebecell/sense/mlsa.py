@@ -24,8 +24,31 @@ CAP_L = 2.0
 # balance at tt (the offset bench then reads 0.4 mV). The trim follows the wiring, so it is set again
 # whenever the floorplan changes.
 REF_TRIM = -0.7
-LOGIC_W = 2.0
 LOGIC_L = 0.45
+# tail, reset, output inverters and hold latch, sized for speed by schematic runs of mlsa_decision
+TAIL_W = 2.0
+TAIL_NF = 4
+RESET_W = 1.0
+BUFFER_N_W = 0.5
+BUFFER_P_W = 2.0
+HOLD_N_W = 2.0
+HOLD_P_W = 1.0
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """One device of the comparator: fingers of finger_w at l, its nets, and the matched group it belongs to,
+    whose members are interdigitated with dummies."""
+
+    name: str
+    model: str
+    finger_w: float
+    fingers: int
+    l: float
+    drain: str
+    gate: str
+    source: str
+    group: str = ""
 
 
 @dataclass
@@ -63,11 +86,49 @@ class MatchLineSA:
     def report(self) -> str:
         return self.sizes.report()
 
+    def transistors(self) -> list[Transistor]:
+        """Every device, the reference switch and capacitor included when the reference is internal."""
+        s = self.sizes
+        found = [
+            Transistor("MINA", NMOS, s.pair_w, s.pair_nf, s.pair_l, "X1", "ML", "T", "pair"),
+            Transistor("MINB", NMOS, s.pair_w, s.pair_nf, s.pair_l, "X2", "REF", "T", "pair"),
+            Transistor("MTAIL", NMOS, TAIL_W, TAIL_NF, LOGIC_L, "T", "SE", "VSS"),
+            Transistor("MLNA", NMOS, s.latch_w, 2 * s.latch_nf, s.latch_l, "OUTN", "OUTP", "X1", "latchn"),
+            Transistor("MLNB", NMOS, s.latch_w, 2 * s.latch_nf, s.latch_l, "OUTP", "OUTN", "X2", "latchn"),
+            Transistor("MLPA", PMOS, s.latch_p_w, s.latch_p_nf, s.latch_p_l, "OUTN", "OUTP", "VDD", "latchp"),
+            Transistor("MLPB", PMOS, s.latch_p_w, s.latch_p_nf, s.latch_p_l, "OUTP", "OUTN", "VDD", "latchp"),
+            Transistor("MRON", PMOS, RESET_W, 1, LOGIC_L, "OUTN", "SE", "VDD"),
+            Transistor("MROP", PMOS, RESET_W, 1, LOGIC_L, "OUTP", "SE", "VDD"),
+            Transistor("MRX1", PMOS, RESET_W, 1, LOGIC_L, "X1", "SE", "VDD"),
+            Transistor("MRX2", PMOS, RESET_W, 1, LOGIC_L, "X2", "SE", "VDD"),
+            Transistor("MBNN", NMOS, BUFFER_N_W, 1, LOGIC_L, "SN", "OUTN", "VSS"),
+            Transistor("MBNP", PMOS, BUFFER_P_W, 2, LOGIC_L, "SN", "OUTN", "VDD"),
+            Transistor("MBPN", NMOS, BUFFER_N_W, 1, LOGIC_L, "SP", "OUTP", "VSS"),
+            Transistor("MBPP", PMOS, BUFFER_P_W, 2, LOGIC_L, "SP", "OUTP", "VDD"),
+            # NOR latch holding the answer: Q = NOR(SP, QB), QB = NOR(SN, Q), MATCH = not QB
+            Transistor("MHN1", NMOS, HOLD_N_W, 1, LOGIC_L, "Q", "SP", "VSS"),
+            Transistor("MHN2", NMOS, HOLD_N_W, 1, LOGIC_L, "Q", "QB", "VSS"),
+            Transistor("MHN3", NMOS, HOLD_N_W, 1, LOGIC_L, "QB", "SN", "VSS"),
+            Transistor("MHN4", NMOS, HOLD_N_W, 1, LOGIC_L, "QB", "Q", "VSS"),
+            Transistor("MHP1", PMOS, HOLD_P_W, 2, LOGIC_L, "NA", "SP", "VDD"),
+            Transistor("MHP2", PMOS, HOLD_P_W, 2, LOGIC_L, "Q", "QB", "NA"),
+            Transistor("MHP3", PMOS, HOLD_P_W, 2, LOGIC_L, "NB", "SN", "VDD"),
+            Transistor("MHP4", PMOS, HOLD_P_W, 2, LOGIC_L, "QB", "Q", "NB"),
+            Transistor("MON", NMOS, HOLD_N_W, 1, LOGIC_L, "MATCH", "QB", "VSS"),
+            Transistor("MOP", PMOS, HOLD_P_W, 2, LOGIC_L, "MATCH", "QB", "VDD"),
+        ]
+        if self.reference == "internal":
+            cap_w = (self.c_ref + REF_TRIM) / CAP_PER_UM2 / CAP_L
+            cap_nf = max(1, math.ceil(cap_w / sizing.FINGER_MAX))
+            found += [Transistor("MSW", PMOS, self.w_switch / 2, 2, LOGIC_L, "REF", "CH", "VREF"),
+                      Transistor("MCREF", NMOS, max(sizing.FINGER_MIN, snap_up(cap_w / cap_nf)), cap_nf, CAP_L, "VSS", "REF", "VSS")]
+        return found
+
     def parts(self) -> list[Part]:
         s = self.sizes
         n = self.name
         pair = Pair(dev=NMOS, w=s.pair_w, l=s.pair_l, nf=s.pair_nf, dummies=True, name=f"{n}_pair").place()
-        tail = DeviceArray(dev=NMOS, w=s.tail_w, l=s.tail_l, nf=s.tail_nf, pattern="A" * s.tail_units, dummies=True,
+        tail = DeviceArray(dev=NMOS, w=TAIL_W, l=LOGIC_L, nf=TAIL_NF, pattern="A", dummies=True,
                            name=f"{n}_tail").place()
         latch = DeviceArray(dev=NMOS, w=s.latch_w, l=s.latch_l, nf=s.latch_nf, pattern="ABBA", dummies=True,
                             name=f"{n}_latchn").place()
@@ -77,15 +138,15 @@ class MatchLineSA:
                           pattern="A", name=f"{n}_cref").place()
         latch_p = DeviceArray(dev=PMOS, w=s.latch_p_w, l=s.latch_p_l, nf=s.latch_p_nf, pattern="AB", dummies=True,
                               name=f"{n}_latchp").place()
-        reset = DeviceArray(dev=PMOS, w=LOGIC_W, l=LOGIC_L, nf=1, pattern="ABCD", dummies=True,
+        reset = DeviceArray(dev=PMOS, w=RESET_W, l=LOGIC_L, nf=1, pattern="ABCD", dummies=True,
                             name=f"{n}_reset").place()
         switch = DeviceArray(dev=PMOS, w=self.w_switch / 2, l=LOGIC_L, nf=2, pattern="A", dummies=True,
                              name=f"{n}_switch").place()
         buffer_n, buffer_p, latch_n, latch_p2 = (
-            DeviceArray(dev=dev, w=LOGIC_W, l=LOGIC_L, nf=1 if dev == NMOS else 2, pattern=pattern, dummies=True,
+            DeviceArray(dev=dev, w=w, l=LOGIC_L, nf=1 if dev == NMOS else 2, pattern=pattern, dummies=True,
                         name=f"{n}_{part}").place()
-            for dev, pattern, part in ((NMOS, "AB", "bufn"), (PMOS, "AB", "bufp"), (NMOS, "ABCDE", "holdn"),
-                                       (PMOS, "ABCDE", "holdp")))
+            for w, dev, pattern, part in ((BUFFER_N_W, NMOS, "AB", "bufn"), (BUFFER_P_W, PMOS, "AB", "bufp"),
+                                          (HOLD_N_W, NMOS, "ABCDE", "holdn"), (HOLD_P_W, PMOS, "ABCDE", "holdp")))
 
         def devices(*triples, rail):
             nets = {rail: rail}
