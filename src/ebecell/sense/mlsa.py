@@ -27,7 +27,7 @@ REF_TRIM = -0.7
 LOGIC_L = 0.45
 # tail, reset, output inverters and hold latch, sized for speed by schematic runs of mlsa_decision
 TAIL_W = 2.0
-TAIL_NF = 4
+TAIL_NF = 2
 RESET_W = 1.0
 BUFFER_N_W = 0.5
 BUFFER_P_W = 2.0
