@@ -43,9 +43,9 @@ prim:
 	$(EBECELL) prim ring --kind ntap --name ring_ntap -o build/ring_ntap
 	$(EBECELL) prim strap -o build/strap
 
-# the sense amplifier at its default 20 mV target and at 10 mV, and the VREF generator
+# the sense amplifier as the specification's example (2 um input fingers, 20 mV), at 10 mV, and the VREF generator
 mlsa:
-	$(EBECELL) mlsa -o build/mlsa
+	$(EBECELL) mlsa --w-in 2u -o build/mlsa
 	$(EBECELL) mlsa --offset-target 10m --name mlsa_10m -o build/mlsa_10m
 	$(EBECELL) vref -o build/vref
 

@@ -86,27 +86,127 @@ def test_report_names_sizes_and_sigmas():
 
 # placement and netlist
 
+def devices_by_name(placement):
+    """(model, drain, gate, source, total width, fingers, length) of every drawn transistor, by its unit's name."""
+    found = {}
+    for device in placement.devices:
+        if device.model:
+            found[device.name] = (device.model, device.nets["d"], device.nets["g"], device.nets["s"],
+                                  float(device.params["w"][:-1]), int(device.params["ng"]), float(device.params["l"][:-1]))
+    return found
+
+
 def test_ports_and_devices():
     placement = MatchLineSA().place()
     assert placement.ports == ["ML", "VREF", "CH", "SE", "MATCH", "VDD", "VSS"]
     text = write_spice(placement)
     assert ".subckt mlsa ML VREF CH SE MATCH VDD VSS" in text
-    assert "XPAIR X1 ML X2 REF T VSS mlsa_pair" in text
+    assert "XMINA_1 X1 ML T VSS sg13_hv_nmos" in text and "XMINB_1 X2 REF T VSS sg13_hv_nmos" in text
+    assert MatchLineSA(reference="external").place(ring=False).ports == ["ML", "REF", "SE", "MATCH", "VDD", "VSS"]
 
 
-def test_every_part_has_a_ring_of_its_kind():
-    for instance in MatchLineSA().place().instances:
-        kinds = {device.model for device in instance.placement.devices if device.model}
-        rings = {pin.name for pin in instance.placement.pins if pin.layer == "Metal1"}
-        assert rings == ({"VSS"} if kinds == {"sg13_hv_nmos"} else {"VDD"}), instance.name
+@pytest.mark.parametrize("options", [{}, {"w_in": 2.0}, {"offset_target": 0.01}, {"reference": "external"}])
+def test_drawn_devices_add_up_to_the_device_list(options):
+    sa = MatchLineSA(**options)
+    for ring in (True, False):
+        drawn = devices_by_name(sa.place(ring=ring))
+        for t in sa.transistors():
+            units = [d for name, d in drawn.items() if name == t.name or name.startswith(t.name + "_") and "_D" not in name]
+            assert units, t.name
+            assert {(d[0], d[1], d[2], d[3], d[6]) for d in units} == {(t.model, t.drain, t.gate, t.source, t.l)}, t.name
+            assert sum(d[5] for d in units) == t.fingers, t.name
+            assert sum(d[4] for d in units) == pytest.approx(t.finger_w * t.fingers), t.name
+        # nothing else besides the dummies
+        names = {t.name for t in sa.transistors()}
+        extra = [name for name in drawn if name.split("_")[0] not in names or "_D" in name]
+        assert all("_D" in name for name in extra)
+        assert all(drawn[name][1] == drawn[name][2] == drawn[name][3] for name in extra)
 
 
 def test_input_pair_is_matched():
-    text = write_spice(MatchLineSA().place())
-    pair = text[text.index(".subckt mlsa_pair"):text.index(".ends mlsa_pair")]
-    line_side = [line.split()[5:] for line in pair.splitlines() if line.startswith("XA")]
-    reference_side = [line.split()[5:] for line in pair.splitlines() if line.startswith("XB")]
-    assert line_side == reference_side and len(line_side) == 2
+    placement = MatchLineSA(w_in=2.0).place(ring=False)
+    row = sorted((d for d in placement.devices if d.name.startswith(("MINA", "MINB"))), key=lambda d: d.origin[0])
+    names = [d.name.split("_")[0] + ("D" if "_D" in d.name else "") for d in row]
+    assert names == ["MINAD", "MINA", "MINB", "MINB", "MINA", "MINAD"]
+    assert len({d.origin[1] for d in row}) == 1
+    line = [d for d in row if d.name.startswith("MINA_") and "_D" not in d.name]
+    reference = [d for d in row if d.name.startswith("MINB_")]
+    assert [d.params for d in line] == [d.params for d in reference]
+    centre = lambda devices: sum(d.origin[0] for d in devices) / len(devices)
+    assert centre(line) == pytest.approx(centre(reference))
+
+
+def metal(placement, layer, net):
+    return sum((s.box[2] - s.box[0]) * (s.box[3] - s.box[1]) for s in placement.shapes if s.layer == layer and s.net == net)
+
+
+def test_row_form_sits_on_two_cell_rows():
+    from ebecell.tcam import TcamCell
+
+    cell = TcamCell().place()
+    for options in ({"w_in": 2.0}, {"offset_target": 0.01}, {}):
+        placement = MatchLineSA(reference="external", **options).place(ring=False)
+        x0, y0, x1, y1 = placement.boundary
+        assert (x0, y0, y1) == (0.0, 0.0, 2 * cell.boundary[3])
+        pins = {(p.name, p.layer): [] for p in placement.pins}
+        for p in placement.pins:
+            pins[(p.name, p.layer)].append(p.box)
+        ml = next(p.box for p in cell.pins if p.name == "ML")
+        assert [b[0] for b in pins[("ML", "Metal3")]] == [0.0] and pins[("ML", "Metal3")][0][1::2] == ml[1::2]
+        assert [b[2] for b in pins[("REF", "Metal3")]] == [x1] and pins[("REF", "Metal3")][0][1::2] == ml[1::2]
+        # the cell's rails meet rails or stubs of ours at both edges
+        for net in ("VSS", "VDD"):
+            for box in (p.box for p in cell.pins if p.name == net):
+                for edge in (0.0, x1):
+                    assert any(b[1] == box[1] and b[3] == box[3] and b[0] <= edge <= b[2] for b in pins[(net, "Metal1")]), (net, box, edge)
+        # the word's Metal4 lands on our Metal3 pins
+        for net in ("SE", "MATCH"):
+            (box,) = pins[(net, "Metal3")]
+            assert box[2] - box[0] >= 0.2 - 1e-9 and box[3] - box[1] >= 0.4 - 1e-9
+        assert not [s for s in placement.shapes if s.layer in ("Via3", "Metal4")]
+
+
+def test_inputs_carry_mirrored_wiring():
+    placement = MatchLineSA(w_in=2.0, reference="external").place(ring=False)
+    for layer in ("Metal2", "Metal3", "Via1", "Via2"):
+        line = metal(placement, layer, "ML") + sum(
+            (p.box[2] - p.box[0]) * (p.box[3] - p.box[1]) for p in placement.pins if p.name == "ML" and p.layer == layer)
+        reference = metal(placement, layer, "REF") + sum(
+            (p.box[2] - p.box[0]) * (p.box[3] - p.box[1]) for p in placement.pins if p.name == "REF" and p.layer == layer)
+        assert line == pytest.approx(reference), layer
+
+
+def test_ringed_form_encloses_each_kind():
+    from ebecell.prim import ring
+
+    placement = MatchLineSA().place()
+    actives = [s.box for s in placement.shapes if s.layer == "Activ"]
+    outer = ring.union(actives)
+    for device in placement.devices:
+        if device.model:
+            assert outer[0] < device.origin[0] < outer[2] and outer[1] < device.origin[1] < outer[3]
+    assert {p.name for p in placement.pins if p.layer == "Metal1"} == {"VDD", "VSS"}
+    assert not [d for d in MatchLineSA(reference="external").place(ring=False).devices if d.pcell in ("ptap1", "ntap1")
+                and d.nets.get("tie") == "VSS" and d.origin[1] not in (-0.15, 10.61)]
+
+
+def test_probed_nets_are_labelled():
+    for reference, expected in (("internal", {"OUTN", "OUTP", "QB", "REF"}), ("external", {"OUTN", "OUTP", "QB"})):
+        for ring in (True, False):
+            placement = MatchLineSA(reference=reference).place(ring=ring)
+            assert {label.text for label in placement.labels} == expected
+
+
+def test_ten_millivolt_build_is_longer_not_taller():
+    coarse = MatchLineSA(reference="external").place(ring=False)
+    fine = MatchLineSA(offset_target=0.01, reference="external").place(ring=False)
+    assert fine.boundary[3] == coarse.boundary[3]
+    assert fine.boundary[2] > coarse.boundary[2]
+
+
+def test_row_form_refuses_fingers_too_tall_for_two_rows():
+    with pytest.raises(ValueError, match="two rows"):
+        MatchLineSA(w_in=2.5).place(ring=False)
 
 
 # command

@@ -8,8 +8,6 @@ from dataclasses import dataclass
 from .. import fields, kit
 from ..draw import snap_up
 from ..placement import Placement
-from ..prim import DeviceArray, Pair
-from ..prim.compose import Part, compose
 from ..prim.ring import check_name
 from . import sizing
 
@@ -124,58 +122,8 @@ class MatchLineSA:
                       Transistor("MCREF", NMOS, max(sizing.FINGER_MIN, snap_up(cap_w / cap_nf)), cap_nf, CAP_L, "VSS", "REF", "VSS")]
         return found
 
-    def parts(self) -> list[Part]:
-        s = self.sizes
-        n = self.name
-        pair = Pair(dev=NMOS, w=s.pair_w, l=s.pair_l, nf=s.pair_nf, dummies=True, name=f"{n}_pair").place()
-        tail = DeviceArray(dev=NMOS, w=TAIL_W, l=LOGIC_L, nf=TAIL_NF, pattern="A", dummies=True,
-                           name=f"{n}_tail").place()
-        latch = DeviceArray(dev=NMOS, w=s.latch_w, l=s.latch_l, nf=s.latch_nf, pattern="ABBA", dummies=True,
-                            name=f"{n}_latchn").place()
-        cap_w = (self.c_ref + REF_TRIM) / CAP_PER_UM2 / CAP_L
-        cap_nf = max(1, math.ceil(cap_w / sizing.FINGER_MAX))
-        cap = DeviceArray(dev=NMOS, w=max(sizing.FINGER_MIN, snap_up(cap_w / cap_nf)), l=CAP_L, nf=cap_nf,
-                          pattern="A", name=f"{n}_cref").place()
-        latch_p = DeviceArray(dev=PMOS, w=s.latch_p_w, l=s.latch_p_l, nf=s.latch_p_nf, pattern="AB", dummies=True,
-                              name=f"{n}_latchp").place()
-        reset = DeviceArray(dev=PMOS, w=RESET_W, l=LOGIC_L, nf=1, pattern="ABCD", dummies=True,
-                            name=f"{n}_reset").place()
-        switch = DeviceArray(dev=PMOS, w=self.w_switch / 2, l=LOGIC_L, nf=2, pattern="A", dummies=True,
-                             name=f"{n}_switch").place()
-        buffer_n, buffer_p, latch_n, latch_p2 = (
-            DeviceArray(dev=dev, w=w, l=LOGIC_L, nf=1 if dev == NMOS else 2, pattern=pattern, dummies=True,
-                        name=f"{n}_{part}").place()
-            for w, dev, pattern, part in ((BUFFER_N_W, NMOS, "AB", "bufn"), (BUFFER_P_W, PMOS, "AB", "bufp"),
-                                          (HOLD_N_W, NMOS, "ABCDE", "holdn"), (HOLD_P_W, PMOS, "ABCDE", "holdp")))
+    def place(self, ring: bool = True) -> Placement:
+        """The block on two rows of the cell; ring=False gives the row form that the word abuts."""
+        from .mlsa_layout import placement
 
-        def devices(*triples, rail):
-            nets = {rail: rail}
-            for letter, (drain, gate, source) in zip("ABCDE", triples):
-                nets.update({f"D{letter}": drain, f"G{letter}": gate, f"S{letter}": source})
-            return nets
-
-        # One column, ordered so that REF, T and the X and OUT nodes stay short: the reference on the
-        # pair's one side, the latch on its other, then the buffers and the NOR latch that holds MATCH.
-        reference = [] if self.reference == "external" else [
-            Part("XSWITCH", switch, devices(("REF", "CH", "VREF"), rail="VDD")),
-            Part("XCREF", cap, devices(("VSS", "REF", "VSS"), rail="VSS"))]
-        return reference + [
-            Part("XPAIR", pair, {"DA": "X1", "GA": "ML", "DB": "X2", "GB": "REF", "S": "T", "VSS": "VSS"}),
-            Part("XTAIL", tail, devices(("T", "SE", "VSS"), rail="VSS")),
-            Part("XLATCHN", latch, devices(("OUTN", "OUTP", "X1"), ("OUTP", "OUTN", "X2"), rail="VSS")),
-            Part("XRESET", reset, devices(("OUTN", "SE", "VDD"), ("OUTP", "SE", "VDD"), ("X1", "SE", "VDD"),
-                                          ("X2", "SE", "VDD"), rail="VDD")),
-            Part("XLATCHP", latch_p, devices(("OUTN", "OUTP", "VDD"), ("OUTP", "OUTN", "VDD"), rail="VDD")),
-            Part("XBUFN", buffer_n, devices(("SN", "OUTN", "VSS"), ("SP", "OUTP", "VSS"), rail="VSS")),
-            Part("XBUFP", buffer_p, devices(("SN", "OUTN", "VDD"), ("SP", "OUTP", "VDD"), rail="VDD")),
-            Part("XHOLDN", latch_n, devices(("Q", "SP", "VSS"), ("Q", "QB", "VSS"), ("QB", "SN", "VSS"),
-                                            ("QB", "Q", "VSS"), ("MATCH", "QB", "VSS"), rail="VSS")),
-            Part("XHOLDP", latch_p2, devices(("NA", "SP", "VDD"), ("Q", "QB", "NA"), ("NB", "SN", "VDD"),
-                                             ("QB", "Q", "NB"), ("MATCH", "QB", "VDD"), rail="VDD")),
-        ]
-
-    def place(self, open_top: bool = False) -> Placement:
-        labels = ("OUTN", "OUTP", "QB") if self.reference == "external" else ("REF", "OUTN", "OUTP", "QB")
-        # picked up from above, the column is stacked the other way up, so that ML and REF stay short
-        parts = self.parts()[::-1] if open_top else self.parts()
-        return compose(self.name, self.ports, parts, comment=repr(self), labels=labels, open_top=open_top)
+        return placement(self, ring)

@@ -220,7 +220,7 @@ class TcamWord(WordBase):
         link = SegmentLink(**self.sizes())
         reference = ReferenceSegment(segment=self.segment, cell_w=self.ms_w, cell_l=self.l, precharge_w=link.precharge_w,
                                      reset_w=link.reset_w, name=f"{self.name}_ref").place()
-        amplifier = MatchLineSA(offset_target=self.offset_target, reference="external", name=f"{self.name}_sa").place(open_top=True)
+        amplifier = MatchLineSA(offset_target=self.offset_target, reference="external", name=f"{self.name}_sa").place(ring=False)
         return [("XREF", reference, {"REF": "REF", "CH": "CH", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}),
                 ("XSA", amplifier, {"ML": self.last, "REF": "REF", "SE": "SE", "MATCH": "MATCH", "VDD": "VDD", "VSS": "VSS"})]
 
