@@ -1,10 +1,4 @@
-"""Layout of the match-line sense amplifier on two rows of the ternary cell, in the row or in guard rings.
-
-Three lanes of upright kit devices run along the block: the input pair and tail at the bottom, the latch NMOS
-and the hold logic above them, and every PMOS in the upper row. Each matched group sits on the block's centre
-line with a dummy at both ends, so that ML, which enters at the left edge, and REF, which enters at the right,
-see mirror images of one another. Metal2 runs along the lanes over the devices and Metal3 joins the lanes.
-"""
+"""Layout of the match-line sense amplifier on two rows of the ternary cell, as a row block or in guard rings."""
 
 from __future__ import annotations
 
@@ -15,6 +9,7 @@ from ..kit import Rules as R
 from ..placement import Device, Label, Pin, Placement
 from ..prim import ring as rings
 from ..tcam.cell import TcamCell
+from ..tcam.link import SegmentLink
 from ..tcam.layout import STRIP, thick_oxide
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -56,7 +51,7 @@ PSD_X, PSD_Y = 0.18, 0.40
 PSD_TO_NTAP = 0.25
 SPINE_MARGIN = 0.50
 SPINE_STEP = 0.05
-# Metal4 heights at which the word lands its Via3 on our pins; CH keeps the link's own line
+# Metal4 heights at which the word lands its Via3 on our pins
 PIN_Y = {"SE": 3.05, "MATCH": 3.85, "VREF": 4.65}
 PIN_HALF = 0.20
 DIRECTION = {"ML": "INOUT", "REF": "INOUT", "VREF": "INPUT", "CH": "INPUT", "SE": "INPUT", "MATCH": "OUTPUT"}
@@ -150,6 +145,7 @@ class Segment:
     spots: list[Spot]
     xs: list[float]
     level: int | None = None
+    spines: list = field(default_factory=list)
 
     @property
     def gate_only(self):
@@ -252,7 +248,9 @@ class Layout:
         self.height = snap(2 * self.row)
         self.vdd = pins["VDD"][0]
         self.ml = pins["ML"][0]
-        self.ch = snap((2.25 + 2.45) / 2)
+        # CH crosses on the link's own Metal4 line
+        ch = next(pin.box for pin in SegmentLink().place().pins if pin.name == "CH")
+        self.ch = snap((ch[1] + ch[3]) / 2)
         wells = [shape.box for shape in cell.shapes if shape.layer == "NWell"]
         self.band = (min(box[1] for box in wells), max(box[3] for box in wells))
 
@@ -430,27 +428,46 @@ class Layout:
         y0, y1 = self.ml[1], self.ml[3]
         self.place.pins.append(Pin("ML", "Metal3", (left, y0, snap(router.x_ml + LINE), y1), "INOUT"))
         if self.internal:
-            self.add("Metal3", router.x_ref - LINE, y0, router.spines["REF"] + LINE, y1, "REF")
+            self.add("Metal3", router.x_ref - LINE, y0, router.spine_x("REF") + LINE, y1, "REF")
         else:
             self.place.pins.append(Pin("REF", "Metal3", (snap(router.x_ref - LINE), y0, right, y1), "INOUT"))
 
 
+# nets whose two sides must see the same neighbours: other spines keep two pitches from theirs
+CRITICAL = ("ML", "REF", "X1", "X2", "OUTN", "OUTP")
+# levels of the matched groups, each side's nets mirrored about the other's, static nets outermost
+FIXED = {("ML", "A"): 1, ("X1", "A"): 2, ("T", "A"): 3, ("X2", "A"): 4, ("REF", "A"): 5,
+         ("Q", "B"): 1, ("X1", "B"): 2, ("OUTN", "B"): 3, ("OUTP", "B"): 4, ("X2", "B"): 5, ("QB", "B"): 6, ("VSS", "B"): 7,
+         ("VDD", "P"): 1, ("OUTN", "P"): 2, ("OUTP", "P"): 3, ("QB", "P"): 4}
+STUB_TO = {"A": 5, "B": 4, "P": 3}
+BALANCED = {"A": [("X1", "X2"), ("ML", "REF")], "B": [("X1", "X2"), ("OUTN", "OUTP")], "P": [("OUTN", "OUTP")]}
+MIRRORED = (("X1", "X2"), ("OUTN", "OUTP"), ("SN", "SP"))
+
+
+@dataclass
+class Spine:
+    net: str
+    x: float
+    lanes: set
+    low: float
+    high: float
+
+
 class Router:
-    """Metal2 segments along the lanes, one level each, and a Metal3 spine for every net that leaves its lane."""
+    """Metal2 segments along the lanes, one level each, and Metal3 spines for the nets that leave their lane."""
 
     def __init__(self, layout: Layout):
         self.layout = layout
         self.lanes = layout.lanes
+        self.by_name = {lane.name: lane for lane in self.lanes}
         self.internal = layout.internal
         self.segments: list[Segment] = []
-        self.spines: dict[str, float] = {}
-        self.taken: list[tuple[float, float, float]] = []
+        self.spines: list[Spine] = []
         self.pins: dict[str, float] = {}
 
     def run(self):
         layout = self.layout
-        lane_a, lane_b, lane_p = self.lanes
-        by_name = {lane.name: lane for lane in self.lanes}
+        lane_a = self.lanes[0]
 
         spots: dict[tuple[str, str], list[Spot]] = {}
         for lane in self.lanes:
@@ -460,103 +477,114 @@ class Router:
                         spots.setdefault((net, lane.name), []).append(Spot(unit, unit.column(k), False))
                 if not unit.dummy:
                     spots.setdefault((unit.gate, lane.name), []).append(Spot(unit, unit.stub_x, True))
-
-        # levels of the matched groups, each side's nets mirrored about the other's
         core = {lane.name: [u for u in lane.units if u.name.startswith(("MINA", "MINB", "MLNA", "MLNB", "MLPA", "MLPB"))]
                 for lane in self.lanes}
-        for lane in self.lanes:
-            for unit in core[lane.name]:
-                unit.stub_to = 3
-        self.fixed = {("X1", "A"): 1, ("ML", "A"): 2, ("REF", "A"): 3, ("X2", "A"): 4, ("T", "A"): 5,
-                      ("X1", "B"): 1, ("OUTN", "B"): 2, ("OUTP", "B"): 3, ("X2", "B"): 4, ("VSS", "B"): 5,
-                      ("VDD", "P"): 1, ("OUTN", "P"): 2, ("OUTP", "P"): 3}
-        self.balanced = {"A": [("X1", "X2"), ("ML", "REF")], "B": [("X1", "X2"), ("OUTN", "OUTP")], "P": [("OUTN", "OUTP")]}
+        for name, units in core.items():
+            for unit in units:
+                unit.stub_to = STUB_TO[name]
+        pair = [u for u in core["A"] if not u.dummy]
 
         # the inputs' Metal3 risers in the gaps beside the pair's dummies
         self.x_ml = snap(core["A"][0].x0 - GAP / 2 - LINE)
         self.x_ref = snap(core["A"][-1].x1 + GAP / 2 + LINE)
-        for x in (self.x_ml, self.x_ref):
-            self.taken.append((x, 0.0, snap(lane_a.levels[3] + PAD_Y)))
+        for net, x in (("ML", self.x_ml), ("REF", self.x_ref)):
+            self.spines.append(Spine(net, x, set(), 0.0, snap(lane_a.levels[1] + PAD_Y)))
 
-        # nets that leave their lane or carry a pin get a spine
+        # lane A's VSS is its rail, and lane B's reaches it on the left tail's outer column; the tail's halves
+        # take SE each on a spine of its own, so that SE runs nowhere along the pair
+        tails = [u for u in lane_a.units if u.name.startswith("MTAIL")]
+        spots[("VSS", "A")] = [Spot(tails[0], tails[0].column(0), False)]
         self.pins = {"SE": PIN_Y["SE"], "MATCH": PIN_Y["MATCH"]}
         if self.internal:
             self.pins.update(CH=layout.ch, VREF=PIN_Y["VREF"])
-        lanes_of: dict[str, set[str]] = {}
-        for net, lane_name in spots:
-            lanes_of.setdefault(net, set()).add(lane_name)
-        lanes_of["VSS"] = {"A", "B"}
-        tail = lane_a.units[0]
-        spots[("VSS", "A")] = [Spot(tail, tail.column(0), False)]
-        wanted = [net for net, names in lanes_of.items() if len(names) > 1 or net in self.pins]
-        wanted = [net for net in wanted if net not in ("ML", "VDD")]
-        if "REF" in wanted and not self.internal:
-            wanted.remove("REF")
+        lanes_of: dict[str, set] = {}
+        for net, name in spots:
+            lanes_of.setdefault(net, set()).add(name)
+        wanted = sorted(net for net, names in lanes_of.items() if (len(names) > 1 or net in self.pins)
+                        and net not in ("ML", "REF", "VDD"))
+        groups: dict[tuple[str, str], list[list[Spot]]] = {key: [found] for key, found in spots.items()}
+        groups[("SE", "A")] = [[s for s in spots[("SE", "A")] if s.unit is tail] for tail in tails]
+        groups[("ML", "A")] = []
+        groups[("REF", "A")] = [[s for s in spots[("REF", "A")] if s.unit not in pair]]
+        if self.internal:
+            wanted.append("REF")
 
-        def centre(net):
-            if net == "REF":
-                return next(s.x for s in spots[("REF", "A")] if s.unit.name == "MCREF")
-            # the lane with the fewest levels decides, so that its segment stays short
-            names = sorted({name for n, name in spots if n == net}, key=lambda name: len(by_name[name].levels))
-            xs = [s.x for s in spots[(net, names[0])]]
-            return sum(xs) / len(xs)
+        def centre(net, found=None):
+            if found is None:
+                names = sorted(lanes_of[net], key=lambda name: len(self.by_name[name].levels))
+                found = spots[(net, names[0])]
+            return sum(s.x for s in found) / len(found)
 
-        self.spine(("VSS",), [tail.column(0)], lanes_of)
-        for a, b in (("X1", "X2"), ("OUTN", "OUTP"), ("SN", "SP")):
+        self.place_spines(["VSS"], [tails[0].column(0)], lanes_of)
+        for a, b in MIRRORED:
             if a in wanted and b in wanted:
                 offset = (centre(b) - centre(a)) / 2
-                self.spine((a, b), [snap(layout.xc - offset), snap(layout.xc + offset)], lanes_of)
-        for net in sorted(wanted):
-            if net not in self.spines:
-                self.spine((net,), [centre(net)], lanes_of)
+                self.place_spines([a, b], [snap(layout.xc - offset), snap(layout.xc + offset)], lanes_of)
+        for found in groups[("SE", "A")]:
+            self.place_spines(["SE"], [centre("SE", found)], lanes_of)
+        # CH runs on the far side of VREF from REF, which it would kick on every edge
+        order = ["REF", "VREF", "CH"] if self.internal else []
+        for net in order + [net for net in wanted if net not in order]:
+            if not any(spine.net == net and spine.lanes for spine in self.spines):
+                ahead = [spine.x for spine in self.spines if spine.net in order]
+                preferred = max(ahead) + PITCH if net in order and ahead else centre(net)
+                self.place_spines([net], [preferred], lanes_of)
 
-        # one segment a net and lane; the pair's own nets run over the whole pair between the risers
-        pair = [s.unit for s in spots.get(("ML", "A"), [])] + [s.unit for s in spots.get(("REF", "A"), []) if s.unit.name.startswith("MINB")]
-        for (net, lane_name), found in spots.items():
-            lane = by_name[lane_name]
-            if net == "REF" and lane_name == "A" and self.internal:
-                rest = [s for s in found if s.unit not in pair]
-                found = [s for s in found if s.unit in pair]
-                self.segments.append(Segment(net, lane, rest, [s.x for s in rest] + [self.spines["REF"]]))
-            xs = [s.x for s in found]
-            if net in ("ML", "REF") and lane_name == "A":
-                xs += [self.x_ml, self.x_ref]
-            elif net in self.spines:
-                xs.append(self.spines[net])
-            if net == "VDD":
-                xs += list(layout.vdd_reach)
-            self.segments.append(Segment(net, lane, found, xs))
-        for lane_name, pairs in self.balanced.items():
+        # segments, one a group of spots in a lane, each reaching the spines of its net that pass it
+        for (net, name), found_groups in groups.items():
+            lane = self.by_name[name]
+            for found in found_groups:
+                if not found:
+                    continue
+                mine = [spine for spine in self.spines if spine.net == net and name in spine.lanes]
+                if net == "SE" and name == "A":
+                    mine = [min(mine, key=lambda spine: abs(spine.x - centre(net, found)))]
+                xs = [s.x for s in found] + [spine.x for spine in mine]
+                if net == "VDD":
+                    xs += list(layout.vdd_reach)
+                segment = Segment(net, lane, found, xs)
+                segment.spines = mine
+                self.segments.append(segment)
+        for net in ("ML", "REF"):
+            found = [s for s in spots[(net, "A")] if s.unit in pair]
+            segment = Segment(net, lane_a, found, [s.x for s in found] + [self.x_ml, self.x_ref])
+            segment.spines = []
+            segment.level = FIXED[(net, "A")]
+            self.segments.append(segment)
+        for name, pairs in BALANCED.items():
             for a, b in pairs:
-                both = [s for s in self.segments if s.lane.name == lane_name and s.net in (a, b) and s.spots and
-                        not (self.internal and s.net == "REF" and not s.spots[0].unit.name.startswith("MIN"))]
+                both = [s for s in self.segments if s.lane.name == name and s.net in (a, b) and
+                        (s.net, name) in FIXED and not (s.net == "REF" and s.spines)]
                 if len(both) == 2:
-                    xs = [min(x for s in both for x in s.xs), max(x for s in both for x in s.xs)]
+                    ends = [min(x for s in both for x in s.xs), max(x for s in both for x in s.xs)]
                     for s in both:
-                        s.xs += xs
+                        s.xs += ends
         self.assign()
 
-    def spine(self, nets, preferred, lanes_of):
-        """Spines for nets at the nearest free places to the preferred ones, mirrored nets moved together."""
+    def place_spines(self, nets, preferred, lanes_of):
+        """Spines at the nearest free places to the preferred ones; a mirrored pair moves apart together."""
         layout = self.layout
         lo, hi = EDGE + SPINE_MARGIN, layout.width - EDGE - SPINE_MARGIN
-        reach = [self.reach(lanes_of[net], net) for net in nets]
+        reach = [self.reach(lanes_of[net] | ({"A"} if net == "REF" else set()), net) for net in nets]
         for step in range(4000):
             for sign in (1, -1):
                 if len(nets) > 1:
                     xs = [snap(preferred[0] - sign * step * SPINE_STEP), snap(preferred[1] + sign * step * SPINE_STEP)]
                 else:
                     xs = [snap(preferred[0] + sign * step * SPINE_STEP)]
-                if all(lo <= x <= hi and self.free(x, *extent) for x, extent in zip(xs, reach)) and \
+                if all(lo <= x <= hi and self.free(net, x, *extent) for net, x, extent in zip(nets, xs, reach)) and \
                         (len(xs) < 2 or xs[1] - xs[0] >= PITCH):
                     for net, x, extent in zip(nets, xs, reach):
-                        self.spines[net] = x
-                        self.taken.append((x, *extent))
+                        self.spines.append(Spine(net, x, set(lanes_of[net]), *extent))
                     return
         raise ValueError(f"{layout.sa.name}: no room for a Metal3 line of {', '.join(nets)}")
 
-    def free(self, x, low, high):
-        return all(abs(x - tx) >= PITCH or high + R.mn_space <= ty0 or ty1 + R.mn_space <= low for tx, ty0, ty1 in self.taken)
+    def free(self, net, x, low, high):
+        for spine in self.spines:
+            apart_x = PITCH if (net in CRITICAL) == (spine.net in CRITICAL) else 2 * PITCH
+            if abs(x - spine.x) < apart_x and high + R.mn_space > spine.low and spine.high + R.mn_space > low:
+                return False
+        return True
 
     def reach(self, lane_names, net):
         ys = []
@@ -574,9 +602,8 @@ class Router:
         for lane in self.lanes:
             mine = [s for s in self.segments if s.lane is lane]
             for s in mine:
-                s.level = self.fixed.get((s.net, lane.name)) if s.spots and not (s.gate_only and s.net == "REF") else None
-                if s.net == "REF" and lane.name == "A" and s.spots and s.spots[0].unit.name.startswith("MIN"):
-                    s.level = self.fixed[("REF", "A")]
+                if s.level is None and not (s.net == "REF" and s.spines):
+                    s.level = FIXED.get((s.net, lane.name))
             placed = [s for s in mine if s.level is not None]
             for s in sorted((s for s in mine if s.level is None), key=lambda s: -(max(s.xs) - min(s.xs))):
                 choices = ([0] if s.gate_only else []) + list(range(1, len(lane.levels)))
@@ -600,25 +627,29 @@ class Router:
             layout.add("Metal2", x0, s.y - LINE, x1, s.y + LINE, s.net)
             for spot in s.spots:
                 self.land(spot, s)
-            if s.net in self.spines and not (s.net == "REF" and s.level == self.fixed[("REF", "A")] and s.lane is lane_a):
-                layout.via(2, self.spines[s.net], s.y, s.net)
+            for spine in s.spines:
+                layout.via(2, spine.x, s.y, s.net)
 
         # spines, with pins where the word's Metal4 lands
-        for net, x in self.spines.items():
-            ys = [s.y for s in self.segments if s.net == net and not (net == "REF" and s.level == self.fixed[("REF", "A")] and s.lane is lane_a)]
-            if net in self.pins:
-                ys += [self.pins[net] - PIN_HALF + PAD_Y, self.pins[net] + PIN_HALF - PAD_Y]
+        for spine in self.spines:
+            if not spine.lanes:
+                continue
+            ys = [s.y for s in self.segments if spine in s.spines]
+            pin = self.pins.get(spine.net) if spine.x == self.spine_x(spine.net) else None
+            if pin is not None:
+                ys += [pin - PIN_HALF + PAD_Y, pin + PIN_HALF - PAD_Y]
             low, high = snap(min(ys) - PAD_Y), snap(max(ys) + PAD_Y)
-            if net == "REF":
+            if spine.net == "REF":
                 low = layout.ml[1]
-            layout.add("Metal3", x - LINE, low, x + LINE, high, net)
-            if net in self.pins:
-                y = self.pins[net]
-                layout.place.pins.append(Pin(net, "Metal3", (snap(x - LINE), snap(y - PIN_HALF), snap(x + LINE), snap(y + PIN_HALF)),
-                                             DIRECTION[net]))
+            if high - low < LINE_MIN:
+                high = snap(low + LINE_MIN)
+            layout.add("Metal3", spine.x - LINE, low, spine.x + LINE, high, spine.net)
+            if pin is not None:
+                layout.place.pins.append(Pin(spine.net, "Metal3", (snap(spine.x - LINE), snap(pin - PIN_HALF),
+                                                                   snap(spine.x + LINE), snap(pin + PIN_HALF)), DIRECTION[spine.net]))
 
-        # the inputs' risers, both as tall as the upper of the two lines
-        ga, gb = lane_a.levels[self.fixed[("ML", "A")]], lane_a.levels[self.fixed[("REF", "A")]]
+        # the inputs' risers, both as tall as the upper of their two lines
+        ga, gb = lane_a.levels[FIXED[("ML", "A")]], lane_a.levels[FIXED[("REF", "A")]]
         for net, x, y in (("ML", self.x_ml, ga), ("REF", self.x_ref, gb)):
             layout.add("Metal3", x - LINE, layout.ml[1], x + LINE, max(ga, gb) + PAD_Y, net)
             layout.via(2, x, y, net)
@@ -626,8 +657,11 @@ class Router:
         # probe labels on the inner nets
         labels = ["OUTN", "OUTP", "QB"] + (["REF"] if self.internal else [])
         for text in labels:
-            s = next(s for s in self.segments if s.net == text and s.spots and s.lane.name in ("B", "A"))
+            s = next(s for s in self.segments if s.net == text and (s.net, s.lane.name) in FIXED)
             layout.place.labels.append(Label(text, "Metal2", (snap(sum(s.extent()) / 2), s.y)))
+
+    def spine_x(self, net):
+        return next(spine.x for spine in self.spines if spine.net == net and spine.lanes)
 
     def land(self, spot: Spot, s: Segment):
         """A Via1 from a column or a gate onto the segment's level."""
