@@ -7,16 +7,16 @@ two inputs see the same capacitance when SE fires. VREF is made once for the mac
 divider, one step of VDD/33 below VDD, and it is switched off by EN.
 
 ```sh
-ebecell mlsa -o build/mlsa                                   # sized for 20 mV at 3 sigma
+ebecell mlsa --w-in 2u -o build/mlsa                         # 2 um input fingers, 20 mV at 3 sigma
 ebecell mlsa --offset-target 10m --name mlsa_10m -o build/mlsa_10m
 ebecell vref -o build/vref
 ```
 
 ```python
 from ebecell import MatchLineSA, write_views
-sa = MatchLineSA(offset_target="20m")
+sa = MatchLineSA(offset_target="20m", w_in=2.0)
 print(sa.report())
-write_views(sa.place(), "build/mlsa")
+write_views(sa.place(), "build/mlsa")                 # ringed; place(ring=False) is the row form
 ```
 
 ## Ports
@@ -50,8 +50,8 @@ and writes nothing.
 
 ## Circuit
 
-The comparator is a StrongARM latch. The input pair (ML on XPAIR's A side, REF on its B side) is a
-common-centroid Pair with dummies, and its common source is pulled down by a tail on SE. While SE is
+The comparator is a StrongARM latch. The input pair (MINA on ML, MINB on REF) is interdigitated
+with dummies, and its common source is pulled down by a tail on SE. While SE is
 low, four PMOS hold both outputs and both drains of the pair at VDD. On the SE edge the side with
 the higher input pulls its output down first, and the cross-coupled NMOS and PMOS latch the
 difference to full swing. OUTN falls on a match. Each output drives one inverter, and a NOR latch
@@ -60,21 +60,99 @@ inverters keep the NOR latch's load off the comparator outputs. Without them, th
 state loaded one output more than the other and gave a systematic offset of tens of mV towards the
 previous answer.
 
-REF's capacitor is an NMOS gate (gate on REF, source, drain and bulk on VSS) of c_ref less 0.7 fF,
-at 4.74 fF a um2 (18.96 fF for 4 um2 at 3.2 V and tt, from a scratch AC run). The 0.7 fF balances
-the wiring of the two inputs in the extracted default build, so that the offset bench reads 0.4 mV
-at tt. The trim matters because the input pair draws far more charge from the floating inputs at
-SE than the review assumed (see Kickback below), and it has to be set again when the floorplan
-changes.
-
-Every transistor group is a DeviceArray or Pair of the primitives, each in its own guard ring,
-stacked in one column and joined by vertical Metal3 lines over the parts (src/ebecell/prim/compose.py).
-The guard-ring rule finds every gate enclosed.
+REF's capacitor is an NMOS gate (gate on REF, source, drain and bulk on VSS) of c_ref less REF_TRIM,
+at 4.74 fF a um2 (18.96 fF for 4 um2 at 3.2 V and tt, from a scratch AC run). The trim balances the
+wiring of the two inputs in the extracted stand-alone build, which gives REF a longer route than ML
+(out to MCREF and MSW at the block's right end). It is now -4.75 fF and was set from the mean of the offset
+bench at tt (see Layout below). The trim matters because the input pair draws far more charge from the
+floating inputs at SE than the review assumed (see Kickback below), and it has to be set again when the
+floorplan changes.
 
 The VREF generator is 33 equal rppd units in one row, one unit from the top node to VREF and 32 to
 VSS, so the step is VDD/33 whatever the sheet resistance and temperature do. An 80 um PMOS from VDD
 to the top node, gated by ENB, switches the divider. It adds 0.4 to 0.9% to the step. An NMOS pulls
 VREF to VSS while EN is low, and 8 pF of NMOS gate decouples VREF.
+
+## Layout
+
+The block is drawn on two rows of the ternary cell, 10.76 um tall with its rails, so that it can sit at
+the end of a word's row. Its lower row shares y 0 to 5.38 um with the word, and the upper row lies above
+it. The devices are upright kit PCells in three lanes:
+
+| Lane | Devices | Gate contacts |
+|---|---|---|
+| A, on the lower VSS rail | MTAIL in two halves, the input pair MINA and MINB, MCREF (internal reference only) | above the fingers |
+| B | the latch NMOS MLNA and MLNB, the inverters' NMOS, the NOR latch's NMOS and MON | above the fingers |
+| P, the upper row | the latch PMOS, the four reset PMOS, the inverters' and NOR latch's PMOS, MOP, MSW (internal only) | below the fingers |
+
+Each matched group (pair, latch NMOS, latch PMOS) is interdigitated ABBA with a dummy finger at each end,
+and all three are centred on one vertical line, with the other devices to either side. The pair and the
+latch NMOS use units of two fingers with the source on both ends, the latch PMOS units of one finger.
+The tail is split into two halves, one either side of the pair, so that T is fed from both ends. The
+devices come from `MatchLineSA.transistors()`, so the drawing follows whatever sizes the offset sizing
+picks. The 10 mV build draws a pair of 8 fingers at 3.15 um a device and gets longer, not taller.
+
+Metal2 runs along each lane over the devices, on levels 0.41 um apart, and Metal3 crosses between the
+lanes. Metal4 and above are left to the word. The matched nets have fixed levels, each side mirrored
+about the other, with static nets outermost:
+
+| Lane | Levels from the gate contacts outwards |
+|---|---|
+| A | ML, X1, T, X2, REF |
+| B | Q, X1, OUTN, OUTP, X2, QB, VSS |
+| P | VDD, OUTN, OUTP, QB |
+
+Both sides' Metal2 lines have the same length, and the gate stubs of both sides run to the same
+depth. The Metal3 lines of X1 and X2, OUTN and OUTP, and SN and SP are placed as mirror pairs, and no
+other Metal3 line comes within two pitches of a matched net's line. SE reaches each tail half on a
+Metal3 line of its own, so that nothing that switches runs along the pair. This matters more than it
+looks. In a first version SE ran on Metal2 along the pair next to X1, and the 4 fF that this put on
+X1 alone gave the comparator an offset of more than 100 mV (the offset bench saturated at its 100 mV
+search range in all 40 samples).
+
+ML enters at the left edge and REF at the right edge, both on Metal3 at the cell's ML track, and
+each climbs a Metal3 riser in the gap beside the pair's end dummy. In the row form the two routes are
+mirror images, and tests/test_mlsa.py checks that their Metal2, Metal3 and via areas agree. In the
+stand-alone cell REF also runs on to MCREF and MSW at the right end, which REF_TRIM balances.
+
+### Row form
+
+The word places `MatchLineSA(reference="external").place(ring=False)`. Its cell on the left abuts our
+left edge, and the mirrored cell of the reference segment abuts our right edge, so both neighbours
+show us their right edge. Within 1.1 um of each edge there are only the rail stubs, a Metal2 riser
+for VSS (0.25 um in) and one for VDD (0.75 um in), and in the upper row a well tap in a stub of that
+row's NWell band. The tap sits 1.23 um in, so that its nBuLay keeps 1.5 um (NBL.b) from the tap of a
+cell that abuts the upper row. Our own Metal3 keeps more than 0.21 um from both edges, apart from ML
+and REF. There is no guard ring, and the tap strips on both long edges tie the NMOS.
+
+| Pin | Layer | Where (um) |
+|---|---|---|
+| ML | Metal3 | y 0.20 to 0.40, from the left edge to the ML riser |
+| REF | Metal3 | y 0.20 to 0.40, from the REF riser to the right edge |
+| SE | Metal3 | 0.20 wide, y 2.85 to 3.25 |
+| MATCH | Metal3 | 0.20 wide, y 3.65 to 4.05 |
+| VSS | Metal1 | rails at y -0.16 to 0.16 and 10.60 to 10.92 across the block, stubs at y 5.22 to 5.54 at both edges |
+| VDD | Metal1 | stubs at y 2.60 to 2.78 and 7.98 to 8.16 at both edges |
+
+The word lands a Via3 from its SE and MATCH lines on Metal4 at y 3.05 and 3.85. Its CH line (Metal4,
+y 2.25 to 2.45) and VREF line only pass over the block. In the internal form CH and VREF have pins of
+the same size at y 2.35 and 4.65. For `w_in=2.0` the block is 36.77 by 10.76 um, ML runs to x 8.105,
+REF starts at x 28.665, SE sits at x 6.505 to 6.705 and MATCH at x 5.68 to 5.88. We checked both
+abutments with a scratch row of a cell, the block and a cell mirrored in x (build/scratch, not
+committed), once alone and once with a second row mirrored in y above it. The kit's DRC deck, run by
+`signoff run build/scratch/abut.toml --only drc`, finds nothing in either.
+
+### Stand-alone form
+
+`ebecell mlsa` writes the same lanes inside guard rings. A ptap ring encloses lanes A and B, with its
+lower side where the row's VSS rail runs, and an ntap ring encloses lane P. The PMOS lane moves up by
+the two rings and the well spacing between them, and only Metal2 and Metal3 cross from one ring to the
+other. VSS is pinned on the ptap ring's lower side and VDD on the ntap ring's upper side.
+
+| Build | Row form (w x h) | Stand-alone (w x h) |
+|---|---|---|
+| mlsa (`--w-in 2u`) | 36.77 x 10.76 um | 33.97 x 13.72 um (466 um2) |
+| mlsa_10m | 74.97 x 10.76 um | 77.70 x 13.37 um (1039 um2) |
 
 ## Sizing for the offset target
 
