@@ -21,7 +21,7 @@ CAP_L = 2.0
 # The capacitor differs from c_ref by this much so that the two inputs of the extracted default build
 # balance at tt (the offset bench then reads 0.4 mV). The trim follows the wiring, so it is set again
 # whenever the floorplan changes.
-REF_TRIM = -4.75
+REF_TRIM = -4.0
 LOGIC_L = 0.45
 # tail, reset, output inverters and hold latch, sized for speed by schematic runs of mlsa_decision
 TAIL_W = 2.0

@@ -63,8 +63,8 @@ previous answer.
 REF's capacitor is an NMOS gate (gate on REF, source, drain and bulk on VSS) of c_ref less REF_TRIM,
 at 4.74 fF a um2 (18.96 fF for 4 um2 at 3.2 V and tt, from a scratch AC run). The trim balances the
 wiring of the two inputs in the extracted stand-alone build, which gives REF a longer route than ML
-(out to MCREF and MSW at the block's right end). It is now -4.75 fF and was set from the mean of the offset
-bench at tt (see Layout below). The trim matters because the input pair draws far more charge from the
+(out to MCREF and MSW at the block's right end). It is now -4.0 fF (see Measured figures for how it
+was chosen). The trim matters because the input pair draws far more charge from the
 floating inputs at SE than the review assumed (see Kickback below), and it has to be set again when the
 floorplan changes.
 
@@ -200,21 +200,24 @@ of 40.2 um2 a device, four times the area, for a predicted 2.86 mV.
 
 ## Measured figures
 
-From `signoff run signoff/mlsa.toml` on the extracted cells, run on this machine before the landing of
-the sense amplifier. The limits are our own and are stated in each row's about.
+The comparator's rows come from the extracted stand-alone `mlsa` (`--w-in 2u`, REF_TRIM = -4.0 fF),
+run on this machine with `signoff sim signoff/mlsa.toml mlsa_decision --samples 0 -j 2` and
+`signoff sim signoff/mlsa.toml mlsa_offset --samples 40 -j 2`. mlsa_decision_mismatch was not run on
+this build. The VREF generator's rows are from `signoff run signoff/mlsa.toml` before the comparator
+was redrawn. The limits are our own and are stated in each row's about; the prediction row's range
+is the one for the 2 um build, whose sizing predicts 5.86 mV.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| mlsa_offset, mean and 3 sigma over 40 samples | within 20 mV | -15.6 to +16.9 mV | | |
-| mlsa_offset_prediction, sigma over 40 samples | 4.79 to 7.19 mV (the sizing's 5.99 within 20%) | 5.41 mV | | |
+| mlsa_offset, mean and 3 sigma over 40 samples | within 20 mV | -12.2 to +45.4 mV (mean +16.6) | | |
+| mlsa_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 9.61 mV | | |
 | mlsa_decision, wrong answers | 0 | 0 | 0 | 0 |
-| mlsa_decision_mismatch, wrong answers in 40 samples | 0 | 0 | | |
-| mlsa_resolve, SE to MATCH | at most 0.8 ns | 1.51 ns | 2.47 ns | 1.00 ns |
-| match margin before SE (printed) | | 122 mV | 111 mV | 134 mV |
-| mismatch margin before SE (printed) | | 70 mV | 64 mV | 75 mV |
-| line excursion at SE (printed) | | -632 mV | -454 mV | -808 mV |
-| REF excursion at SE (printed) | | -555 mV | -396 mV | -716 mV |
-| REF below VREF at the end of a search (printed) | | 156 mV | 306 mV | 67 mV |
+| mlsa_resolve, SE to MATCH | at most 0.8 ns | 0.516 ns | 0.848 ns | 0.346 ns |
+| match margin before SE (printed) | | 108 mV | 98 mV | 119 mV |
+| mismatch margin before SE (printed) | | 84 mV | 77 mV | 90 mV |
+| line excursion at SE (printed) | | -1385 mV | -1076 mV | -1664 mV |
+| REF excursion at SE (printed) | | -1366 mV | -1042 mV | -1671 mV |
+| REF below VREF at the end of a search (printed) | | 458 mV | 709 mV | 217 mV |
 | vref_level, step below VDD | 88 to 113 mV | 100.5 mV | 90.8 mV | 110.4 mV |
 | vref_level_mismatch, mean and 3 sigma over 40 samples | 97 to 104 mV | 98.8 to 102.3 mV | | |
 | vref_ratio, step against VDD/33 | -1 to 1.5% | 0.55% | 0.89% | 0.36% |
@@ -224,14 +227,31 @@ the sense amplifier. The limits are our own and are stated in each row's about.
 | vref_standby, EN low | at most 20 nA | 0.012 nA | 1.86 nA | 0.046 nA |
 | vref_droop, 60 searches of 2 fC a word (stretch) | 20 mV | 49.2 mV | 48.5 mV | 50.8 mV |
 
-mlsa_resolve is missed and stands in signoff/pending. In a scratch run of the decision bench on a build
-one trim step earlier, the comparator took 0.88 ns at tt and 1.52 ns at ss_hot to pull OUTN through
-half the supply, and the inverter, NOR latch and MATCH driver took the rest. The input pair sized for 20 mV has about 47 fF of gate a side, the tail pulls its
-common source down by about 2 V, and the stacked primitives add about 40 fF of wiring to each output
-of the latch. On an earlier build the schematic alone resolved 2.4 times as fast as the extracted cell (0.76 ns
-against 1.86 ns at tt).
+mlsa_resolve is missed at ss_hot only and stands in signoff/pending. The column form took 1.51 ns at
+tt and 2.47 ns at ss_hot, with about 40 fF of wiring on each output of the latch. The row form leaves
+OUTN and OUTP about 24 fF in all (9.9 fF of it between the two), and the comparator now resolves in a
+third of the time.
 
-The 40-sample offset sigma (5.41 mV) is 10% below the sizing's prediction (5.99 mV). The sensitivities
+We set REF_TRIM from the offset mean at tt. Three values were run, each with 40 samples at tt:
+
+| REF_TRIM | Offset mean | Sigma | mlsa_decision |
+|---|---|---|---|
+| -4.0 fF | +16.6 mV | 9.61 mV | right at every corner |
+| -4.75 fF | -0.04 mV | 9.50 mV | one wrong answer at ff_cold |
+| -5.6 fF | -18.7 mV | 8.13 mV | not run |
+
+A trim of -4.75 fF centres the offset at tt, but the two kicks then differ by 31 mV at ff_cold
+and the decision bench reads one answer wrong there. We keep -4.0 fF, which decides right at every
+corner, and take the 16.6 mV of systematic offset at tt as a known miss of mlsa_offset. In the word
+REF is driven from the reference segment, so this trim does not apply there.
+
+The 40-sample sigma of the 2 um build (9.5 to 9.6 mV) is 64% above the sizing's prediction (5.86 mV),
+so mlsa_offset_prediction and mlsa_offset both miss. The sensitivities below were measured on the
+column form, whose outputs carried about 40 fF more wiring, and they have not been measured again on
+the row form. That is the next step before the sizing is trusted for this layout.
+
+On the column form the 40-sample offset sigma of the default build (5.41 mV) was 10% below the sizing's
+prediction (5.99 mV). The sensitivities
 were measured on the extracted default build by benches/mlsa_sensitivity.sp, run with
 `signoff sim signoff/mlsa.toml mlsa_sensitivity` after `python3 benches/sensitivity_deck.py`. A second
 run of that deck on a build with slightly different wiring (the one before the last trim of REF's
@@ -239,8 +259,8 @@ capacitor) gave the NMOS figures within 4% and the latch PMOS ones up to 12% low
 constants of the first run, because new constants change the sizes, and the sizes change the figures
 again.
 
-The areas are 2346 um2 for mlsa, 6746 um2 for mlsa_10m and 4875 um2 for the VREF generator
-(signoff's drawn boxes). The static current of the generator is 1.0 to 1.3 fJ a bit of tcam16x16 for
+The areas are 466 um2 for mlsa, 1039 um2 for mlsa_10m and 4875 um2 for the VREF generator
+(signoff's drawn boxes, `signoff run signoff/mlsa.toml --only drc,lvs,lef`). The static current of the generator is 1.0 to 1.3 fJ a bit of tcam16x16 for
 an 8 ns search, under a tenth of the sense share of the energy budget.
 
 ## Kickback
