@@ -273,6 +273,11 @@ class Layout:
             lane.units = left + core + right
             for unit in lane.units:
                 unit.lane = lane
+        if not self.ring:
+            top = snap(lane_p.edge + widest[2] + R.nwell_over_pactiv + R.nwell_to_ptap + STRIP)
+            if top > self.height + 1e-6:
+                raise ValueError(f"{self.sa.name}: the devices need {top:g} um, more than the two rows' {self.height:g} um; "
+                                 f"the row form takes fingers of at most 2 um")
         lane_a.levels = levels(lane_a, snap(R.m1_width + R.m1_space))
         lane_b.levels = levels(lane_b, snap(lane_a.gate_y + PAD_X + R.m1_space))
         lane_p.levels = levels(lane_p, snap(self.height - R.m1_width - R.m1_space), LEVELS_P)
@@ -345,10 +350,6 @@ class Layout:
     def finish_row(self):
         width, height = self.width, self.height
         lane_p = self.lanes[2]
-        top = snap(max(u.y1 for u in lane_p.units) + R.nwell_over_pactiv + R.nwell_to_ptap + STRIP)
-        if top > height + 1e-6:
-            raise ValueError(f"{self.sa.name}: the devices need {top:g} um, more than the two rows' {height:g} um; "
-                             f"the row form takes fingers of at most 2 um")
 
         # tap strips and rails at the bottom and top edges, as in the cell
         strip = snap(width - R.activ_space)
