@@ -23,8 +23,8 @@ def cell_job(placement: Placement) -> dict:
         "shapes": [asdict(shape) for shape in placement.shapes],
         "pins": [asdict(pin) for pin in placement.pins],
         "labels": [asdict(label) for label in placement.labels],
-        "instances": [{"name": instance.name, "cell": instance.placement.name, "origin": instance.origin}
-                      for instance in placement.instances],
+        "instances": [{"name": instance.name, "cell": instance.placement.name, "origin": instance.origin,
+                       "orientation": instance.orientation} for instance in placement.instances],
         "boundary": placement.boundary,
         "thick_oxide": placement.thick_oxide,
     }

@@ -93,14 +93,18 @@ def metal(placement: Placement, dx: float = 0.0, dy: float = 0.0):
             x0, y0, x1, y1 = shape.box
             yield shape.layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
     for instance in placement.instances:
-        child, (x, y) = instance.placement, instance.origin
+        child = instance.placement
+
+        def placed(box):
+            x0, y0, x1, y1 = instance.box(box)
+            return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
         if child.devices:
-            x0, y0, x1, y1 = child.boundary
-            yield "Metal1", (x0 + x + dx, y0 + y + dy, x1 + x + dx, y1 + y + dy)
+            yield "Metal1", placed(child.boundary)
         for pin in child.pins:
-            x0, y0, x1, y1 = pin.box
-            yield pin.layer, (x0 + x + dx, y0 + y + dy, x1 + x + dx, y1 + y + dy)
-        yield from metal(child, x + dx, y + dy)
+            yield pin.layer, placed(pin.box)
+        for layer, box in metal(child):
+            yield layer, placed(box)
 
 
 def inside(box, outer) -> bool:

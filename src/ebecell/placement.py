@@ -69,17 +69,32 @@ class Label:
 
 @dataclass(frozen=True)
 class Instance:
-    """A placement of our own placed inside another, unrotated, with the net on each of its ports."""
+    """A placement of our own placed inside another, unrotated or mirrored about the y axis (M90),
+    with the net on each of its ports."""
 
     name: str
     placement: "Placement"
     origin: tuple[float, float]
     nets: dict[str, str]
+    orientation: str = "R0"
 
     def __post_init__(self):
         if set(self.nets) != set(self.placement.ports):
             raise ValueError(f"instance {self.name}: nets given for {sorted(self.nets)}, "
                              f"ports are {sorted(self.placement.ports)}")
+        if self.orientation not in ("R0", "M90"):
+            raise ValueError(f"instance {self.name}: orientation {self.orientation} is neither R0 nor M90")
+
+    def box(self, box) -> Box:
+        """A box of the placed cell in the coordinates of the cell it is placed in."""
+        x, y = self.origin
+        if self.orientation == "M90":
+            return (round(x - box[2], 4), round(y + box[1], 4), round(x - box[0], 4), round(y + box[3], 4))
+        return (round(x + box[0], 4), round(y + box[1], 4), round(x + box[2], 4), round(y + box[3], 4))
+
+    @property
+    def bounds(self) -> Box:
+        return self.box(self.placement.boundary)
 
 
 @dataclass

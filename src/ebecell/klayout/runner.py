@@ -27,7 +27,8 @@ def draw(layout, layers, cells, spec):
     for instance in spec["instances"]:
         if instance["cell"] not in cells:
             fail(f"{spec['name']} places {instance['cell']}, which was not drawn before it")
-        cell.insert(pya.DCellInstArray(cells[instance["cell"]].cell_index(), pya.DTrans(pya.DVector(*instance["origin"]))))
+        trans = pya.DTrans(getattr(pya.DTrans, instance["orientation"]), pya.DVector(*instance["origin"]))
+        cell.insert(pya.DCellInstArray(cells[instance["cell"]].cell_index(), trans))
 
     # own shapes, pins and labels
     for shape in spec["shapes"]:

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..draw import HALF_VIA, snap, snap_up
 from ..kit import Rules as R
@@ -177,6 +177,5 @@ def shifted(block: Placement, dx: float, dy: float) -> Placement:
     from .ring import moved
 
     placed = moved(block, dx, dy)
-    placed.instances = [Instance(i.name, i.placement, (snap(i.origin[0] + dx), snap(i.origin[1] + dy)), i.nets)
-                        for i in block.instances]
+    placed.instances = [replace(i, origin=(snap(i.origin[0] + dx), snap(i.origin[1] + dy))) for i in block.instances]
     return placed

@@ -30,9 +30,15 @@ class SegmentLink(CellSizes):
     The segment on its left (MLP) ends in the inverter, whose output OUT gates the reset device that
     discharges the segment on its right (ML) onto MG. ML is precharged on CH, and the footer connects
     MG to VSS while CH is high. The first link starts the row and holds only the first segment's
-    precharge device and the row's first footer."""
+    precharge device and the row's first footer.
+
+    The reference link is the same drawing with other nets, placed mirrored at the far end of the
+    word's reference cells. Its line is REF, precharged from VREF, which also feeds the PMOS well and
+    the inverter's input, so OUT stays low and the reset device stays off. MG, WLA and WLB are tied
+    to VSS on the link's strap, which holds the reference cells' pull-downs off."""
 
     first: bool = fields.flag(False, "first link of a row: precharge and footer only")
+    reference: bool = fields.flag(False, "reference link: REF precharged from VREF, reset held off")
     precharge_w: float = fields.length(0.60, 0.30, 4.0, "width of the precharge PMOS")
     inverter_p_w: float = fields.length(1.80, 0.30, 4.0, "width of the inverter's PMOS")
     inverter_n_w: float = fields.length(0.30, 0.30, 4.0, "width of the inverter's NMOS")
@@ -43,17 +49,28 @@ class SegmentLink(CellSizes):
     def __post_init__(self):
         super().__post_init__()
         check_name(self.name)
+        if self.first and self.reference:
+            raise ValueError("a link is either the first of a row or a reference link, not both")
 
     @property
     def ports(self) -> list[str]:
+        if self.reference:
+            return ["REF", "CH", "VREF", "VDD", "VSS"]
         return (["ML"] if self.first else ["MLP", "ML"]) + ["CH", "MG", "VDD", "VSS"]
+
+    def net(self, role: str) -> str:
+        """The net drawn in the place of a normal link's ML, MLP, MG or PMOS supply."""
+        if self.reference:
+            return {"ML": "REF", "MLP": "VREF", "MG": "VSS", "SUPPLY": "VREF"}.get(role, role)
+        return {"SUPPLY": "VDD"}.get(role, role)
 
     def devices(self) -> list[tuple[str, str, float, str, str, str]]:
         """(name, model, width, drain, gate, source) of every device."""
-        found = [("MP", PMOS, self.precharge_w, "ML", "CH", "VDD"), ("MF", NMOS, self.footer_w, "MG", "CH", "VSS")]
+        ml, mlp, mg, supply = (self.net(role) for role in ("ML", "MLP", "MG", "SUPPLY"))
+        found = [("MP", PMOS, self.precharge_w, ml, "CH", supply), ("MF", NMOS, self.footer_w, mg, "CH", "VSS")]
         if not self.first:
-            found += [("MIP", PMOS, self.inverter_p_w, "OUT", "MLP", "VDD"), ("MIN", NMOS, self.inverter_n_w, "OUT", "MLP", "VSS"),
-                      ("MR", NMOS, self.reset_w, "ML", "OUT", "MG")]
+            found += [("MIP", PMOS, self.inverter_p_w, "OUT", mlp, supply), ("MIN", NMOS, self.inverter_n_w, "OUT", mlp, "VSS"),
+                      ("MR", NMOS, self.reset_w, ml, "OUT", mg)]
         return found
 
     def place(self) -> Placement:

@@ -78,6 +78,7 @@ class Frame:
         self.vss = sorted(pin.box for pin in pins["VSS"])
         self.vdd = pins["VDD"][0].box
         self.ml, self.mg = pins["ML"][0].box, pins["MG"][0].box
+        self.wla, self.wlb = pins["WLA"][0].box, pins["WLB"][0].box
         # buried layer of the cell's well tap, from its right edge
         taps = [device for device in cell.devices if device.pcell == "ntap1"]
         self.tap_margin = min(snap(cell.boundary[2] - device.origin[0] - units.length_um(device.params["w"])
@@ -97,14 +98,17 @@ class Frame:
         psd_top = STRIP + R.psd_over_ptap
         self.lane = snap_up(max(STRIP + R.activ_space, psd_top + R.psd_to_nactiv,
                                 psd_top + R.psd_to_ngate - STRIP - R.activ_cont_to_poly))
-        room = self.vdd[1] - R.m1_space - ROW_PAD_Y - (self.lane + STRIP)
-        self.lane_fingers = max(1, int(room / self.pitch + 1e-6))
+        self.lane_fingers = self.fingers_in_lane(self.pitch)
 
         # PMOS source row on the VDD strip, a drain row below it and, with two fingers, one above
         self.vdd_y = snap((self.vdd[1] + self.vdd[3]) / 2)
         self.pmos_y0 = snap(self.vdd_y - self.pitch - STRIP)
         if self.pmos_y0 - R.nwell_over_pactiv < STRIP + R.nwell_to_ptap:
             raise ValueError(f"{cell.name}: the row is too low for the link's PMOS rows inside their well")
+
+    def fingers_in_lane(self, pitch):
+        room = self.vdd[1] - R.m1_space - ROW_PAD_Y - (self.lane + STRIP)
+        return max(1, int(room / pitch + 1e-6))
 
     @property
     def ml_y(self):
@@ -113,6 +117,10 @@ class Frame:
     @property
     def mg_y(self):
         return snap((self.mg[1] + self.mg[3]) / 2)
+
+
+def pitch_of(l):
+    return snap(R.cont + 2 * R.activ_cont_to_poly + l)
 
 
 def fingers(model, w, most):
@@ -136,25 +144,74 @@ class Drawing:
     def add(self, layer, x0, y0, x1, y1, net):
         self.place.add(layer, (snap(x0), snap(y0), snap(x1), snap(y1)), net)
 
-    def turned(self, name, model, w, ng, x0, y0, drain, gate, source, bulk) -> Turned:
+    def turned(self, name, model, w, ng, x0, y0, drain, gate, source, bulk, l=None) -> Turned:
+        l = l or self.link.l
         finger = fields.check_fingers(model, w, ng)
         x1 = snap(x0 + finger)
-        params = {"w": um(w), "l": um(self.link.l), "ng": str(ng)}
+        params = {"w": um(w), "l": um(l), "ng": str(ng)}
         # R90 puts the PCell's Activ left of its origin, so the origin is the finger's right end
         self.place.devices.append(Device(name, PCELLS[model], params, (x1, snap(y0)),
                                          {"d": drain, "g": gate, "s": source, "b": bulk}, model, "R90"))
-        return Turned(snap(x0), x1, snap(y0), self.frame.pitch, ng)
+        return Turned(snap(x0), x1, snap(y0), pitch_of(l), ng)
 
-    def nmos(self, name, w, x0, lane, nets):
+    def nmos(self, name, w, x0, lane, nets, l=None):
         """An NMOS in the lower or upper lane; its outer rows face the rail."""
-        ng = fingers(NMOS, w, self.frame.lane_fingers)
-        length = 2 * STRIP + ng * self.frame.pitch
+        pitch = pitch_of(l or self.link.l)
+        ng = fingers(NMOS, w, self.frame.fingers_in_lane(pitch))
+        length = 2 * STRIP + ng * pitch
         y0 = self.frame.lane if lane == "lower" else snap(self.frame.height - self.frame.lane - length)
-        return self.turned(name, NMOS, w, ng, x0, y0, *nets, "VSS")
+        return self.turned(name, NMOS, w, ng, x0, y0, *nets, "VSS", l)
 
-    def pmos(self, name, w, x0, nets):
+    def pmos(self, name, w, x0, nets, bulk="VDD"):
         ng = fingers(PMOS, w, 2)
-        return self.turned(name, PMOS, w, ng, x0, self.frame.pmos_y0, *nets, "VDD")
+        return self.turned(name, PMOS, w, ng, x0, self.frame.pmos_y0, *nets, bulk)
+
+    def well_tap(self, tap_gap, net):
+        """The well tap near the left edge, on the VDD strip, its buried layer NBL.b clear of the one in the cell on
+        the left; returns where the PMOS may start."""
+        frame = self.frame
+        tap_x = snap_up(max(R.nwell_over_ntap, R.nbulay_space - frame.tap_margin + R.ntap_nbulay))
+        tap_y = snap(frame.vdd_y - R.tap_min / 2)
+        self.place.devices.append(Device("WELL", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)}, (tap_x, tap_y), {"tie": net}))
+        return snap(tap_x + R.tap_min + R.ntap_nbulay + tap_gap)
+
+    def finish(self, width, p_start, well_right, pmos_top, well_net, strip, stub):
+        """Boundary, wells, tap strips, rails and the VSS strap; strip lists the pieces of the VDD strip as
+        (x0, x1, net). Returns the strap's x."""
+        frame, place = self.frame, self.place
+        height = frame.height
+        place.boundary = (0.0, 0.0, width, height)
+        place.thick_oxide = thick_oxide(place.boundary)
+
+        # wells: the band from the left edge over the PMOS, a bulge around their rows, and a stub at the right edge
+        band = frame.well
+        self.add("NWell", 0.0, band[0], well_right, band[1], well_net)
+        self.add("NWell", p_start - R.nwell_over_pactiv, frame.pmos_y0 - R.nwell_over_pactiv, well_right,
+                 pmos_top + R.nwell_over_pactiv, well_net)
+        if stub:
+            self.add("NWell", snap(width - R.nwell_to_nactiv), band[0], width, band[1], "VDD")
+
+        # tap strips and rails as in the cell, and a Metal2 strap that ties the two VSS rails
+        length = snap(width - R.activ_space)
+        for index, y in enumerate((0.0, height)):
+            place.devices.append(Device(f"TAP{index}", "ptap1", {"w": um(length), "l": um(2 * STRIP)},
+                                        (snap(R.activ_space / 2), snap(y - STRIP)), {"tie": "VSS"}))
+            self.add("pSD", 0.0, y - STRIP - R.psd_over_ptap, width, y + STRIP + R.psd_over_ptap, "VSS")
+        strap = snap(width - R.mn_space / 2 - LINE)
+        low, high = snap(R.mn_space / 2 + VIA_END), snap(height - R.mn_space / 2 - VIA_END)
+        for y, rail in ((low, 0.0), (high, height)):
+            self.add("Metal1", strap - ROW_PAD_Y, min(rail, y - VIA_END), strap + ROW_PAD_Y, max(rail, y + VIA_END), "VSS")
+            self.via(1, strap, y, "VSS")
+        self.riser(strap, [low, high], "VSS")
+        for box in frame.vss:
+            place.pins.append(Pin("VSS", "Metal1", (0.0, box[1], width, box[3]), use="GROUND"))
+        for x0, x1, net in strip:
+            box = (x0, frame.vdd[1], x1, frame.vdd[3])
+            if net == "VDD":
+                place.pins.append(Pin("VDD", "Metal1", box, use="POWER"))
+            else:
+                place.add("Metal1", box, net)
+        return strap
 
     def gate_tap(self, device: Turned, k, side, net):
         """Poly contact and Via1 on gate k past the left (side -1) or right (side +1) end, the gates joined by poly."""
@@ -214,11 +271,15 @@ class Drawing:
 
 
 def link_placement(link) -> Placement:
-    place, buried = draw(link, R.nbulay_to_pactiv)
+    return placed_clear_of_buried_layer(draw, link)
+
+
+def placed_clear_of_buried_layer(draw_with, block) -> Placement:
+    place, buried = draw_with(block, R.nbulay_to_pactiv)
     if buried:
         # The kit's deck grows a buried layer a micron inside a well of this size, which must keep NBL.b from
         # the tap's own buried layer, so the PMOS move right until it does.
-        place, _ = draw(link, snap(R.nbulay_space - BURIED_INSET + R.nwell_over_pactiv))
+        place, _ = draw_with(block, snap(R.nbulay_space - BURIED_INSET + R.nwell_over_pactiv))
     return place
 
 
@@ -230,34 +291,29 @@ def draw(link, tap_gap):
     # the band meets the cell at the right edge.
     drawing = Drawing(link)
     frame, place = drawing.frame, drawing.place
-    height = frame.height
-
-    # well tap near the left edge, on the VDD strip, its buried layer NBL.b clear of the one in the cell on the left
-    tap_x = snap_up(max(R.nwell_over_ntap, R.nbulay_space - frame.tap_margin + R.ntap_nbulay))
-    tap_y = snap(frame.vdd_y - R.tap_min / 2)
-    place.devices.append(Device("WELL", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)}, (tap_x, tap_y), {"tie": "VDD"}))
-    p_start = snap(tap_x + R.tap_min + R.ntap_nbulay + tap_gap)
+    ml, mlp, mg, supply = (link.net(role) for role in ("ML", "MLP", "MG", "SUPPLY"))
+    p_start = drawing.well_tap(tap_gap, supply)
 
     # PMOS: the inverter's beside the tap, then the precharge device with its gate facing the NMOS
     if link.first:
-        mp = drawing.pmos("MP", link.precharge_w, p_start, ("ML", "CH", "VDD"))
+        mp = drawing.pmos("MP", link.precharge_w, p_start, (ml, "CH", supply), supply)
         p_left = mp
     else:
-        mip = drawing.pmos("MIP", link.inverter_p_w, p_start, ("OUT", "MLP", "VDD"))
-        mlp_gate = drawing.gate_tap(mip, 0, -1, "MLP")
+        mip = drawing.pmos("MIP", link.inverter_p_w, p_start, ("OUT", mlp, supply), supply)
+        mlp_gate = drawing.gate_tap(mip, 0, -1, mlp)
         out_p = max(mip.middle, snap(mlp_gate + TRACK))
         pad_right = snap(out_p + ROW_PAD_X)
         finger = fields.check_fingers(PMOS, link.precharge_w, fingers(PMOS, link.precharge_w, 2))
         offset = min(snap(finger / 2), snap(finger - TRACK + GATE_VIA))
         mp_x0 = max(snap(mip.x1 + GAP), snap(pad_right + R.m1_space),
                     snap(max(pad_right, mip.x1) + R.m1_space + ROW_PAD_X - offset))
-        mp = drawing.pmos("MP", link.precharge_w, mp_x0, ("ML", "CH", "VDD"))
+        mp = drawing.pmos("MP", link.precharge_w, mp_x0, (ml, "CH", supply), supply)
         p_left = mip
     drains = [0, 2] if mp.ng == 2 else [0]
     ml_p = min(mp.middle, snap(mp.x1 - TRACK + GATE_VIA))
     ch_p = drawing.gate_tap(mp, 0, 1, "CH")
     for k in drains:
-        drawing.row_via(mp, k, ml_p, "ML")
+        drawing.row_via(mp, k, ml_p, ml)
     well_right = snap(mp.x1 + R.nwell_over_pactiv)
     pmos_top = max(mp.top, p_left.top)
     x_n = snap(mp.x1 + WELL_GAP)
@@ -265,22 +321,22 @@ def draw(link, tap_gap):
     # NMOS: the first link holds only the footer; the others the inverter and reset device in the lower lane
     # and the footer above them
     if link.first:
-        mf = drawing.nmos("MF", link.footer_w, x_n, "lower", ("MG", "CH", "VSS"))
+        mf = drawing.nmos("MF", link.footer_w, x_n, "lower", (mg, "CH", "VSS"))
         ch_n = drawing.gate_tap(mf, mf.ng - 1, -1, "CH")
         mg_x = max(mf.middle, snap(ch_n + TRACK))
-        drawing.row_via(mf, 1, mg_x, "MG")
-        drawing.riser(mg_x, [mf.row(1), frame.mg_y], "MG", [frame.mg_y])
+        drawing.row_via(mf, 1, mg_x, mg)
+        drawing.riser(mg_x, [mf.row(1), frame.mg_y], mg, [frame.mg_y])
         drawing.to_rail(mf, 0, "VSS")
         n_right = mf.x1
         reach = snap(mg_x + ROW_PAD_X)
         if mf.ng == 2:
             reach = drawing.joint(mf, [0, 2], snap(max(mf.x1, reach) + R.m1_space), "VSS")
         drawing.riser(ch_n, [mf.gate(mf.ng - 1), frame.ch], "CH", [frame.ch])
-        drawing.riser(ml_p, [frame.ml_y] + [mp.row(k) for k in drains], "ML", [frame.ml_y])
+        drawing.riser(ml_p, [frame.ml_y] + [mp.row(k) for k in drains], ml, [frame.ml_y])
         ml_from = ml_p
     else:
-        mn = drawing.nmos("MIN", link.inverter_n_w, x_n, "lower", ("OUT", "MLP", "VSS"))
-        mlp_n = drawing.gate_tap(mn, 0, -1, "MLP")
+        mn = drawing.nmos("MIN", link.inverter_n_w, x_n, "lower", ("OUT", mlp, "VSS"))
+        mlp_n = drawing.gate_tap(mn, 0, -1, mlp)
         out_n = max(mn.middle, snap(mlp_n + TRACK))
         drawing.row_via(mn, 1, out_n, "OUT")
         drawing.to_rail(mn, 0, "VSS")
@@ -294,19 +350,19 @@ def draw(link, tap_gap):
         mr_x0 = max(snap(mn.x1 + GAP), snap(wall + R.m1_space))
         mr_x1 = max(snap(mr_x0 + finger), snap(out_n + 4 * TRACK - GATE_VIA),
                     snap(wall + R.m1_space + ROW_PAD_X + 3 * TRACK - GATE_VIA))
-        mr = drawing.nmos("MR", link.reset_w, snap(mr_x1 - finger), "lower", ("ML", "OUT", "MG"))
+        mr = drawing.nmos("MR", link.reset_w, snap(mr_x1 - finger), "lower", (ml, "OUT", mg))
         out_r = drawing.gate_tap(mr, 0, 1, "OUT")
         ml_r = snap(out_r - TRACK)
         mg_r = snap(ml_r - 2 * TRACK)
-        drawing.row_via(mr, 1, ml_r, "ML")
+        drawing.row_via(mr, 1, ml_r, ml)
         sources = [0, 2] if mr.ng == 2 else [0]
         for k in sources:
-            drawing.row_via(mr, k, mg_r, "MG")
+            drawing.row_via(mr, k, mg_r, mg)
 
         # footer in the upper lane, its MG row reaching the reset device's MG column
-        mf = drawing.nmos("MF", link.footer_w, x_n, "upper", ("MG", "CH", "VSS"))
+        mf = drawing.nmos("MF", link.footer_w, x_n, "upper", (mg, "CH", "VSS"))
         ch_n = drawing.gate_tap(mf, 0, -1, "CH")
-        drawing.row_via(mf, mf.ng - 1, mg_r, "MG")
+        drawing.row_via(mf, mf.ng - 1, mg_r, mg)
         drawing.to_rail(mf, mf.ng, "VSS")
         reach = max(mf.x1, snap(mg_r + ROW_PAD_X))
         if mf.ng == 2:
@@ -315,8 +371,8 @@ def draw(link, tap_gap):
         reach = max(reach, snap(out_r + GATE_PAD_OUT - GATE_VIA))
 
         # risers and the tracks between the word lines
-        drawing.riser(mlp_gate, [frame.ml_y, mip.gate(0)], "MLP", [frame.ml_y])
-        drawing.riser(mlp_n, [frame.ml_y, mn.gate(0)], "MLP", [frame.ml_y])
+        drawing.riser(mlp_gate, [frame.ml_y, mip.gate(0)], mlp, [frame.ml_y])
+        drawing.riser(mlp_n, [frame.ml_y, mn.gate(0)], mlp, [frame.ml_y])
         inverter_drains = [0, 2] if mip.ng == 2 else [0]
         for k in inverter_drains:
             drawing.row_via(mip, k, out_p, "OUT")
@@ -324,12 +380,22 @@ def draw(link, tap_gap):
         drawing.riser(out_n, [mn.row(1), frame.out], "OUT", [frame.out])
         drawing.riser(out_r, [mr.gate(0), frame.out], "OUT", [frame.out])
         drawing.track(frame.out, out_p, out_r, "OUT")
-        drawing.riser(ml_r, [frame.ml_y, mr.row(1), frame.ml_return], "ML", [frame.ml_y, frame.ml_return])
-        drawing.riser(ml_p, [frame.ml_return] + [mp.row(k) for k in drains], "ML", [frame.ml_return])
-        drawing.track(frame.ml_return, ml_p, ml_r, "ML")
-        drawing.riser(mg_r, [mr.row(0), frame.mg_y, mf.row(mf.ng - 1)], "MG", [frame.mg_y])
+        drawing.riser(ml_r, [frame.ml_y, mr.row(1), frame.ml_return], ml, [frame.ml_y, frame.ml_return])
+        drawing.riser(ml_p, [frame.ml_return] + [mp.row(k) for k in drains], ml, [frame.ml_return])
+        drawing.track(frame.ml_return, ml_p, ml_r, ml)
+        drawing.riser(mg_r, [mr.row(0), frame.mg_y, mf.row(mf.ng - 1)], mg, [frame.mg_y])
         drawing.riser(ch_n, [frame.ch, mf.gate(0)], "CH", [frame.ch])
-        place.pins.append(Pin("MLP", "Metal3", (0.0, frame.ml[1], snap(mlp_n + VIA_END), frame.ml[3]), "INPUT"))
+        mlp_line = (0.0, frame.ml[1], snap(mlp_n + VIA_END), frame.ml[3])
+        if link.reference:
+            # the inverter's gate pad joins the VREF strip, and VREF leaves on Metal4 from the line's outer end
+            edge = snap(mip.x0 - GATE_PAD_OUT)
+            drawing.add("Metal1", edge, mip.gate(0), snap(mip.x0 - GATE_PAD_IN), frame.vdd[1], mlp)
+            place.add("Metal3", mlp_line, mlp)
+            drawing.via(3, VIA_END, frame.ml_y, mlp)
+            place.pins.append(Pin("VREF", "Metal4", (0.0, snap(frame.ml_y - LINE), snap_up(max(2 * VIA_END, LINE_MIN)),
+                                                      snap(frame.ml_y + LINE)), "INPUT"))
+        else:
+            place.pins.append(Pin("MLP", "Metal3", mlp_line, "INPUT"))
         place.labels.append(Label("OUT", "Metal2", (out_n, snap((mn.row(1) + frame.out) / 2))))
         ml_from = ml_r
 
@@ -340,35 +406,19 @@ def draw(link, tap_gap):
 
     # width: the well stub at the right edge and its own spacing, and a different-net well gap in the link alone
     width = snap_up(max(n_right + WELL_GAP, reach + R.m1_space / 2, well_right + R.nwell_space_other + R.nwell_to_nactiv))
-    place.boundary = (0.0, 0.0, width, height)
-    place.thick_oxide = thick_oxide(place.boundary)
+    # the reference link's strip carries VREF as far as the precharge device's source, and VDD on to the cells
+    strip = [(0.0, mp.x1, supply), (snap(mp.x1 + R.m1_space), width, "VDD")] if link.reference else [(0.0, width, "VDD")]
+    strap = drawing.finish(width, p_start, well_right, pmos_top, supply, strip, stub=True)
 
-    # wells: the band from the left edge over the PMOS, a bulge around their rows, and a stub at the right edge
-    band = frame.well
-    drawing.add("NWell", 0.0, band[0], well_right, band[1], "VDD")
-    drawing.add("NWell", p_start - R.nwell_over_pactiv, frame.pmos_y0 - R.nwell_over_pactiv, well_right,
-                pmos_top + R.nwell_over_pactiv, "VDD")
-    drawing.add("NWell", snap(width - R.nwell_to_nactiv), band[0], width, band[1], "VDD")
-
-    # tap strips and rails as in the cell, and a Metal2 strap that ties the two VSS rails
-    strip = snap(width - R.activ_space)
-    for index, y in enumerate((0.0, height)):
-        place.devices.append(Device(f"TAP{index}", "ptap1", {"w": um(strip), "l": um(2 * STRIP)},
-                                    (snap(R.activ_space / 2), snap(y - STRIP)), {"tie": "VSS"}))
-        drawing.add("pSD", 0.0, y - STRIP - R.psd_over_ptap, width, y + STRIP + R.psd_over_ptap, "VSS")
-    strap = snap(width - R.mn_space / 2 - LINE)
-    low, high = snap(R.mn_space / 2 + VIA_END), snap(height - R.mn_space / 2 - VIA_END)
-    for y, rail in ((low, 0.0), (high, height)):
-        drawing.add("Metal1", strap - ROW_PAD_Y, min(rail, y - VIA_END), strap + ROW_PAD_Y, max(rail, y + VIA_END), "VSS")
-        drawing.via(1, strap, y, "VSS")
-    drawing.riser(strap, [low, high], "VSS")
-    for box in frame.vss:
-        place.pins.append(Pin("VSS", "Metal1", (0.0, box[1], width, box[3]), use="GROUND"))
-    place.pins.append(Pin("VDD", "Metal1", (0.0, frame.vdd[1], width, frame.vdd[3]), use="POWER"))
-
-    # row lines: the segment on the right runs in to the link's devices, MG and CH pass straight through
-    place.pins.append(Pin("ML", "Metal3", (snap(ml_from - VIA_END), frame.ml[1], width, frame.ml[3])))
-    place.pins.append(Pin("MG", "Metal3", (0.0, frame.mg[1], width, frame.mg[3])))
+    # row lines: the segment on the right runs in to the link's devices, MG and CH pass straight through. The
+    # reference link ties MG and the reference cells' word lines to VSS on its strap.
+    place.pins.append(Pin(ml, "Metal3", (snap(ml_from - VIA_END), frame.ml[1], width, frame.ml[3])))
+    if link.reference:
+        for box in (frame.mg, frame.wla, frame.wlb):
+            place.add("Metal3", (0.0, box[1], width, box[3]), "VSS")
+            drawing.via(2, strap, snap((box[1] + box[3]) / 2), "VSS")
+    else:
+        place.pins.append(Pin(mg, "Metal3", (0.0, frame.mg[1], width, frame.mg[3])))
     place.pins.append(Pin("CH", "Metal4", (0.0, snap(frame.ch - LINE), width, snap(frame.ch + LINE)), "INPUT"))
     bulge = (well_right - (p_start - R.nwell_over_pactiv), pmos_top - frame.pmos_y0 + 2 * R.nwell_over_pactiv)
     return place, min(bulge) > 2 * BURIED_SHRINK
