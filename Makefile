@@ -27,6 +27,7 @@ word:
 	$(EBECELL) link -o build/tcam_link
 	$(EBECELL) link --first --name tcam_link_first -o build/tcam_link_first
 	$(EBECELL) link --reference --name tcam_link_ref -o build/tcam_link_ref
+	$(EBECELL) timing -o build/tcam_timing
 	$(EBECELL) word -o build/tcam_word16
 	$(EBECELL) replica -o build/tcam_replica16
 	$(EBECELL) word --bits 128 --segment 32 -o build/tcam_word128

@@ -112,44 +112,41 @@ class ReferenceSegment:
 
 
 @dataclass
-class ReplicaTiming:
-    """SE from the replica's last segment: a detector inverter with its threshold set high, so that it
-    trips early in the fall, one inverter of margin delay, and the SE driver."""
+class ReplicaTiming(CellSizes):
+    """A row cell of the cell's height at the end of the replica word, which makes SE from its last segment.
 
-    w: float = fields.length(1.0, 0.30, 5.0, "finger width of every device")
-    l: float = fields.length(0.45, 0.45, 2.0, "gate length of every device")
+    A detector inverter with a strong PMOS, so that it trips early in the fall, gives DET; one inverter of
+    margin delay gives SEB, and the driver SE. The segment also carries a copy of the word's comparator
+    input device (drain on VDD, source on a node of its own), so that it falls as the word's does."""
+
+    w: float = fields.length(1.0, 0.30, 5.0, "width of one finger of the inverters and the driver")
     nf_detector_n: int = fields.integer(1, 1, 8, "fingers of the detector's NMOS")
     nf_detector_p: int = fields.integer(4, 1, 16, "fingers of the detector's PMOS")
     nf_margin: int = fields.integer(3, 1, 8, "fingers of the margin inverter's NMOS, its PMOS twice as many")
-    nf_driver: int = fields.integer(12, 1, 16, "fingers of the SE driver's NMOS, its PMOS twice as many")
-    load_w: float = fields.length(1.0, 0.30, 5.0, "finger width of the copy of the sense amplifier's input device")
-    load_l: float = fields.length(0.45, 0.45, 10.0, "length of that copy")
-    load_nf: int = fields.integer(0, 0, 16, "fingers of that copy, 0 for none")
+    nf_driver: int = fields.integer(12, 1, 64, "fingers of the SE driver's NMOS, its PMOS twice as many")
+    load_w: float = fields.length(2.0, 0.30, 5.0, "finger width of the copy of the comparator's input device")
+    load_l: float = fields.length(1.37, 0.45, 1.42, "gate length of that copy, at most one finger of which fits a lane")
+    load_nf: int = fields.integer(4, 0, 16, "fingers of that copy, 0 for none")
     name: str = "tcam_timing"
-    kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
 
     def __post_init__(self):
-        fields.check(self)
+        super().__post_init__()
         check_name(self.name)
 
-    def parts(self) -> list[Part]:
-        n = "A" * self.nf_detector_n + "B" * self.nf_margin + "C" * self.nf_driver
-        p = "A" * self.nf_detector_p + "B" * 2 * self.nf_margin + "C" * 2 * self.nf_driver
-        rows_p = [p] if len(p) <= 32 else [p[:len(p) // 2], p[len(p) // 2:]]
-        if len(rows_p) > 1 and len(rows_p[0]) != len(rows_p[1]):
-            raise ValueError(f"{self.name}: the PMOS units do not split into two equal rows")
-        nmos = DeviceArray(dev=NMOS, w=self.w, l=self.l, nf=1, pattern=n, dummies=True, name=f"{self.name}_n").place()
-        pmos = DeviceArray(dev=PMOS, w=self.w, l=self.l, nf=1, pattern="/".join(rows_p), dummies=True,
-                           name=f"{self.name}_p").place()
-        stages = (("DET", "ML", "VSS"), ("SEB", "DET", "VSS"), ("SE", "SEB", "VSS"))
-        parts = [Part("XN", nmos, devices(*stages, rail="VSS")),
-                 Part("XP", pmos, devices(*((drain, gate, "VDD") for drain, gate, _ in stages), rail="VDD"))]
-        if self.load_nf:
-            load = DeviceArray(dev=NMOS, w=self.load_w, l=self.load_l, nf=self.load_nf, pattern="A", dummies=True,
-                               name=f"{self.name}_load").place()
-            parts.insert(0, Part("XLOAD", load, devices(("VSS", "ML", "VSS"), rail="VSS")))
-        return parts
+    @property
+    def ports(self) -> list[str]:
+        return ["ML", "SE", "VDD", "VSS"]
+
+    def devices(self) -> list[tuple[str, str, float, str, str, str]]:
+        """(name, model, width, drain, gate, source) of every device; the copy is one device a finger."""
+        w = self.w
+        found = [("MDP", PMOS, self.nf_detector_p * w, "DET", "ML", "VDD"),
+                 ("MMP", PMOS, 2 * self.nf_margin * w, "SEB", "DET", "VDD"),
+                 ("MSP", PMOS, 2 * self.nf_driver * w, "SE", "SEB", "VDD"),
+                 ("MDN", NMOS, self.nf_detector_n * w, "DET", "ML", "VSS"),
+                 ("MMN", NMOS, self.nf_margin * w, "SEB", "DET", "VSS"),
+                 ("MSN", NMOS, self.nf_driver * w, "SE", "SEB", "VSS")]
+        return found + [(f"MLOAD{k}", NMOS, self.load_w, "VDD", "ML", "T") for k in range(self.load_nf)]
 
     def place(self) -> Placement:
-        return compose(self.name, ["ML", "SE", "VDD", "VSS"], self.parts(), comment=repr(self), open_top=True,
-                       labels=("DET", "SEB"))
+        return link_layout.timing_placement(self)

@@ -33,6 +33,8 @@ TRACK = snap(R.mn_width + R.mn_space)
 # the PCell's gate runs this far past the finger; two free ends face each other across GAP
 ENDCAP = R.poly_endcap
 GAP = snap(2 * ENDCAP + R.poly_space)
+# a free gate end facing a gate tapped on the left of the next device
+FREE_TO_TAP = snap(ENDCAP + R.poly_space + GATE_POLY)
 # the deck's buried layer under a wide well: the well shrunk by BURIED_SHRINK and grown back to BURIED_INSET
 BURIED_SHRINK = 1.495
 BURIED_INSET = 1.0
@@ -420,5 +422,113 @@ def draw(link, tap_gap):
     else:
         place.pins.append(Pin(mg, "Metal3", (0.0, frame.mg[1], width, frame.mg[3])))
     place.pins.append(Pin("CH", "Metal4", (0.0, snap(frame.ch - LINE), width, snap(frame.ch + LINE)), "INPUT"))
+    bulge = (well_right - (p_start - R.nwell_over_pactiv), pmos_top - frame.pmos_y0 + 2 * R.nwell_over_pactiv)
+    return place, min(bulge) > 2 * BURIED_SHRINK
+
+
+def timing_placement(timing) -> Placement:
+    return placed_clear_of_buried_layer(draw_timing, timing)
+
+
+def draw_timing(timing, tap_gap):
+    """The replica's SE timing: the PMOS of the three stages in one well on the VDD strip, their NMOS in the upper
+    lane, and the copy of the comparator's input one finger a device in the lower lane. DET, SEB and SE run on
+    Metal3 tracks between the lanes and ML along the bottom, as in the cell."""
+    drawing = Drawing(timing)
+    frame, place = drawing.frame, drawing.place
+    sizes = {name: (width, drain, gate, source) for name, _, width, drain, gate, source in timing.devices()}
+    tracks = {net: snap(frame.vdd_y + k * TRACK) for k, net in ((-1, "DET"), (0, "SEB"), (1, "SE"))}
+    tracks["ML"] = frame.ml_y
+    landings: dict[str, list[float]] = {net: [] for net in tracks}
+
+    def to_track(x, ys, net):
+        drawing.riser(x, [tracks[net], *ys], net, [tracks[net]])
+        landings[net].append(x)
+
+    # PMOS side by side, each gate tapped on its left, the two drain rows joined by a riser
+    x = drawing.well_tap(tap_gap, "VDD")
+    p_start = x
+    pmos = []
+    for name in ("MDP", "MMP", "MSP"):
+        width, drain, gate, source = sizes[name]
+        device = drawing.pmos(name, width, x, (drain, gate, source))
+        gate_x = drawing.gate_tap(device, 0, -1, gate)
+        drain_x = max(device.middle, snap(gate_x + TRACK))
+        drains = [0, 2] if device.ng == 2 else [0]
+        for k in drains:
+            drawing.row_via(device, k, drain_x, drain)
+        to_track(gate_x, [device.gate(0)], gate)
+        to_track(drain_x, [device.row(k) for k in drains], drain)
+        pmos.append(device)
+        x = snap(device.x1 + FREE_TO_TAP)
+    well_right = snap(pmos[-1].x1 + R.nwell_over_pactiv)
+    pmos_top = max(device.top for device in pmos)
+    x_n = snap(pmos[-1].x1 + WELL_GAP)
+
+    # NMOS in the upper lane, sources on the top rail and joined at their right ends
+    x = x_n
+    reach = x_n
+    for name in ("MDN", "MMN", "MSN"):
+        width, drain, gate, source = sizes[name]
+        device = drawing.nmos(name, width, x, "upper", (drain, gate, source))
+        gate_x = drawing.gate_tap(device, 0, -1, gate)
+        drain_x = max(device.middle, snap(gate_x + TRACK))
+        drawing.row_via(device, 1, drain_x, drain)
+        drawing.to_rail(device, device.ng, "VSS")
+        reach = max(device.x1, snap(drain_x + ROW_PAD_X))
+        if device.ng == 2:
+            reach = drawing.joint(device, [0, 2], snap(reach + R.m1_space), "VSS")
+        if gate != "ML":
+            to_track(gate_x, [device.gate(0)], gate)
+        else:
+            ml_x, ml_gate = gate_x, device.gate(0)
+        to_track(drain_x, [device.row(1)], drain)
+        x = max(snap(device.x1 + FREE_TO_TAP), snap(reach + R.m1_space + GATE_PAD_OUT))
+    if sizes["MSN"][1] != "SE":
+        raise ValueError(f"{timing.name}: the driver does not end on SE")
+    se_x = landings["SE"][-1]
+
+    # the copy of the comparator's input, drains on the VDD strip and sources joined along the bottom row
+    loads = [name for name in sizes if name.startswith("MLOAD")]
+    pitch = pitch_of(timing.load_l)
+    if loads and STRIP + pitch + ROW_PAD_Y + R.m1_space > frame.vdd[1] - frame.lane:
+        raise ValueError(f"{timing.name}: load_l = {timing.load_l:g} um makes a finger too long for the lane below the VDD strip")
+    x = x_n
+    copies = []
+    for name in loads:
+        width, drain, gate, source = sizes[name]
+        device = drawing.nmos(name, width, x, "lower", (drain, gate, source), timing.load_l)
+        gate_x = drawing.gate_tap(device, 0, -1, gate)
+        drawing.add("Metal1", device.x0, device.row(1), device.x1, frame.vdd_y, drain)
+        if not copies:
+            # the detector's NMOS and the first copy share the riser to ML
+            to_track(gate_x, [device.gate(0), ml_gate], "ML")
+        else:
+            to_track(gate_x, [device.gate(0)], "ML")
+        copies.append(device)
+        x = snap(device.x1 + FREE_TO_TAP)
+    if copies:
+        drawing.add("Metal1", copies[0].x0, snap(copies[0].row(0) - BAR), copies[-1].x1, snap(copies[0].row(0) + BAR), "T")
+        n_right = max(reach, copies[-1].x1)
+    else:
+        to_track(ml_x, [ml_gate], "ML")
+        n_right = reach
+
+    # tracks, and SE out to the right edge on Metal4
+    # the strap's pads at the rails keep a Metal1 space from the last devices
+    width = snap_up(max(n_right + R.m1_space + ROW_PAD_Y + LINE + R.mn_space / 2, se_x + VIA_END + R.mn_space))
+    for net, y in tracks.items():
+        xs = landings[net]
+        if net == "ML":
+            place.pins.append(Pin("ML", "Metal3", (0.0, frame.ml[1], snap(max(xs) + VIA_END), frame.ml[3]), "INPUT"))
+        else:
+            drawing.track(y, min(xs), max(xs), net)
+        if net in ("DET", "SEB"):
+            place.labels.append(Label(net, "Metal3", (xs[0], y)))
+    drawing.via(3, se_x, tracks["SE"], "SE")
+    place.pins.append(Pin("SE", "Metal4", (snap(se_x - VIA_END), snap(tracks["SE"] - LINE), width, snap(tracks["SE"] + LINE)),
+                          "OUTPUT"))
+
+    drawing.finish(width, p_start, well_right, pmos_top, "VDD", [(0.0, width, "VDD")], stub=False)
     bulge = (well_right - (p_start - R.nwell_over_pactiv), pmos_top - frame.pmos_y0 + 2 * R.nwell_over_pactiv)
     return place, min(bulge) > 2 * BURIED_SHRINK
