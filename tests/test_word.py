@@ -8,7 +8,7 @@ import pytest
 from conftest import refused_without_writing
 from ebecell import cli, fields
 from ebecell.spice import write_spice
-from ebecell.tcam import ReplicaWord, SegmentLink, TcamCell, TcamWord
+from ebecell.tcam import ReplicaTiming, ReplicaWord, SegmentLink, TcamCell, TcamWord
 
 
 def subcircuits(text):
@@ -115,6 +115,78 @@ def test_links_continue_the_row_at_both_edges():
     assert [pin.box for pin in first.pins if pin.name == "CH"][0][1:4:2] == [pin.box for pin in other.pins if pin.name == "CH"][0][1:4:2]
 
 
+def test_reference_link_precharges_ref_from_vref_and_holds_its_reset_off():
+    link, devices = link_devices(reference=True)
+    assert link.ports == ["REF", "CH", "VREF", "VDD", "VSS"]
+    assert devices == {
+        "XMP": (PMOS, "REF", "CH", "VREF", "VREF"),
+        "XMIP": (PMOS, "OUT", "VREF", "VREF", "VREF"),
+        "XMIN": (NMOS, "OUT", "VREF", "VSS", "VSS"),
+        "XMR": (NMOS, "REF", "OUT", "VSS", "VSS"),
+        "XMF": (NMOS, "VSS", "CH", "VSS", "VSS"),
+    }
+    with pytest.raises(ValueError, match="not both"):
+        SegmentLink(first=True, reference=True)
+
+
+def test_reference_link_draws_the_line_side_of_a_link():
+    link, reference = SegmentLink().place(), SegmentLink(reference=True).place()
+    assert reference.boundary == link.boundary
+
+    def drawn(placement, net):
+        boxes = {(shape.layer, shape.box) for shape in placement.shapes if shape.net == net}
+        boxes |= {(pin.layer, pin.box) for pin in placement.pins if pin.name == net}
+        devices = {(device.name, device.origin, tuple(sorted(device.params.items()))) for device in placement.devices
+                   if net in (device.nets.get("d"), device.nets.get("s"))}
+        return boxes, devices
+
+    assert drawn(reference, "REF") == drawn(link, "ML")
+    assert [device.origin for device in reference.devices] == [device.origin for device in link.devices]
+
+
+def test_reference_link_keeps_vref_off_the_vdd_strip():
+    reference = SegmentLink(reference=True).place()
+    vdd = [pin.box for pin in reference.pins if pin.name == "VDD"]
+    vref = [shape.box for shape in reference.shapes if shape.net == "VREF" and shape.layer == "Metal1"]
+    precharge = next(device for device in reference.devices if device.name == "MP")
+    assert len(vdd) == 1 and vdd[0][2] == reference.boundary[2]
+    assert round(vdd[0][0] - precharge.origin[0], 4) >= 0.18
+    assert any(box[0] == 0.0 and box[2] == precharge.origin[0] for box in vref)
+    assert [pin.layer for pin in reference.pins if pin.name == "VREF"] == ["Metal4"]
+
+
+# replica timing
+
+def test_timing_stages_and_copy():
+    timing = ReplicaTiming(load_w=2.0, load_l=1.37, load_nf=4)
+    found = {name: (model, width, drain, gate, source) for name, model, width, drain, gate, source in timing.devices()}
+    assert found["MDP"] == (PMOS, 4.0, "DET", "ML", "VDD") and found["MDN"] == (NMOS, 1.0, "DET", "ML", "VSS")
+    assert found["MMP"] == (PMOS, 6.0, "SEB", "DET", "VDD") and found["MSP"] == (PMOS, 24.0, "SE", "SEB", "VDD")
+    copies = [value for name, value in found.items() if name.startswith("MLOAD")]
+    assert copies == [(NMOS, 2.0, "VDD", "ML", "T")] * 4
+    placement = timing.place()
+    assert placement.ports == ["ML", "SE", "VDD", "VSS"]
+    assert {label.text for label in placement.labels} == {"DET", "SEB"}
+    loads = [device for device in placement.devices if device.name.startswith("MLOAD")]
+    assert all(device.params == {"w": "2u", "l": "1.37u", "ng": "1"} for device in loads)
+    assert placement.boundary[3] == TcamCell().place().boundary[3]
+
+
+@pytest.mark.parametrize("options", [dict(nf_driver=48), dict(load_nf=0), dict(w=0.5, nf_detector_n=3, nf_margin=1)])
+def test_timing_draws_every_size(options):
+    timing = ReplicaTiming(**options)
+    placement = timing.place()
+    widths = {device.name: float(device.params["w"].rstrip("u")) for device in placement.devices if device.model}
+    assert widths == pytest.approx({name: width for name, _, width, *_ in timing.devices()})
+
+
+def test_timing_takes_the_longest_copy_that_fits_a_lane():
+    placement = ReplicaTiming(load_l=1.42).place()
+    assert {device.params["l"] for device in placement.devices if device.name.startswith("MLOAD")} == {"1.42u"}
+    with pytest.raises(ValueError, match="load_l = 1.43 um is out of range"):
+        ReplicaTiming(load_l=1.43)
+
+
 # word
 
 def test_word_ports():
@@ -126,8 +198,8 @@ def test_word_ports():
 def test_word_netlist():
     cells = subcircuits(write_spice(TcamWord().place()))
     top = cells["tcam_word16"][1]
-    cell_instances = [name for name, (cell, _) in top.items() if cell.startswith("tcam_word16_cell")]
-    assert len(cell_instances) == 16
+    cell_instances = [name for name, (cell, _) in top.items() if cell == "tcam_word16_cell"]
+    assert len(cell_instances) == 20 and all(re.fullmatch(r"XC\d+|XR[0-3]", name) for name in cell_instances)
     for bit in range(16):
         assert nets_of(cells, "tcam_word16", f"XC{bit}")["ML"] == f"ML{bit // 4}"
 
@@ -140,8 +212,27 @@ def test_word_netlist():
         assert (nets["MLP"], nets["ML"], nets["MG"]) == (f"ML{k - 1}", f"ML{k}", "MG")
 
     amplifier = nets_of(cells, "tcam_word16", "XSA")
-    assert amplifier["REF"] == nets_of(cells, "tcam_word16", "XREF")["REF"]
-    assert amplifier["ML"] == "ML3"
+    assert (amplifier["ML"], amplifier["REF"], amplifier["SE"], amplifier["MATCH"]) == ("ML3", "REF", "SE", "MATCH")
+    assert nets_of(cells, "tcam_word16", "XREF") == {"REF": "REF", "CH": "CH", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}
+    for k in range(4):
+        assert top[f"XR{k}"][0] == "tcam_word16_cell"
+        nets = nets_of(cells, "tcam_word16", f"XR{k}")
+        assert nets["ML"] == "REF" and {nets[port] for port in ("SH", "SL", "WLA", "WLB", "MG")} == {"VSS"}
+
+
+def test_reference_segment_mirrors_the_last_one():
+    word = TcamWord().place()
+    names = [instance.name for instance in word.instances]
+    assert names[names.index("XC15") + 1:] == ["XSA", "XR0", "XR1", "XR2", "XR3", "XREF"]
+    for instance in word.instances:
+        assert instance.orientation == ("M90" if instance.name.startswith("XR") else "R0")
+    last = [instance for instance in word.instances if instance.name in ("XL3", "XC12", "XC13", "XC14", "XC15")]
+    reference = [instance for instance in word.instances if instance.name.startswith("XR")][::-1]
+    sa = next(instance for instance in word.instances if instance.name == "XSA").bounds
+    for own, mirror in zip(last, reference):
+        box, image = own.bounds, mirror.bounds
+        assert round(sa[0] - box[2], 4) == round(image[0] - sa[2], 4)
+        assert round(box[2] - box[0], 4) == round(image[2] - image[0], 4)
 
 
 def test_replica_times_the_last_segment():
@@ -149,6 +240,20 @@ def test_replica_times_the_last_segment():
     top = cells["tcam_replica16"][1]
     assert "XSA" not in top and "XREF" not in top
     assert nets_of(cells, "tcam_replica16", "XT") == {"ML": "ML3", "SE": "SE", "VDD": "VDD", "VSS": "VSS"}
+    loads = [line.split() for line in write_spice(ReplicaWord().place()).splitlines() if line.startswith("XMLOAD")]
+    assert len(loads) == 4 and all(words[1:4] == ["VDD", "ML", "T"] and "l=1.37u" in words for words in loads)
+
+
+@pytest.mark.parametrize("word", [TcamWord(), ReplicaWord()])
+def test_rows_are_at_most_two_row_pitches_tall(word):
+    placement = word.place()
+    height = TcamCell().place().boundary[3]
+    assert placement.boundary[1] == 0.0 and placement.boundary[3] <= 2 * height
+    right = placement.boundary[2]
+    ports = ["SE", "VREF", "MATCH"] if isinstance(word, TcamWord) else ["SE"]
+    for port in ports:
+        assert [(pin.layer, pin.box[2]) for pin in placement.pins if pin.name == port] == [("Metal4", right)]
+    assert "um2 drawn" in word.report()
 
 
 @pytest.mark.parametrize("bits, segment", [(128, 32), (16, 2)])
@@ -156,7 +261,8 @@ def test_largest_and_most_segmented_words_place(bits, segment):
     word = TcamWord(bits=bits, segment=segment)
     cells = subcircuits(write_spice(word.place()))
     top = cells[word.name][1]
-    assert sum(cell.startswith(f"{word.name}_cell") for cell, _ in top.values()) == bits
+    assert sum(bool(re.fullmatch(r"XC\d+", name)) for name in top) == bits
+    assert sum(bool(re.fullmatch(r"XR\d+", name)) for name in top) == segment
     assert sum(bool(re.fullmatch(r"XL\d+", name)) for name in top) == bits // segment
 
 
