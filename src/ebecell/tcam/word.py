@@ -192,7 +192,7 @@ class TcamWord(WordBase):
 
     def amplifier(self) -> Placement:
         return MatchLineSA(offset_target=self.offset_target, w_in=SA_INPUT_W, reference="external",
-                           name=f"{self.name}_sa").place(row=True)
+                           name=f"{self.name}_sa").place(ring=False)
 
     def end(self) -> list[Slot]:
         cell = self.cell()
