@@ -1,4 +1,4 @@
-"""Segment links as row cells, and the word's reference segment and the replica word's SE timing built from primitives."""
+"""Segment links and the replica's SE timing as row cells, and the old reference segment that the benches read."""
 
 from __future__ import annotations
 

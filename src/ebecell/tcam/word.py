@@ -178,9 +178,9 @@ class TcamWord(WordBase):
     """A word of bits cells in segments and their links, the sense amplifier, and the reference segment on the
     amplifier's far side, whose held result is MATCH.
 
-    The reference segment is a mirror image of the last one: four cells with their columns, word lines and MG
-    on VSS, so that their pull-downs stay off, and the reference link, whose precharge device charges REF to
-    VREF. REF thus carries the same devices and wiring as the last segment."""
+    The reference segment is a mirror image of the last one: a segment's worth of cells with their columns, word
+    lines and MG on VSS, so that their pull-downs stay off, and the reference link, whose precharge device charges
+    REF to VREF. REF thus carries the same devices and wiring as the last segment."""
 
     offset_target: float = fields.voltage(0.02, 0.008, 0.04, "3-sigma input-referred offset of the sense amplifier")
 

@@ -72,7 +72,7 @@ VREF is decoupled and starts from its discharged level when EN rises. A search s
 
 ## One word
 
-One word of the search path is built as a single row on the cell's pitch (tcam_word16, with its replica tcam_replica16). The row starts with tcam_link_first, and then each segment's four cells are followed by a tcam_link, so that the row reads link, four cells, link, four cells and so on. The first word's sense amplifier still hangs at the row's end, with a reference segment of primitives beside it, until the next issue draws both on the row pitch. Each cell's MS ends on MG, one line of the whole row, and every link holds a footer from MG to VSS on CH. A link between two segments also holds the precharge PMOS of the segment on its right, the inverter of the segment on its left, and the reset NMOS that discharges the right segment onto MG when that inverter's output (OUT) rises. The reset devices are not gated during precharge (see below).
+One word of the search path is built as a single row on the cell's pitch (tcam_word16, with its replica tcam_replica16). The row starts with tcam_link_first, and then each segment's four cells are followed by a tcam_link, so that the row reads link, four cells, link, four cells and so on. After the last segment comes the sense amplifier in its row form, and beyond it the reference segment (see below). Each cell's MS ends on MG, one line of the whole row, and every link holds a footer from MG to VSS on CH. A link between two segments also holds the precharge PMOS of the segment on its right, the inverter of the segment on its left, and the reset NMOS that discharges the right segment onto MG when that inverter's output (OUT) rises. The reset devices are not gated during precharge (see below).
 
 | Device | Field | Width (um) | Chosen for |
 |---|---|---|---|
@@ -85,7 +85,41 @@ One word of the search path is built as a single row on the cell's pitch (tcam_w
 
 The sizes come from schematic runs at ss_hot and tt with the node table's budget loads added as lumped capacitors (15 fF on each segment, 1.2 fF of wiring a cell on MG). There the first segment took 382 ps after a mismatching search with the key held, and the links 168, 162 and 144 ps. Wider devices bought little, because the energy of the row is almost all in the old sense amplifier and reference segment. A reset device of 1.8 um, for example, took links 2 and 3 on the extracted word from 194 and 189 ps to 174 and 170 ps at ss_hot and cost 5.9 fJ a bit at tt, in a run before MG was moved off the match line.
 
-The link is drawn with every device turned a quarter turn, so that its fingers run along the row between a rail and the VDD strip, which lets any width in the fields' range be drawn. At the default sizes tcam_link is 8.775 um wide and tcam_link_first 6.125 um, against 7.66 um for a cell, so the 16-bit row is 155.0 um long. Most of a link's width is fixed cost (its well tap and the buried-layer spacing, and the 0.62 um gaps between its well and its NMOS). Each segment's Metal3 line runs straight into the link on its left to the precharge and reset drains and into the link on its right to the inverter's gates, MG and CH pass through on their own tracks, and the link ties the row's two VSS rails together. The word's drawn box is 16807 um2 (tcam_word16.area_um2, about 193 by 87 um) while the first word's sense amplifier hangs at its end, and the row itself is one cell pitch (5.38 um) tall.
+The link is drawn with every device turned a quarter turn, so that its fingers run along the row between a rail and the VDD strip, which lets any width in the fields' range be drawn. At the default sizes tcam_link is 8.775 um wide and tcam_link_first 6.125 um, against 7.66 um for a cell, so the cells and links of the 16-bit row take 155.0 um. Most of a link's width is fixed cost (its well tap and the buried-layer spacing, and the 0.62 um gaps between its well and its NMOS). Each segment's Metal3 line runs straight into the link on its left to the precharge and reset drains and into the link on its right to the inverter's gates, MG and CH pass through on their own tracks, and the link ties the row's two VSS rails together.
+
+### Reference segment and sense amplifier
+
+The sense amplifier (MatchLineSA with 2 um input fingers, reference external) sits in the row right after the last segment. It is two cell rows tall, its lower edge on the row's, and the last segment's line enters its left edge on the ML track. REF enters its right edge on the same track from the reference segment, which is a mirror image of the last segment. It holds four cells placed mirrored in x, so that the cells next to the amplifier come first, and then tcam_link_ref, also mirrored, which ends the row.
+
+tcam_link_ref is tcam_link drawn with other nets. Its REF side (the precharge and reset drains, their risers and tracks, and the Metal3 line) has exactly the shapes of a link's ML side. Its precharge device charges REF from VREF, which also feeds its PMOS well, the inverter's PMOS source and the inverter's input, so OUT stays low and the reset device stays off. The VDD strip is therefore cut just past the precharge device, and the part beyond it stays VDD for the reference cells. The link ties MG, WLA and WLB of the reference cells to VSS on its strap, and the word ties their SH and SL columns to the VSS rail below them, so their pull-downs stay off. VREF leaves the link on Metal4 at the row's right edge. We kept the inverter, tied off, rather than drop it, because its OUT track and the reset device's gate sit beside REF's tracks just as in tcam_link.
+
+SE, VREF and MATCH leave the word on Metal4 at its right edge. SE and MATCH climb from the amplifier's Metal3 pins with a Via3 and keep their pins' heights where CH and VREF leave room. CH runs across the whole row on Metal4, over the amplifier as well.
+
+| Part | Length (um) |
+|---|---|
+| cells and links | 155.010 |
+| sense amplifier, row form | 36.770 |
+| four reference cells | 30.640 |
+| tcam_link_ref | 8.775 |
+| tcam_word16, 10.76 um tall | 231.195 (2487.7 um2) |
+| tcam_timing | 33.785 |
+| tcam_replica16, 5.38 um tall | 188.795 (1015.7 um2) |
+
+The word command prints these areas. signoff's LVS gives 2685.7 um2 for tcam_word16 and 1176.4 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
+
+### Replica timing
+
+The replica's row ends in tcam_timing, a row cell of the cell's height drawn like the links. Its PMOS stand in one well on the VDD strip and its NMOS in the upper lane, and DET, SEB and SE run on Metal3 tracks between the lanes. SE leaves on Metal4 at the row's right edge.
+
+| Device | Field | Default | Purpose |
+|---|---|---|---|
+| detector NMOS (MDN) | nf_detector_n | 1 x 1 um | with the strong PMOS, a high trip point, so DET rises early in the fall |
+| detector PMOS (MDP) | nf_detector_p | 4 x 1 um | |
+| margin inverter (MMN, MMP) | nf_margin | 3 x 1 um, PMOS twice | DET to SEB |
+| SE driver (MSN, MSP) | nf_driver | 12 x 1 um, PMOS twice | SE; up to 64 fingers for the tails of sixteen amplifiers |
+| copy of the comparator input (MLOAD0 to MLOAD3) | load_w, load_l, load_nf | 4 x 2 um / 1.37 um | the load that the amplifier puts on the last segment |
+
+The fields' unit width is w (1 um). The copy has exactly MINA's finger width, count and length, one finger a device in the lower lane, with its drains on the VDD strip and its sources joined on a node of their own (T). We chose the copy over a second amplifier tied off at the replica's end because the replica stays one row tall and because it comes closer in load. At tt the last segment of the replica carries 30.8 fF against 32.2 fF in the word (word_capacitance and a scratch deck of the same form on the extracted replica). Without the copy it carries 16.8 fF, so the copy adds 14.0 fF, while the amplifier adds about 24 fF to the word's segment with its own ML wiring. The detector, the copy and the Metal3 line that reaches them make up most of the difference. A tied-off amplifier would have put the whole 24 fF and the detector on the replica's segment, about 26% above the word's.
 
 ### How the benches drive the word
 
@@ -100,6 +134,8 @@ Every deck starts from a full state of the word: the latches, CO and the hold no
 | word_energy | one search of a word mismatching in bit 0, 8 of the 16 key bits changed in the precharge after it |
 | word_held | a mismatching key held through the precharge and into the next search, at ff_cold, for the device voltages |
 | word_capacitance | AC on each segment, REF and MG at their precharge levels, CH high, every cell matching |
+
+Note that the delay, decision, energy and voltage figures below were measured on the earlier row, whose first sense amplifier, reference segment and replica timing hung at its end. They have not been run again on the row-form word, so they describe that build, not this one. Only the node capacitances were repeated.
 
 ### Delay budget at ss_hot
 
@@ -146,21 +182,21 @@ The delay falls with more mismatching bits, and a mismatch in the last segment i
 
 ### Node capacitances
 
-The word_capacitance bench holds each node at its precharge level with a source and takes C from the imaginary part of the source's current at 10 MHz. The figures move by less than 1% with the corner, and the table gives tt.
+The word_capacitance bench holds each node at its precharge level with a source and takes C from the imaginary part of the source's current at 10 MHz. The figures move by less than 1% with the corner, and the table gives tt. Segment 4 and REF were run again on the word with the row-form amplifier (`signoff sim signoff/tcam16x16.toml word_capacitance --samples 0 --corner tt`, with and without --schematic), and the other rows gave the same figures as before.
 
 | Node | Budget | Schematic (fF) | Extracted (fF) |
 |---|---|---|---|
 | segment 1 (ML0) | at most 15 fF | 3.7 | 9.0 |
 | segments 2 and 3 (ML1, ML2) | at most 15 fF | 4.1 | 11.0 |
-| segment 4 (ML3), with the first word's comparator input and route | at most 15 fF | 12.8 | 37.1 |
+| segment 4 (ML3), with the comparator's input | at most 15 fF | 14.3 | 32.2 |
 | MG, the whole row, footers on | about 1.5 fF a cell | 11.9 (0.75 a cell) | 54.9 (3.4 a cell) |
-| REF, the reference segment | ML3 within 2% | 13.2 | 38.0 (2.5% above ML3) |
+| REF, the reference segment | ML3 within 2% | 14.4 (0.3% above ML3) | 32.1 (0.4% below ML3) |
 
 MG runs on its own Metal3 line between WLB and the cell's SH jog, clear of the match line. Its first place, beside ML, coupled 4.0 to 4.6 fF into each segment, and when the footers cleared MG at the start of a search that dropped a matching last segment by about 100 mV at ss_hot, the whole reference step. Now each segment couples 0.29 to 0.47 fF to MG, most of it inside the links. MG itself is still more than twice its budget, because 16.4 fF of its 44.6 fF of wiring couple to WLB, which is quiet during a search.
 
 We checked segment 2 once by hand against build/extracted/tcam_word16.spice (`signoff extract signoff/tcam16x16.toml tcam_word16`). The capacitors on ml1 add up to 7.95 fF (2.30 fF to WLA, 2.14 fF to VSS, 0.69 fF to CH, 0.68 fF to the next link's OUT, 0.47 fF to MG). Its devices add about 4.5 fF by hand from the kit's junction, overlap and oxide parameters, of which the inverter's PMOS gate near flat band is the uncertain part (1.6 to 3.6 fF). The hand figure of 12.5 fF (11.5 to 13.5) is 13% above the bench's 11.0 fF.
 
-The reference segment is a copy of the last segment's precharge device (on VREF), reset device and four pull-downs, held off, built from primitives as before. Note that ML3 and REF couple 7.2 fF to each other on their neighbouring Metal4 tracks to the block at the row's end.
+REF's wiring in the extracted word adds up to 19.57 fF against 19.55 fF on ML3. Note that ML3 and REF couple 5.0 fF to each other inside the amplifier, and that SE couples 0.75 fF into ML3 but only 0.15 fF into REF there, which the amplifier's kick figures will show.
 
 MG holds 83 fC at tt, 59 fC at ss_hot and 107 fC at ff_cold when the CH pin rises in word_delay (its level times its floating capacitance, word_mg_charge). After a mismatching search with the key held it stands at 2.61 V at ff_cold.
 
