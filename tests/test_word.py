@@ -172,12 +172,17 @@ def test_timing_stages_and_copy():
     assert placement.boundary[3] == TcamCell().place().boundary[3]
 
 
-@pytest.mark.parametrize("options", [dict(nf_driver=48), dict(load_nf=0), dict(w=0.5, nf_detector_n=3, nf_margin=1)])
+@pytest.mark.parametrize("options", [dict(nf_driver=48), dict(nf_driver=64, w=2.0), dict(load_nf=0),
+                                     dict(w=0.5, nf_detector_n=3, nf_margin=1)])
 def test_timing_draws_every_size(options):
     timing = ReplicaTiming(**options)
     placement = timing.place()
-    widths = {device.name: float(device.params["w"].rstrip("u")) for device in placement.devices if device.model}
-    assert widths == pytest.approx({name: width for name, _, width, *_ in timing.devices()})
+    drawn = [(device.name, float(device.params["w"].rstrip("u"))) for device in placement.devices if device.model]
+    for name, model, width, *_ in timing.devices():
+        assert sum(w for piece, w in drawn if piece.startswith(name)) == pytest.approx(width), name
+        if model == PMOS:
+            fingers = [w / int(d.params["ng"]) for d in placement.devices if d.name.startswith(name) for w in [float(d.params["w"][:-1])]]
+            assert max(fingers) <= 16.0
 
 
 def test_timing_takes_the_longest_copy_that_fits_a_lane():

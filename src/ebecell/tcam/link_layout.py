@@ -35,6 +35,12 @@ ENDCAP = R.poly_endcap
 GAP = snap(2 * ENDCAP + R.poly_space)
 # a free gate end facing a gate tapped on the left of the next device
 FREE_TO_TAP = snap(ENDCAP + R.poly_space + GATE_POLY)
+# A PMOS finger is drawn no longer than PIECE, and ends within TAP_REACH of a well tap, which keeps LU.a (20 um)
+# with room for the tap's own width. The PCell's pSD runs 0.4 um past a finger's end.
+PIECE = 16.0
+TAP_REACH = 18.0
+PSD_TO_TAP = snap(R.psd_to_pgate + R.psd_to_nactiv)
+TAP_TO_GATE = snap(max(PSD_TO_TAP, R.m1_space + GATE_PAD_OUT))
 # the deck's buried layer under a wide well: the well shrunk by BURIED_SHRINK and grown back to BURIED_INSET
 BURIED_SHRINK = 1.495
 BURIED_INSET = 1.0
@@ -426,6 +432,21 @@ def draw(link, tap_gap):
     return place, min(bulge) > 2 * BURIED_SHRINK
 
 
+def pieces_of(model, width, most):
+    """The fewest equal PCells into which width splits with no finger longer than PIECE."""
+    for count in range(1, 65):
+        piece = width / count
+        if abs(snap(piece) - piece) > 1e-6:
+            continue
+        try:
+            finger = fields.check_fingers(model, snap(piece), fingers(model, snap(piece), most))
+        except ValueError:
+            continue
+        if finger <= PIECE:
+            return count
+    raise ValueError(f"{width:g} um of {model} splits into no pieces with fingers of at most {PIECE:g} um")
+
+
 def timing_placement(timing) -> Placement:
     return placed_clear_of_buried_layer(draw_timing, timing)
 
@@ -445,22 +466,34 @@ def draw_timing(timing, tap_gap):
         drawing.riser(x, [tracks[net], *ys], net, [tracks[net]])
         landings[net].append(x)
 
-    # PMOS side by side, each gate tapped on its left, the two drain rows joined by a riser
+    # PMOS side by side, each gate tapped on its left, the two drain rows joined by a riser. A wide device is
+    # drawn in pieces, and a well tap goes in wherever a piece would end too far from the last one.
     x = drawing.well_tap(tap_gap, "VDD")
     p_start = x
+    tap_end = snap(x - R.ntap_nbulay - tap_gap)
     pmos = []
     for name in ("MDP", "MMP", "MSP"):
         width, drain, gate, source = sizes[name]
-        device = drawing.pmos(name, width, x, (drain, gate, source))
-        gate_x = drawing.gate_tap(device, 0, -1, gate)
-        drain_x = max(device.middle, snap(gate_x + TRACK))
-        drains = [0, 2] if device.ng == 2 else [0]
-        for k in drains:
-            drawing.row_via(device, k, drain_x, drain)
-        to_track(gate_x, [device.gate(0)], gate)
-        to_track(drain_x, [device.row(k) for k in drains], drain)
-        pmos.append(device)
-        x = snap(device.x1 + FREE_TO_TAP)
+        pieces = pieces_of(PMOS, width, 2)
+        for index in range(pieces):
+            piece = snap(width / pieces)
+            finger = fields.check_fingers(PMOS, piece, fingers(PMOS, piece, 2))
+            if x + finger - tap_end > TAP_REACH:
+                tap_x = snap(x - FREE_TO_TAP + PSD_TO_TAP)
+                drawing.place.devices.append(Device(f"WELL{len(pmos)}", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)},
+                                                    (tap_x, snap(frame.vdd_y - R.tap_min / 2)), {"tie": "VDD"}))
+                tap_end = snap(tap_x + R.tap_min)
+                x = snap(tap_end + TAP_TO_GATE)
+            device = drawing.pmos(name if pieces == 1 else f"{name}{index}", piece, x, (drain, gate, source))
+            gate_x = drawing.gate_tap(device, 0, -1, gate)
+            drain_x = max(device.middle, snap(gate_x + TRACK))
+            drains = [0, 2] if device.ng == 2 else [0]
+            for k in drains:
+                drawing.row_via(device, k, drain_x, drain)
+            to_track(gate_x, [device.gate(0)], gate)
+            to_track(drain_x, [device.row(k) for k in drains], drain)
+            pmos.append(device)
+            x = snap(device.x1 + FREE_TO_TAP)
     well_right = snap(pmos[-1].x1 + R.nwell_over_pactiv)
     pmos_top = max(device.top for device in pmos)
     x_n = snap(pmos[-1].x1 + WELL_GAP)
@@ -473,7 +506,7 @@ def draw_timing(timing, tap_gap):
         device = drawing.nmos(name, width, x, "upper", (drain, gate, source))
         gate_x = drawing.gate_tap(device, 0, -1, gate)
         drain_x = max(device.middle, snap(gate_x + TRACK))
-        drawing.row_via(device, 1, drain_x, drain)
+        drawing.row_via(device, device.ng - 1, drain_x, drain)
         drawing.to_rail(device, device.ng, "VSS")
         reach = max(device.x1, snap(drain_x + ROW_PAD_X))
         if device.ng == 2:
@@ -482,7 +515,7 @@ def draw_timing(timing, tap_gap):
             to_track(gate_x, [device.gate(0)], gate)
         else:
             ml_x, ml_gate = gate_x, device.gate(0)
-        to_track(drain_x, [device.row(1)], drain)
+        to_track(drain_x, [device.row(device.ng - 1)], drain)
         x = max(snap(device.x1 + FREE_TO_TAP), snap(reach + R.m1_space + GATE_PAD_OUT))
     if sizes["MSN"][1] != "SE":
         raise ValueError(f"{timing.name}: the driver does not end on SE")

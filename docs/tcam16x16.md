@@ -102,14 +102,14 @@ SE, VREF and MATCH leave the word on Metal4 at its right edge. SE and MATCH clim
 | four reference cells | 30.640 |
 | tcam_link_ref | 8.775 |
 | tcam_word16, 10.76 um tall | 231.195 (2487.7 um2) |
-| tcam_timing | 33.785 |
-| tcam_replica16, 5.38 um tall | 188.795 (1015.7 um2) |
+| tcam_timing | 35.020 |
+| tcam_replica16, 5.38 um tall | 190.030 (1022.4 um2) |
 
-The word command prints these areas. signoff's LVS gives 2685.7 um2 for tcam_word16 and 1176.4 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
+The word command prints these areas. signoff's LVS gives 2685.7 um2 for tcam_word16 and 1184.0 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
 
 ### Replica timing
 
-The replica's row ends in tcam_timing, a row cell of the cell's height drawn like the links. Its PMOS stand in one well on the VDD strip and its NMOS in the upper lane, and DET, SEB and SE run on Metal3 tracks between the lanes. SE leaves on Metal4 at the row's right edge.
+The replica's row ends in tcam_timing, a row cell of the cell's height drawn like the links. Its PMOS stand in one well on the VDD strip and its NMOS in the upper lane, and DET, SEB and SE run on Metal3 tracks between the lanes. SE leaves on Metal4 at the row's right edge. A PMOS wider than 32 um is drawn in pieces with fingers of at most 16 um, and a well tap goes in wherever a piece would end more than 18 um from the last tap, which keeps LU.a (20 um). At the defaults this puts a second tap before the driver's PMOS.
 
 | Device | Field | Default | Purpose |
 |---|---|---|---|
@@ -119,7 +119,7 @@ The replica's row ends in tcam_timing, a row cell of the cell's height drawn lik
 | SE driver (MSN, MSP) | nf_driver | 12 x 1 um, PMOS twice | SE; up to 64 fingers for the tails of sixteen amplifiers |
 | copy of the comparator input (MLOAD0 to MLOAD3) | load_w, load_l, load_nf | 4 x 2 um / 1.37 um | the load that the amplifier puts on the last segment |
 
-The fields' unit width is w (1 um). The copy has exactly MINA's finger width, count and length, one finger a device in the lower lane, with its drains on the VDD strip and its sources joined on a node of their own (T). We chose the copy over a second amplifier tied off at the replica's end because the replica stays one row tall and because it comes closer in load. At tt the last segment of the replica carries 30.8 fF against 32.2 fF in the word (word_capacitance and a scratch deck of the same form on the extracted replica). Without the copy it carries 16.8 fF, so the copy adds 14.0 fF, while the amplifier adds about 24 fF to the word's segment with its own ML wiring. The detector, the copy and the Metal3 line that reaches them make up most of the difference. A tied-off amplifier would have put the whole 24 fF and the detector on the replica's segment, about 26% above the word's.
+The fields' unit width is w (1 um). The copy has exactly MINA's finger width, count and length, one finger a device in the lower lane, with its drains on the VDD strip and its sources joined on a node of their own (T). We chose the copy over a second amplifier tied off at the replica's end because the replica stays one row tall and because it comes closer in load. At tt the last segment of the replica carries 30.9 fF against 32.2 fF in the word (word_capacitance and a scratch deck of the same form on the extracted replica). Without the copy it carries 16.9 fF, so the copy adds 14.0 fF, while the amplifier adds about 24 fF to the word's segment with its own ML wiring. The detector, the copy and the Metal3 line that reaches them make up most of the difference. A tied-off amplifier would have put the whole 24 fF and the detector on the replica's segment, about 26% above the word's.
 
 ### How the benches drive the word
 
