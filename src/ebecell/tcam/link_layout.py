@@ -471,6 +471,7 @@ def draw_timing(timing, tap_gap):
     x = drawing.well_tap(tap_gap, "VDD")
     p_start = x
     tap_end = snap(x - R.ntap_nbulay - tap_gap)
+    taps = 1
     pmos = []
     for name in ("MDP", "MMP", "MSP"):
         width, drain, gate, source = sizes[name]
@@ -480,8 +481,9 @@ def draw_timing(timing, tap_gap):
             finger = fields.check_fingers(PMOS, piece, fingers(PMOS, piece, 2))
             if x + finger - tap_end > TAP_REACH:
                 tap_x = snap(x - FREE_TO_TAP + PSD_TO_TAP)
-                drawing.place.devices.append(Device(f"WELL{len(pmos)}", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)},
-                                                    (tap_x, snap(frame.vdd_y - R.tap_min / 2)), {"tie": "VDD"}))
+                place.devices.append(Device(f"WELL{taps}", "ntap1", {"w": um(R.tap_min), "l": um(R.tap_min)},
+                                            (tap_x, snap(frame.vdd_y - R.tap_min / 2)), {"tie": "VDD"}))
+                taps += 1
                 tap_end = snap(tap_x + R.tap_min)
                 x = snap(tap_end + TAP_TO_GATE)
             device = drawing.pmos(name if pieces == 1 else f"{name}{index}", piece, x, (drain, gate, source))
@@ -517,8 +519,6 @@ def draw_timing(timing, tap_gap):
             ml_x, ml_gate = gate_x, device.gate(0)
         to_track(drain_x, [device.row(device.ng - 1)], drain)
         x = max(snap(device.x1 + FREE_TO_TAP), snap(reach + R.m1_space + GATE_PAD_OUT))
-    if sizes["MSN"][1] != "SE":
-        raise ValueError(f"{timing.name}: the driver does not end on SE")
     se_x = landings["SE"][-1]
 
     # the copy of the comparator's input, drains on the VDD strip and sources joined along the bottom row
@@ -547,9 +547,10 @@ def draw_timing(timing, tap_gap):
         to_track(ml_x, [ml_gate], "ML")
         n_right = reach
 
-    # tracks, and SE out to the right edge on Metal4
     # the strap's pads at the rails keep a Metal1 space from the last devices
     width = snap_up(max(n_right + R.m1_space + ROW_PAD_Y + LINE + R.mn_space / 2, se_x + VIA_END + R.mn_space))
+
+    # tracks, and SE out to the right edge on Metal4
     for net, y in tracks.items():
         xs = landings[net]
         if net == "ML":
