@@ -119,7 +119,7 @@ The replica's row ends in tcam_timing, a row cell of the cell's height drawn lik
 | SE driver (MSN, MSP) | nf_driver | 12 x 1 um, PMOS twice | SE; up to 64 fingers for the tails of sixteen amplifiers |
 | copy of the comparator input (MLOAD0 to MLOAD3) | load_w, load_l, load_nf | 4 x 2 um / 1.37 um | the load that the amplifier puts on the last segment |
 
-The fields' unit width is w (1 um). The copy has exactly MINA's finger width, count and length, one finger a device in the lower lane, with its drains on the VDD strip and its sources joined on a node of their own (T). We chose the copy over a second amplifier tied off at the replica's end because the replica stays one row tall and because it comes closer in load. At tt the last segment of the replica carries 30.9 fF against 32.2 fF in the word (word_capacitance and a scratch deck of the same form on the extracted replica). Without the copy it carries 16.9 fF, so the copy adds 14.0 fF, while the amplifier adds about 24 fF to the word's segment with its own ML wiring. The detector, the copy and the Metal3 line that reaches them make up most of the difference. A tied-off amplifier would have put the whole 24 fF and the detector on the replica's segment, about 26% above the word's.
+The fields' unit width is w (1 um). The copy has exactly MINA's finger width, count and length, one finger a device in the lower lane, with its drains on the VDD strip and its sources joined on a node of their own (T). We chose the copy over a second amplifier tied off at the replica's end because the replica stays one row tall and because it comes closer in load. At tt the last segment of the replica carries 30.9 fF against 28.9 fF in the word (word_capacitance and a scratch deck of the same form on the extracted replica). Without the copy it carries 16.9 fF, so the copy adds 14.0 fF, while the amplifier adds about 20 fF to the word's segment with its own ML wiring. The detector's gates and the Metal3 line that reaches them more than make up the difference, so the replica's segment is 7% heavier than the word's and falls a little later. A tied-off amplifier would have put the whole 20 fF and the detector on the replica's segment, about 29% above the word's.
 
 ### How the benches drive the word
 
@@ -188,15 +188,15 @@ The word_capacitance bench holds each node at its precharge level with a source 
 |---|---|---|---|
 | segment 1 (ML0) | at most 15 fF | 3.7 | 9.0 |
 | segments 2 and 3 (ML1, ML2) | at most 15 fF | 4.1 | 11.0 |
-| segment 4 (ML3), with the comparator's input | at most 15 fF | 14.3 | 32.2 |
+| segment 4 (ML3), with the comparator's input | at most 15 fF | 14.3 | 28.9 |
 | MG, the whole row, footers on | about 1.5 fF a cell | 11.9 (0.75 a cell) | 54.9 (3.4 a cell) |
-| REF, the reference segment | ML3 within 2% | 14.4 (0.3% above ML3) | 32.1 (0.4% below ML3) |
+| REF, the reference segment | ML3 within 2% | 14.4 (0.3% above ML3) | 28.4 (1.95% below ML3) |
 
 MG runs on its own Metal3 line between WLB and the cell's SH jog, clear of the match line. Its first place, beside ML, coupled 4.0 to 4.6 fF into each segment, and when the footers cleared MG at the start of a search that dropped a matching last segment by about 100 mV at ss_hot, the whole reference step. Now each segment couples 0.29 to 0.47 fF to MG, most of it inside the links. MG itself is still more than twice its budget, because 16.4 fF of its 44.6 fF of wiring couple to WLB, which is quiet during a search.
 
 We checked segment 2 once by hand against build/extracted/tcam_word16.spice (`signoff extract signoff/tcam16x16.toml tcam_word16`). The capacitors on ml1 add up to 7.95 fF (2.30 fF to WLA, 2.14 fF to VSS, 0.69 fF to CH, 0.68 fF to the next link's OUT, 0.47 fF to MG). Its devices add about 4.5 fF by hand from the kit's junction, overlap and oxide parameters, of which the inverter's PMOS gate near flat band is the uncertain part (1.6 to 3.6 fF). The hand figure of 12.5 fF (11.5 to 13.5) is 13% above the bench's 11.0 fF.
 
-REF's wiring in the extracted word adds up to 19.57 fF against 19.55 fF on ML3. Note that ML3 and REF couple 5.0 fF to each other inside the amplifier, and that SE couples 0.75 fF into ML3 but only 0.15 fF into REF there, which the amplifier's kick figures will show.
+REF's wiring in the extracted word adds up to 15.77 fF against 16.38 fF on ML3. The amplifier's row form accounts for almost all of the gap, because its own REF input carries 9.24 fF of wiring against 9.77 fF on its ML input (extracted alone). Outside the amplifier the two lines differ by 0.09 fF. REF thus sits close to the 2% limit, and any further asymmetry in the amplifier's inputs will take it past. ML3 and REF couple 0.31 fF to each other, and SE couples 0.11 fF into ML3 and 0.06 fF into REF.
 
 MG holds 83 fC at tt, 59 fC at ss_hot and 107 fC at ff_cold when the CH pin rises in word_delay (its level times its floating capacitance, word_mg_charge). After a mismatching search with the key held it stands at 2.61 V at ff_cold.
 
