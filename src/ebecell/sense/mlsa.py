@@ -30,7 +30,9 @@ RESET_W = 1.0
 BUFFER_N_W = 0.5
 BUFFER_P_W = 2.0
 HOLD_N_W = 2.0
-HOLD_P_W = 1.0
+HOLD_P_W = 2.0
+OUTPUT_N_W = 1.0
+OUTPUT_P_W = 1.0
 
 
 @dataclass(frozen=True)
@@ -112,8 +114,8 @@ class MatchLineSA:
             Transistor("MHP2", PMOS, HOLD_P_W, 2, LOGIC_L, "Q", "QB", "NA"),
             Transistor("MHP3", PMOS, HOLD_P_W, 2, LOGIC_L, "NB", "SN", "VDD"),
             Transistor("MHP4", PMOS, HOLD_P_W, 2, LOGIC_L, "QB", "Q", "NB"),
-            Transistor("MON", NMOS, HOLD_N_W, 1, LOGIC_L, "MATCH", "QB", "VSS"),
-            Transistor("MOP", PMOS, HOLD_P_W, 2, LOGIC_L, "MATCH", "QB", "VDD"),
+            Transistor("MON", NMOS, OUTPUT_N_W, 1, LOGIC_L, "MATCH", "QB", "VSS"),
+            Transistor("MOP", PMOS, OUTPUT_P_W, 2, LOGIC_L, "MATCH", "QB", "VDD"),
         ]
         if self.reference == "internal":
             cap_w = (self.c_ref + REF_TRIM) / CAP_PER_UM2 / CAP_L

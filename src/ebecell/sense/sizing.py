@@ -44,9 +44,9 @@ class Sensitivity:
 
 
 # From benches/mlsa_sensitivity.sp on the extracted default build at tt (see docs/mlsa.md).
-PAIR = Sensitivity(threshold=1.03, factor=9.07, length=15.6, width=3.21)
-LATCH = Sensitivity(threshold=0.836, factor=2.78, length=5.20, width=0.46)
-LATCH_P = Sensitivity(threshold=0.197, factor=0.72, length=1.54, width=0.46)
+PAIR = Sensitivity(threshold=0.963, factor=11.6, length=20.0, width=3.89)
+LATCH = Sensitivity(threshold=1.23, factor=5.94, length=10.3, width=1.42)
+LATCH_P = Sensitivity(threshold=0.437, factor=2.17, length=4.76, width=1.34)
 
 
 def device_sigma(kind: str, s: Sensitivity, finger: float, fingers: int, l: float) -> float:
