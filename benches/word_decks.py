@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
 
-from ebecell.sense import size  # noqa: E402
-from ebecell.tcam import ReferenceSegment, SegmentLink, TcamCell  # noqa: E402
+from ebecell.sense import MatchLineSA  # noqa: E402
+from ebecell.tcam import ReplicaWord, SegmentLink, TcamCell  # noqa: E402
 
 BITS, SEGMENT = 16, 4
 SEGMENTS = BITS // SEGMENT
@@ -56,14 +56,17 @@ def diffusion_width(devices, net, model) -> float:
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 CELL = kit_devices(TcamCell().place())
 FIRST, LINK = link_devices(SegmentLink(first=True)), link_devices(SegmentLink())
-REFERENCE = [device for part in ReferenceSegment().parts() for device in kit_devices(part.placement, part.nets)]
+REFERENCE = link_devices(SegmentLink(reference=True))
 
 # gates on CH in one row: the precharge device and footer of every link, and those of the reference segment
 ROW_CH = FIRST + (SEGMENTS - 1) * LINK + REFERENCE
 CH_PMOS_W, CH_NMOS_W = gate_width(ROW_CH, "CH", PMOS), gate_width(ROW_CH, "CH", NMOS)
-# SE in one word: the comparator's tail and its four reset PMOS of 2 um
-SIZES = size(0.02, 0.0)
-SE_AREA = SIZES.tail_w * SIZES.tail_nf * SIZES.tail_units * SIZES.tail_l + 4 * 2.0 * 0.45
+# gates on SE in one word: the comparator's tail and its four reset PMOS
+AMPLIFIER = MatchLineSA(w_in=2.0, reference="external").transistors()
+SE_NMOS_W = sum(t.finger_w * t.fingers for t in AMPLIFIER if t.gate == "SE" and t.model == NMOS)
+SE_PMOS_W = sum(t.finger_w * t.fingers for t in AMPLIFIER if t.gate == "SE" and t.model == PMOS)
+# the replica's link whose inverter output TAP starts SE
+TAP = ReplicaWord().tap
 # diffusions that each cell hangs on SH (SL has as many)
 COLUMN_NMOS_W, COLUMN_PMOS_W = diffusion_width(CELL, "SH", NMOS), diffusion_width(CELL, "SH", PMOS)
 
@@ -146,10 +149,15 @@ def cell_ic(prefix: str, stored: int, sh: int, sl: int) -> list[str]:
             f"v({prefix}.nh)={level(co if stored == 0 else 0)}"]
 
 
+def link_out(prefix: str, k: int) -> str:
+    """The inverter output of link k. The replica's tap link drives TAP, a net of the row, from which SE is made."""
+    return f"{prefix}.tap" if prefix == "xrep" and k == TAP else f"{prefix}.xl{k}.out"
+
+
 def segments_ic(prefix: str, first_low: int) -> list[str]:
     """Segment lines and link outputs, with every segment from first_low on discharged."""
     ic = [f"v({prefix}.ml{k})={level(k < first_low)}" for k in range(SEGMENTS)]
-    return ic + [f"v({prefix}.xl{k}.out)={level(k - 1 >= first_low)}" for k in range(1, SEGMENTS)]
+    return ic + [f"v({link_out(prefix, k)})={level(k - 1 >= first_low)}" for k in range(1, SEGMENTS)]
 
 
 def amplifier_ic(word: Word, prior_result: bool | None, expect_match: bool) -> list[str]:
@@ -185,7 +193,8 @@ def header(title: str, words: list[Word], stimulus: Stimulus) -> list[str]:
         f"* the other {other} rows: gates on CH and SE, and diffusions on every column line",
         f"xchloadp vdd ch vdd vdd sg13_hv_pmos w={round(other * CH_PMOS_W, 2)}u l={LENGTH}u ng={other}",
         f"xchloadn 0 ch 0 0 sg13_hv_nmos w={round(other * CH_NMOS_W, 2)}u l={LENGTH}u ng={other}",
-        f"xseload 0 se 0 0 sg13_hv_nmos w={round((other + 1) * SE_AREA / 1.0, 2)}u l=1u ng={max(1, other + 1)}",
+        f"xseloadn 0 se 0 0 sg13_hv_nmos w={round(other * SE_NMOS_W, 2)}u l={LENGTH}u ng={other}",
+        f"xseloadp vdd se vdd vdd sg13_hv_pmos w={round(other * SE_PMOS_W, 2)}u l={LENGTH}u ng={other}",
         "",
     ]
 
@@ -231,7 +240,7 @@ def header(title: str, words: list[Word], stimulus: Stimulus) -> list[str]:
     for bit in range(BITS):
         ic += cell_ic(f"xrep.xc{bit}", 0 if bit == 0 else 2, replica_start if bit == 0 else 0, 0)
     ic += segments_ic("xrep", 0 if after else SEGMENTS)
-    ic += ["v(rep_mg)=0", f"v(xrep.xt.det)={level(after)}", f"v(xrep.xt.seb)={level(not after)}", f"v(se)={level(after)}"]
+    ic += ["v(rep_mg)=0", f"v(xrep.xt.seb)={level(not after)}", f"v(se)={level(after)}"]
     lines += ["* The initial state holds every latch, line and floating node, and the operating point with these",
               "* nodes held fills in the rest. We do not start with uic, because the kit's PSP devices then begin with",
               "* no gate charge and every gate node jumps in the first step (ML0 read 0.77 V against 3.3 V)."]
@@ -248,6 +257,11 @@ def when(node: str, edge: str, after: float) -> str:
     return f"when v({node})=$half {edge}=1 td={ns(after)}"
 
 
+def sensing(after: float) -> str:
+    """SE at a tenth of the supply, below the tail's threshold at every corner, before the inputs give up charge."""
+    return f"when v(se)=$tenth rise=1 td={ns(after)}"
+
+
 def stage_measures(word: str, after: float, chain: bool = False) -> tuple[list[str], list[str]]:
     """Stages of the search path from the CH pin to MATCH, or to the last segment for chain, each from the 50%
     point of the one before."""
@@ -255,9 +269,8 @@ def stage_measures(word: str, after: float, chain: bool = False) -> tuple[list[s
              ("first_segment", "ch", "rise", f"x{word}.xl1.out", "rise")]
     steps += [(f"link{k}", f"x{word}.xl{k - 1}.out", "rise", f"x{word}.xl{k}.out", "rise") for k in range(2, SEGMENTS)]
     steps += [(f"link{SEGMENTS}", f"x{word}.xl{SEGMENTS - 1}.out", "rise", f"x{word}.{LAST}", "fall"),
-              ("replica_lag", f"x{word}.{LAST}", "fall", f"xrep.{LAST}", "fall"),
-              ("detector", f"xrep.{LAST}", "fall", "xrep.xt.det", "rise"),
-              ("margin", "xrep.xt.det", "rise", "xrep.xt.seb", "fall"),
+              ("replica_lag", f"x{word}.xl{TAP}.out", "rise", link_out("xrep", TAP), "rise"),
+              ("se_buffer", link_out("xrep", TAP), "rise", "xrep.xt.seb", "fall"),
               ("se_drive", "xrep.xt.seb", "fall", "se", "rise"),
               ("comparator", "se", "rise", f"x{word}.xsa.qb", "rise"),
               ("match_driver", f"x{word}.xsa.qb", "rise", f"{word}_match", "fall")]
@@ -339,12 +352,14 @@ def voltage_measures(word: str, bit: int, replica: bool = False) -> list[str]:
 
 
 def control(stop: float) -> list[str]:
-    return [".control", "set num_threads=1", f"tran 20p {ns(stop)}", "let half = v(vdd)[0]/2", "set half = $&half", ""]
+    return [".control", "set num_threads=1", f"tran 20p {ns(stop)}", "let half = v(vdd)[0]/2", "set half = $&half",
+            "let tenth = v(vdd)[0]/10", "set tenth = $&tenth", ""]
 
 
 def word_delay() -> str:
     words = [Word("w1", [0] + [1] * (BITS - 1)), Word("w2", [0, 0] + [1] * (BITS - 2)),
-             Word("wall", [0] * BITS), Word("wlast", [1] * (BITS - 1) + [0])]
+             Word("wall", [0] * BITS), Word("wlast", [1] * (BITS - 1) + [0]), Word("wm", [1] * BITS)]
+    missing = words[:-1]
     probe_end = 0.3
     key_time = probe_end + 0.1
     rise = key_time + SETUP
@@ -355,7 +370,7 @@ def word_delay() -> str:
                    "generated by benches/word_decks.py", words, stimulus)
     lines += ["", "* The previous key was the global mask, which every word matches, so the run starts in precharge with",
               "* every segment full and MG at VSS. The key (all ones) is set 1 ns before CH rises: w1 mismatches in bit 0,",
-              "* w2 in bits 0 and 1, wall in every bit and wlast in bit 15.",
+              "* w2 in bits 0 and 1, wall in every bit and wlast in bit 15, and wm matches, its MATCH rising from low.",
               "* While MG floats early in precharge, 1 fC put on and taken off it again gives its capacitance.",
               "imgprobe 0 w1_mg pwl(0 0 20p 0 30p 10u 120p 10u 130p 0 170p 0 180p -10u 270p -10u 280p 0)",
               "", *control(stop),
@@ -363,16 +378,24 @@ def word_delay() -> str:
               "* a figure that is never reached reads 1 us",
               "let delay = 1e-6",
               f"meas tran delay trig {crossing('chin', 'rise', rise)} targ {crossing('w1_match', 'fall', rise)}",
-              "let delay_ns = delay*1e9"]
+              "let delay_ns = delay*1e9",
+              "let delay_match = 1e-6",
+              f"meas tran delay_match trig {crossing('chin', 'rise', rise)} targ {crossing('wm_match', 'rise', rise)}",
+              "let delay_match_ns = delay_match*1e9"]
     answers = [f"answer_{word.name}" for word in words]
     lines += [f"meas tran answer_{word.name} find v({word.name}_match) at={ns(stop - 0.1)}" for word in words]
-    lines += ["let wrong_outputs = " + " + ".join(f"({answer} gt $half)" for answer in answers), "",
+    lines += ["let wrong_outputs = " + " + ".join(f"({answer} gt $half)" for answer in answers[:-1]) + " + (answer_wm lt $half)", "",
               "* the paper's trends, CH to the 50% fall of the last segment"]
-    for word, trend in zip(words, ("1miss", "2miss", "allmiss", "seg4")):
+    for word, trend in zip(missing, ("1miss", "2miss", "allmiss", "seg4")):
         lines += [f"meas tran seg_{trend} trig {crossing('chin', 'rise', rise)} targ {crossing(f'x{word.name}.{LAST}', 'fall', rise)}",
                   f"let delay_{trend}_ns = seg_{trend}*1e9"]
     stages, printed = stage_measures("w1", rise)
-    lines += ["", *stages, "meas tran key_drive trig v(dsh0) val=$half rise=1 targ v(sh0) val=$half rise=1",
+    lines += ["", *stages,
+              "* the match path's last two stages, for MATCH rising",
+              f"meas tran comparator_match trig {crossing('se', 'rise', rise)} targ {crossing('xwm.xsa.qb', 'fall', rise)}",
+              f"meas tran match_driver_rise trig {crossing('xwm.xsa.qb', 'fall', rise)} targ {crossing('wm_match', 'rise', rise)}",
+              "let comparator_match_ps = comparator_match*1e12", "let match_driver_rise_ps = match_driver_rise*1e12",
+              "meas tran key_drive trig v(dsh0) val=$half rise=1 targ v(sh0) val=$half rise=1",
               "let key_drive_ps = key_drive*1e12",
               "* MG's capacitance from the probe, and the charge MG holds as the CH pin rises, before the footers turn on",
               "meas tran mg_before find v(w1_mg) at=15p", "meas tran mg_probed find v(w1_mg) at=150p",
@@ -380,11 +403,11 @@ def word_delay() -> str:
               f"meas tran mg_at_ch find v(w1_mg) {when('chin', 'rise', rise - EDGE)}",
               "let mg_at_ch_v = mg_at_ch", "let mg_charge_fc = mg_at_ch*mg_cap_ff",
               "* the line's level when SE fires, below VREF by the mismatch margin",
-              f"meas tran ml_at_se find v(xw1.{LAST}) {when('se', 'rise', rise)}",
-              f"meas tran ref_at_se find v(xw1.ref) {when('se', 'rise', rise)}",
+              f"meas tran ml_at_se find v(xw1.{LAST}) {sensing(rise)}",
+              f"meas tran ref_at_se find v(xw1.ref) {sensing(rise)}",
               "let miss_margin_mv = (ref_at_se - ml_at_se)*1000",
               *voltage_measures("w1", 0),
-              "print delay_ns wrong_outputs miss_margin_mv",
+              "print delay_ns delay_match_ns wrong_outputs miss_margin_mv comparator_match_ps match_driver_rise_ps",
               "print delay_1miss_ns delay_2miss_ns delay_allmiss_ns delay_seg4_ns",
               "print " + " ".join(printed), "print key_drive_ps mg_cap_ff mg_at_ch_v mg_charge_fc", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
@@ -392,7 +415,7 @@ def word_delay() -> str:
 
 def word_decision() -> str:
     prior, key = [1] + [0] * (BITS - 1), [0] * BITS
-    words = [Word("wa", [0] * BITS), Word("wb", [1] + [0] * (BITS - 1))]
+    words = [Word("wa", [0] * BITS), Word("wb", [1] + [0] * (BITS - 1)), Word("wh", [0, 1] + [0] * (BITS - 2))]
     rise = FALL + CH_LOW_MIN
     key_time = rise - SETUP
     stop = rise + 8.0
@@ -402,20 +425,27 @@ def word_decision() -> str:
                    "generated by benches/word_decks.py", words, stimulus)
     lines += ["", "* The previous key mismatched wa in bit 0 and matched wb. The run starts at the end of that search, with",
               "* wa's segments discharged, REF 0.3 V below VREF and SE high. CH falls, stays low for exactly the",
-              "* minimum time, and the next key (all zeros) is set 1 ns before CH rises: wa matches it, and wb",
-              "* mismatches in bit 0 with its key changed in precharge.",
+              "* minimum time, and the next key (all zeros) is set 1 ns before CH rises: wa matches it, wb",
+              "* mismatches in bit 0 with its key changed in precharge, and wh mismatches in bit 1, whose key was",
+              "* held since the search before.",
               "", *control(stop), "let step = v(vdd)[0]/33", "",
               f"meas tran answer_wa find v(wa_match) at={ns(stop - 0.1)}",
               f"meas tran answer_wb find v(wb_match) at={ns(stop - 0.1)}",
-              "let wrong_outputs = (answer_wa lt $half) + (answer_wb gt $half)", "",
-              "* levels when SE fires, and the excursions that SE causes",
-              f"meas tran tse {when('se', 'rise', rise)}",
-              f"meas tran ml_match find v(xwa.{LAST}) {when('se', 'rise', rise)}",
-              f"meas tran ref_match find v(xwa.ref) {when('se', 'rise', rise)}",
-              f"meas tran ml_miss find v(xwb.{LAST}) {when('se', 'rise', rise)}",
-              f"meas tran ref_miss find v(xwb.ref) {when('se', 'rise', rise)}",
+              f"meas tran answer_wh find v(wh_match) at={ns(stop - 0.1)}",
+              "let wrong_outputs = (answer_wa lt $half) + (answer_wb gt $half) + (answer_wh gt $half)", "",
+              "* levels when SE starts to turn the tails on, and the excursions that SE causes",
+              f"meas tran tse {sensing(rise)}",
+              f"meas tran ml_match find v(xwa.{LAST}) {sensing(rise)}",
+              f"meas tran ref_match find v(xwa.ref) {sensing(rise)}",
+              f"meas tran ml_miss find v(xwb.{LAST}) {sensing(rise)}",
+              f"meas tran ref_miss find v(xwb.ref) {sensing(rise)}",
+              f"meas tran ml_held find v(xwh.{LAST}) {sensing(rise)}",
+              f"meas tran ref_held find v(xwh.ref) {sensing(rise)}",
               "let match_margin_mv = (ml_match - ref_match)*1000",
               "let miss_margin_mv = (ref_miss - ml_miss)*1000",
+              "let held_margin_mv = (ref_held - ml_held)*1000",
+              "* the smaller mismatch margin in steps of the reference",
+              "let miss_steps = min(ref_miss - ml_miss, ref_held - ml_held)/step",
               "let margin_mv = min(match_margin_mv, miss_margin_mv)",
               "let t_kick = tse + 0.3e-9", "set t_kick = $&t_kick",
               f"meas tran ml_kicked find v(xwa.{LAST}) at=$t_kick",
@@ -433,17 +463,20 @@ def word_decision() -> str:
               f"meas tran restore when v(xwa.{LAST})=$restored rise=1",
               f"let restore_ns = (restore - {FALL + EDGE / 2}e-9)*1e9",
               *voltage_measures("wb", 0),
+              "print miss_steps held_margin_mv",
               "print wrong_outputs margin_mv match_margin_mv miss_margin_mv ml_kick_mv ref_kick_mv residue_mv restore_ns",
               "print mg_match_v mg_miss_v",
               ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def word_energy() -> str:
-    # The word holds X where the keys differ, so it mismatches in bit 0 alone in every search.
-    half = BITS // 2
-    key_a, key_b = [1] * BITS, [1] * half + [0] * half
-    words = [Word("w1", [0] + [1] * (half - 1) + [2] * half)]
+def word_energy(changed: int = BITS // 2) -> str:
+    """Energy of one search with changed key bits flipped in the precharge before it, the word mismatching in
+    bit 0 alone. The word holds X where the keys differ; with every bit changing, bit 0 mismatches key B only."""
+    same = BITS - changed
+    key_a, key_b = [1] * same + [0] * changed, [1] * BITS
+    stored = [0] + [1] * (same - 1) + [2] * changed if same else [0] + [2] * (BITS - 1)
+    words = [Word("w1", stored)]
     high = 5.0
     rise2 = FALL + CH_LOW_MIN
     fall2 = rise2 + high
@@ -451,12 +484,13 @@ def word_energy() -> str:
     stimulus = Stimulus(keys=[(0.0, key_a), (rise2 - SETUP, key_b), (rise3 - SETUP, key_a)],
                         ch=[(0.0, 1), (FALL, 0), (rise2, 1), (fall2, 0), (rise3, 1)],
                         replica=[(0.0, 1), (FALL, 0), (rise2 - SETUP, 1), (fall2, 0), (rise3 - SETUP, 1)], prior=key_a)
-    lines = header("word_energy, a search of a word that mismatches in bit 0 with 8 of the 16 key bits changed, "
+    lines = header(f"word_energy, a search of a word that mismatches in bit 0 with {changed} of the {BITS} key bits changed, "
                    "integrated from one CH rising edge to the next; generated by benches/word_decks.py", words, stimulus)
-    lines += ["", "* The run starts at the end of a search of key A, which w1 mismatched in bit 0. Key B (A with its upper",
-              "* 8 bits flipped) is searched next, then A again. The window runs from CH rising for B to CH rising",
-              "* for A, so that it holds one search, the precharge that restores every segment after it, and",
-              "* the change of 8 key bits.",
+    lines += ["", "* The run starts at the end of a search of key A, and key B (all ones, A with its upper",
+              f"* {changed} bits flipped) is searched next, then A again. w1 mismatches B in bit 0. The window runs from",
+              "* CH rising for B to CH rising for A, so that it holds one search, the precharge that restores every",
+              f"* segment after it, and the change of {changed} key bits. VREF's charge is booked at VDD, as its",
+              "* generator draws it from the supply.",
               "", *control(rise3 + 0.2),
               f"meas tran answer find v(w1_match) at={ns(fall2 - 0.1)}",
               "let wrong_outputs = answer gt $half",
@@ -466,13 +500,14 @@ def word_energy() -> str:
               "meas tran eword integ pword from=$start to=$stop",
               "meas tran ecolumn integ pcolumn from=$start to=$stop",
               "meas tran econtrol integ pcontrol from=$start to=$stop",
+              "let qvref = -i(vvref)", "meas tran cvref integ qvref from=$start to=$stop",
               "let energy_word_fj = eword*1e15", "let energy_column_fj = ecolumn*1e15",
-              "let energy_control_fj = econtrol*1e15",
+              "let energy_control_fj = econtrol*1e15", "let energy_vref_fj = cvref*v(vdd)[0]*1e15",
               f"meas tran mg_at_ch find v(w1_mg) {when('chin', 'rise', fall2)}",
               "let mg_at_ch_v = mg_at_ch",
               "* the columns, the CH buffer and the replica serve all 16 rows, and their loads stand for the other rows",
-              f"let fj_per_bit = (energy_word_fj + (energy_column_fj + energy_control_fj)/{ROWS})/{BITS}",
-              "print wrong_outputs fj_per_bit energy_word_fj energy_column_fj energy_control_fj mg_at_ch_v",
+              f"let fj_per_bit = (energy_word_fj + energy_vref_fj + (energy_column_fj + energy_control_fj)/{ROWS})/{BITS}",
+              "print wrong_outputs fj_per_bit energy_word_fj energy_vref_fj energy_column_fj energy_control_fj mg_at_ch_v",
               ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -501,18 +536,25 @@ def word_capacitance() -> str:
              "its precharge level; generated by benches/word_decks.py",
              ".lib cornerMOShv.lib mos_tt", ".include ../build/tcam_word16/tcam_word16.spice", ".param vdd=3.3", "",
              "* CH high and SE low, every cell storing 0 under the searched 0, so that MS is off and the footers hold MG",
-             "vsupply vdd 0 {vdd}", "vvref vref 0 {vdd-vdd/33}", "vch ch 0 {vdd}", "vse se 0 0",
-             *[f"vsh{bit} sh{bit} 0 0" for bit in range(BITS)], *[f"vsl{bit} sl{bit} 0 {{vdd}}" for bit in range(BITS)],
+             "vsupply vdd 0 {vdd}", "vvref vref 0 {vdd-vdd/33}", "vch ch 0 {vdd} ac 0", "vse se 0 0 ac 0",
+             *[f"vsh{bit} sh{bit} 0 0" + (" ac 0" if bit == 0 else "") for bit in range(BITS)], *[f"vsl{bit} sl{bit} 0 {{vdd}}" for bit in range(BITS)],
              "xw " + " ".join(f"sh{bit} sl{bit}" for bit in range(BITS)) + " 0 0 ch mg se vref match vdd 0 tcam_word16",
              *[f"vml{k} xw.ml{k} 0 {{vdd}} ac 0" for k in range(SEGMENTS)],
-             "vref xw.ref 0 {vdd-vdd/33} ac 0", "vmg mg 0 0 ac 0", ""]
+             "vref xw.ref 0 {vdd-vdd/33} ac 0", "vmg mg 0 0 ac 0",
+             "* the nodes that switch in a search, each at the level it holds before SE: the link outputs, the",
+             "* comparator's nodes in reset, its common source a threshold below the line, and the hold latch",
+             *[f"vout{k} xw.xl{k}.out 0 0 ac 0" for k in range(1, SEGMENTS)],
+             *[f"v{node} xw.xsa.{node} 0 {{vdd}} ac 0" for node in ("x1", "x2", "outn", "outp")],
+             "vt xw.xsa.t 0 {vdd-0.8} ac 0", "vsn xw.xsa.sn 0 0 ac 0", "vsp xw.xsa.sp 0 0 ac 0", ""]
     nodeset = []
     for bit in range(BITS):
         nodeset += [f"v(xw.xc{bit}.qa)=0", f"v(xw.xc{bit}.qab)={{vdd}}", f"v(xw.xc{bit}.qb)={{vdd}}", f"v(xw.xc{bit}.qbb)=0"]
     for first in range(0, len(nodeset), 4):
         lines.append(".nodeset " + " ".join(nodeset[first:first + 4]))
-    sources = [*(f"vml{k}" for k in range(SEGMENTS)), "vref", "vmg"]
-    names = [*(f"seg{k}_ff" for k in range(SEGMENTS)), "ref_ff", "mg_ff"]
+    sources = [*(f"vml{k}" for k in range(SEGMENTS)), "vref", "vmg", *(f"vout{k}" for k in range(1, SEGMENTS)),
+               "vx1", "vx2", "voutn", "voutp", "vt", "vsn", "vsp", "vch", "vse", "vsh0"]
+    names = [*(f"seg{k}_ff" for k in range(SEGMENTS)), "ref_ff", "mg_ff", *(f"out{k}_ff" for k in range(1, SEGMENTS)),
+             "x1_ff", "x2_ff", "outn_ff", "outp_ff", "t_ff", "sn_ff", "sp_ff", "ch_ff", "se_ff", "column_ff"]
     lines += ["", ".control", "set num_threads=1"]
     for source, name in zip(sources, names):
         lines += [f"alter @{source}[acmag] = 1", "ac lin 1 10meg 10meg", f"let found = -imag(i({source}))/(2*pi*10e6)*1e15",
@@ -521,11 +563,12 @@ def word_capacitance() -> str:
     lines += [f"let {name} = ${name}" for name in names]
     lines += ["let segment_ff = max(max(seg0_ff, seg1_ff), max(seg2_ff, seg3_ff))",
               f"let mg_cell_ff = mg_ff/{BITS}", f"let ref_gap_pct = (ref_ff - seg{SEGMENTS - 1}_ff)/seg{SEGMENTS - 1}_ff*100",
-              "print " + " ".join(names) + " segment_ff mg_cell_ff ref_gap_pct", ".endc", "", ".end"]
+              "print " + " ".join(names[:6]) + " segment_ff mg_cell_ff ref_gap_pct", "print " + " ".join(names[6:]), ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
 DECKS = {"word_delay.sp": word_delay, "word_decision.sp": word_decision, "word_energy.sp": word_energy,
+         "word_energy_none.sp": lambda: word_energy(0), "word_energy_all.sp": lambda: word_energy(BITS),
          "word_held.sp": word_held, "word_capacitance.sp": word_capacitance}
 
 
