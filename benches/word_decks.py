@@ -9,8 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
 
-from ebecell.sense import MatchLineSA  # noqa: E402
-from ebecell.tcam import ReplicaWord, SegmentLink, TcamCell  # noqa: E402
+from ebecell.tcam import ReplicaWord, SegmentLink, TcamCell, TcamWord  # noqa: E402
 
 BITS, SEGMENT = 16, 4
 SEGMENTS = BITS // SEGMENT
@@ -62,7 +61,7 @@ REFERENCE = link_devices(SegmentLink(reference=True))
 ROW_CH = FIRST + (SEGMENTS - 1) * LINK + REFERENCE
 CH_PMOS_W, CH_NMOS_W = gate_width(ROW_CH, "CH", PMOS), gate_width(ROW_CH, "CH", NMOS)
 # gates on SE in one word: the comparator's tail and its four reset PMOS
-AMPLIFIER = MatchLineSA(w_in=2.0, reference="external").transistors()
+AMPLIFIER = TcamWord().comparator().transistors()
 SE_NMOS_W = sum(t.finger_w * t.fingers for t in AMPLIFIER if t.gate == "SE" and t.model == NMOS)
 SE_PMOS_W = sum(t.finger_w * t.fingers for t in AMPLIFIER if t.gate == "SE" and t.model == PMOS)
 # the replica's link whose inverter output TAP starts SE

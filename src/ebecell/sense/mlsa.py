@@ -18,10 +18,12 @@ NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 # (scratch AC run, see docs/mlsa.md); the reference capacitor is sized with it.
 CAP_PER_UM2 = 4.74
 CAP_L = 2.0
-# The capacitor differs from c_ref by this much so that the two inputs of the extracted default build
-# balance at tt (the offset bench then reads 0.4 mV). The trim follows the wiring, so it is set again
-# whenever the floorplan changes.
-REF_TRIM = -4.0
+# The capacitor differs from c_ref by a trim that balances the two inputs of the extracted stand-alone at tt.
+# It grows with the input pair, whose kick at SE meets the wiring's imbalance: fitted to the offset bench's
+# nominal offset of the 20 mV and 30 mV builds of 2 um fingers (mlsa_offset near -1 mV for both), and set
+# again whenever the floorplan changes.
+REF_TRIM = -5.95
+REF_TRIM_PER_UM2 = -0.137
 LOGIC_L = 0.45
 # tail, reset, output inverters and hold latch, sized for speed by schematic runs of mlsa_decision
 TAIL_W = 2.0
@@ -118,7 +120,8 @@ class MatchLineSA:
             Transistor("MOP", PMOS, OUTPUT_P_W, 2, LOGIC_L, "MATCH", "QB", "VDD"),
         ]
         if self.reference == "internal":
-            cap_w = (self.c_ref + REF_TRIM) / CAP_PER_UM2 / CAP_L
+            trim = REF_TRIM + REF_TRIM_PER_UM2 * self.sizes.pair_area
+            cap_w = (self.c_ref + trim) / CAP_PER_UM2 / CAP_L
             cap_nf = max(1, math.ceil(cap_w / sizing.FINGER_MAX))
             found += [Transistor("MSW", PMOS, self.w_switch / 2, 2, LOGIC_L, "REF", "CH", "VREF"),
                       Transistor("MCREF", NMOS, max(sizing.FINGER_MIN, snap_up(cap_w / cap_nf)), cap_nf, CAP_L, "VSS", "REF", "VSS")]

@@ -182,17 +182,21 @@ class TcamWord(WordBase):
     lines and MG on VSS, so that their pull-downs stay off, and the reference link, whose precharge device charges
     REF to VREF. REF thus carries the same devices and wiring as the last segment."""
 
-    offset_target: float = fields.voltage(0.02, 0.008, 0.04, "3-sigma input-referred offset of the sense amplifier")
+    # A comparator sized for 20 mV resolves in 2.2 ns at ss_hot in the extracted word, which leaves no room in the
+    # 3 ns search, so the word takes 30 mV, the top of the range that the margin at SE allows.
+    offset_target: float = fields.voltage(0.03, 0.008, 0.04, "3-sigma input-referred offset of the sense amplifier")
 
     def default_name(self) -> str:
         return f"tcam_word{self.bits}"
+
+    def comparator(self) -> MatchLineSA:
+        return MatchLineSA(offset_target=self.offset_target, w_in=SA_INPUT_W, reference="external", name=f"{self.name}_sa")
 
     def end_ports(self) -> list[str]:
         return ["SE", "VREF", "MATCH"]
 
     def amplifier(self) -> Placement:
-        return MatchLineSA(offset_target=self.offset_target, w_in=SA_INPUT_W, reference="external",
-                           name=f"{self.name}_sa").place(ring=False)
+        return self.comparator().place(ring=False)
 
     def end(self) -> list[Slot]:
         cell = self.cell()
