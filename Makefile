@@ -27,6 +27,7 @@ word:
 	$(EBECELL) link -o build/tcam_link
 	$(EBECELL) link --first --name tcam_link_first -o build/tcam_link_first
 	$(EBECELL) link --reference --name tcam_link_ref -o build/tcam_link_ref
+	$(EBECELL) link --tap --name tcam_link_tap -o build/tcam_link_tap
 	$(EBECELL) timing -o build/tcam_timing
 	$(EBECELL) word -o build/tcam_word16
 	$(EBECELL) replica -o build/tcam_replica16

@@ -157,23 +157,19 @@ def test_reference_link_keeps_vref_off_the_vdd_strip():
 
 # replica timing
 
-def test_timing_stages_and_copy():
-    timing = ReplicaTiming(load_w=2.0, load_l=1.37, load_nf=4)
+def test_timing_stages():
+    timing = ReplicaTiming()
     found = {name: (model, width, drain, gate, source) for name, model, width, drain, gate, source in timing.devices()}
-    assert found["MDP"] == (PMOS, 4.0, "DET", "ML", "VDD") and found["MDN"] == (NMOS, 1.0, "DET", "ML", "VSS")
-    assert found["MMP"] == (PMOS, 6.0, "SEB", "DET", "VDD") and found["MSP"] == (PMOS, 24.0, "SE", "SEB", "VDD")
-    copies = [value for name, value in found.items() if name.startswith("MLOAD")]
-    assert copies == [(NMOS, 2.0, "VDD", "ML", "T")] * 4
+    assert found == {"MBP": (PMOS, 6.0, "SEB", "TAP", "VDD"), "MBN": (NMOS, 3.0, "SEB", "TAP", "VSS"),
+                     "MSP": (PMOS, 24.0, "SE", "SEB", "VDD"), "MSN": (NMOS, 12.0, "SE", "SEB", "VSS")}
     placement = timing.place()
-    assert placement.ports == ["ML", "SE", "VDD", "VSS"]
-    assert {label.text for label in placement.labels} == {"DET", "SEB"}
-    loads = [device for device in placement.devices if device.name.startswith("MLOAD")]
-    assert all(device.params == {"w": "2u", "l": "1.37u", "ng": "1"} for device in loads)
+    assert placement.ports == ["TAP", "SE", "VDD", "VSS"]
+    assert {label.text for label in placement.labels} == {"SEB"}
     assert placement.boundary[3] == TcamCell().place().boundary[3]
 
 
-@pytest.mark.parametrize("options", [dict(nf_driver=48), dict(nf_driver=64, w=2.0), dict(load_nf=0),
-                                     dict(w=0.5, nf_detector_n=3, nf_margin=1)])
+@pytest.mark.parametrize("options", [dict(nf_driver=48), dict(nf_driver=64, w=2.0), dict(w=0.5, nf_buffer=1),
+                                     dict(nf_buffer=8)])
 def test_timing_draws_every_size(options):
     timing = ReplicaTiming(**options)
     placement = timing.place()
@@ -185,11 +181,32 @@ def test_timing_draws_every_size(options):
             assert max(fingers) <= 16.0
 
 
-def test_timing_takes_the_longest_copy_that_fits_a_lane():
-    placement = ReplicaTiming(load_l=1.42).place()
-    assert {device.params["l"] for device in placement.devices if device.name.startswith("MLOAD")} == {"1.42u"}
-    with pytest.raises(ValueError, match="load_l = 1.43 um is out of range"):
-        ReplicaTiming(load_l=1.43)
+def test_timing_takes_tap_at_the_left_and_gives_se_at_the_right():
+    placement = ReplicaTiming().place()
+    width = placement.boundary[2]
+    pins = {pin.name: pin for pin in placement.pins if pin.layer == "Metal4"}
+    assert pins["TAP"].box[0] == 0.0 and pins["SE"].box[2] == width
+    assert pins["SE"].box[1:4:2] == (3.0, 3.2)
+    assert round(pins["TAP"].box[1] - pins["SE"].box[3], 4) >= 0.21
+    assert not [pin for pin in placement.pins if pin.name == "ML"]
+
+
+# tap link
+
+def test_tap_link_brings_out_up_to_metal4():
+    link, devices = link_devices(tap=True)
+    assert link.ports == ["MLP", "ML", "OUT", "CH", "MG", "VDD", "VSS"]
+    assert devices == link_devices()[1]
+    plain = SegmentLink().place()
+    assert link.boundary == plain.boundary
+    ch = next(pin.box for pin in link.pins if pin.name == "CH")
+    out = [pin.box for pin in link.pins if pin.name == "OUT"]
+    assert [(box[2], round(box[3] - box[1], 4)) for box in out] == [(link.boundary[2], 0.2)]
+    metal4 = [shape.box for shape in link.shapes if shape.layer == "Metal4"] + out
+    assert all(box[1] >= ch[3] + 0.21 for box in metal4)
+    assert [shape.net for shape in link.shapes if shape.layer == "Via3"].count("OUT") == 1
+    with pytest.raises(ValueError, match="only a link between two segments"):
+        SegmentLink(first=True, tap=True)
 
 
 # word
@@ -240,13 +257,43 @@ def test_reference_segment_mirrors_the_last_one():
         assert round(box[2] - box[0], 4) == round(image[2] - image[0], 4)
 
 
-def test_replica_times_the_last_segment():
-    cells = subcircuits(write_spice(ReplicaWord().place()))
+@pytest.mark.parametrize("tap", [1, 2, 3])
+def test_replica_takes_se_from_its_tap(tap):
+    replica = ReplicaWord(tap=tap)
+    placement = replica.place()
+    cells = subcircuits(write_spice(placement))
     top = cells["tcam_replica16"][1]
     assert "XSA" not in top and "XREF" not in top
-    assert nets_of(cells, "tcam_replica16", "XT") == {"ML": "ML3", "SE": "SE", "VDD": "VDD", "VSS": "VSS"}
-    loads = [line.split() for line in write_spice(ReplicaWord().place()).splitlines() if line.startswith("XMLOAD")]
-    assert len(loads) == 4 and all(words[1:4] == ["VDD", "ML", "T"] and "l=1.37u" in words for words in loads)
+    assert nets_of(cells, "tcam_replica16", "XT") == {"TAP": "TAP", "SE": "SE", "VDD": "VDD", "VSS": "VSS"}
+    for k in range(1, 4):
+        nets = nets_of(cells, "tcam_replica16", f"XL{k}")
+        assert nets.get("OUT") == ("TAP" if k == tap else None)
+        assert (nets["MLP"], nets["ML"]) == (f"ML{k - 1}", f"ML{k}")
+
+    # TAP on Metal4 from the tap link to the timing cell, clear of CH and SE
+    instances = {instance.name: instance for instance in placement.instances}
+    line = [shape.box for shape in placement.shapes if shape.net == "TAP"]
+    assert len(line) == 1 and line[0][0] == instances[f"XL{tap}"].bounds[2] and line[0][2] == instances["XT"].bounds[0]
+    assert [label.text for label in placement.labels] == ["TAP"]
+    others = [pin.box for pin in placement.pins if pin.layer == "Metal4"]
+    others += [instance.box(pin.box) for instance in placement.instances for pin in instance.placement.pins
+               if pin.layer == "Metal4" and pin.name in ("CH", "SE")]
+    assert all(box[3] + 0.21 <= line[0][1] or box[1] >= line[0][3] + 0.21 for box in others)
+
+
+def test_replica_segments_end_at_their_last_cell():
+    placement = ReplicaWord().place()
+    last = next(instance for instance in placement.instances if instance.name == "XC15")
+    timing = next(instance for instance in placement.instances if instance.name == "XT")
+    assert "ML" not in timing.placement.ports and last.bounds[2] == timing.bounds[0]
+    assert "ML3" not in timing.nets.values()
+
+
+@pytest.mark.parametrize("tap", [0, 4])
+def test_replica_tap_must_be_a_link_of_the_row(tap):
+    with pytest.raises(ValueError, match=f"tap = {tap}"):
+        ReplicaWord(tap=tap)
+    assert ReplicaWord(bits=32, segment=4, tap=7).place().name == "tcam_replica32"
 
 
 @pytest.mark.parametrize("word", [TcamWord(), ReplicaWord()])
@@ -284,6 +331,9 @@ def test_largest_and_most_segmented_words_place(bits, segment):
     ["word", "--name", "a-b"],
     ["word", "--kit", "nokit"],
     ["replica", "--bits", "18", "--segment", "2"],
+    ["replica", "--tap", "4"],
+    ["replica", "--tap", "0"],
+    ["link", "--tap", "--first"],
     ["link", "--kit", "nokit"],
 ])
 def test_bad_values_write_nothing(tmp_path, capsys, argv):
@@ -359,7 +409,8 @@ def test_delay_deck_measures_the_new_chain(decks):
 def test_every_deck_starts_with_mg_and_link_outputs_set(decks):
     for deck in (decks.word_delay(), decks.word_decision(), decks.word_energy(), decks.word_held()):
         ic = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
-        assert "v(rep_mg)=0" in ic and all(f"v(xrep.xl{k}.out)=" in ic for k in (1, 2, 3))
+        assert "v(rep_mg)=0" in ic and all(f"v({decks.link_out('xrep', k)})=" in ic for k in (1, 2, 3))
+        assert "v(xrep.tap)=" in ic
         assert re.search(r"v\(w\w+_mg\)=0", ic)
         assert not re.search(r"^\.?tran .*uic", deck, re.M)
 

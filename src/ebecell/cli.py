@@ -56,9 +56,9 @@ BLOCKS = {
     "cell": (tcam_cell, "one ternary CAM cell (TcamCell)"),
     "tile": (tcam_tile, "a small array of ternary CAM cells (TcamTile)"),
     "link": (tcam("SegmentLink"), "a match-line segment link as a row cell: precharge, inverter, reset and footer (SegmentLink)"),
-    "timing": (tcam("ReplicaTiming"), "the replica word's SE timing as a row cell: detector, margin inverter and driver (ReplicaTiming)"),
+    "timing": (tcam("ReplicaTiming"), "the replica word's SE timing as a row cell: buffer and driver from TAP (ReplicaTiming)"),
     "word": (tcam("TcamWord"), "one TCAM word: cells in segments, links, reference and sense amplifier (TcamWord)"),
-    "replica": (tcam("ReplicaWord"), "the replica word whose last segment times SE (ReplicaWord)"),
+    "replica": (tcam("ReplicaWord"), "the replica word whose chain times SE from one link's output (ReplicaWord)"),
     "mlsa": (sense("MatchLineSA"), "the match-line sense amplifier, sized for an offset target (MatchLineSA)"),
     "vref": (sense("VrefGenerator"), "the VREF generator, a step below VDD, switched by EN (VrefGenerator)"),
 }

@@ -39,6 +39,7 @@ class SegmentLink(CellSizes):
 
     first: bool = fields.flag(False, "first link of a row: precharge and footer only")
     reference: bool = fields.flag(False, "reference link: REF precharged from VREF, reset held off")
+    tap: bool = fields.flag(False, "OUT brought up to Metal4 as a port, for the replica's SE timing")
     precharge_w: float = fields.length(0.60, 0.30, 4.0, "width of the precharge PMOS")
     inverter_p_w: float = fields.length(1.80, 0.30, 4.0, "width of the inverter's PMOS")
     inverter_n_w: float = fields.length(0.30, 0.30, 4.0, "width of the inverter's NMOS")
@@ -51,12 +52,14 @@ class SegmentLink(CellSizes):
         check_name(self.name)
         if self.first and self.reference:
             raise ValueError("a link is either the first of a row or a reference link, not both")
+        if self.tap and (self.first or self.reference):
+            raise ValueError("only a link between two segments can bring its OUT out as a tap")
 
     @property
     def ports(self) -> list[str]:
         if self.reference:
             return ["REF", "CH", "VREF", "VDD", "VSS"]
-        return (["ML"] if self.first else ["MLP", "ML"]) + ["CH", "MG", "VDD", "VSS"]
+        return (["ML"] if self.first else ["MLP", "ML"]) + (["OUT"] if self.tap else []) + ["CH", "MG", "VDD", "VSS"]
 
     def net(self, role: str) -> str:
         """The net drawn in the place of a normal link's ML, MLP, MG or PMOS supply."""
@@ -113,20 +116,12 @@ class ReferenceSegment:
 
 @dataclass
 class ReplicaTiming(CellSizes):
-    """A row cell of the cell's height at the end of the replica word, which makes SE from its last segment.
+    """A row cell of the cell's height at the end of the replica word, which makes SE from TAP, the inverter
+    output of one of the replica's links. A buffer inverter gives SEB, and the driver SE."""
 
-    A detector inverter with a strong PMOS, so that it trips early in the fall, gives DET; one inverter of
-    margin delay gives SEB, and the driver SE. The segment also carries a copy of the word's comparator
-    input device (drain on VDD, source on a node of its own), so that it falls as the word's does."""
-
-    w: float = fields.length(1.0, 0.30, 5.0, "width of one finger of the inverters and the driver")
-    nf_detector_n: int = fields.integer(1, 1, 8, "fingers of the detector's NMOS")
-    nf_detector_p: int = fields.integer(4, 1, 16, "fingers of the detector's PMOS")
-    nf_margin: int = fields.integer(3, 1, 8, "fingers of the margin inverter's NMOS, its PMOS twice as many")
+    w: float = fields.length(1.0, 0.30, 5.0, "width of one finger of the buffer and the driver")
+    nf_buffer: int = fields.integer(3, 1, 8, "fingers of the buffer's NMOS, its PMOS twice as many")
     nf_driver: int = fields.integer(12, 1, 64, "fingers of the SE driver's NMOS, its PMOS twice as many")
-    load_w: float = fields.length(2.0, 0.30, 5.0, "finger width of the copy of the comparator's input device")
-    load_l: float = fields.length(1.37, 0.45, 1.42, "gate length of that copy, at most one finger of which fits a lane")
-    load_nf: int = fields.integer(4, 0, 16, "fingers of that copy, 0 for none")
     name: str = "tcam_timing"
 
     def __post_init__(self):
@@ -135,18 +130,15 @@ class ReplicaTiming(CellSizes):
 
     @property
     def ports(self) -> list[str]:
-        return ["ML", "SE", "VDD", "VSS"]
+        return ["TAP", "SE", "VDD", "VSS"]
 
     def devices(self) -> list[tuple[str, str, float, str, str, str]]:
-        """(name, model, width, drain, gate, source) of every device; the copy is one device a finger."""
+        """(name, model, width, drain, gate, source) of every device."""
         w = self.w
-        found = [("MDP", PMOS, self.nf_detector_p * w, "DET", "ML", "VDD"),
-                 ("MMP", PMOS, 2 * self.nf_margin * w, "SEB", "DET", "VDD"),
-                 ("MSP", PMOS, 2 * self.nf_driver * w, "SE", "SEB", "VDD"),
-                 ("MDN", NMOS, self.nf_detector_n * w, "DET", "ML", "VSS"),
-                 ("MMN", NMOS, self.nf_margin * w, "SEB", "DET", "VSS"),
-                 ("MSN", NMOS, self.nf_driver * w, "SE", "SEB", "VSS")]
-        return found + [(f"MLOAD{k}", NMOS, self.load_w, "VDD", "ML", "T") for k in range(self.load_nf)]
+        return [("MBP", PMOS, 2 * self.nf_buffer * w, "SEB", "TAP", "VDD"),
+                ("MSP", PMOS, 2 * self.nf_driver * w, "SE", "SEB", "VDD"),
+                ("MBN", NMOS, self.nf_buffer * w, "SEB", "TAP", "VSS"),
+                ("MSN", NMOS, self.nf_driver * w, "SE", "SEB", "VSS")]
 
     def place(self) -> Placement:
         return link_layout.timing_placement(self)

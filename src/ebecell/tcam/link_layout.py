@@ -102,6 +102,14 @@ class Frame:
         if self.out + LINE > high:
             raise ValueError(f"{cell.name}: {high - low:.3f} um between WLA and WLB is too little for the link's three tracks")
 
+        # Metal4 above the VDD strip: SE leaves the timing cell one track up, and the replica's TAP runs one
+        # track higher, so that it keeps a full track from CH along the row
+        self.vdd_y = snap((self.vdd[1] + self.vdd[3]) / 2)
+        self.se = snap(self.vdd_y + TRACK)
+        self.tap = snap(self.se + TRACK)
+        if self.tap + LINE + R.mn_space / 2 > self.height:
+            raise ValueError(f"{cell.name}: the row is too low for the TAP track above SE")
+
         # NMOS rows start a space above the tap strip and stop short of the VDD strip
         psd_top = STRIP + R.psd_over_ptap
         self.lane = snap_up(max(STRIP + R.activ_space, psd_top + R.psd_to_nactiv,
@@ -109,7 +117,6 @@ class Frame:
         self.lane_fingers = self.fingers_in_lane(self.pitch)
 
         # PMOS source row on the VDD strip, a drain row below it and, with two fingers, one above
-        self.vdd_y = snap((self.vdd[1] + self.vdd[3]) / 2)
         self.pmos_y0 = snap(self.vdd_y - self.pitch - STRIP)
         if self.pmos_y0 - R.nwell_over_pactiv < STRIP + R.nwell_to_ptap:
             raise ValueError(f"{cell.name}: the row is too low for the link's PMOS rows inside their well")
@@ -405,6 +412,8 @@ def draw(link, tap_gap):
         else:
             place.pins.append(Pin("MLP", "Metal3", mlp_line, "INPUT"))
         place.labels.append(Label("OUT", "Metal2", (out_n, snap((mn.row(1) + frame.out) / 2))))
+        if link.tap:
+            tap_out(drawing, out_r)
         ml_from = ml_r
 
     drawing.riser(ch_p, [mp.gate(0), frame.ch], "CH", [frame.ch])
@@ -428,8 +437,18 @@ def draw(link, tap_gap):
     else:
         place.pins.append(Pin(mg, "Metal3", (0.0, frame.mg[1], width, frame.mg[3])))
     place.pins.append(Pin("CH", "Metal4", (0.0, snap(frame.ch - LINE), width, snap(frame.ch + LINE)), "INPUT"))
+    if link.tap:
+        place.pins.append(Pin("OUT", "Metal4", (snap(out_r - LINE), snap(frame.tap - LINE), width, snap(frame.tap + LINE)), "OUTPUT"))
     bulge = (well_right - (p_start - R.nwell_over_pactiv), pmos_top - frame.pmos_y0 + 2 * R.nwell_over_pactiv)
     return place, min(bulge) > 2 * BURIED_SHRINK
+
+
+def tap_out(drawing, x):
+    """OUT up to Metal4 over the reset device's gate riser, and a jog up to the TAP track."""
+    frame = drawing.frame
+    drawing.via(3, x, frame.out, "OUT")
+    drawing.add("Metal4", x - VIA_END, frame.out - LINE, x + VIA_END, frame.out + LINE, "OUT")
+    drawing.add("Metal4", x - LINE, frame.out - LINE, x + LINE, frame.tap + LINE, "OUT")
 
 
 def pieces_of(model, width, most):
@@ -452,14 +471,12 @@ def timing_placement(timing) -> Placement:
 
 
 def draw_timing(timing, tap_gap):
-    """The replica's SE timing: the PMOS of the three stages in one well on the VDD strip, their NMOS in the upper
-    lane, and the copy of the comparator's input one finger a device in the lower lane. DET, SEB and SE run on
-    Metal3 tracks between the lanes and ML along the bottom, as in the cell."""
+    """The replica's SE timing: the PMOS of both stages in one well on the VDD strip and their NMOS in the upper
+    lane. SEB, SE and TAP run on Metal3 tracks between the lanes, and TAP comes in and SE leaves on Metal4."""
     drawing = Drawing(timing)
     frame, place = drawing.frame, drawing.place
     sizes = {name: (width, drain, gate, source) for name, _, width, drain, gate, source in timing.devices()}
-    tracks = {net: snap(frame.vdd_y + k * TRACK) for k, net in ((-1, "DET"), (0, "SEB"), (1, "SE"))}
-    tracks["ML"] = frame.ml_y
+    tracks = {"SEB": frame.vdd_y, "SE": frame.se, "TAP": frame.tap}
     landings: dict[str, list[float]] = {net: [] for net in tracks}
 
     def to_track(x, ys, net):
@@ -473,7 +490,7 @@ def draw_timing(timing, tap_gap):
     tap_end = snap(x - R.ntap_nbulay - tap_gap)
     taps = 1
     pmos = []
-    for name in ("MDP", "MMP", "MSP"):
+    for name in ("MBP", "MSP"):
         width, drain, gate, source = sizes[name]
         pieces = pieces_of(PMOS, width, 2)
         for index in range(pieces):
@@ -503,7 +520,7 @@ def draw_timing(timing, tap_gap):
     # NMOS in the upper lane, sources on the top rail and joined at their right ends
     x = x_n
     reach = x_n
-    for name in ("MDN", "MMN", "MSN"):
+    for name in ("MBN", "MSN"):
         width, drain, gate, source = sizes[name]
         device = drawing.nmos(name, width, x, "upper", (drain, gate, source))
         gate_x = drawing.gate_tap(device, 0, -1, gate)
@@ -513,52 +530,22 @@ def draw_timing(timing, tap_gap):
         reach = max(device.x1, snap(drain_x + ROW_PAD_X))
         if device.ng == 2:
             reach = drawing.joint(device, [0, 2], snap(reach + R.m1_space), "VSS")
-        if gate != "ML":
-            to_track(gate_x, [device.gate(0)], gate)
-        else:
-            ml_x, ml_gate = gate_x, device.gate(0)
+        to_track(gate_x, [device.gate(0)], gate)
         to_track(drain_x, [device.row(device.ng - 1)], drain)
         x = max(snap(device.x1 + FREE_TO_TAP), snap(reach + R.m1_space + GATE_PAD_OUT))
     se_x = landings["SE"][-1]
-
-    # the copy of the comparator's input, drains on the VDD strip and sources joined along the bottom row
-    loads = [name for name in sizes if name.startswith("MLOAD")]
-    pitch = pitch_of(timing.load_l)
-    if loads and STRIP + pitch + ROW_PAD_Y + R.m1_space > frame.vdd[1] - frame.lane:
-        raise ValueError(f"{timing.name}: load_l = {timing.load_l:g} um makes a finger too long for the lane below the VDD strip")
-    x = x_n
-    copies = []
-    for name in loads:
-        width, drain, gate, source = sizes[name]
-        device = drawing.nmos(name, width, x, "lower", (drain, gate, source), timing.load_l)
-        gate_x = drawing.gate_tap(device, 0, -1, gate)
-        drawing.add("Metal1", device.x0, device.row(1), device.x1, frame.vdd_y, drain)
-        if not copies:
-            # the detector's NMOS and the first copy share the riser to ML
-            to_track(gate_x, [device.gate(0), ml_gate], "ML")
-        else:
-            to_track(gate_x, [device.gate(0)], "ML")
-        copies.append(device)
-        x = snap(device.x1 + FREE_TO_TAP)
-    if copies:
-        drawing.add("Metal1", copies[0].x0, snap(copies[0].row(0) - BAR), copies[-1].x1, snap(copies[0].row(0) + BAR), "T")
-        n_right = max(reach, copies[-1].x1)
-    else:
-        to_track(ml_x, [ml_gate], "ML")
-        n_right = reach
+    tap_x = landings["TAP"][0]
 
     # the strap's pads at the rails keep a Metal1 space from the last devices
-    width = snap_up(max(n_right + R.m1_space + ROW_PAD_Y + LINE + R.mn_space / 2, se_x + VIA_END + R.mn_space))
+    width = snap_up(max(reach + R.m1_space + ROW_PAD_Y + LINE + R.mn_space / 2, se_x + VIA_END + R.mn_space))
 
-    # tracks, and SE out to the right edge on Metal4
+    # tracks, TAP in from the left edge and SE out to the right edge on Metal4
     for net, y in tracks.items():
-        xs = landings[net]
-        if net == "ML":
-            place.pins.append(Pin("ML", "Metal3", (0.0, frame.ml[1], snap(max(xs) + VIA_END), frame.ml[3]), "INPUT"))
-        else:
-            drawing.track(y, min(xs), max(xs), net)
-        if net in ("DET", "SEB"):
-            place.labels.append(Label(net, "Metal3", (xs[0], y)))
+        drawing.track(y, min(landings[net]), max(landings[net]), net)
+    place.labels.append(Label("SEB", "Metal3", (landings["SEB"][0], tracks["SEB"])))
+    drawing.via(3, tap_x, tracks["TAP"], "TAP")
+    place.pins.append(Pin("TAP", "Metal4", (0.0, snap(tracks["TAP"] - LINE), snap(tap_x + VIA_END), snap(tracks["TAP"] + LINE)),
+                          "INPUT"))
     drawing.via(3, se_x, tracks["SE"], "SE")
     place.pins.append(Pin("SE", "Metal4", (snap(se_x - VIA_END), snap(tracks["SE"] - LINE), width, snap(tracks["SE"] + LINE)),
                           "OUTPUT"))

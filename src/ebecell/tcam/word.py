@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from .. import fields
 from ..draw import HALF_VIA, snap
 from ..kit import Rules as R
-from ..placement import Instance, Pin, Placement
+from ..placement import Instance, Label, Pin, Placement
 from ..prim.ring import union
-from ..sense import MatchLineSA, size
+from ..sense import MatchLineSA
 from .cell import CellSizes, TcamCell, check_name
 from .link import ReplicaTiming, SegmentLink
 from .tile import joined
@@ -268,11 +268,18 @@ def word_top(word: Placement) -> float:
 
 @dataclass
 class ReplicaWord(WordBase):
-    """A word of the same cells whose last segment times SE. Its bench or the macro ties every column but
-    the first to VSS and drives SH0 over a stored 0, so that the first segment mismatches in every search.
-    The last segment ends in the timing cell, which carries a copy of the comparator's input device."""
+    """A word of the same cells whose chain times SE. Its bench or the macro ties every column but the first to
+    VSS and drives SH0 over a stored 0, so that the first segment mismatches in every search.
 
-    offset_target: float = fields.voltage(0.02, 0.008, 0.04, "offset target of the words' sense amplifiers, for the input copy")
+    The inverter output of link tap (TAP) climbs to Metal4 and runs along the row to the timing cell at its end,
+    which buffers it into SE. The segments after the tap still fall, as in a word, but nothing waits for them."""
+
+    tap: int = fields.integer(1, 1, 7, "link whose inverter output starts SE, from 1 to one less than the segments")
+
+    def __post_init__(self):
+        super().__post_init__()
+        if self.tap >= self.segments:
+            raise ValueError(f"tap = {self.tap} is not a link of a row of {self.segments} segments, allowed 1 to {self.segments - 1}")
 
     def default_name(self) -> str:
         return f"tcam_replica{self.bits}"
@@ -280,14 +287,27 @@ class ReplicaWord(WordBase):
     def end_ports(self) -> list[str]:
         return ["SE"]
 
+    def row(self) -> list[Slot]:
+        row = super().row()
+        index = next(k for k, slot in enumerate(row) if slot.name == f"XL{self.tap}")
+        link = SegmentLink(**self.sizes(), tap=True, name=f"{self.name}_link_tap").place()
+        row[index] = Slot(row[index].name, link, {**row[index].nets, "OUT": "TAP"})
+        return row
+
     def end(self) -> list[Slot]:
-        sizes = size(self.offset_target, SA_INPUT_W)
-        timing = ReplicaTiming(**self.sizes(), load_w=sizes.pair_w, load_l=sizes.pair_l, load_nf=sizes.pair_nf,
-                               name=f"{self.name}_timing").place()
-        return [Slot("XT", timing, {"ML": self.last, "SE": "SE", "VDD": "VDD", "VSS": "VSS"})]
+        timing = ReplicaTiming(**self.sizes(), name=f"{self.name}_timing").place()
+        return [Slot("XT", timing, {"TAP": "TAP", "SE": "SE", "VDD": "VDD", "VSS": "VSS"})]
 
     def run_out(self, word: Placement, right: float):
-        timing = word.instances[-1]
+        instances = {instance.name: instance for instance in word.instances}
+
+        # TAP on Metal4 over the cells and links between the tap link and the timing cell
+        link, timing = instances[f"XL{self.tap}"], instances["XT"]
+        start = next(link.box(pin.box) for pin in link.placement.pins if pin.name == "OUT")
+        end = next(timing.box(pin.box) for pin in timing.placement.pins if pin.name == "TAP")
+        word.add("Metal4", (start[2], start[1], end[0], start[3]), "TAP")
+        word.labels.append(Label("TAP", "Metal4", center((start[2], start[1], end[0], start[3]))))
+
         for pin in timing.placement.pins:
             if pin.name == "SE":
                 word.pins.append(Pin("SE", pin.layer, timing.box(pin.box), "OUTPUT"))

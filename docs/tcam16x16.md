@@ -27,7 +27,7 @@ A stored X matches every search, and a searched X matches every word. The state 
 
 ## Search
 
-While CH is low every match-line segment is precharged to VDD and the footers in the segment links are off, so the row's match ground MG floats. The key is set on the SH and SL pins during this time, at least the setup time (1 ns) before CH rises. The column drivers are plain buffers, so the key reaches the columns as soon as it is set. A cell that mismatches the key turns its MS on, but with MG floating it only lifts MG to about CO less a threshold and cannot discharge its segment. The rising edge of CH turns the precharge off and the footers on, MG returns to VSS, and every mismatching cell discharges its segment. The key is held while CH is high. The replica word fires SE once a word with a single mismatch would have fallen well past VREF, and each comparator latches its decision onto MATCH.
+While CH is low every match-line segment is precharged to VDD and the footers in the segment links are off, so the row's match ground MG floats. The key is set on the SH and SL pins during this time, at least the setup time (1 ns) before CH rises. The column drivers are plain buffers, so the key reaches the columns as soon as it is set. A cell that mismatches the key turns its MS on, but with MG floating it only lifts MG to about CO less a threshold and cannot discharge its segment. The rising edge of CH turns the precharge off and the footers on, MG returns to VSS, and every mismatching cell discharges its segment. The key is held while CH is high. The replica word fires SE from an early link of its own segment chain, and each comparator latches its decision onto MATCH.
 
 The search delay is taken from CH rising through 50% to MATCH crossing 50%, with one mismatching bit in the first segment.
 
@@ -102,24 +102,35 @@ SE, VREF and MATCH leave the word on Metal4 at its right edge. SE and MATCH clim
 | four reference cells | 30.640 |
 | tcam_link_ref | 8.775 |
 | tcam_word16, 10.76 um tall | 231.195 (2487.7 um2) |
-| tcam_timing | 35.020 |
-| tcam_replica16, 5.38 um tall | 190.030 (1022.4 um2) |
+| tcam_timing | 29.610 |
+| tcam_replica16, 5.38 um tall | 184.620 (993.3 um2) |
 
-The word command prints these areas. signoff's LVS gives 2685.7 um2 for tcam_word16 and 1184.0 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
+The word command prints these areas. signoff's LVS gives 2685.7 um2 for tcam_word16 and 1150.4 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
 
 ### Replica timing
 
-The replica's row ends in tcam_timing, a row cell of the cell's height drawn like the links. Its PMOS stand in one well on the VDD strip and its NMOS in the upper lane, and DET, SEB and SE run on Metal3 tracks between the lanes. SE leaves on Metal4 at the row's right edge. A PMOS wider than 32 um is drawn in pieces with fingers of at most 16 um, and a well tap goes in wherever a piece would end more than 18 um from the last tap, which keeps LU.a (20 um). At the defaults this puts a second tap before the driver's PMOS.
+The replica is a row of the same cells and links as a word, and it ends in tcam_timing where a word has its sense amplifier and reference segment. The macro or its bench ties every column but the first to VSS and drives SH0 over a stored 0, so the replica's first segment mismatches in every search and its chain falls as a word's does with a mismatch in bit 0.
+
+SE is made from the inverter output of one of the replica's links, which the tap field selects (link 1 by default, any link from 1 to one less than the segments). We take it early because SE from the last segment came far too late. In a schematic run the mismatching line was already at 0 V when SE fired, after links 2 to 4 and three more gates. The segments after the tap still fall in every search, but nothing waits for them.
+
+The tap link is tcam_link_tap, which is tcam_link with a Via3 on its OUT track over the reset device's gate riser and a Metal4 jog from there up to the TAP track. Its OUT is a port, and the replica names that net TAP, so a bench probes it as xrep.tap. The other links keep OUT as an inner net. The replica carries TAP on Metal4 over the cells and links from the tap link's right edge to the left edge of tcam_timing.
+
+| Metal4 track | y (um) | Runs |
+|---|---|---|
+| CH | 2.25 to 2.45 | across the whole row |
+| SE | 3.0 to 3.2 | from the driver's drains to the right edge |
+| TAP | 3.41 to 3.61 | from the tap link to the timing cell's buffer |
+
+TAP keeps a full track from SE and almost a micron from CH. The link's inverter holds TAP low through a 0.3 um NMOS while CH rises, so we kept it away from CH rather than run it at the minimum space on the OUT track's height.
+
+tcam_timing holds two inverters, TAP to SEB and SEB to SE.
 
 | Device | Field | Default | Purpose |
 |---|---|---|---|
-| detector NMOS (MDN) | nf_detector_n | 1 x 1 um | with the strong PMOS, a high trip point, so DET rises early in the fall |
-| detector PMOS (MDP) | nf_detector_p | 4 x 1 um | |
-| margin inverter (MMN, MMP) | nf_margin | 3 x 1 um, PMOS twice | DET to SEB |
+| buffer (MBN, MBP) | nf_buffer | 3 x 1 um, PMOS twice | TAP to SEB, a light load on TAP |
 | SE driver (MSN, MSP) | nf_driver | 12 x 1 um, PMOS twice | SE; up to 64 fingers for the tails of sixteen amplifiers |
-| copy of the comparator input (MLOAD0 to MLOAD3) | load_w, load_l, load_nf | 4 x 2 um / 1.37 um | the load that the amplifier puts on the last segment |
 
-The fields' unit width is w (1 um). The copy has exactly MINA's finger width, count and length, one finger a device in the lower lane, with its drains on the VDD strip and its sources joined on a node of their own (T). We chose the copy over a second amplifier tied off at the replica's end because the replica stays one row tall and because it comes closer in load. At tt the last segment of the replica carries 30.9 fF against 28.9 fF in the word (word_capacitance and a scratch deck of the same form on the extracted replica). Without the copy it carries 16.9 fF, so the copy adds 14.0 fF, while the amplifier adds about 20 fF to the word's segment with its own ML wiring. The detector's gates and the Metal3 line that reaches them more than make up the difference, so the replica's segment is 7% heavier than the word's and falls a little later. A tied-off amplifier would have put the whole 20 fF and the detector on the replica's segment, about 29% above the word's.
+The fields' unit width is w (1 um). The cell is drawn like the links, with its PMOS in one well on the VDD strip and its NMOS in the upper lane. SEB, SE and TAP run on Metal3 tracks between the lanes, at the VDD strip and one and two tracks above it. TAP comes in on Metal4 at the left edge and drops onto its Metal3 track over the buffer PMOS's gate riser, and SE leaves on Metal4 at the right edge. The cell has nothing on the ML track, so the replica's last segment ends at its last cell. A PMOS wider than 32 um is drawn in pieces with fingers of at most 16 um, and a well tap goes in wherever a piece would end more than 18 um from the last tap, which keeps LU.a (20 um). At the defaults the tap at the left edge is enough, and the cell is 29.61 um long.
 
 ### How the benches drive the word
 
