@@ -534,7 +534,7 @@ def draw_timing(timing, tap_gap):
         to_track(drain_x, [device.row(device.ng - 1)], drain)
         x = max(snap(device.x1 + FREE_TO_TAP), snap(reach + R.m1_space + GATE_PAD_OUT))
     se_x = landings["SE"][-1]
-    tap_x = landings["TAP"][0]
+    tap_in = landings["TAP"][0]
 
     # the strap's pads at the rails keep a Metal1 space from the last devices
     width = snap_up(max(reach + R.m1_space + ROW_PAD_Y + LINE + R.mn_space / 2, se_x + VIA_END + R.mn_space))
@@ -543,8 +543,8 @@ def draw_timing(timing, tap_gap):
     for net, y in tracks.items():
         drawing.track(y, min(landings[net]), max(landings[net]), net)
     place.labels.append(Label("SEB", "Metal3", (landings["SEB"][0], tracks["SEB"])))
-    drawing.via(3, tap_x, tracks["TAP"], "TAP")
-    place.pins.append(Pin("TAP", "Metal4", (0.0, snap(tracks["TAP"] - LINE), snap(tap_x + VIA_END), snap(tracks["TAP"] + LINE)),
+    drawing.via(3, tap_in, tracks["TAP"], "TAP")
+    place.pins.append(Pin("TAP", "Metal4", (0.0, snap(tracks["TAP"] - LINE), snap(tap_in + VIA_END), snap(tracks["TAP"] + LINE)),
                           "INPUT"))
     drawing.via(3, se_x, tracks["SE"], "SE")
     place.pins.append(Pin("SE", "Metal4", (snap(se_x - VIA_END), snap(tracks["SE"] - LINE), width, snap(tracks["SE"] + LINE)),
