@@ -296,7 +296,7 @@ def part_nets(word: str, bit: int, replica: bool) -> dict[str, tuple[list, dict[
     for k in range(SEGMENTS):
         nets = {**common, "ML": f"v({prefix}.ml{k})"}
         if k:
-            nets.update(MLP=f"v({prefix}.ml{k - 1})", OUT=f"v({prefix}.xl{k}.out)")
+            nets.update(MLP=f"v({prefix}.ml{k - 1})", OUT=f"v({link_out(prefix, k)})")
         parts[f"link{k}"] = (FIRST if k == 0 else LINK, nets)
     return parts
 

@@ -43,9 +43,9 @@ def test_smaller_target_never_gives_a_smaller_pair():
 
 
 def test_hand_figure_of_a_pair():
-    # four fingers of 1 um at 1 um a device: threshold 1.03 * 7.3 / 2, factor 9.07 * 0.5 / 2, and length
-    # and width 15.6 and 3.21 times 0.3 % over the root of the four fingers, times the root of 2 for the pair
-    terms = [1.03 * 7.3 / 2, 9.07 * 0.5 / 2, 15.6 * 0.3 / 2, 3.21 * 0.3 / 2]
+    # four fingers of 1 um at 1 um a device: threshold 0.963 * 7.3 / 2, factor 11.6 * 0.5 / 2, and length
+    # and width 20.0 and 3.89 times 0.3 % over the root of the four fingers, times the root of 2 for the pair
+    terms = [0.963 * 7.3 / 2, 11.6 * 0.5 / 2, 20.0 * 0.3 / 2, 3.89 * 0.3 / 2]
     expected = math.sqrt(2) * math.sqrt(sum(term * term for term in terms))
     assert sizing.pair_sigma("n", sizing.PAIR, 1.0, 4, 1.0) == pytest.approx(expected, rel=1e-9)
 
