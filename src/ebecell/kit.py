@@ -124,4 +124,5 @@ class Rules:
     nbulay_space = 1.50         # NBL.b
     ntap_nbulay = 0.24          # ntap1 draws nBuLay this far past its Activ
     tap_min = 0.78              # ntap1 and ptap1 smallest side
+    latchup_reach = 20.0        # LU.a: PMOS Activ to a tie of its well
     tgo_over_activ = 0.27       # TGO.a

@@ -386,10 +386,12 @@ class Layout:
 
         # The PMOS keep the wells that their PCells draw, which stay too narrow for the deck to grow a buried layer
         # under them. At both edges a stub of the upper row's band holds the well tap.
+        # The band runs the whole width, so that both well taps serve every PMOS: LU.a allows 20 um to a tie of
+        # the same well, and a block wider than about 40 um needs more taps.
         reach = snap(TAP_X + R.tap_min + R.nwell_over_ntap)
-        units = lane_p.units
-        for x0, x1 in ((0.0, max(reach, min(u.x0 for u in units))), (min(snap(width - reach), max(u.x1 for u in units)), width)):
-            self.add("NWell", x0, snap(height - self.band[1]), x1, snap(height - self.band[0]), "VDD")
+        if width - 2 * reach > 2 * R.latchup_reach:
+            raise ValueError(f"{self.sa.name}: {width:g} um is too wide for the two well taps of the row form")
+        self.add("NWell", 0.0, snap(height - self.band[1]), width, snap(height - self.band[0]), "VDD")
         self.place.boundary = (0.0, 0.0, width, height)
         self.place.thick_oxide = thick_oxide(self.place.boundary)
         self.entries(0.0, width)
