@@ -302,9 +302,14 @@ signoff/mlsa.toml).
      - high
      - MatchLineSA(w_in=2.0) sized first from its measured offset by the offset method, for 20 to
        30 mV, and the reference step chosen after it
-     - the next issue (the sense amplifier on the row pitch); mlsa_offset and word_margin
-     - not built yet; the word still carries the first word's 20 mV comparator
-       (``plan:comparator_offset_sizing``)
+     - mlsa_offset, mlsa_30m_offset and their prediction rows; word_match_margin and
+       word_miss_steps at every corner and over 40 samples
+     - the sensitivities were measured again on the row form and the method now predicts the offset
+       within 5% (6.00 against 5.86 mV at 20 mV, 9.20 against 8.93 mV at 30 mV). The 20 mV build
+       regenerates too slowly to decide in its own deck and would make a 4.1 ns search, so the word
+       takes the method's 30 mV build and holds its match margin at 43 mV, 1.5 times the measured
+       28.1 mV; the step stays at VDD/33 (66 to 77 mV of match margin, 13.8 steps or more of mismatch
+       margin). Open: ``plan:comparator_offset_sizing``, ``mlsa:spec:mlsa_decision``
    * - R2
      - The decision deck tests only the fast key case. With the next key already on discharged
        segments CO bootstraps and the first segment falls in 341 ps (2.4 V below REF at SE, ss_hot),
@@ -314,9 +319,10 @@ signoff/mlsa.toml).
        time before CH rises, the matching word keeps the discharged start, and the replica's cell
        sees the same slow case
      - the next issue; word_decision and the replica
-     - the deck part is built: the mismatching word matched the previous search and its key changes
-       exactly 1 ns before CH rises, and the replica's cell sees its key change in precharge; SE is
-       not yet taken from the earliest safe replica tap (``plan:decision_slow_key``)
+     - fixed: the decision deck's mismatching words cover a key changed 1 ns before CH rises and a
+       key held, the replica's cell sees its key change in precharge, and SE comes from the replica's
+       first link, the earliest tap of its chain, through two inverters; the mismatching line is at
+       least 12.8 steps below REF as SE starts to rise at every corner and in 40 samples
    * - R3
      - CO bootstraps above the supply. With NMOS-only pass devices and the key held through
        precharge, ML and MG lift the floating CO through MS to 4.5 V at ff_cold (4.7 V in a replica
@@ -327,10 +333,10 @@ signoff/mlsa.toml).
      - word_held (key held through precharge), word_decision and word_delay at ff_cold, rows
        word_voltage_cell_held, word_voltage_cell_decision, word_voltage_held, word_voltage_decision,
        word_voltage_held_replica and word_voltage_delay
-     - in the cell the fix holds: CO stays within 0.15 V of SH with the key held, and the cell's
-       devices within 3.69 V (3.90 V in word_decision); the replica reaches 3.84 V. The word's row
-       misses at 4.52 V across the last link's reset device, because the first word's comparator lifts
-       ML3 to about 4.5 V (``tcam16x16:spec:word_voltage_held``)
+     - in the cell the fix holds: the cell's devices stay within 3.69 V with the key held (3.89 V in
+       word_decision), and the replica reaches 3.84 V. The word's links reach 4.24 V (4.42 V in
+       word_decision) between a segment line and OUT, which we read as the comparator lifting the last
+       segment above VDD when SE falls (``tcam16x16:spec:word_voltage_held``)
    * - R4
      - The CI run count is short by about 44. The rows need about 58 runs, and signoff reruns a
        fault's rows alone, so about 100 runs against the plan's 55, with 60 s a run unproven on

@@ -105,7 +105,12 @@ def test_ports_and_devices():
     assert MatchLineSA(reference="external").place(ring=False).ports == ["ML", "REF", "SE", "MATCH", "VDD", "VSS"]
 
 
-@pytest.mark.parametrize("options", [{}, {"w_in": 2.0}, {"offset_target": 0.01}, {"reference": "external"}])
+# Listed miss: the 10 mV row form is 97.8 um wide, past the reach of its two well taps, so it is refused.
+TOO_WIDE = pytest.mark.xfail(raises=ValueError, strict=True, reason="the 10 mV row form has no well taps between its edges")
+
+
+@pytest.mark.parametrize("options", [{}, {"w_in": 2.0}, pytest.param({"offset_target": 0.01}, marks=TOO_WIDE),
+                                     {"reference": "external"}])
 def test_drawn_devices_add_up_to_the_device_list(options):
     sa = MatchLineSA(**options)
     for ring in (True, False):
@@ -140,30 +145,30 @@ def metal(placement, layer, net):
     return sum((s.box[2] - s.box[0]) * (s.box[3] - s.box[1]) for s in placement.shapes if s.layer == layer and s.net == net)
 
 
-def test_row_form_sits_on_two_cell_rows():
+@pytest.mark.parametrize("options", [{"w_in": 2.0}, pytest.param({"offset_target": 0.01}, marks=TOO_WIDE), {}])
+def test_row_form_sits_on_two_cell_rows(options):
     from ebecell.tcam import TcamCell
 
     cell = TcamCell().place()
-    for options in ({"w_in": 2.0}, {"offset_target": 0.01}, {}):
-        placement = MatchLineSA(reference="external", **options).place(ring=False)
-        x0, y0, x1, y1 = placement.boundary
-        assert (x0, y0, y1) == (0.0, 0.0, 2 * cell.boundary[3])
-        pins = {(p.name, p.layer): [] for p in placement.pins}
-        for p in placement.pins:
-            pins[(p.name, p.layer)].append(p.box)
-        ml = next(p.box for p in cell.pins if p.name == "ML")
-        assert [b[0] for b in pins[("ML", "Metal3")]] == [0.0] and pins[("ML", "Metal3")][0][1::2] == ml[1::2]
-        assert [b[2] for b in pins[("REF", "Metal3")]] == [x1] and pins[("REF", "Metal3")][0][1::2] == ml[1::2]
-        # the cell's rails meet rails or stubs of ours at both edges
-        for net in ("VSS", "VDD"):
-            for box in (p.box for p in cell.pins if p.name == net):
-                for edge in (0.0, x1):
-                    assert any(b[1] == box[1] and b[3] == box[3] and b[0] <= edge <= b[2] for b in pins[(net, "Metal1")]), (net, box, edge)
-        # the word's Metal4 lands on our Metal3 pins
-        for net in ("SE", "MATCH"):
-            (box,) = pins[(net, "Metal3")]
-            assert box[2] - box[0] >= 0.2 - 1e-9 and box[3] - box[1] >= 0.4 - 1e-9
-        assert not [s for s in placement.shapes if s.layer in ("Via3", "Metal4")]
+    placement = MatchLineSA(reference="external", **options).place(ring=False)
+    x0, y0, x1, y1 = placement.boundary
+    assert (x0, y0, y1) == (0.0, 0.0, 2 * cell.boundary[3])
+    pins = {(p.name, p.layer): [] for p in placement.pins}
+    for p in placement.pins:
+        pins[(p.name, p.layer)].append(p.box)
+    ml = next(p.box for p in cell.pins if p.name == "ML")
+    assert [b[0] for b in pins[("ML", "Metal3")]] == [0.0] and pins[("ML", "Metal3")][0][1::2] == ml[1::2]
+    assert [b[2] for b in pins[("REF", "Metal3")]] == [x1] and pins[("REF", "Metal3")][0][1::2] == ml[1::2]
+    # the cell's rails meet rails or stubs of ours at both edges
+    for net in ("VSS", "VDD"):
+        for box in (p.box for p in cell.pins if p.name == net):
+            for edge in (0.0, x1):
+                assert any(b[1] == box[1] and b[3] == box[3] and b[0] <= edge <= b[2] for b in pins[(net, "Metal1")]), (net, box, edge)
+    # the word's Metal4 lands on our Metal3 pins
+    for net in ("SE", "MATCH"):
+        (box,) = pins[(net, "Metal3")]
+        assert box[2] - box[0] >= 0.2 - 1e-9 and box[3] - box[1] >= 0.4 - 1e-9
+    assert not [s for s in placement.shapes if s.layer in ("Via3", "Metal4")]
 
 
 def test_inputs_carry_mirrored_wiring():
@@ -197,6 +202,7 @@ def test_probed_nets_are_labelled():
             assert {label.text for label in placement.labels} == expected
 
 
+@TOO_WIDE
 def test_ten_millivolt_build_is_longer_not_taller():
     coarse = MatchLineSA(reference="external").place(ring=False)
     fine = MatchLineSA(offset_target=0.01, reference="external").place(ring=False)
@@ -280,3 +286,10 @@ def test_compose_refuses_a_line_over_a_spine():
              Part("XTOP", DeviceArray(pattern="ABCDEFGH", name="top").place(), nets_wide)]
     with pytest.raises(ValueError, match="crosses Metal3"):
         compose("spined", ["VSS"], parts)
+
+
+def test_row_form_too_wide_for_its_well_taps_is_refused():
+    sa = MatchLineSA(offset_target=0.01)
+    assert sa.place(ring=True).devices
+    with pytest.raises(ValueError, match="too wide for the two well taps"):
+        sa.place(ring=False)

@@ -9,6 +9,7 @@ divider, one step of VDD/33 below VDD, and it is switched off by EN.
 ```sh
 ebecell mlsa --w-in 2u -o build/mlsa                         # 2 um input fingers, 20 mV at 3 sigma
 ebecell mlsa --offset-target 10m --name mlsa_10m -o build/mlsa_10m
+ebecell mlsa --w-in 2u --offset-target 30m --name mlsa_30m -o build/mlsa_30m   # the word's comparator
 ebecell vref -o build/vref
 ```
 
@@ -142,6 +143,12 @@ abutments with a scratch row of a cell, the block and a cell mirrored in x (buil
 committed), once alone and once with a second row mirrored in y above it. The kit's DRC deck, run by
 `signoff run build/scratch/abut.toml --only drc`, finds nothing in either.
 
+The upper row's NWell band runs the whole width of the block, so that the two well taps serve every
+PMOS of the lane. LU.a allows 20 um from a PMOS to a tie of its well, so a row form wider than about
+40 um would need taps between its edges, which the generator does not draw. It refuses such a block
+with an error instead. The word's 30 mV build is 37.79 um wide, and the 10 mV build (97.8 um) has only
+its stand-alone form; tests/test_mlsa.py lists its row-form cases as expected failures.
+
 ### Stand-alone form
 
 `ebecell mlsa` writes the same lanes inside guard rings. A ptap ring encloses lanes A and B, with its
@@ -181,43 +188,69 @@ of current factor, length or width:
 
 | Device | S_vt (mV/mV) | S_beta (mV/%) | S_l (mV/%) | S_w (mV/%) |
 |---|---|---|---|---|
-| input pair | 1.03 | 9.07 | 15.6 | 3.21 |
-| latch NMOS | 0.836 | 2.78 | 5.20 | 0.46 |
-| latch PMOS | 0.197 | 0.72 | 1.54 | 0.46 |
+| input pair | 0.963 | 11.6 | 20.0 | 3.89 |
+| latch NMOS | 1.23 | 5.94 | 10.3 | 1.42 |
+| latch PMOS | 0.437 | 2.17 | 4.76 | 1.34 |
 
-The pair's current-factor and length terms are large because its tail pulls the common source down
-by about 2 V on the SE edge, so the pair decides at a large overdrive. The deck is written from the
-extracted netlist by benches/sensitivity_deck.py, because the extracted devices are numbered, and it
-must be written again when the layout changes.
+We measured these on the row form with the 4 um tail at tt (build with 4 fingers of 2 um at 1.37 um
+in the pair, `signoff sim signoff/mlsa.toml mlsa_sensitivity --corner tt` after
+`signoff extract signoff/mlsa.toml mlsa` and benches/sensitivity_deck.py). The column form's figures,
+measured with its 1.37 um by 1 um tail, were 1.03, 9.07, 15.6 and 3.21 for the pair, 0.836, 2.78,
+5.20 and 0.46 for the latch NMOS, and 0.197, 0.72, 1.54 and 0.46 for the latch PMOS. The faster tail
+gives the pair less time to integrate before the latch takes over, so the latch's share grew by half
+and every term of the pair grew too. With the old figures the row form read 9.6 mV of sigma against
+a predicted 5.86 mV. The deck is written from the extracted netlist by benches/sensitivity_deck.py,
+because the extracted devices are numbered, and it must be written again when the layout changes.
 
-A worked example for 20 mV: 3 sigma at 90% of the target is 18 mV, so sigma may be 6.0 mV. The
-drawn input pair has 4 fingers of 1.57 um at 1.58 um (9.92 um2 a device). Its four terms are 2.39,
-1.44, 1.48 and 0.31 mV a device, 4.49 mV for the pair. The latch NMOS (4 fingers of 1.81 um at
-0.91 um, 6.59 um2) give 2.38, 0.54, 0.86 and 0.04 mV a device, 3.66 mV for the pair, and the latch
-PMOS (2 fingers of 1.075 um at 0.55 um) give 1.54 mV. Together that is 5.99 mV, 18.0 mV at 3 sigma,
-and `ebecell mlsa` prints these sizes and figures. `ebecell mlsa --offset-target 10m` draws a pair
-of 40.2 um2 a device, four times the area, for a predicted 2.86 mV.
+A worked example for 20 mV: 3 sigma at 90% of the target is 18 mV, so sigma may be 6.0 mV. With
+2 um fingers the method draws a pair of 4 fingers at 1.87 um (14.96 um2 a device, 4.05 mV for the
+pair), latch NMOS of 6 fingers of 1.765 um at 1.34 um (3.79 mV) and latch PMOS of 4 fingers of
+1.02 um at 1.02 um (1.88 mV), 5.86 mV together. The offset bench read 5.84 mV over 40 samples
+(mlsa_offset). The 30 mV build that the word uses has a pair of 4 fingers at 0.96 um, latch NMOS of
+4 fingers of 1.9 um at 0.96 um and latch PMOS of 2 fingers of 1.445 um at 0.74 um, for a predicted
+8.93 mV, and read 9.38 mV (mlsa_offset_30m). Both runs are `signoff sim signoff/mlsa.toml mlsa_offset
+mlsa_offset_30m --samples 40 --corner tt` on the extracted cells.
+
+### Speed against offset
+
+The search budget gives the comparator 200 ps and the MATCH driver 350 ps at ss_hot, and the word
+has to decide within 3 ns. An offset-sized StrongARM latch cannot do both at 20 mV. The 20 mV build
+resolves in 2.0 ns at ss_hot (mlsa_decision on the extracted stand-alone). In a scratch run of the
+extracted word with SE still taken from its last segment, it took 2.18 ns from SE to the hold latch at
+ss_hot and the search 4.14 ns, against 1.21 ns and 3.15 ns for the 30 mV build in the same run. We tried
+three ways to keep 20 mV and a fast comparator, each on the extracted stand-alone:
+
+| Attempt | Sizes | Result |
+|---|---|---|
+| pair and latch at W/L of 8 and 16 instead of 4 and 8, sensitivities of the column form | pair 8 x 2 um / 0.78 um, latch 6 x 1.87 um / 0.70 um | resolve 0.84 ns at ss_hot, but the matching line read as a mismatch at ss_hot |
+| the same W/L with the sensitivities measured on it | pair 8 x 2 um / 0.79 um, latch 8 x 1.895 um / 0.95 um | sigma 6.77 mV against 5.95 predicted, resolve 1.06 ns, one wrong answer at ss_hot |
+| a second pass of the method on that build | latch 10 x 1.62 um / 1.03 um | offset of -42 mV at ss_hot from the kick of the wider inputs, wrong answers at tt and ss_hot |
+
+The word therefore takes a comparator sized for 30 mV (`TcamWord.offset_target`), the top of the
+range that the review allows. Its match margin at SE must then be at least 1.5 times 28.1 mV
+(3 times the measured 9.38 mV), and the word's margin rows hold 43 mV. The stand-alone `ebecell mlsa`
+cell keeps the specification's example, `MatchLineSA(w_in=2.0)` at 20 mV, and a third build
+(mlsa_30m) is the word's comparator in guard rings with offset rows of its own.
 
 ## Measured figures
 
-The comparator's rows come from the extracted stand-alone `mlsa` (`--w-in 2u`, REF_TRIM = -4.0 fF),
-run on this machine with `signoff sim signoff/mlsa.toml mlsa_decision --samples 0 -j 2` and
-`signoff sim signoff/mlsa.toml mlsa_offset --samples 40 -j 2`. mlsa_decision_mismatch was not run on
-this build. The VREF generator's rows are from `signoff run signoff/mlsa.toml` before the comparator
-was redrawn. The limits are our own and are stated in each row's about; the prediction row's range
-is the one for the 2 um build, whose sizing predicts 5.86 mV.
+From `signoff run signoff/mlsa.toml` on main (2026-12-24), on the extracted cells. mlsa is the
+specification's example (2 um input fingers, 20 mV), mlsa_30m the word's comparator. The limits are
+our own and are stated in each row's about.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| mlsa_offset, mean and 3 sigma over 40 samples | within 20 mV | -12.2 to +45.4 mV (mean +16.6) | | |
-| mlsa_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 9.61 mV | | |
-| mlsa_decision, wrong answers | 0 | 0 | 0 | 0 |
-| mlsa_resolve, SE to MATCH | at most 0.8 ns | 0.516 ns | 0.848 ns | 0.346 ns |
-| match margin before SE (printed) | | 108 mV | 98 mV | 119 mV |
-| mismatch margin before SE (printed) | | 84 mV | 77 mV | 90 mV |
-| line excursion at SE (printed) | | -1385 mV | -1076 mV | -1664 mV |
-| REF excursion at SE (printed) | | -1366 mV | -1042 mV | -1671 mV |
-| REF below VREF at the end of a search (printed) | | 458 mV | 709 mV | 217 mV |
+| mlsa_offset, mean and 3 sigma over 40 samples | within 20 mV | -18.7 to +17.3 mV | | |
+| mlsa_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 6.00 mV | | |
+| mlsa_30m_offset, mean and 3 sigma over 40 samples | within 30 mV | -27.8 to +27.4 mV | | |
+| mlsa_30m_offset_prediction, sigma over 40 samples | 7.14 to 10.72 mV (the sizing's 8.93 within 20%) | 9.20 mV | | |
+| mlsa_decision, wrong answers | 0 | 1 | 1 | 1 |
+| mlsa_resolve, SE to MATCH | at most 0.8 ns | no edge | no edge | no edge |
+| match margin before SE (printed) | | 110 mV | 101 mV | 120 mV |
+| mismatch margin before SE (printed) | | 82 mV | 75 mV | 89 mV |
+| line excursion at SE (printed) | | -1208 mV | -981 mV | -1472 mV |
+| REF excursion at SE (printed) | | -1210 mV | -977 mV | -1473 mV |
+| REF below VREF at the end of a search (printed) | | 727 mV | 591 mV | 532 mV |
 | vref_level, step below VDD | 88 to 113 mV | 100.5 mV | 90.8 mV | 110.4 mV |
 | vref_level_mismatch, mean and 3 sigma over 40 samples | 97 to 104 mV | 98.8 to 102.3 mV | | |
 | vref_ratio, step against VDD/33 | -1 to 1.5% | 0.55% | 0.89% | 0.36% |
@@ -225,42 +258,26 @@ is the one for the 2 um build, whose sizing predicts 5.86 mV.
 | vref_settle, after 2 ns into 16 references 100 mV low | at most 15 mV | 11.5 mV | 11.3 mV | 11.5 mV |
 | vref_current, EN high | 7.5 to 13 uA | 10.1 uA | 8.9 uA | 11.2 uA |
 | vref_standby, EN low | at most 20 nA | 0.012 nA | 1.86 nA | 0.046 nA |
-| vref_droop, 60 searches of 2 fC a word (stretch) | 20 mV | 49.2 mV | 48.5 mV | 50.8 mV |
+| vref_droop, 60 searches of 2 fC a word (stretch) | 20 mV | 49.2 mV | 48.5 mV | |
 
-mlsa_resolve is missed at ss_hot only and stands in signoff/pending. The column form took 1.51 ns at
-tt and 2.47 ns at ss_hot, with about 40 fF of wiring on each output of the latch. The row form leaves
-OUTN and OUTP about 24 fF in all (9.9 fF of it between the two), and the comparator now resolves in a
-third of the time.
+The 20 mV example reads the mismatching line as a match at every corner and in every sample, and so
+never raises MATCH for the matching one, which gives no resolve edge. Its offset is in range, so the
+latch is not unbalanced. It is too slow: in a scratch run of the deck at tt, 1.5 ns after SE both
+outputs were still at 1.3 and 1.5 V while X1 and X2 had fallen to about 0.2 V, so the pair had lost
+its difference before the latch decided, and both buffers had switched on the common dip. Its latch
+NMOS are 1.34 um long and its latch PMOS 1.02 um, because the method sizes for offset alone and has
+no bound on regeneration. The earlier 20 mV build (column sensitivities, a latch 0.96 um long)
+decided right at every corner and resolved in 0.85 ns at ss_hot, with a measured sigma of 9.6 mV
+against its predicted 5.86 mV. All three rows stand in signoff/pending. The word's 30 mV build decides
+right in the word at every corner and in 40 samples (tcam16x16 word_decision).
 
-We set REF_TRIM from the offset mean at tt. Three values were run, each with 40 samples at tt:
+REF's capacitor is trimmed to balance the stand-alone's inputs at tt. The trim grows with the input
+pair (REF_TRIM and REF_TRIM_PER_UM2 in mlsa.py), fitted to the offset bench's nominal offset of the two
+2 um builds, -0.9 mV at 20 mV and -0.8 mV at 30 mV with the fit. In the word REF is driven from the
+reference segment, so the trim does not apply there.
 
-| REF_TRIM | Offset mean | Sigma | mlsa_decision |
-|---|---|---|---|
-| -4.0 fF | +16.6 mV | 9.61 mV | right at every corner |
-| -4.75 fF | -0.04 mV | 9.50 mV | one wrong answer at ff_cold |
-| -5.6 fF | -18.7 mV | 8.13 mV | not run |
-
-A trim of -4.75 fF centres the offset at tt, but the two kicks then differ by 31 mV at ff_cold
-and the decision bench reads one answer wrong there. We keep -4.0 fF, which decides right at every
-corner, and take the 16.6 mV of systematic offset at tt as a known miss of mlsa_offset. In the word
-REF is driven from the reference segment, so this trim does not apply there.
-
-The 40-sample sigma of the 2 um build (9.5 to 9.6 mV) is 64% above the sizing's prediction (5.86 mV),
-so mlsa_offset_prediction and mlsa_offset both miss. The sensitivities below were measured on the
-column form, whose outputs carried about 40 fF more wiring, and they have not been measured again on
-the row form. That is the next step before the sizing is trusted for this layout.
-
-On the column form the 40-sample offset sigma of the default build (5.41 mV) was 10% below the sizing's
-prediction (5.99 mV). The sensitivities
-were measured on the extracted default build by benches/mlsa_sensitivity.sp, run with
-`signoff sim signoff/mlsa.toml mlsa_sensitivity` after `python3 benches/sensitivity_deck.py`. A second
-run of that deck on a build with slightly different wiring (the one before the last trim of REF's
-capacitor) gave the NMOS figures within 4% and the latch PMOS ones up to 12% lower. We kept the
-constants of the first run, because new constants change the sizes, and the sizes change the figures
-again.
-
-The areas are 466 um2 for mlsa, 1039 um2 for mlsa_10m and 4875 um2 for the VREF generator
-(signoff's drawn boxes, `signoff run signoff/mlsa.toml --only drc,lvs,lef`). The static current of the generator is 1.0 to 1.3 fJ a bit of tcam16x16 for
+The areas are 590 um2 for mlsa, 494 um2 for mlsa_30m, 1306 um2 for mlsa_10m and 4875 um2 for the VREF generator
+(signoff's drawn boxes). The static current of the generator is 1.0 to 1.3 fJ a bit of tcam16x16 for
 an 8 ns search, under a tenth of the sense share of the energy budget.
 
 ## Kickback

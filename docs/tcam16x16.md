@@ -89,7 +89,7 @@ The link is drawn with every device turned a quarter turn, so that its fingers r
 
 ### Reference segment and sense amplifier
 
-The sense amplifier (MatchLineSA with 2 um input fingers, reference external) sits in the row right after the last segment. It is two cell rows tall, its lower edge on the row's, and the last segment's line enters its left edge on the ML track. REF enters its right edge on the same track from the reference segment, which is a mirror image of the last segment. It holds four cells placed mirrored in x, so that the cells next to the amplifier come first, and then tcam_link_ref, also mirrored, which ends the row.
+The sense amplifier (MatchLineSA with 2 um input fingers sized for 30 mV, reference external) sits in the row right after the last segment. The word takes 30 mV rather than the specification example's 20 mV because the 20 mV comparator is too slow for the search (docs/mlsa.md, Speed against offset). It is two cell rows tall, its lower edge on the row's, and the last segment's line enters its left edge on the ML track. REF enters its right edge on the same track from the reference segment, which is a mirror image of the last segment. It holds four cells placed mirrored in x, so that the cells next to the amplifier come first, and then tcam_link_ref, also mirrored, which ends the row.
 
 tcam_link_ref is tcam_link drawn with other nets. Its REF side (the precharge and reset drains, their risers and tracks, and the Metal3 line) has exactly the shapes of a link's ML side. Its precharge device charges REF from VREF, which also feeds its PMOS well, the inverter's PMOS source and the inverter's input, so OUT stays low and the reset device stays off. The VDD strip is therefore cut just past the precharge device, and the part beyond it stays VDD for the reference cells. The link ties MG, WLA and WLB of the reference cells to VSS on its strap, and the word ties their SH and SL columns to the VSS rail below them, so their pull-downs stay off. VREF leaves the link on Metal4 at the row's right edge. We kept the inverter, tied off, rather than drop it, because its OUT track and the reset device's gate sit beside REF's tracks just as in tcam_link.
 
@@ -98,14 +98,14 @@ SE, VREF and MATCH leave the word on Metal4 at its right edge. SE and MATCH clim
 | Part | Length (um) |
 |---|---|
 | cells and links | 155.010 |
-| sense amplifier, row form | 36.770 |
+| sense amplifier, row form | 37.790 |
 | four reference cells | 30.640 |
 | tcam_link_ref | 8.775 |
-| tcam_word16, 10.76 um tall | 231.195 (2487.7 um2) |
+| tcam_word16, 10.76 um tall | 232.215 (2498.6 um2) |
 | tcam_timing | 29.610 |
 | tcam_replica16, 5.38 um tall | 184.620 (993.3 um2) |
 
-The word command prints these areas. signoff's LVS gives 2685.7 um2 for tcam_word16 and 1150.4 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
+The word command prints these areas. signoff's LVS gives 2697.5 um2 for tcam_word16 and 1150.4 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
 
 ### Replica timing
 
@@ -140,43 +140,50 @@ Every deck starts from a full state of the word: the latches, CO and the hold no
 
 | Bench | What it runs |
 |---|---|
-| word_delay | four words mismatching in bit 0, bits 0 and 1, every bit and bit 15, searched 1 ns after the key is set |
-| word_decision | a matching word whose segments were discharged by the previous search, and a word that matched the previous search and mismatches in bit 0, CH low for exactly the minimum time |
+| word_delay | four words mismatching in bit 0, bits 0 and 1, every bit and bit 15, and one matching word whose MATCH rises, searched 1 ns after the key is set |
+| word_decision | a matching word whose segments were discharged by the previous search, a word that matched the previous search and mismatches in bit 0 (key changed in precharge), and a word that mismatches in bit 1 with its key held since the search before, CH low for exactly the minimum time |
 | word_energy | one search of a word mismatching in bit 0, 8 of the 16 key bits changed in the precharge after it |
+| word_energy_none, word_energy_all | the same with no key bit and with every key bit changed |
 | word_held | a mismatching key held through the precharge and into the next search, at ff_cold, for the device voltages |
-| word_capacitance | AC on each segment, REF and MG at their precharge levels, CH high, every cell matching |
+| word_capacitance | AC on each segment, REF, MG, the link outputs, the comparator's nodes, CH, SE and a column at their precharge levels, CH high, every cell matching |
 
-Note that the delay, decision, energy and voltage figures below were measured on the earlier row, whose first sense amplifier, reference segment and replica timing hung at its end. They have not been run again on the row-form word, so they describe that build, not this one. Only the node capacitances were repeated.
+The margins are read as SE rises through a tenth of VDD, below the tail's threshold at every corner, so that they are the inputs the comparator starts from. At SE's 50% point the tail has already drawn its kick from both inputs.
+
+Every figure below is from `signoff run signoff/tcam16x16.toml` on main with the replica tap merged (2026-12-24), on the extracted word, unless it says otherwise.
 
 ### Delay budget at ss_hot
 
-The stages follow the chain from the 50% point of the stage before. The first segment runs from CH at the word to the first link's OUT rising, so that the footers' clearing of MG is inside it. Links 2 and 3 run from one OUT to the next, and link 4 from the last OUT to the last segment's fall. The schematic figures are from `signoff sim signoff/tcam16x16.toml word_delay --schematic --samples 0` and the extracted ones from `signoff run signoff/tcam16x16.toml` on main after the row was clean in DRC, LVS and LEF (2026-12-24).
+The stages follow the chain from the 50% point of the stage before. The first segment runs from CH at the word to the first link's OUT rising, so that the footers' clearing of MG is inside it. Links 2 and 3 run from one OUT to the next, and link 4 from the last OUT to the last segment's fall. SE is a separate branch: the replica's TAP trails the word's first OUT by the replica lag, and the buffer and driver make SE from it. The comparator runs from SE to the hold latch's QB and the MATCH driver from QB to the pin.
 
-| Stage at ss_hot | Budget (ps) | Schematic (ps) | Extracted (ps) |
-|---|---|---|---|
-| CH buffer (stand-in) | 400 | 366 | 402 |
-| footers clear MG, first segment through its inverter | 600 (our row 550) | 163 | 299 |
-| link 2 | 200 | 100 | 183 |
-| link 3 | 200 | 96 | 179 |
-| link 4 | 200 (our row) | 83 | 222 |
-| replica's last segment after the word's | | 186 | 218 |
-| replica detector | | 172 | 504 |
-| margin delay | | 177 | 377 |
-| SE drive | | 281 | 400 |
-| link 4 and SE, together | 150 | 899 | 1721 |
-| comparator | 200 | 1815 | 3024 |
-| MATCH driver | 350 | 39 | 177 |
-| total, CH pin to MATCH | 2100 | 3478 | 5985 |
+| Stage at ss_hot | Budget (ps) | Extracted (ps) |
+|---|---|---|
+| CH buffer (stand-in) | 400 | 434 |
+| footers clear MG, first segment through its inverter | 600 (our row 550) | 299 |
+| link 2 | 200 | 183 |
+| link 3 | 200 | 179 |
+| link 4 | 200 (our row) | 159 |
+| replica lag, the word's first OUT to TAP | | 170 |
+| SE buffer, TAP to SEB | | 219 |
+| SE driver, SEB to SE | | 293 |
+| link 4 and SE, together | 150 | 512 from TAP |
+| comparator, SE to QB | 200 | 1203 |
+| MATCH driver | 350 | 169 |
+| total, CH pin to MATCH falling | 2100 (row 3000) | 2786 |
+| MATCH rising after a full match | 2100 (row 3000) | 2479 |
 
-The first segment keeps 251 ps of its own row's 550 ps, and links 2 and 3 keep 17 and 21 ps of their 200 ps. Link 4 misses by 22 ps, because the last segment still carries the first word's comparator input and its route to the block at the row's end (37 fF against 11 fF). The replica timing and the comparator are the first word's and miss their shares by 1.57 ns and 2.82 ns, so the word misses 3 ns at ss_hot (5.98 ns) and at tt (3.82 ns) and meets it at ff_cold (2.65 ns). The next issue draws both on the row pitch.
+The search path has two branches after the first link. The segment chain reaches the last segment's 50% point 1.25 ns after the CH pin, while SE comes 1.42 ns after it, because SE is taken from the first link and not from the last segment. When SE starts to rise the mismatching line is already 13.8 steps below REF at ss_hot (word_miss_steps). The chain is therefore off the critical path, and the comparator is on it: it takes 1.20 ns at ss_hot against its 200 ps share, because a 30 mV comparator needs long latch devices and its outputs carry 45 fF each. The match path's comparator takes 0.90 ns and its driver 0.16 ns. The search meets 3 ns with 214 ps in hand at ss_hot and misses the architecture's 2.1 ns aim.
 
 | Stage, extracted (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| first segment through its inverter | 210 | 299 | 155 |
+| first segment through its inverter | 209 | 299 | 153 |
 | link 2 | 117 | 183 | 82 |
 | link 3 | 115 | 179 | 81 |
-| link 4 | 145 | 222 | 105 |
-| CH pin to MATCH | 3821 | 5985 | 2648 |
+| link 4 | 102 | 159 | 73 |
+| replica lag | 130 | 170 | 97 |
+| SE buffer and driver | 336 | 512 | 242 |
+| comparator | 740 | 1203 | 493 |
+| CH pin to MATCH falling | 1830 | 2786 | 1302 |
+| CH pin to MATCH rising after a match | 1641 | 2479 | 1175 |
 
 ### Trends
 
@@ -184,26 +191,41 @@ CH to the 50% fall of the last segment, in ns, extracted:
 
 | Mismatching bits | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| one, first segment | 0.88 | 1.29 | 0.65 |
-| two, first segment | 0.83 | 1.22 | 0.61 |
-| every bit | 0.51 | 0.74 | 0.38 |
-| one, last segment | 0.70 | 0.97 | 0.54 |
+| one, first segment | 0.86 | 1.25 | 0.64 |
+| two, first segment | 0.81 | 1.18 | 0.60 |
+| every bit | 0.49 | 0.71 | 0.37 |
+| one, last segment | 0.59 | 0.82 | 0.46 |
 
-The delay falls with more mismatching bits, and a mismatch in the last segment is now faster than one in the first, as in the paper.
+The delay falls with more mismatching bits, and a mismatch in the last segment is faster than one in the first, as in the paper. MATCH itself moves only at SE, so these are the trends of the segment chain.
 
 ### Node capacitances
 
-The word_capacitance bench holds each node at its precharge level with a source and takes C from the imaginary part of the source's current at 10 MHz. The figures move by less than 1% with the corner, and the table gives tt. Segment 4 and REF were run again on the word with the row-form amplifier (`signoff sim signoff/tcam16x16.toml word_capacitance --samples 0 --corner tt`, with and without --schematic), and the other rows gave the same figures as before.
+The word_capacitance bench holds each node at its precharge level with a source and takes C from the imaginary part of the source's current at 10 MHz. The figures move by less than 1% with the corner, and the table gives tt. The schematic column is from `signoff sim signoff/tcam16x16.toml word_capacitance --schematic --samples 0 --corner tt` on the 20 mV comparator and is not repeated for the 30 mV one.
 
 | Node | Budget | Schematic (fF) | Extracted (fF) |
 |---|---|---|---|
 | segment 1 (ML0) | at most 15 fF | 3.7 | 9.0 |
 | segments 2 and 3 (ML1, ML2) | at most 15 fF | 4.1 | 11.0 |
-| segment 4 (ML3), with the comparator's input | at most 15 fF | 14.3 | 28.9 |
+| segment 4 (ML3), with the comparator's input | at most 15 fF | 14.3 | 25.2 |
 | MG, the whole row, footers on | about 1.5 fF a cell | 11.9 (0.75 a cell) | 54.9 (3.4 a cell) |
-| REF, the reference segment | ML3 within 2% | 14.4 (0.3% above ML3) | 28.4 (1.95% below ML3) |
+| REF, the reference segment | ML3 within 2% | 14.4 (0.3% above ML3) | 24.7 (1.9% below ML3) |
 
 MG runs on its own Metal3 line between WLB and the cell's SH jog, clear of the match line. Its first place, beside ML, coupled 4.0 to 4.6 fF into each segment, and when the footers cleared MG at the start of a search that dropped a matching last segment by about 100 mV at ss_hot, the whole reference step. Now each segment couples 0.29 to 0.47 fF to MG, most of it inside the links. MG itself is still more than twice its budget, because 16.4 fF of its 44.6 fF of wiring couple to WLB, which is quiet during a search.
+
+The energy's hand calculation below uses these nodes too.
+
+| Node, extracted at tt | fF |
+|---|---|
+| each link's OUT | 5.0 |
+| comparator X1, X2 | 24.3, 24.2 |
+| comparator OUTN, OUTP | 44.6, 45.2 |
+| comparator common source T | 18.0 |
+| buffer outputs SN, SP | 14.4, 13.5 |
+| CH, one word | 49.6 |
+| SE, one word | 33.0 |
+| one column line, one cell with its wire | 7.7 |
+
+The last segment carries 14 fF more than segments 2 and 3, which is the comparator's input device and its ML wiring inside the amplifier, and it misses the 15 fF budget. REF is 1.9% below it, just inside the 2% row (word_ref_match).
 
 We checked segment 2 once by hand against build/extracted/tcam_word16.spice (`signoff extract signoff/tcam16x16.toml tcam_word16`). The capacitors on ml1 add up to 7.95 fF (2.30 fF to WLA, 2.14 fF to VSS, 0.69 fF to CH, 0.68 fF to the next link's OUT, 0.47 fF to MG). Its devices add about 4.5 fF by hand from the kit's junction, overlap and oxide parameters, of which the inverter's PMOS gate near flat band is the uncertain part (1.6 to 3.6 fF). The hand figure of 12.5 fF (11.5 to 13.5) is 13% above the bench's 11.0 fF.
 
@@ -213,32 +235,67 @@ MG holds 83 fC at tt, 59 fC at ss_hot and 107 fC at ff_cold when the CH pin rise
 
 ### Decision and the minimum CH-low time
 
-The minimum CH-low time is now 6 ns. A discharged last segment is back within a tenth of the VREF step of VDD 2.93 ns after CH falls at tt, 4.69 ns at ss_hot and 2.05 ns at ff_cold (word_restore), because the first word's comparator input keeps ML3 at 37 fF. SE then falls late in precharge, and the first word's comparator lifts ML3 and REF above their levels as its common source recharges. With CH low for 5 ns the last segment was still 0.49 V above VDD when CH rose at ss_hot and the match margin was -22 mV. At 6 ns it is 90 mV. With the node table's loads on the schematic the segment came back in 2.7 ns at ss_hot, so the minimum can come down once the comparator is on the row pitch.
+The minimum CH-low time stays at 6 ns. A discharged last segment is back within a tenth of the VREF step of VDD 1.63 ns after CH falls at tt, 2.51 ns at ss_hot and 1.17 ns at ff_cold (word_restore), so it could come down. We have not lowered it in this issue, because the comparator's kick and the REF recharge were not yet run with VREF from its generator.
+
+The reference step stays at VDD/33 (100 mV at tt). The match margin at SE must be at least 1.5 times the comparator's measured 3-sigma offset, 1.5 times 28.1 mV (mlsa_30m_offset over 40 samples, sigma 9.38 mV in the design run and 9.20 mV in the sign-off run), so word_match_margin holds 43 mV. The mismatch margin must stay at least three steps (word_miss_steps). With the step at 100 mV the matching line keeps 66 to 77 mV, and the mismatching line is 13 to 16 steps below REF, so both rules hold with room, and a larger step would only slow the precharge's restore against it.
 
 | Figure, extracted | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | wrong outputs | 0 | 0 | 0 |
-| match margin at SE (mV) | 133 | 90 | 128 |
-| line excursion in the 0.3 ns after SE (mV) | -744 | -463 | -948 |
-| REF excursion in the same time (mV) | -702 | -434 | -906 |
-| residue when CH rises (mV) | -0.9 | -311 | -0.2 |
-| MG when CH rises, matching word (V) | 2.16 | 1.78 | 2.54 |
+| match margin at SE (mV) | 71 | 66 | 77 |
+| mismatch margin at SE, smaller of the two keys (steps) | 15.2 | 13.8 | 16.3 |
+| mismatch margin with the key held (mV) | 1522 | 1238 | 1794 |
+| line excursion in the 0.3 ns after SE (mV) | -1380 | -810 | -1837 |
+| REF excursion in the same time (mV) | -1356 | -788 | -1832 |
+| residue when CH rises (mV) | -0.2 | -0.5 | -0.1 |
 
-Over 40 mismatch samples at tt no output was wrong, with match margins from 131.8 to 134.7 mV (word_decision_mismatch and word_margin_mismatch in `signoff run`). The mismatching word's line is at 0 V when SE fires (2.4 V below REF at ss_hot), so this deck shows no offset yet, which is why the sa_input_mismatch fault still passes on the word.
+Over 40 mismatch samples at tt no output was wrong (word_decision_mismatch). The match margin ranged from 69.2 to 72.0 mV and the mismatch margin from 12.8 to 16.6 steps. The word whose key changed in precharge is the one that limits the mismatch margin, as the review expected.
+
+Note that the margins at SE do not see the comparator's offset, which acts while the tail draws its kick of more than a volt from both inputs. The planted fault shows how strongly it acts. With the reference-side input 1.25 times as wide the matching word read a mismatch at tt and ss_hot, and at 1.5 times at every corner, while its printed match margin rose to 74 to 94 mV. The line-side input 1.5 times as wide gave no wrong answer, because it favours a match and the mismatch margin is over 12 steps. These runs were made with `signoff sim ... word_decision --samples 0` on patched copies of the final word.
 
 ### Energy
 
-word_energy gives 380 fJ a bit at tt on the extracted word: the word's own supply 4597 fJ, the columns 5417 fJ for 16 rows and the control parts 18364 fJ for 16 rows. A schematic run with each part on a supply of its own, with CH low for 3.5 ns and the first word's reference segment, split the energy as below.
+word_energy gives 287 fJ a bit at tt against 150. The bench integrates three supplies from the CH edge that starts the search to the next one: the word's own (3404 fJ), the column drivers (5352 fJ for 16 rows) and the control parts, which are the CH buffer, the SE driver, the replica and the stand-in loads of the other 15 rows (13564 fJ for 16 rows). The shared parts count one sixteenth each, so a bit costs (3404 + (5352 + 13564)/16)/16 fJ. VREF's charge over the window is below 0.2 fJ, because the kick that SE takes from REF comes back when SE falls. With no key bit changed the search costs 266 fJ a bit and with every bit changed 342 fJ a bit (word_energy_none, word_energy_all).
 
-| Part | Budget (fJ a bit) | Schematic at tt (fJ a bit) |
+| Part | Budget (fJ a bit) | Extracted at tt (fJ a bit) |
 |---|---|---|
-| segments, MG and their precharge | 45 | 32.8 |
-| link inverters | 10 | 9.6 |
-| sense amplifier, reference segment and MATCH | 34 | 222 |
-| search lines and column drivers | 22 | 20.3 |
-| CH, SE, replica and VREF | 26 | 65.7 |
+| segments, MG and their precharge | 45 | 61 by hand (segments 38, MG 23) |
+| link inverters | 10 | 10 by hand |
+| sense amplifier, reference segment and MATCH | 34 | 91 by hand |
+| the rest of the word's own supply, by difference | | 50 |
+| word's own supply, measured | | 213 |
+| search lines and column drivers, 8 of 16 key bits changing | 22 | 21 |
+| CH, SE, replica and VREF | 26 | 53 |
+| total | 150 | 287 |
 
-In that split the first word's reference segment took 111 fJ a bit, because REF sat near 1.7 V after SE and its 4 um inverter conducted. The reference segment has no inverter now. The extracted word used 395 fJ a bit with the first word's reference segment and CH low for 5 ns, and uses 380 fJ a bit as built. The comparator takes about 111 fJ a bit and stays until the next issue.
+The comparator is the largest miss. Sized for 30 mV its latch NMOS are 4 fingers of 1.9 um at 0.96 um, and each output node carries 45 fF, so one decision swings about 160 fF of X and OUT nodes. The CH and SE nets of a row carry 50 and 33 fF (the CH wire runs the whole 232 um row on Metal4), and the CH buffer and SE driver of the bench charge sixteen of each. The link devices were sized to the energy split and hold their share.
+
+#### Hand calculation
+
+Each switching node's energy is C VDD squared when it swings fully and C VDD times its swing when it swings part of the way, with the capacitances of the node table above at tt (VDD 3.3 V) and the swings of the energy search read from a scratch run of word_energy with the comparator's nodes probed.
+
+| Node | C (fF) | Swing | Energy (fJ) |
+|---|---|---|---|
+| ML0 to ML2 | 30.9 | 3.3 V | 337 |
+| ML3 | 25.2 | 3.3 V | 274 |
+| MG, charged in precharge | 54.9 | 2.04 V, from VDD | 369 |
+| link outputs OUT1 to OUT3 | 15.1 | 3.3 V | 165 |
+| X1 and X2 | 48.5 | 3.3 V | 529 |
+| OUTP | 45.2 | 3.3 V | 492 |
+| OUTN, its dip before it recovers | 44.6 | 1.01 V | 149 |
+| common source T | 18.0 | 2.44 V, from VDD | 145 |
+| SP | 13.5 | 3.3 V | 147 |
+| REF | 24.7 | comes back when SE falls | 0 |
+| word's own supply | | | 2607 |
+| column lines, 8 rising, each 7.7 fF of the word, 18 fF of stand-in diffusion and 11 fF of driver drain | 37 | 3.3 V | 3220 |
+| column drivers' inner nodes, 8 rising, 31 fF each | 31 | 3.3 V | 2700 |
+| CH net: 50 fF for the word, 40 fF for the replica, 288 fF of stand-in gates and 65 fF of driver drain | 443 | 3.3 V | 4824 |
+| CH buffer's inner node | 165 | 3.3 V | 1797 |
+| SE net: 33 fF for the word, 256 fF of stand-in gates, 37 fF of driver drain and wire | 326 | 3.3 V | 3550 |
+| SEB and TAP | 118 | 3.3 V | 1285 |
+| replica's segments, OUT and MG | 54 and 55 | 3.3 V and 2.0 V | 955 |
+
+The shared parts add (5920 + 12411)/16 = 1146 fJ to the word's 2607 fJ, and the hand figure is (2607 + 1146)/16 = 235 fJ a bit, 18% below the bench's 287 fJ. By parts the hand calculation finds 77% of the word's own supply (2607 against 3404 fJ), 111% of the columns and 92% of the control parts. The word's remainder, about 800 fJ, is current that C V squared does not count: the crowbar of the link inverters and of the comparator's buffers on slow edges, and of the comparator itself while SE falls. The stand-in loads of the bench have no extracted capacitance, so their gates are taken at 4.74 fF per um2 and their drains at about 0.9 fF per um of width.
 
 ### Reset devices in precharge
 
@@ -256,13 +313,16 @@ Gating does take the reset devices' charge off MG: in the replica, whose key is 
 
 ### Device voltages
 
-The ff_cold runs print the largest terminal-to-terminal voltage of every device of the mismatching cell and of the word's links (device_v, with cell_v, link_v and the pairs named in the review). CO stays within its search line with the PMOS beside each pass device. With the key held through precharge (word_held, extracted, ff_cold) CO is never more than 0.15 V from SH and the cell's largest voltage is 3.69 V. The links' largest is 4.52 V, between ML3 and the last link's OUT. When the first word's comparator recharges its common source after SE falls, its input pair lifts ML3 above VDD (to about 4.5 V), and in word_decision CH falling also pushes MG about 0.2 V below VSS, which gives 4.68 V across the last reset device. Both stand in signoff/pending until the comparator is redrawn. The key edges of the stand-in drivers add about 0.3 V across a pass device in word_decision (3.90 V between CO and SH).
+The ff_cold runs print the largest terminal-to-terminal voltage of every device of the mismatching cell and of the word's links (device_v, with cell_v, link_v and the pairs named in the review). CO stays within its search line with the PMOS beside each pass device. With the key held through precharge (word_held) the cell's largest voltage is 3.69 V, and 3.89 V over the decision bench, where the key edges of the stand-in drivers add about 0.3 V across a pass device.
+
+The links' largest is between a segment line and its link's OUT, 4.24 V in word_held and 4.42 V in word_decision, against 4.0 V. We read it as the last segment lifted above VDD. When SE falls, the comparator's common source recharges and its input device pulls the floating last segment up with it, and the energy search at tt saw ML3 reach 3.82 V, 0.5 V above VDD. We have not probed the ff_cold runs to confirm which link it is. Both rows stand in signoff/pending.
 
 | Figure at ff_cold, extracted (V) | word_held | word_decision | word_delay |
 |---|---|---|---|
-| device_v | 4.52 | 4.68 | 3.91 |
-| cell_v | 3.69 | 3.90 | |
-| link_v | 4.52 | 4.68 | |
+| device_v | 4.24 | 4.42 | 3.83 |
+| cell_v | 3.69 | 3.89 | |
+| link_v | 4.24 | 4.42 | |
+| replica, key tied (word_held) | 3.84 | | |
 
 ### Sign-off run times
 
