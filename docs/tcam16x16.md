@@ -326,19 +326,19 @@ The links' largest is between a segment line and its link's OUT, 4.24 V in word_
 
 ### Sign-off run times
 
-In the CI run on a clean clone (`.ci/run`, 8 cores, 2026-12-24) the spec check of `signoff run signoff/tcam16x16.toml` took 139 s and the faults 57 s, with the 40 decision samples among the spec runs. The whole CI run took 868 s.
+In `signoff run signoff/tcam16x16.toml` on main on 8 cores (2026-12-24) the spec check took 222 s and the faults 126 s, with the 40 decision samples among the spec runs and four planted faults. The mlsa configuration's spec check took 342 s with its three 40-sample rows.
 
 ## Timing and limits
 
 | Figure | Value | Source |
 |---|---|---|
-| search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay; one word measures 3.82, 5.98 and 2.65 ns (tt, ss_hot, ff_cold) |
-| CH low | at least 6 ns | the first word's comparator lifts ML3 and REF late in precharge at ss_hot; word_restore is 4.69 ns there |
+| search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay; one word measures 1.83, 2.79 and 1.30 ns (tt, ss_hot, ff_cold), and 1.64, 2.48 and 1.18 ns for MATCH rising after a match |
+| CH low | at least 6 ns | kept from the first word; word_restore is 2.51 ns at ss_hot on the row-form word, so it can come down once VREF's generator is in the decision deck |
 | SH and SL to CH rising (key setup) | at least 1 ns | search rule, applied exactly by cell_write |
 | word-line pulse | 2 ns, only while CH is low | write rule |
 | write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle; one extracted cell on a stand-in of its column settles within 0.53 ns at ss_hot (cell_write_settle) |
 | EN rising to CH rising (wake-up) | not yet known | wake-up bench, not built |
-| search energy | at most 150 fJ per bit per search at tt | limit of row search_energy, not measured |
+| search energy | at most 150 fJ per bit per search at tt | limit of row search_energy; one word uses 287 fJ a bit (word_energy) |
 | standby leakage | at most 100 nA at 27 C, every process | limit of row standby_leakage, not measured |
 
 ## Verification
