@@ -222,7 +222,7 @@ three ways to keep 20 mV and a fast comparator, each on the extracted stand-alon
 
 | Attempt | Sizes | Result |
 |---|---|---|
-| pair and latch at W/L of 8 and 16 instead of 4 and 8, sensitivities of the column form | pair 8 x 2 um / 0.78 um, latch 6 x 1.87 um / 0.70 um | resolve 0.84 ns at ss_hot, but the matching line read as a mismatch at ss_hot |
+| pair and latch at W/L of 8 and 16 instead of 4 and 8, sensitivities of the column form | pair 8 x 2 um / 0.78 um, latch 6 x 1.87 um / 0.70 um | resolve 0.84 ns at ss_hot, but one wrong answer at ss_hot |
 | the same W/L with the sensitivities measured on it | pair 8 x 2 um / 0.79 um, latch 8 x 1.895 um / 0.95 um | sigma 6.77 mV against 5.95 predicted, resolve 1.06 ns, one wrong answer at ss_hot |
 | a second pass of the method on that build | latch 10 x 1.62 um / 1.03 um | offset of -42 mV at ss_hot from the kick of the wider inputs, wrong answers at tt and ss_hot |
 
