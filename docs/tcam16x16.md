@@ -315,7 +315,7 @@ Gating does take the reset devices' charge off MG: in the replica, whose key is 
 
 The ff_cold runs print the largest terminal-to-terminal voltage of every device of the mismatching cell and of the word's links (device_v, with cell_v, link_v and the pairs named in the review). CO stays within its search line with the PMOS beside each pass device. With the key held through precharge (word_held) the cell's largest voltage is 3.69 V, and 3.89 V over the decision bench, where the key edges of the stand-in drivers add about 0.3 V across a pass device.
 
-The links' largest is between a segment line and its link's OUT, 4.24 V in word_held and 4.42 V in word_decision, against 4.0 V. We read it as the last segment lifted above VDD. When SE falls, the comparator's common source recharges and its input device pulls the floating last segment up with it, and the energy search at tt saw ML3 reach 3.82 V, 0.5 V above VDD. We have not probed the ff_cold runs to confirm which link it is. Both rows stand in signoff/pending.
+The links' largest is between a segment line and its link's OUT, 4.24 V in word_held and 4.42 V in word_decision, against 4.0 V. It is the last link (ML3 against OUT of XL3). When SE falls, the comparator's common source recharges and its input device pulls the floating last segment up with it. A scratch run of word_held at ff_cold with the links' pairs printed put ML3 at 4.24 V, 1.78 ns into the run, while OUT stays near VSS, and the energy search at tt saw ML3 reach 3.82 V, 0.5 V above VDD. Both rows stand in signoff/pending.
 
 | Figure at ff_cold, extracted (V) | word_held | word_decision | word_delay |
 |---|---|---|---|
