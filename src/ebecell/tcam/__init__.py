@@ -1,6 +1,6 @@
 from .cell import TcamCell
-from .link import ReferenceSegment, ReplicaTiming, SegmentLink
+from .link import ReplicaTiming, SegmentLink
 from .tile import TcamTile
 from .word import ReplicaWord, TcamWord
 
-__all__ = ["ReferenceSegment", "ReplicaTiming", "ReplicaWord", "SegmentLink", "TcamCell", "TcamTile", "TcamWord"]
+__all__ = ["ReplicaTiming", "ReplicaWord", "SegmentLink", "TcamCell", "TcamTile", "TcamWord"]

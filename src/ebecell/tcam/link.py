@@ -1,26 +1,16 @@
-"""Segment links and the replica's SE timing as row cells, and the old reference segment that the benches read."""
+"""Segment links and the replica's SE timing as row cells."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import fields, kit
+from .. import fields
 from ..placement import Placement
-from ..prim import DeviceArray
-from ..prim.compose import Part, compose
 from ..prim.ring import check_name
 from . import link_layout
 from .cell import CellSizes
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-
-
-def devices(*triples, rail):
-    """Port nets of a DeviceArray whose letters A, B, ... are the given (drain, gate, source) triples."""
-    nets = {rail: rail}
-    for letter, (drain, gate, source) in zip("ABCDEFGH", triples):
-        nets.update({f"D{letter}": drain, f"G{letter}": gate, f"S{letter}": source})
-    return nets
 
 
 @dataclass
@@ -78,40 +68,6 @@ class SegmentLink(CellSizes):
 
     def place(self) -> Placement:
         return link_layout.link_placement(self)
-
-
-@dataclass
-class ReferenceSegment:
-    """The reference node of a word: copies of the last segment's precharge device, on VREF, and of its
-    reset device and pull-downs, held off, so that REF carries the junctions and gates that the last
-    segment carries and both inputs of the sense amplifier lose the same share of charge at SE."""
-
-    segment: int = fields.integer(4, 1, 32, "cells a segment")
-    cell_w: float = fields.length(0.30, 0.30, 0.60, "width of the cell's pull-down MS")
-    cell_l: float = fields.length(0.45, 0.45, 0.60, "length of the cell's pull-down MS")
-    precharge_w: float = fields.length(0.60, 0.30, 4.0, "width of the link's precharge PMOS")
-    reset_w: float = fields.length(1.20, 0.30, 4.0, "width of the link's reset NMOS")
-    name: str = "tcam_ref"
-    kit: str = fields.choice(kit.KIT, (kit.KIT,), "process kit")
-
-    def __post_init__(self):
-        fields.check(self)
-        check_name(self.name)
-
-    def parts(self) -> list[Part]:
-        rows = [self.segment] if self.segment <= 16 else [16] * (self.segment // 16) + ([self.segment % 16] if self.segment % 16 else [])
-        if len(set(rows)) > 1:
-            raise ValueError(f"segment = {self.segment} does not split into equal rows of dummy pull-downs")
-        pattern = "/".join("A" * count for count in rows)
-        pulldowns = DeviceArray(dev=NMOS, w=self.cell_w, l=self.cell_l, nf=1, pattern=pattern, name=f"{self.name}_ms").place()
-        reset = DeviceArray(dev=NMOS, w=self.reset_w, l=self.cell_l, nf=1, pattern="A", dummies=True, name=f"{self.name}_reset").place()
-        precharge = DeviceArray(dev=PMOS, w=self.precharge_w, l=self.cell_l, nf=1, pattern="A", dummies=True, name=f"{self.name}_pre").place()
-        return [Part("XMS", pulldowns, devices(("REF", "VSS", "VSS"), rail="VSS")),
-                Part("XR", reset, devices(("REF", "VSS", "VSS"), rail="VSS")),
-                Part("XP", precharge, devices(("REF", "CH", "VREF"), rail="VDD"))]
-
-    def place(self) -> Placement:
-        return compose(self.name, ["REF", "CH", "VREF", "VDD", "VSS"], self.parts(), comment=repr(self), open_top=True)
 
 
 @dataclass
