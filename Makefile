@@ -3,8 +3,12 @@ PYTHON ?= .venv/bin/python
 # views are built from this folder's sources, never from an installed copy, so that a patched copy builds its own
 EBECELL ?= PYTHONPATH=src python3 -m ebecell
 CONFIGS ?= tcam16x16 primitives mlsa
+# make signoff CELL=tcam16x16 signs off that block's configuration alone
+ifdef CELL
+CONFIGS := $(CELL)
+endif
 
-.PHONY: venv build tcam word prim mlsa rings nets views test signoff clean
+.PHONY: venv build tcam word macro prim mlsa rings nets views test signoff clean
 
 venv: .venv/installed
 
@@ -20,7 +24,7 @@ tcam:
 	$(EBECELL) cell -o build/tcam_cell_wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
 	$(EBECELL) tile -o build/tcam_tile2x2
 	$(EBECELL) tile -o build/tcam_tile2x2_wide --name tcam_tile2x2_wide --l 0.5u --wn 0.6u --wp 0.4u
-	$(MAKE) --no-print-directory word
+	$(MAKE) --no-print-directory word macro
 
 # one word and its replica, their links, and a 128-bit word in 32-cell segments to show that the generator scales
 word:
@@ -32,6 +36,10 @@ word:
 	$(EBECELL) word -o build/tcam_word16
 	$(EBECELL) replica -o build/tcam_replica16
 	$(EBECELL) word --bits 128 --segment 32 -o build/tcam_word128
+
+# the macro, by the specification's example command
+macro:
+	$(EBECELL) tcam --words 16 --bits 16 --segment 4 -o build/tcam16x16
 
 # every primitive at its command's defaults, the specification's example pair, and the PMOS forms
 prim:

@@ -59,6 +59,7 @@ BLOCKS = {
     "timing": (tcam("ReplicaTiming"), "the replica word's SE timing as a row cell: buffer and driver from TAP (ReplicaTiming)"),
     "word": (tcam("TcamWord"), "one TCAM word: cells in segments, links, reference and sense amplifier (TcamWord)"),
     "replica": (tcam("ReplicaWord"), "the replica word whose chain times SE from one link's output (ReplicaWord)"),
+    "tcam": (tcam("TcamArray"), "the TCAM macro: word rows, replica row, column drivers and control corner (TcamArray)"),
     "mlsa": (sense("MatchLineSA"), "the match-line sense amplifier, sized for an offset target (MatchLineSA)"),
     "vref": (sense("VrefGenerator"), "the VREF generator, a step below VDD, switched by EN (VrefGenerator)"),
 }
@@ -99,7 +100,7 @@ def describe(item: dataclasses.Field) -> str:
 
 def add_block_options(parser: argparse.ArgumentParser, block) -> list[dataclasses.Field]:
     """One --NAME option per dataclass field of the block."""
-    items = [item for item in dataclasses.fields(block) if item.init]
+    items = [item for item in dataclasses.fields(block) if item.init and item.metadata.get("cli", True)]
     for item in items:
         options = dict(dest=item.name, default=None, help=describe(item))
         if item.metadata.get("kind") == "flag":

@@ -33,10 +33,14 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "prBoundary": (189, 4),
 }
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 
 @dataclass(frozen=True)

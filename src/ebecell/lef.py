@@ -67,9 +67,19 @@ def write_lef(placement: Placement) -> str:
     # The PCells draw Metal1 that the placement does not list, so with any device
     # the whole boundary is blocked on Metal1, and Metal1 shapes inside it add nothing.
     blocked = {layer: [] for layer in kit.METALS}
-    if placement.devices:
+    if placement.merged_obstructions:
+        for instance in placement.instances:
+            alone = Placement(name="", ports=[], boundary=placement.boundary, instances=[instance])
+            for layer in kit.METALS:
+                boxes = [box for found, box in metal(alone) if found == layer]
+                if boxes:
+                    blocked[layer].append(bounding(boxes))
+        for shape in placement.shapes:
+            if shape.layer in kit.METALS:
+                blocked[shape.layer].append(shape.box)
+    elif placement.devices:
         blocked["Metal1"].append(boundary)
-    for layer, box in metal(placement):
+    for layer, box in ([] if placement.merged_obstructions else metal(placement)):
         if placement.devices and layer == "Metal1" and inside(box, boundary):
             continue
         blocked[layer].append(box)
@@ -105,6 +115,10 @@ def metal(placement: Placement, dx: float = 0.0, dy: float = 0.0):
             yield pin.layer, placed(pin.box)
         for layer, box in metal(child):
             yield layer, placed(box)
+
+
+def bounding(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 def inside(box, outer) -> bool:

@@ -109,6 +109,8 @@ class Placement:
     instances: list[Instance] = field(default_factory=list)
     comment: str = ""
     thick_oxide: Box | None = None
+    # a macro's LEF blocks each placed cell by one box a metal instead of listing every shape
+    merged_obstructions: bool = False
 
     def children(self) -> list[Placement]:
         """Every placement below this one, each once, the deepest first."""

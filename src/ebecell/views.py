@@ -60,6 +60,38 @@ def write_views(placement: Placement, outdir) -> list[Path]:
     return [outdir / file_name for file_name in names]
 
 
+def write_view(placement: Placement, outdir, kind: str) -> Path:
+    """One view (spice, gds or lef) into outdir, replacing the file only once it is complete."""
+    name = placement.name
+    if not CELL_NAME.fullmatch(name):
+        raise ValueError(f"cell name {name!r} is not a plain identifier")
+    if kind not in ("spice", "gds", "lef"):
+        raise ValueError(f"no view called {kind!r}; the views are spice, gds and lef")
+    outdir = Path(outdir)
+    if outdir.exists() and not outdir.is_dir():
+        raise NotADirectoryError(f"{outdir} exists and is not a folder")
+    text = {"spice": write_spice, "lef": write_lef}.get(kind)
+    content = text(placement) if text else None
+    outdir.mkdir(parents=True, exist_ok=True)
+    target = outdir / f"{name}.{kind}"
+    handle, scratch = tempfile.mkstemp(prefix=f".{name}-", suffix=f".{kind}", dir=outdir)
+    os.close(handle)
+    scratch = Path(scratch)
+    try:
+        if content is None:
+            gds.write_gds(placement, scratch)
+        else:
+            scratch.write_text(content)
+        mask = os.umask(0)
+        os.umask(mask)
+        scratch.chmod(0o666 & ~mask)
+        os.replace(scratch, target)
+    except BaseException:
+        scratch.unlink(missing_ok=True)
+        raise
+    return target
+
+
 def missing_parents(outdir: Path) -> list[Path]:
     """The folders above outdir that do not exist yet, nearest first."""
     missing = []

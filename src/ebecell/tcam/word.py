@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
 
 from .. import fields
@@ -185,11 +186,15 @@ class TcamWord(WordBase):
     # A comparator sized for 20 mV resolves in 2.2 ns at ss_hot in the extracted word, which leaves no room in the
     # 3 ns search, so the word takes 30 mV, the top of the range that the margin at SE allows.
     offset_target: float = fields.voltage(0.03, 0.008, 0.04, "3-sigma input-referred offset of the sense amplifier")
+    # the macro hands its comparator down; when given, it takes the place of offset_target
+    sa: MatchLineSA | None = dataclasses.field(default=None, metadata={"cli": False, "doc": "the sense amplifier"})
 
     def default_name(self) -> str:
         return f"tcam_word{self.bits}"
 
     def comparator(self) -> MatchLineSA:
+        if self.sa is not None:
+            return dataclasses.replace(self.sa, reference="external", name=f"{self.name}_sa")
         return MatchLineSA(offset_target=self.offset_target, w_in=SA_INPUT_W, reference="external", name=f"{self.name}_sa")
 
     def end_ports(self) -> list[str]:

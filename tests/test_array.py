@@ -1,0 +1,193 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ebecell import cli, lef
+from ebecell.sense import MatchLineSA
+from ebecell.tcam import TcamArray
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+DECK_NAMES = ("search.sp", "decision.sp", "energy.sp", "energy_none.sp", "energy_all.sp", "write.sp", "standby.sp", "wake.sp")
+
+
+@pytest.fixture(scope="module")
+def macro():
+    array = TcamArray(words=16, bits=16, segment=4, sa=MatchLineSA(w_in=2.0))
+    return array, array.place()
+
+
+def test_ports_follow_the_pin_table():
+    ports = TcamArray(words=4, bits=8, segment=2).ports
+    assert ports[:4] == ["SH0", "SL0", "SH1", "SL1"]
+    assert ports[16:20] == ["WLA0", "WLA1", "WLA2", "WLA3"]
+    assert ports[24:26] == ["CH", "EN"]
+    assert ports[-6:] == ["MATCH0", "MATCH1", "MATCH2", "MATCH3", "VDD", "VSS"]
+
+
+def test_default_is_the_specification_example():
+    assert TcamArray() == TcamArray(words=16, bits=16, segment=4, sa=MatchLineSA(w_in=2.0))
+    assert TcamArray().name == "tcam16x16"
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"words": 1}, "words = 1 is out of range, allowed 2 to 16"),
+    ({"words": 17}, "words = 17 is out of range, allowed 2 to 16"),
+    ({"bits": 17}, "bits = 17 is out of range, allowed 2 to 16"),
+    ({"bits": 1}, "bits = 1 is out of range"),
+    ({"bits": 10, "segment": 4}, "not a whole number of segments"),
+    ({"bits": 4, "segment": 4}, "makes one segment"),
+    ({"segment": 9}, "segment = 9 is out of range"),
+    ({"sa": "mlsa"}, "is not a MatchLineSA"),
+    ({"name": "tcam 16"}, "no valid cell name"),
+])
+def test_sizes_past_their_range_fail(options, message):
+    with pytest.raises(ValueError, match=message):
+        TcamArray(**options)
+
+
+def test_cli_refuses_a_bad_size_and_leaves_the_folder_alone(tmp_path, capsys):
+    out = tmp_path / "tcam16x16"
+    out.mkdir()
+    kept = out / "tcam16x16.spice"
+    kept.write_text("earlier\n")
+    assert cli.main(["tcam", "--words", "17", "-o", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "words" in error
+    assert kept.read_text() == "earlier\n" and sorted(p.name for p in out.iterdir()) == ["tcam16x16.spice"]
+    assert cli.main(["tcam", "--bits", "10", "-o", str(out)]) == 1
+    assert kept.read_text() == "earlier\n"
+    assert cli.main(["tcam", "--kit", "nokit", "-o", str(out)]) == 2
+    assert kept.read_text() == "earlier\n"
+
+
+def test_rows_stack_on_the_word_pitch_with_the_replica_last(macro):
+    array, placement = macro
+    rows = [instance for instance in placement.instances if instance.name.startswith("XW")]
+    assert [instance.name for instance in rows] == [f"XW{k}" for k in range(16)]
+    pitch = rows[0].placement.boundary[3]
+    assert all(abs(b.origin[1] - a.origin[1] - pitch) < 1e-6 for a, b in zip(rows, rows[1:]))
+    replica = next(instance for instance in placement.instances if instance.name == "XREP")
+    assert abs(replica.origin[1] - rows[-1].origin[1] - pitch) < 1e-6
+    drivers = next(instance for instance in placement.instances if instance.name == "XDRV")
+    assert drivers.bounds[3] < rows[0].origin[1]
+
+
+def test_every_pin_lies_on_the_macro_edge(macro):
+    _, placement = macro
+    x0, y0, x1, y1 = placement.boundary
+    for pin in placement.pins:
+        left, bottom, right, top = pin.box
+        assert left == x0 or right == x1 or bottom == y0 or top == y1, pin
+
+
+def test_no_pin_lies_under_an_obstruction(macro):
+    _, placement = macro
+    text = lef.write_lef(placement)
+    obstructions = text.split("  OBS\n", 1)[1]
+    boxes = {}
+    layer = None
+    for line in obstructions.splitlines():
+        if line.strip().startswith("LAYER"):
+            layer = line.split()[1]
+        elif line.strip().startswith("RECT"):
+            boxes.setdefault(layer, []).append(tuple(float(v) for v in line.split()[1:5]))
+    ox, oy = placement.boundary[:2]
+    for pin in placement.pins:
+        left, bottom, right, top = (pin.box[0] - ox, pin.box[1] - oy, pin.box[2] - ox, pin.box[3] - oy)
+        for box in boxes.get(pin.layer, []):
+            overlap = min(right, box[2]) - max(left, box[0]), min(top, box[3]) - max(bottom, box[1])
+            assert overlap[0] <= 1e-6 or overlap[1] <= 1e-6, (pin.name, box)
+
+
+def test_lef_blocks_each_placed_cell_once_a_layer(macro):
+    _, placement = macro
+    text = lef.write_lef(placement)
+    assert len(text) < 200_000
+    assert text.count("RECT") < 4 * len(placement.instances) + len(placement.shapes) + len(placement.pins) + 10
+
+
+def test_replica_is_written_while_en_is_low_and_searches_sh0_on_ch(macro):
+    _, placement = macro
+    replica = next(instance for instance in placement.instances if instance.name == "XREP")
+    assert replica.nets["WLA"] == replica.nets["WLB"] == "ENB"
+    assert replica.nets["SH0"] == replica.nets["CH"] == "CH_ROW"
+    assert all(replica.nets[f"SH{bit}"] == "VSS" for bit in range(1, 16))
+    assert all(replica.nets[f"SL{bit}"] == "VDD" for bit in range(16))
+
+
+def test_python_writes_each_view_into_the_same_folder(tmp_path):
+    array = TcamArray(words=2, bits=4, segment=2)
+    assert array.write_spice(tmp_path).name == "tcam2x4.spice"
+    assert array.write_lef(tmp_path).name == "tcam2x4.lef"
+    text = (tmp_path / "tcam2x4.spice").read_text()
+    assert re.search(r"^\.subckt tcam2x4 SH0 SL0 SH1 SL1 SH2 SL2 SH3 SL3 WLA0 WLA1 WLB0 WLB1 CH EN MATCH0 MATCH1 VDD VSS$",
+                     text, re.M)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["tcam2x4.lef", "tcam2x4.spice"]
+
+
+def test_committed_array_decks_are_what_the_generator_writes(tmp_path):
+    result = subprocess.run([sys.executable, str(BENCHES / "array_decks.py"), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in DECK_NAMES:
+        assert (tmp_path / name).read_text() == (BENCHES / name).read_text(), name
+
+
+@pytest.fixture(scope="module")
+def decks():
+    sys.path.insert(0, str(BENCHES))
+    import array_decks
+
+    return array_decks
+
+
+def test_decks_drive_every_port_of_the_macro(decks):
+    ports = " ".join(port.lower() if port not in ("VSS",) else "0" for port in TcamArray().ports)
+    for name in DECK_NAMES:
+        deck = (BENCHES / name).read_text()
+        assert re.search(rf"^xdut {re.escape(ports)} tcam16x16$", deck, re.M), name
+
+
+def pwl_edges(deck, source):
+    points = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.M)[1].split()
+    pairs = list(zip(points[::2], points[1::2]))
+    return [(float(time.rstrip("n")), level) for (time, before), (_, level) in zip(pairs, pairs[1:]) if before != level]
+
+
+@pytest.mark.parametrize("name", ["search", "decision", "energy", "wake"])
+def test_key_is_set_one_ns_before_ch_rises(decks, name):
+    deck = getattr(decks, name)()
+    rises = [time for time, level in pwl_edges(deck, "vch") if level != "0"]
+    keys = sorted({time for source in re.findall(r"^(vsh\d+|vsl\d+) \S+ 0 pwl", deck, re.M) for time, _ in pwl_edges(deck, source)})
+    assert keys and all(any(abs(rise - 1.0 - key) < 1e-6 for rise in rises) for key in keys)
+
+
+def test_decision_holds_ch_low_for_the_minimum(decks):
+    (fall, _), (rise, _) = pwl_edges(decks.decision(), "vch")
+    assert abs(rise - fall - decks.CH_LOW_MIN) < 1e-6
+
+
+def test_write_pulses_only_while_ch_is_low_and_data_hold_around_them(decks):
+    deck = decks.write()
+    assert re.search(r"^vch ch 0 0$", deck, re.M)
+    pulses = [pwl_edges(deck, f"vwl{side}{k}") for side in "ab" for k in (0, 15)]
+    data = sorted({time for source in re.findall(r"^(vsh\d+|vsl\d+) \S+ 0 pwl", deck, re.M) for time, _ in pwl_edges(deck, source)})
+    for edges in pulses:
+        for (up, _), (down, _) in zip(edges[::2], edges[1::2]):
+            assert not any(up - decks.DATA_LEAD + 1e-6 < time < down + decks.DATA_LEAD - 1e-6 for time in data)
+
+
+def test_standby_holds_every_pin_low(decks):
+    deck = decks.standby()
+    for source in re.findall(r"^(v(?:ch|en|sh\d+|sl\d+|wla\d+|wlb\d+)) ", deck, re.M):
+        assert re.search(rf"^{source} \S+ 0 0$", deck, re.M), source
+
+
+def test_wake_starts_with_vref_discharged_and_waits_before_ch(decks):
+    deck = decks.wake()
+    assert "v(xdut.vref)=0" in deck
+    (en_rise, _), = pwl_edges(deck, "ven")
+    (ch_rise, _), = pwl_edges(deck, "vch")
+    assert abs(ch_rise - en_rise - decks.WAKE) < 1e-6
