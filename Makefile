@@ -22,7 +22,7 @@ tcam:
 	$(EBECELL) tile -o build/tcam_tile2x2_wide --name tcam_tile2x2_wide --l 0.5u --wn 0.6u --wp 0.4u
 	$(MAKE) --no-print-directory word
 
-# one word and its replica, their links, and a 128-bit word in 32-cell segments to show that the generator scales
+# one word and its replica, their links, the control corner, and a 128-bit word in 32-cell segments to show that the generator scales
 word:
 	$(EBECELL) link -o build/tcam_link
 	$(EBECELL) link --first --name tcam_link_first -o build/tcam_link_first
@@ -32,6 +32,7 @@ word:
 	$(EBECELL) word -o build/tcam_word16
 	$(EBECELL) replica -o build/tcam_replica16
 	$(EBECELL) word --bits 128 --segment 32 -o build/tcam_word128
+	$(EBECELL) control -o build/tcam_control
 
 # every primitive at its command's defaults, the specification's example pair, and the PMOS forms
 prim:
@@ -54,7 +55,7 @@ mlsa:
 	$(EBECELL) vref -o build/vref
 
 # the guard-ring rule on every cell that carries transistors
-RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m mlsa_30m vref
+RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m mlsa_30m vref tcam_control
 rings:
 	@status=0; for cell in $(RINGED); do printf "%s: " $$cell; klayout -b -r rules/guard_ring.py -rd gds=build/$$cell/$$cell.gds || status=1; done; exit $$status
 

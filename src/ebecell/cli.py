@@ -59,6 +59,7 @@ BLOCKS = {
     "timing": (tcam("ReplicaTiming"), "the replica word's SE timing as a row cell: buffer and driver from TAP (ReplicaTiming)"),
     "word": (tcam("TcamWord"), "one TCAM word: cells in segments, links, reference and sense amplifier (TcamWord)"),
     "replica": (tcam("ReplicaWord"), "the replica word whose chain times SE from one link's output (ReplicaWord)"),
+    "control": (tcam("ControlCorner"), "the macro's control corner: CH buffer, ENB inverter and VREF generator, ringed (ControlCorner)"),
     "mlsa": (sense("MatchLineSA"), "the match-line sense amplifier, sized for an offset target (MatchLineSA)"),
     "vref": (sense("VrefGenerator"), "the VREF generator, a step below VDD, switched by EN (VrefGenerator)"),
 }

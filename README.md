@@ -50,6 +50,7 @@ ebecell mlsa --offset-target 20m -o build/mlsa       # prints the chosen sizes a
 ebecell vref -o build/vref
 ebecell word -o build/tcam_word16                     # one row: 16 bits in segments of 4, links, sense amplifier
 ebecell replica -o build/tcam_replica16               # the replica word with its SE timing
+ebecell control -o build/tcam_control                 # CH buffer, ENB inverter and VREF generator, ringed
 ebecell word --bits 128 --segment 32 -o build/w128    # the paper's word of four 32-cell segments
 ebecell link --first -o build/link                    # one segment link, here the first of a row
 ```
