@@ -1,7 +1,8 @@
 from .cell import TcamCell
+from .control import ControlCorner
 from .drivers import ColumnDrivers
 from .link import ReplicaTiming, SegmentLink
 from .tile import TcamTile
 from .word import ReplicaWord, TcamWord
 
-__all__ = ["ColumnDrivers", "ReplicaTiming", "ReplicaWord", "SegmentLink", "TcamCell", "TcamTile", "TcamWord"]
+__all__ = ["ColumnDrivers", "ControlCorner", "ReplicaTiming", "ReplicaWord", "SegmentLink", "TcamCell", "TcamTile", "TcamWord"]
