@@ -63,8 +63,8 @@ def test_stage_widths_and_nets(placement):
             total[key] = total.get(key, 0.0) + float(device.params["w"].rstrip("u"))
             assert device.params["l"] == "0.45u"
     assert total == pytest.approx({
-        ("sg13_hv_nmos", "CHIN", "CHB", "VSS"): 4.0, ("sg13_hv_pmos", "CHIN", "CHB", "VDD"): 8.0,
-        ("sg13_hv_nmos", "CHB", "CH", "VSS"): 24.0, ("sg13_hv_pmos", "CHB", "CH", "VDD"): 48.0,
+        ("sg13_hv_nmos", "CHIN", "CHB", "VSS"): 12.0, ("sg13_hv_pmos", "CHIN", "CHB", "VDD"): 24.0,
+        ("sg13_hv_nmos", "CHB", "CH", "VSS"): 60.0, ("sg13_hv_pmos", "CHB", "CH", "VDD"): 120.0,
         ("sg13_hv_nmos", "EN", "ENB", "VSS"): 1.0, ("sg13_hv_pmos", "EN", "ENB", "VDD"): 2.0,
     })
 
@@ -76,7 +76,8 @@ def test_vref_generator_is_placed_as_it_stands(placement):
 
 
 def test_fingers_follow_the_finger_width():
-    units = ControlCorner(finger_n=0.5, finger_p=4.0, second_p_w=48.0, enable_p_w=4.0).units
+    units = ControlCorner(first_n_w=4.0, first_p_w=8.0, second_n_w=24.0, second_p_w=48.0, finger_n=0.5, finger_p=4.0,
+                          enable_p_w=4.0).units
     assert [unit.fingers for unit in units["n"]] == [8, 16, 16, 16, 2]
     assert [unit.fingers for unit in units["p"]] == [2, 2, 2, 2, 2, 2, 2, 1]
 

@@ -9,8 +9,8 @@ from pathlib import Path
 from .. import fields, kit, views
 from ..draw import HALF_VIA, snap
 from ..kit import Rules as R
-from ..placement import Instance, Pin, Placement
-from ..prim.ring import union
+from ..placement import Instance, Label, Pin, Placement, Shape
+from ..prim.ring import inflate, union
 from ..sense import MatchLineSA
 from .cell import check_name
 from .control import ControlCorner
@@ -22,6 +22,8 @@ MOST_WORDS = 16
 MOST_BITS = 16
 
 GAP = 1.5                 # driver block to the first row
+# The replica's rail would merge its contacts with those of the last sense amplifier's top rail into bars
+REPLICA_GAP = 0.8
 BUS = 1.0                 # width of the supply buses and straps
 STRIP = 0.5               # width of the strips above the replica
 SPINE = 0.6               # width of a vertical line on Metal5
@@ -30,6 +32,7 @@ PITCH = 1.4               # between neighbouring strips, spines and jogs
 MARGIN = 1.0              # from the last shape to the macro's edge
 WL_JUMPER = -1.0          # x of the Metal2 line that ties the replica's word lines to ENB
 END = snap(HALF_VIA + R.via_endcap)
+OXIDE_MARGIN = 0.5
 
 
 def default_sa() -> MatchLineSA:
@@ -123,7 +126,7 @@ class Floorplan:
         self.pitch = snap(word.boundary[3] - word.boundary[1])
         self.rows = [self.instance(f"XW{k}", word, (0.0, snap(self.row_base + k * self.pitch)), self.word_nets(k))
                      for k in range(array.words)]
-        self.replica_y = snap(self.row_base + array.words * self.pitch)
+        self.replica_y = snap(self.row_base + array.words * self.pitch + REPLICA_GAP)
         self.replica_instance = self.instance("XREP", replica, (0.0, self.replica_y), self.replica_nets())
 
         # lines at the right of the rows
@@ -147,12 +150,13 @@ class Floorplan:
         self.edge_pins()
 
         macro.boundary = self.boundary
-        macro.thick_oxide = union([instance.box(instance.placement.thick_oxide) for instance in macro.instances
-                                   if instance.placement.thick_oxide])
+        # a block that draws its thick oxide below its own level is covered with room past its outer Activ
+        macro.thick_oxide = union([instance.box(instance.placement.thick_oxide) if instance.placement.thick_oxide
+                                   else inflate(instance.bounds, OXIDE_MARGIN) for instance in macro.instances])
         macro.merged_obstructions = True
         x0, y0, x1, y1 = macro.boundary
         array.drawn = (x1 - x0, y1 - y0)
-        return macro
+        return moved(macro, -x0, -y0)
 
     def instance(self, name, placement, origin, nets) -> Instance:
         instance = Instance(name, placement, origin, nets)
@@ -283,10 +287,13 @@ class Floorplan:
                 y = (y0 + y1) / 2
                 if net.startswith("MATCH"):
                     turn = snap(self.spine_x["ENB"][1] + PITCH)
+                    back = snap(self.right - 1.0)
                     self.add("Metal4", (x1 - 0.5, y0, turn + END, y1), net)
                     self.via(4, turn, y, net)
-                    self.add("Metal5", (turn - END, y0, turn + END, y1), net)
-                    self.pin(net, "Metal5", (turn + END, y0, self.right, y1), "OUTPUT")
+                    self.add("Metal5", (turn - END, y0, back + END, y1), net)
+                    self.via(4, back, y, net)
+                    self.add("Metal4", (back - END, y0, back + END, y1), net)
+                    self.pin(net, "Metal4", (back + END, y0, self.right, y1), "OUTPUT")
                     continue
                 s0, s1 = self.spine_x[net]
                 self.add("Metal4", (x1 - 0.5, y0, s1, y1), net)
@@ -378,3 +385,20 @@ class Floorplan:
 
 
 LINE_HALF = R.mn_width / 2
+
+
+def moved(placement: Placement, dx: float, dy: float) -> Placement:
+    """The placement shifted so that its boundary starts where the LEF's origin is, at 0 0."""
+    def box(b):
+        return (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy))
+
+    placement.shapes = [Shape(shape.layer, box(shape.box), shape.net) for shape in placement.shapes]
+    placement.pins = [Pin(pin.name, pin.layer, box(pin.box), pin.direction, pin.use) for pin in placement.pins]
+    placement.labels = [Label(label.text, label.layer, (snap(label.at[0] + dx), snap(label.at[1] + dy)))
+                        for label in placement.labels]
+    placement.instances = [Instance(i.name, i.placement, (snap(i.origin[0] + dx), snap(i.origin[1] + dy)), i.nets,
+                                    i.orientation) for i in placement.instances]
+    placement.boundary = box(placement.boundary)
+    if placement.thick_oxide:
+        placement.thick_oxide = box(placement.thick_oxide)
+    return placement
