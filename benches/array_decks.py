@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from word_decks import (BITS, CH_LOW_MIN, EDGE, FALL, SEGMENT, SEGMENTS, SETUP, TAP, cell_ic, key_lines,  # noqa: E402
+from word_decks import (BITS, CH_LOW_MIN, EDGE, SEGMENT, SEGMENTS, SETUP, TAP, cell_ic, key_lines,  # noqa: E402
                         level, mismatches, ns)
 
 ROWS = 16
@@ -17,8 +17,16 @@ LAST = f"ml{SEGMENTS - 1}"
 MACRO = "tcam16x16"
 # CH rises this long after EN in the wake-up deck; the datasheet's wake-up time
 WAKE = 700.0
+# EN rises this soon in every deck that starts awake. The operating point is found with EN low, so that the
+# replica's word lines write 0 into its cells: LVS cannot tell its fifteen idle cells apart, so the extracted
+# netlist has no names by which to set their latches. VREF is held at its level instead of discharging.
+EN_UP = 0.05
 # a write's word-line pulse and the data's lead and lag around it
 PULSE = 2.0
+# length of the standby run, in which the reference cells' latches leave their trip point
+STANDBY = 20.0
+# CH high in a search, long enough for MATCH at the slowest corner
+EVALUATION = 4.0
 DATA_LEAD = 0.3
 
 
@@ -49,7 +57,7 @@ class Pins:
     """Steps of every pin. keys holds (time, key) with 2 as a global mask, or columns gives SH and SL directly."""
 
     ch: list[tuple[float, int]]
-    en: list[tuple[float, int]] = field(default_factory=lambda: [(0.0, 1)])
+    en: list[tuple[float, int]] = field(default_factory=lambda: [(0.0, 0), (EN_UP, 1)])
     keys: list[tuple[float, list[int]]] = field(default_factory=list)
     columns: dict[str, list[tuple[float, int]]] = field(default_factory=dict)
     word_lines: dict[str, list[tuple[float, int]]] = field(default_factory=dict)
@@ -112,9 +120,8 @@ def initial(pins: Pins, state: State) -> list[str]:
         expect = state.expect_match[k]
         ic += [f"v({sa}.q)={level(not expect)}", f"v({sa}.qb)={level(expect)}", f"v(match{k})={level(not expect)}"]
 
-    # the replica holds 0 in every cell, SH0 follows CH and every SL is high
-    for bit in range(BITS):
-        ic += cell_ic(f"xdut.xrep.xc{bit}", 0, ch if bit == 0 else 0, 1)
+    # the replica's first cell holds 0, with SH0 on CH; the others are written while EN is low
+    ic += cell_ic("xdut.xrep.xc0", 0, ch, 1)
     replica_low = 0 if state.searching else SEGMENTS
     ic += [f"v(xdut.xrep.ml{s})={level(s < replica_low)}" for s in range(SEGMENTS)]
     ic += [f"v(xdut.xrep.xl{s}.out)={level(s - 1 >= replica_low)}" for s in range(1, SEGMENTS) if s != TAP]
@@ -123,7 +130,7 @@ def initial(pins: Pins, state: State) -> list[str]:
     return ic
 
 
-def header(title: str, pins: Pins, state: State, nodeset: bool = False) -> list[str]:
+def header(title: str, pins: Pins, state: State) -> list[str]:
     lines = [title, ".lib cornerMOShv.lib mos_tt", f".include ../build/{MACRO}/{MACRO}.spice", ".param vdd=3.3", "",
              ".options klu", "", "vvdd vdd 0 {vdd}", f"vch ch 0 {steps_pwl(pins.ch)}", f"ven en 0 {steps_pwl(pins.en)}"]
     for bit in range(BITS):
@@ -134,14 +141,15 @@ def header(title: str, pins: Pins, state: State, nodeset: bool = False) -> list[
             lines.append(f"v{name} {name} 0 {steps_pwl(pins.word_lines.get(name, [(0.0, 0)]))}")
     lines += ["", dut(), ""]
     ic = initial(pins, state)
-    card = ".nodeset" if nodeset else ".ic"
     for first in range(0, len(ic), 4):
-        lines.append(f"{card} " + " ".join(ic[first:first + 4]))
+        lines.append(".ic " + " ".join(ic[first:first + 4]))
     return lines
 
 
 def control(stop: float) -> list[str]:
-    return [".control", "set num_threads=1", f"tran 20p {ns(stop)}", "let half = v(vdd)[0]/2", "set half = $&half",
+    # Printed every 20 ps with steps of at most 100 ps: on the decision deck at tt this moved the match margin
+    # from 87.3 to 87.8 mV against steps of at most 20 ps, and took 3.9 minutes instead of 5.7.
+    return [".control", "set num_threads=1", f"tran 20p {ns(stop)} 0 0.1n", "let half = v(vdd)[0]/2", "set half = $&half",
             "let tenth = v(vdd)[0]/10", "set tenth = $&tenth", ""]
 
 
@@ -228,23 +236,27 @@ def decision() -> str:
     kinds = [k % 3 for k in range(ROWS)]
     patterns = {0: [0] * BITS, 1: [1] + [0] * (BITS - 1), 2: [0, 1] + [0] * (BITS - 2)}
     stored = [patterns[kind] for kind in kinds]
-    rise = FALL + CH_LOW_MIN
+    first = SETUP
+    fall = first + EVALUATION
+    rise = fall + CH_LOW_MIN
     key_time = rise - SETUP
-    stop = rise + 4.0
-    discharged = [min(mismatches(s, prior)) // SEGMENT if mismatches(s, prior) else SEGMENTS for s in stored]
+    stop = rise + EVALUATION
     expect = [not mismatches(s, key) for s in stored]
-    pins = Pins(ch=[(0.0, 1), (FALL, 0), (rise, 1)], keys=[(0.0, prior), (key_time, key)])
-    state = State(stored, discharged, [not mismatches(s, prior) for s in stored], expect, searching=True,
-                  ref="{vdd-vdd/33-0.3}")
+    before = [not mismatches(s, prior) for s in stored]
+    pins = Pins(ch=[(0.0, 0), (first, 1), (fall, 0), (rise, 1)], keys=[(0.0, prior), (key_time, key)])
+    state = State(stored, [SEGMENTS] * ROWS, [None] * ROWS, [not match for match in before])
     lines = header(f"decision, every row's answer from the precharge after a mismatching search, VREF from its generator; "
                    "generated by benches/array_decks.py", pins, state)
-    lines += ["", "* The run starts at the end of a search of key P (1 in bit 0, else 0), with SE high and REF 0.3 V below",
-              "* VREF. CH falls, stays low for exactly the minimum time, and key K (all zeros) is set 1 ns before CH",
-              "* rises. Rows 0, 3, 6 and so on store all zeros: they mismatched P, so their segments start discharged,",
-              "* and match K. Rows 1, 4, 7 and so on match P and mismatch K in bit 0, whose key changes in precharge.",
-              "* Rows 2, 5, 8 and so on mismatch K in bit 1, whose key is held from P.",
-              "", *control(stop), "let step = v(vdd)[0]/33", *answers(expect, stop - 0.1), "",
-              "* levels as SE starts to turn the tails on", f"meas tran tse {sensing(rise)}"]
+    lines += ["", "* The run starts in precharge with key P (1 in bit 0, else 0) set, and searches it, so that the segments,",
+              "* REF, VREF and every comparator enter the next precharge as a search leaves them. CH then stays low for",
+              "* exactly the minimum time, and key K (all zeros) is set 1 ns before CH rises again. Rows 0, 3, 6 and so",
+              "* on store all zeros: they mismatch P, so their segments are discharged, and match K. Rows 1, 4, 7 and",
+              "* so on match P and mismatch K in bit 0, whose key changes in precharge. Rows 2, 5, 8 and so on mismatch",
+              "* K in bit 1, whose key is held from P.",
+              "", *control(stop), "let step = v(vdd)[0]/33", *answers(expect, stop - 0.1)]
+    lines += [f"meas tran prior{k} find v(match{k}) at={ns(fall - 0.1)}" for k in range(ROWS)]
+    lines += ["let prior_wrong = " + " + ".join(f"(prior{k} {'lt' if match else 'gt'} $half)" for k, match in enumerate(before)),
+              "", "* levels as SE starts to turn the tails on", f"meas tran tse {sensing(rise)}"]
     groups = {0: [], 1: [], 2: []}
     for k, kind in enumerate(kinds):
         lines += [f"meas tran ml{k} find v({row(k)}.{LAST}) {sensing(rise)}", f"meas tran ref{k} find v({row(k)}.ref) {sensing(rise)}"]
@@ -253,14 +265,14 @@ def decision() -> str:
     lines += ["let match_margin_mv = match_margin*1000", "let miss_margin_mv = miss_margin*1000",
               "let held_margin_mv = held_margin*1000", "let miss_steps = min(miss_margin, held_margin)/step",
               "let margin_mv = min(match_margin_mv, miss_margin_mv)", "",
-              "* what the precharge left as CH rises, on row 0's last segment and REF",
-              f"meas tran ml_rise find v({row(0)}.{LAST}) when v(ch)=$half rise=1",
-              f"meas tran ref_rise find v({row(0)}.ref) when v(ch)=$half rise=1",
-              "meas tran vref_rise find v(xdut.vref) when v(ch)=$half rise=1",
+              "* what the precharge left as CH rises, on row 0's last segment and REF, and VREF's step",
+              f"meas tran ml_rise find v({row(0)}.{LAST}) when v(ch)=$half rise=2",
+              f"meas tran ref_rise find v({row(0)}.ref) when v(ch)=$half rise=2",
+              "meas tran vref_rise find v(xdut.vref) when v(ch)=$half rise=2",
               "let residue_mv = max((v(vdd)[0] - ml_rise)*1000, (vref_rise - ref_rise)*1000)",
               "let vref_step_mv = (v(vdd)[0] - vref_rise)*1000",
-              "print wrong_outputs margin_mv match_margin_mv miss_margin_mv held_margin_mv miss_steps residue_mv vref_step_mv",
-              ".endc", "", ".end"]
+              "print wrong_outputs prior_wrong margin_mv match_margin_mv miss_margin_mv held_margin_mv miss_steps",
+              "print residue_mv vref_step_mv", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -273,25 +285,25 @@ def energy(changed: int = BITS // 2) -> str:
     for k in range(ROWS):
         miss = k % SEGMENT
         stored.append([0 if b == miss else (2 if b >= same else 1) for b in range(BITS)])
-    high = 5.0
-    rise2 = FALL + CH_LOW_MIN
-    fall2 = rise2 + high
+    first = SETUP
+    fall1 = first + EVALUATION
+    rise2 = fall1 + CH_LOW_MIN
+    fall2 = rise2 + EVALUATION
     rise3 = fall2 + CH_LOW_MIN
-    pins = Pins(ch=[(0.0, 1), (FALL, 0), (rise2, 1), (fall2, 0), (rise3, 1)],
+    pins = Pins(ch=[(0.0, 0), (first, 1), (fall1, 0), (rise2, 1), (fall2, 0), (rise3, 1)],
                 keys=[(0.0, key_a), (rise2 - SETUP, key_b), (rise3 - SETUP, key_a)])
     expect = [False] * ROWS
-    prior = [not mismatches(s, key_a) for s in stored]
-    discharged = [min(mismatches(s, key_a)) // SEGMENT if mismatches(s, key_a) else SEGMENTS for s in stored]
-    state = State(stored, discharged, prior, expect, searching=True, ref="{vdd-vdd/33-0.3}")
+    before = [not mismatches(s, key_a) for s in stored]
+    state = State(stored, [SEGMENTS] * ROWS, [None] * ROWS, [not match for match in before])
     lines = header(f"energy, one search of {MACRO} with {changed} of the {BITS} key bits changed, every row mismatching "
                    "in one bit of its first segment, from one CH rising edge to the next; generated by benches/array_decks.py",
                    pins, state)
-    lines += ["", f"* Key B (all ones) follows key A, which has its upper {changed} bits at 0, and A is searched again.",
-              "* Every row holds X where the keys differ and mismatches B in one bit of its first segment. The window",
-              "* runs from CH rising for B to CH rising for A, so it holds one search and the precharge that restores",
-              "* every segment, and the whole macro's supply is integrated over it.",
+    lines += ["", f"* Key A, which has its upper {changed} bits at 0, is searched from precharge, then key B (all ones), then",
+              "* A again. Every row holds X where the keys differ and mismatches B in one bit of its first segment. The",
+              "* window runs from CH rising for B to CH rising for A, so it holds one search and the precharge that",
+              "* restores every segment, and the whole macro's supply is integrated over it.",
               "", *control(rise3 + 0.2), *answers(expect, fall2 - 0.1),
-              "meas tran start when v(ch)=$half rise=1", "meas tran stop when v(ch)=$half rise=2",
+              "meas tran start when v(ch)=$half rise=2", "meas tran stop when v(ch)=$half rise=3",
               "set start = $&start", "set stop = $&stop", "let psupply = -v(vdd)*i(vvdd)",
               "meas tran esupply integ psupply from=$start to=$stop",
               "let energy_fj = esupply*1e15", f"let fj_per_bit = energy_fj/{ROWS * BITS}",
@@ -373,11 +385,14 @@ def standby() -> str:
     stored = [[2] * BITS for _ in range(ROWS)]
     pins = Pins(ch=[(0.0, 0)], en=[(0.0, 0)], keys=[(0.0, [2] * BITS)])
     state = State(stored, [SEGMENTS] * ROWS, [None] * ROWS, [True] * ROWS, vref="0", ref="0")
-    lines = header(f"standby, supply current of {MACRO} in standby; generated by benches/array_decks.py", pins, state,
-                   nodeset=True)
+    lines = header(f"standby, supply current of {MACRO} in standby; generated by benches/array_decks.py", pins, state)
     lines += ["", "* Standby is EN, CH, SH, SL and every word line low. The latches hold X, as initialisation leaves",
-              "* them, and the replica its 0. The operating point starts from these levels.",
-              "", ".control", "set num_threads=1", "op", "let leakage_na = -i(vvdd)*1e9", "let vref_mv = v(xdut.vref)*1000",
+              "* them, and the replica its 0. The reference cells' latches have no names in the extracted netlist, so",
+              "* the operating point leaves them at their trip point, where each draws some uA. We let them fall to a",
+              f"* side for {STANDBY - 2:g} ns and average the supply current over the last 2 ns.",
+              "", ".control", "set num_threads=1", f"tran 50p {STANDBY:g}n 0 0.1n",
+              f"meas tran supply avg i(vvdd) from={STANDBY - 2:g}n to={STANDBY:g}n", "let leakage_na = -supply*1e9",
+              f"meas tran vref_end find v(xdut.vref) at={STANDBY:g}n", "let vref_mv = vref_end*1000",
               "print leakage_na vref_mv", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 

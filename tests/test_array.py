@@ -8,6 +8,7 @@ import pytest
 from ebecell import cli, lef
 from ebecell.sense import MatchLineSA
 from ebecell.tcam import TcamArray
+from ebecell.tcam.array import REPLICA_GAP
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 DECK_NAMES = ("search.sp", "decision.sp", "energy.sp", "energy_none.sp", "energy_all.sp", "write.sp", "standby.sp", "wake.sp")
@@ -70,7 +71,7 @@ def test_rows_stack_on_the_word_pitch_with_the_replica_last(macro):
     pitch = rows[0].placement.boundary[3]
     assert all(abs(b.origin[1] - a.origin[1] - pitch) < 1e-6 for a, b in zip(rows, rows[1:]))
     replica = next(instance for instance in placement.instances if instance.name == "XREP")
-    assert abs(replica.origin[1] - rows[-1].origin[1] - pitch) < 1e-6
+    assert abs(replica.origin[1] - rows[-1].origin[1] - pitch - REPLICA_GAP) < 1e-6
     drivers = next(instance for instance in placement.instances if instance.name == "XDRV")
     assert drivers.bounds[3] < rows[0].origin[1]
 
@@ -164,9 +165,18 @@ def test_key_is_set_one_ns_before_ch_rises(decks, name):
     assert keys and all(any(abs(rise - 1.0 - key) < 1e-6 for rise in rises) for key in keys)
 
 
-def test_decision_holds_ch_low_for_the_minimum(decks):
-    (fall, _), (rise, _) = pwl_edges(decks.decision(), "vch")
-    assert abs(rise - fall - decks.CH_LOW_MIN) < 1e-6
+@pytest.mark.parametrize("name", ["decision", "energy"])
+def test_ch_low_between_searches_is_the_minimum(decks, name):
+    edges = pwl_edges(getattr(decks, name)(), "vch")
+    falls = [time for time, level in edges if level == "0"]
+    rises = [time for time, level in edges if level != "0"]
+    assert falls and all(any(abs(rise - fall - decks.CH_LOW_MIN) < 1e-6 for rise in rises) for fall in falls)
+
+
+def test_decision_starts_in_precharge_and_searches_twice(decks):
+    deck = decks.decision()
+    levels = [level for _, level in pwl_edges(deck, "vch")]
+    assert re.search(r"^vch ch 0 pwl\(0 0 ", deck, re.M) and levels == ["{vdd}", "0", "{vdd}"]
 
 
 def test_write_pulses_only_while_ch_is_low_and_data_hold_around_them(decks):

@@ -20,7 +20,7 @@ PRIMITIVES = ("DeviceArray", "Pair", "Mirror", "GuardRing", "MatchLineStrap")
 
 def __getattr__(name):
     # the layout generators may be missing or broken while the rest is in use
-    if name in ("TcamCell", "TcamTile", "TcamWord", "ReplicaWord", "SegmentLink", "ColumnDrivers"):
+    if name in ("TcamCell", "TcamTile", "TcamWord", "ReplicaWord", "SegmentLink", "ColumnDrivers", "ControlCorner", "TcamArray"):
         from . import tcam
 
         return getattr(tcam, name)

@@ -21,6 +21,9 @@ from .word import ReplicaWord, TcamWord
 MOST_WORDS = 16
 MOST_BITS = 16
 
+# SE drives sixteen rows and its line down the side of the array: at 12 fingers the driver took 436 ps at ss_hot
+SE_BUFFER = 6
+SE_DRIVER = 24
 GAP = 1.5                 # driver block to the first row
 # The replica's rail would merge its contacts with those of the last sense amplifier's top rail into bars
 REPLICA_GAP = 0.8
@@ -64,7 +67,8 @@ class TcamArray:
         self.name = self.name or f"tcam{self.words}x{self.bits}"
         check_name(self.name)
         self.word = TcamWord(bits=self.bits, segment=self.segment, sa=self.sa, name=f"{self.name}_word")
-        self.replica = ReplicaWord(bits=self.bits, segment=self.segment, name=f"{self.name}_replica")
+        self.replica = ReplicaWord(bits=self.bits, segment=self.segment, se_buffer=SE_BUFFER, se_driver=SE_DRIVER,
+                                   name=f"{self.name}_replica")
         self.drivers = ColumnDrivers(bits=self.bits, segment=self.segment, name=f"{self.name}_drivers")
         self.control = ControlCorner(name=f"{self.name}_control")
         self.drawn = None
@@ -179,11 +183,12 @@ class Floorplan:
         return nets
 
     def replica_nets(self) -> dict[str, str]:
-        """The replica searches a 1 on SH0 over the 0 that its word lines write while EN is low; the other
-        columns keep writing and searching 0, so they never mismatch."""
+        """The replica's word lines write 0 into every cell while EN is low. Awake, SH0 sits at VREF over that 0,
+        so the first cell mismatches every search with its key held, which is the slower key case; the other
+        columns keep searching 0 and never mismatch. VREF comes up long after ENB has closed the word lines."""
         nets = {}
         for bit in range(self.array.bits):
-            nets[f"SH{bit}"] = "CH_ROW" if bit == 0 else "VSS"
+            nets[f"SH{bit}"] = "VREF" if bit == 0 else "VSS"
             nets[f"SL{bit}"] = "VDD"
         nets.update(WLA="ENB", WLB="ENB", CH="CH_ROW", MG="MGR", SE="SE", VDD="VDD", VSS="VSS")
         return nets
@@ -230,13 +235,13 @@ class Floorplan:
         top = snap(self.replica_y + self.pitch / 2)
         self.strip_y = {}
         y = snap(top + 0.6)
-        for net in ("CH_ROW", "ENB", "VSS", "VDD"):
+        for net in ("CH_ROW", "VREF", "ENB", "VSS", "VDD"):
             self.strip_y[net] = (y, snap(y + STRIP))
             y = snap(y + STRIP + 0.5)
         self.top = snap(y + MARGIN)
 
         # strips from the left straps or the jumper to their spines
-        lefts = {"CH_ROW": 1.5, "ENB": WL_JUMPER - END, "VSS": self.strap_x["VSS"][0], "VDD": self.strap_x["VDD"][0]}
+        lefts = {"CH_ROW": 1.5, "VREF": 5.0, "ENB": WL_JUMPER - END, "VSS": self.strap_x["VSS"][0], "VDD": self.strap_x["VDD"][0]}
         last_column = max(replica.box(p.box)[2] for p in replica.placement.pins if p.name.startswith(("SH", "SL")))
         for net, (y0, y1) in self.strip_y.items():
             right = self.spine_x[net][1] if net in self.spine_x else snap(last_column + 0.5)
@@ -308,8 +313,8 @@ class Floorplan:
         self.via(4, (s0 + s1) / 2, (se[1] + se[3]) / 2, "SE")
         spine_span["SE"].append((se[1] + se[3]) / 2)
 
-        # CH and ENB reach their strips above the replica through Via4 and Via3
-        for net in ("CH_ROW", "ENB"):
+        # CH, VREF and ENB reach their strips above the replica through Via4 and Via3
+        for net in ("CH_ROW", "VREF", "ENB"):
             s0, s1 = self.spine_x[net]
             y0, y1 = self.strip_y[net]
             x, y = (s0 + s1) / 2, (y0 + y1) / 2

@@ -284,6 +284,8 @@ class ReplicaWord(WordBase):
     which buffers it into SE. The segments after the tap still fall, as in a word, but nothing waits for them."""
 
     tap: int = fields.integer(1, 1, 7, "link whose inverter output starts SE, from 1 to one less than the segments")
+    se_buffer: int = fields.integer(3, 1, 8, "fingers of the SE buffer's NMOS in the timing cell, its PMOS twice as many")
+    se_driver: int = fields.integer(12, 1, 64, "fingers of the SE driver's NMOS in the timing cell, its PMOS twice as many")
 
     def __post_init__(self):
         super().__post_init__()
@@ -304,7 +306,8 @@ class ReplicaWord(WordBase):
         return row
 
     def end(self) -> list[Slot]:
-        timing = ReplicaTiming(**self.sizes(), name=f"{self.name}_timing").place()
+        timing = ReplicaTiming(**self.sizes(), nf_buffer=self.se_buffer, nf_driver=self.se_driver,
+                               name=f"{self.name}_timing").place()
         return [Slot("XT", timing, {"TAP": "TAP", "SE": "SE", "VDD": "VDD", "VSS": "VSS"})]
 
     def run_out(self, word: Placement, right: float):

@@ -13,9 +13,9 @@ two-device hold stack and the single match-line pull-down MS onto the row's matc
 The analog primitives (a device array by pattern, a matched pair, a current mirror, ptap and ntap
 guard rings and a shielded match-line strap) are in [docs/primitives.md](docs/primitives.md). The
 match-line sense amplifier, sized for an offset target, and the VREF generator are in
-[docs/mlsa.md](docs/mlsa.md). One word of the search path (`tcam_word16`, one row of cells and segment
-links on the cell's pitch with the sense amplifier at its end, and the replica word that times SE)
-is built and characterised in [docs/tcam16x16.md](docs/tcam16x16.md). The tcam16x16 macro is not built yet. What is still open is listed in
+[docs/mlsa.md](docs/mlsa.md). The tcam16x16 macro (16 words of 16 bits, each word one row of cells, segment links, sense amplifier and
+reference segment, with the replica row, the column drivers and the control corner) and the word it is built from
+are in [docs/tcam16x16.md](docs/tcam16x16.md). What is still open is listed in
 [signoff/pending](signoff/pending).
 
 ## Set-up
@@ -26,6 +26,9 @@ Two commands, from the top of a clone with the shared lock in `../shared`:
 make signoff      # builds every view into build/, runs our own layout checks and signs off every configuration
 make test         # makes .venv, installs ebecell with pytest, and runs the tests
 ```
+
+`make signoff CELL=tcam16x16` signs off the macro's configuration alone (`signoff/tcam16x16.toml`, which also
+holds the cells the macro is built from).
 
 CI runs both through `.ci/run`, which also prints the open items, the core count and its run time.
 
@@ -41,6 +44,7 @@ everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` fails CI.
 
 ```sh
 python3 -m pip install .
+ebecell tcam --words 16 --bits 16 --segment 4 -o build/tcam16x16   # the macro
 ebecell cell -o build/tcam_cell                       # default sizes
 ebecell cell -o build/wide --name tcam_cell_wide --l 0.5u --wn 0.6u --wp 0.4u
 ebecell tile -o build/tile --rows 2 --cols 2          # cells stepped as in the array
@@ -61,6 +65,10 @@ kit or device, a garbled pattern or option gives a one-line error and a non-zero
 is touched. From Python:
 
 ```python
+from ebecell import MatchLineSA, TcamArray
+arr = TcamArray(words=16, bits=16, segment=4, sa=MatchLineSA(w_in=2.0))
+arr.write_spice("build/tcam16x16"); arr.write_gds("build/tcam16x16"); arr.write_lef("build/tcam16x16")
+
 from ebecell import Pair, TcamCell, write_views
 write_views(TcamCell(l="0.5u").place(), "build/tcam_cell")
 write_views(Pair(w=1.0, nf=4, dummies=True).place(), "build/pair")
