@@ -110,11 +110,11 @@ def test_lef_blocks_each_placed_cell_once_a_layer(macro):
     assert text.count("RECT") < 4 * len(placement.instances) + len(placement.shapes) + len(placement.pins) + 10
 
 
-def test_replica_is_written_while_en_is_low_and_searches_sh0_on_ch(macro):
+def test_replica_is_written_while_en_is_low_and_searches_vref_on_sh0(macro):
     _, placement = macro
     replica = next(instance for instance in placement.instances if instance.name == "XREP")
     assert replica.nets["WLA"] == replica.nets["WLB"] == "ENB"
-    assert replica.nets["SH0"] == replica.nets["CH"] == "CH_ROW"
+    assert replica.nets["SH0"] == "VREF" and replica.nets["CH"] == "CH_ROW"
     assert all(replica.nets[f"SH{bit}"] == "VSS" for bit in range(1, 16))
     assert all(replica.nets[f"SL{bit}"] == "VDD" for bit in range(16))
 
