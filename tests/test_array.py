@@ -201,3 +201,13 @@ def test_wake_starts_with_vref_discharged_and_waits_before_ch(decks):
     (en_rise, _), = pwl_edges(deck, "ven")
     (ch_rise, _), = pwl_edges(deck, "vch")
     assert abs(ch_rise - en_rise - decks.WAKE) < 1e-6
+
+
+def test_command_and_python_write_the_same_macro(tmp_path):
+    assert cli.main(["tcam", "--words", "16", "--bits", "16", "--segment", "4", "-o", str(tmp_path / "cli")]) == 0
+    arr = TcamArray(words=16, bits=16, segment=4, sa=MatchLineSA(w_in=2.0))
+    for write in (arr.write_spice, arr.write_gds, arr.write_lef):
+        write(tmp_path / "python")
+    for view in ("spice", "lef"):
+        assert (tmp_path / "cli" / f"tcam16x16.{view}").read_text() == (tmp_path / "python" / f"tcam16x16.{view}").read_text()
+    assert (tmp_path / "python" / "tcam16x16.gds").stat().st_size == (tmp_path / "cli" / "tcam16x16.gds").stat().st_size
