@@ -46,15 +46,16 @@ prim:
 	$(EBECELL) prim ring --kind ntap --name ring_ntap -o build/ring_ntap
 	$(EBECELL) prim strap -o build/strap
 
-# the sense amplifier as the specification's example (2 um input fingers, 20 mV), at 10 mV, at the word's 30 mV, and the VREF generator
+# the sense amplifier as the specification's example (2 um input fingers at 30 mV, sized as the word's comparator),
+# at 20 mV and at 10 mV, and the VREF generator
 mlsa:
 	$(EBECELL) mlsa --w-in 2u -o build/mlsa
+	$(EBECELL) mlsa --w-in 2u --offset-target 20m --name mlsa_20m -o build/mlsa_20m
 	$(EBECELL) mlsa --offset-target 10m --name mlsa_10m -o build/mlsa_10m
-	$(EBECELL) mlsa --w-in 2u --offset-target 30m --name mlsa_30m -o build/mlsa_30m
 	$(EBECELL) vref -o build/vref
 
 # the guard-ring rule on every cell that carries transistors
-RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_10m mlsa_30m vref
+RINGED = pair pair_default pair_pmos mirror mirror_pmos array array_2row mlsa mlsa_20m mlsa_10m vref
 rings:
 	@status=0; for cell in $(RINGED); do printf "%s: " $$cell; klayout -b -r rules/guard_ring.py -rd gds=build/$$cell/$$cell.gds || status=1; done; exit $$status
 

@@ -20,34 +20,26 @@ xdut ml vref ch se match vdd 0 mlsa
 set num_threads=1
 
 * sizes of the altered fingers, printed so that a stale deck shows
-let pair_l_0 = @n.xdut.x16.nsg13_hv_nmos[l]
-let pair_w_0 = @n.xdut.x16.nsg13_hv_nmos[w]
-let pair_l_1 = @n.xdut.x33.nsg13_hv_nmos[l]
-let pair_w_1 = @n.xdut.x33.nsg13_hv_nmos[w]
-let pair_l_2 = @n.xdut.x47.nsg13_hv_nmos[l]
-let pair_w_2 = @n.xdut.x47.nsg13_hv_nmos[w]
-let pair_l_3 = @n.xdut.x58.nsg13_hv_nmos[l]
-let pair_w_3 = @n.xdut.x58.nsg13_hv_nmos[w]
-let latch_l_0 = @n.xdut.x2.nsg13_hv_nmos[l]
-let latch_w_0 = @n.xdut.x2.nsg13_hv_nmos[w]
-let latch_l_1 = @n.xdut.x10.nsg13_hv_nmos[l]
-let latch_w_1 = @n.xdut.x10.nsg13_hv_nmos[w]
-let latch_l_2 = @n.xdut.x20.nsg13_hv_nmos[l]
-let latch_w_2 = @n.xdut.x20.nsg13_hv_nmos[w]
-let latch_l_3 = @n.xdut.x26.nsg13_hv_nmos[l]
-let latch_w_3 = @n.xdut.x26.nsg13_hv_nmos[w]
-let latch_l_4 = @n.xdut.x36.nsg13_hv_nmos[l]
-let latch_w_4 = @n.xdut.x36.nsg13_hv_nmos[w]
-let latch_l_5 = @n.xdut.x56.nsg13_hv_nmos[l]
-let latch_w_5 = @n.xdut.x56.nsg13_hv_nmos[w]
-let latchp_l_0 = @n.xdut.x1.nsg13_hv_pmos[l]
-let latchp_w_0 = @n.xdut.x1.nsg13_hv_pmos[w]
-let latchp_l_1 = @n.xdut.x4.nsg13_hv_pmos[l]
-let latchp_w_1 = @n.xdut.x4.nsg13_hv_pmos[w]
-let latchp_l_2 = @n.xdut.x13.nsg13_hv_pmos[l]
-let latchp_w_2 = @n.xdut.x13.nsg13_hv_pmos[w]
-let latchp_l_3 = @n.xdut.x55.nsg13_hv_pmos[l]
-let latchp_w_3 = @n.xdut.x55.nsg13_hv_pmos[w]
+let pair_l_0 = @n.xdut.x19.nsg13_hv_nmos[l]
+let pair_w_0 = @n.xdut.x19.nsg13_hv_nmos[w]
+let pair_l_1 = @n.xdut.x38.nsg13_hv_nmos[l]
+let pair_w_1 = @n.xdut.x38.nsg13_hv_nmos[w]
+let pair_l_2 = @n.xdut.x41.nsg13_hv_nmos[l]
+let pair_w_2 = @n.xdut.x41.nsg13_hv_nmos[w]
+let pair_l_3 = @n.xdut.x52.nsg13_hv_nmos[l]
+let pair_w_3 = @n.xdut.x52.nsg13_hv_nmos[w]
+let latch_l_0 = @n.xdut.x27.nsg13_hv_nmos[l]
+let latch_w_0 = @n.xdut.x27.nsg13_hv_nmos[w]
+let latch_l_1 = @n.xdut.x44.nsg13_hv_nmos[l]
+let latch_w_1 = @n.xdut.x44.nsg13_hv_nmos[w]
+let latch_l_2 = @n.xdut.x45.nsg13_hv_nmos[l]
+let latch_w_2 = @n.xdut.x45.nsg13_hv_nmos[w]
+let latch_l_3 = @n.xdut.x55.nsg13_hv_nmos[l]
+let latch_w_3 = @n.xdut.x55.nsg13_hv_nmos[w]
+let latchp_l_0 = @n.xdut.x32.nsg13_hv_pmos[l]
+let latchp_w_0 = @n.xdut.x32.nsg13_hv_pmos[w]
+let latchp_l_1 = @n.xdut.x35.nsg13_hv_pmos[l]
+let latchp_w_1 = @n.xdut.x35.nsg13_hv_pmos[w]
 
 * case 0 is the comparator as drawn; each other case moves every finger of one device
 let cases = 13
@@ -63,84 +55,68 @@ while case lt cases
     alterparam d = $value
     reset
     if case eq 1
-      alter @n.xdut.x16.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x33.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x47.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x58.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x19.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x38.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x41.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x52.nsg13_hv_nmos[delvto] = 0.01
     end
     if case eq 2
-      alter @n.xdut.x16.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x33.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x47.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x58.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x19.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x38.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x41.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x52.nsg13_hv_nmos[factuo] = 1.01
     end
     if case eq 3
-      alter @n.xdut.x16.nsg13_hv_nmos[l] = pair_l_0*0.99
-      alter @n.xdut.x33.nsg13_hv_nmos[l] = pair_l_1*0.99
-      alter @n.xdut.x47.nsg13_hv_nmos[l] = pair_l_2*0.99
-      alter @n.xdut.x58.nsg13_hv_nmos[l] = pair_l_3*0.99
+      alter @n.xdut.x19.nsg13_hv_nmos[l] = pair_l_0*0.99
+      alter @n.xdut.x38.nsg13_hv_nmos[l] = pair_l_1*0.99
+      alter @n.xdut.x41.nsg13_hv_nmos[l] = pair_l_2*0.99
+      alter @n.xdut.x52.nsg13_hv_nmos[l] = pair_l_3*0.99
     end
     if case eq 4
-      alter @n.xdut.x16.nsg13_hv_nmos[w] = pair_w_0*1.01
-      alter @n.xdut.x33.nsg13_hv_nmos[w] = pair_w_1*1.01
-      alter @n.xdut.x47.nsg13_hv_nmos[w] = pair_w_2*1.01
-      alter @n.xdut.x58.nsg13_hv_nmos[w] = pair_w_3*1.01
+      alter @n.xdut.x19.nsg13_hv_nmos[w] = pair_w_0*1.01
+      alter @n.xdut.x38.nsg13_hv_nmos[w] = pair_w_1*1.01
+      alter @n.xdut.x41.nsg13_hv_nmos[w] = pair_w_2*1.01
+      alter @n.xdut.x52.nsg13_hv_nmos[w] = pair_w_3*1.01
     end
     if case eq 5
-      alter @n.xdut.x2.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x10.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x20.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x26.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x36.nsg13_hv_nmos[delvto] = 0.01
-      alter @n.xdut.x56.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x27.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x44.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x45.nsg13_hv_nmos[delvto] = 0.01
+      alter @n.xdut.x55.nsg13_hv_nmos[delvto] = 0.01
     end
     if case eq 6
-      alter @n.xdut.x2.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x10.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x20.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x26.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x36.nsg13_hv_nmos[factuo] = 1.01
-      alter @n.xdut.x56.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x27.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x44.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x45.nsg13_hv_nmos[factuo] = 1.01
+      alter @n.xdut.x55.nsg13_hv_nmos[factuo] = 1.01
     end
     if case eq 7
-      alter @n.xdut.x2.nsg13_hv_nmos[l] = latch_l_0*0.99
-      alter @n.xdut.x10.nsg13_hv_nmos[l] = latch_l_1*0.99
-      alter @n.xdut.x20.nsg13_hv_nmos[l] = latch_l_2*0.99
-      alter @n.xdut.x26.nsg13_hv_nmos[l] = latch_l_3*0.99
-      alter @n.xdut.x36.nsg13_hv_nmos[l] = latch_l_4*0.99
-      alter @n.xdut.x56.nsg13_hv_nmos[l] = latch_l_5*0.99
+      alter @n.xdut.x27.nsg13_hv_nmos[l] = latch_l_0*0.99
+      alter @n.xdut.x44.nsg13_hv_nmos[l] = latch_l_1*0.99
+      alter @n.xdut.x45.nsg13_hv_nmos[l] = latch_l_2*0.99
+      alter @n.xdut.x55.nsg13_hv_nmos[l] = latch_l_3*0.99
     end
     if case eq 8
-      alter @n.xdut.x2.nsg13_hv_nmos[w] = latch_w_0*1.01
-      alter @n.xdut.x10.nsg13_hv_nmos[w] = latch_w_1*1.01
-      alter @n.xdut.x20.nsg13_hv_nmos[w] = latch_w_2*1.01
-      alter @n.xdut.x26.nsg13_hv_nmos[w] = latch_w_3*1.01
-      alter @n.xdut.x36.nsg13_hv_nmos[w] = latch_w_4*1.01
-      alter @n.xdut.x56.nsg13_hv_nmos[w] = latch_w_5*1.01
+      alter @n.xdut.x27.nsg13_hv_nmos[w] = latch_w_0*1.01
+      alter @n.xdut.x44.nsg13_hv_nmos[w] = latch_w_1*1.01
+      alter @n.xdut.x45.nsg13_hv_nmos[w] = latch_w_2*1.01
+      alter @n.xdut.x55.nsg13_hv_nmos[w] = latch_w_3*1.01
     end
     if case eq 9
-      alter @n.xdut.x1.nsg13_hv_pmos[delvto] = 0.01
-      alter @n.xdut.x4.nsg13_hv_pmos[delvto] = 0.01
-      alter @n.xdut.x13.nsg13_hv_pmos[delvto] = 0.01
-      alter @n.xdut.x55.nsg13_hv_pmos[delvto] = 0.01
+      alter @n.xdut.x32.nsg13_hv_pmos[delvto] = 0.01
+      alter @n.xdut.x35.nsg13_hv_pmos[delvto] = 0.01
     end
     if case eq 10
-      alter @n.xdut.x1.nsg13_hv_pmos[factuo] = 1.01
-      alter @n.xdut.x4.nsg13_hv_pmos[factuo] = 1.01
-      alter @n.xdut.x13.nsg13_hv_pmos[factuo] = 1.01
-      alter @n.xdut.x55.nsg13_hv_pmos[factuo] = 1.01
+      alter @n.xdut.x32.nsg13_hv_pmos[factuo] = 1.01
+      alter @n.xdut.x35.nsg13_hv_pmos[factuo] = 1.01
     end
     if case eq 11
-      alter @n.xdut.x1.nsg13_hv_pmos[l] = latchp_l_0*0.99
-      alter @n.xdut.x4.nsg13_hv_pmos[l] = latchp_l_1*0.99
-      alter @n.xdut.x13.nsg13_hv_pmos[l] = latchp_l_2*0.99
-      alter @n.xdut.x55.nsg13_hv_pmos[l] = latchp_l_3*0.99
+      alter @n.xdut.x32.nsg13_hv_pmos[l] = latchp_l_0*0.99
+      alter @n.xdut.x35.nsg13_hv_pmos[l] = latchp_l_1*0.99
     end
     if case eq 12
-      alter @n.xdut.x1.nsg13_hv_pmos[w] = latchp_w_0*1.01
-      alter @n.xdut.x4.nsg13_hv_pmos[w] = latchp_w_1*1.01
-      alter @n.xdut.x13.nsg13_hv_pmos[w] = latchp_w_2*1.01
-      alter @n.xdut.x55.nsg13_hv_pmos[w] = latchp_w_3*1.01
+      alter @n.xdut.x32.nsg13_hv_pmos[w] = latchp_w_0*1.01
+      alter @n.xdut.x35.nsg13_hv_pmos[w] = latchp_w_1*1.01
     end
     tran 10p 5n
     let answer = v(match)[length(v(match)) - 1]

@@ -64,6 +64,17 @@ def test_input_finger_width_is_taken_as_given():
     assert sizes.pair_nf % 4 == 0
 
 
+def test_default_target_is_30_mV():
+    assert MatchLineSA().offset_target == pytest.approx(0.03)
+    assert MatchLineSA(w_in=2.0).sizes.target_mv == pytest.approx(30.0)
+
+
+def test_specification_example_is_the_word_comparator():
+    from ebecell.tcam import TcamWord
+
+    assert MatchLineSA(w_in=2.0).sizes == TcamWord().comparator().sizes
+
+
 @pytest.mark.parametrize("w_in", [0.295, 5.005, -1])
 def test_input_finger_out_of_range_fails(w_in):
     with pytest.raises(ValueError, match="w_in"):
@@ -109,8 +120,8 @@ def test_ports_and_devices():
 TOO_WIDE = pytest.mark.xfail(raises=ValueError, strict=True, reason="the 10 mV row form has no well taps between its edges")
 
 
-@pytest.mark.parametrize("options", [{}, {"w_in": 2.0}, pytest.param({"offset_target": 0.01}, marks=TOO_WIDE),
-                                     {"reference": "external"}])
+@pytest.mark.parametrize("options", [{}, {"w_in": 2.0}, {"w_in": 2.0, "offset_target": 0.02},
+                                     pytest.param({"offset_target": 0.01}, marks=TOO_WIDE), {"reference": "external"}])
 def test_drawn_devices_add_up_to_the_device_list(options):
     sa = MatchLineSA(**options)
     for ring in (True, False):
@@ -145,7 +156,8 @@ def metal(placement, layer, net):
     return sum((s.box[2] - s.box[0]) * (s.box[3] - s.box[1]) for s in placement.shapes if s.layer == layer and s.net == net)
 
 
-@pytest.mark.parametrize("options", [{"w_in": 2.0}, pytest.param({"offset_target": 0.01}, marks=TOO_WIDE), {}])
+@pytest.mark.parametrize("options", [{"w_in": 2.0}, {"w_in": 2.0, "offset_target": 0.02},
+                                     pytest.param({"offset_target": 0.01}, marks=TOO_WIDE), {}])
 def test_row_form_sits_on_two_cell_rows(options):
     from ebecell.tcam import TcamCell
 
@@ -171,8 +183,9 @@ def test_row_form_sits_on_two_cell_rows(options):
     assert not [s for s in placement.shapes if s.layer in ("Via3", "Metal4")]
 
 
-def test_inputs_carry_mirrored_wiring():
-    placement = MatchLineSA(w_in=2.0, reference="external").place(ring=False)
+@pytest.mark.parametrize("target", [0.03, 0.02])
+def test_inputs_carry_mirrored_wiring(target):
+    placement = MatchLineSA(w_in=2.0, offset_target=target, reference="external").place(ring=False)
     for layer in ("Metal2", "Metal3", "Via1", "Via2"):
         line = metal(placement, layer, "ML") + sum(
             (p.box[2] - p.box[0]) * (p.box[3] - p.box[1]) for p in placement.pins if p.name == "ML" and p.layer == layer)
@@ -220,8 +233,13 @@ def test_row_form_refuses_fingers_too_tall_for_two_rows():
 def test_command_prints_sizes(tmp_path, capsys):
     assert cli.main(["mlsa", "--offset-target", "20m", "-o", str(tmp_path / "mlsa")]) == 0
     out = capsys.readouterr().out
-    assert "predicted" in out and "sigma" in out
+    assert "predicted" in out and "sigma" in out and "against 20 mV" in out
     assert sorted(path.name for path in (tmp_path / "mlsa").iterdir()) == ["mlsa.gds", "mlsa.lef", "mlsa.spice"]
+
+
+def test_command_defaults_to_30_mV(tmp_path, capsys):
+    assert cli.main(["mlsa", "--w-in", "2u", "-o", str(tmp_path / "mlsa")]) == 0
+    assert "against 30 mV" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("argv", [

@@ -20,8 +20,8 @@ CAP_PER_UM2 = 4.74
 CAP_L = 2.0
 # The capacitor differs from c_ref by a trim that balances the two inputs of the extracted stand-alone at tt.
 # It grows with the input pair, whose kick at SE meets the wiring's imbalance: fitted to the offset bench's
-# nominal offset of the 20 mV and 30 mV builds of 2 um fingers (mlsa_offset near -1 mV for both), and set
-# again whenever the floorplan changes.
+# nominal offset of the 30 mV and 20 mV builds of 2 um fingers (mlsa_offset and mlsa_offset_20m, both near
+# -1 mV), and set again whenever the floorplan changes.
 REF_TRIM = -5.95
 REF_TRIM_PER_UM2 = -0.137
 LOGIC_L = 0.45
@@ -60,7 +60,7 @@ class MatchLineSA:
     REF is charged to VREF through a PMOS on CH, the same kind of switch that precharges the line, and
     carries c_ref of gate capacitance so that both inputs give up the same share of their charge at SE."""
 
-    offset_target: float = fields.voltage(0.02, 0.008, 0.04, "3-sigma input-referred offset of the comparator")
+    offset_target: float = fields.voltage(0.03, 0.008, 0.04, "3-sigma input-referred offset of the comparator")
     w_in: float = fields.length(0.0, 0.0, 5.0, "finger width of the input devices; 0 lets the sizing choose")
     c_ref: float = fields.capacitance(20.0, 12.0, 200.0, "capacitance of the last segment, its precharge device excluded")
     w_switch: float = fields.length(2.0, 0.6, 10.0, "width of the reference switch, in two fingers")

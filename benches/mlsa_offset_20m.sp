@@ -1,6 +1,6 @@
-mlsa_offset_30m, the 30 mV build of the word: the comparator's input-referred offset by a trim search on the input difference
+mlsa_offset_20m, the 20 mV build of 2 um input fingers: the comparator's input-referred offset by a trim search on the input difference
 .lib cornerMOShv.lib mos_tt
-.include ../build/mlsa_30m/mlsa_30m.spice
+.include ../build/mlsa_20m/mlsa_20m.spice
 .param vdd=3.3
 
 * The line and VREF sit either side of the middle of the decision range, d apart, and are precharged
@@ -13,7 +13,7 @@ vch ch 0 pwl(0 0 1n 0 1.05n {vdd})
 vse se 0 pwl(0 0 1.5n 0 1.55n {vdd})
 xpre ml ch line vdd sg13_hv_pmos w=2u l=0.45u ng=2
 xseg 0 ml 0 0 sg13_hv_nmos w=2.11u l=2u ng=2
-xdut ml vref ch se match vdd 0 mlsa_30m
+xdut ml vref ch se match vdd 0 mlsa_20m
 .ic v(xdut.qb)={vdd/2}
 
 .control

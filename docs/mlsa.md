@@ -7,15 +7,15 @@ two inputs see the same capacitance when SE fires. VREF is made once for the mac
 divider, one step of VDD/33 below VDD, and it is switched off by EN.
 
 ```sh
-ebecell mlsa --w-in 2u -o build/mlsa                         # 2 um input fingers, 20 mV at 3 sigma
+ebecell mlsa --w-in 2u -o build/mlsa                         # 2 um input fingers, 30 mV at 3 sigma, as in the word
+ebecell mlsa --w-in 2u --offset-target 20m --name mlsa_20m -o build/mlsa_20m
 ebecell mlsa --offset-target 10m --name mlsa_10m -o build/mlsa_10m
-ebecell mlsa --w-in 2u --offset-target 30m --name mlsa_30m -o build/mlsa_30m   # the word's comparator
 ebecell vref -o build/vref
 ```
 
 ```python
 from ebecell import MatchLineSA, write_views
-sa = MatchLineSA(offset_target="20m", w_in=2.0)
+sa = MatchLineSA(w_in=2.0)                            # the specification's example, 30 mV
 print(sa.report())
 write_views(sa.place(), "build/mlsa")                 # ringed; place(ring=False) is the row form
 ```
@@ -37,7 +37,7 @@ The VREF generator has EN (in, high to enable), VREF (out), VDD and VSS.
 
 | Object | Field | Default | Range | Meaning |
 |---|---|---|---|---|
-| MatchLineSA | offset_target | 20m | 8 to 40 mV | 3-sigma input-referred offset of the whole comparator |
+| MatchLineSA | offset_target | 30m | 8 to 40 mV | 3-sigma input-referred offset of the whole comparator |
 | | w_in | 0 | 0, or 0.30 to 5 um | finger width of the input devices, 0 lets the sizing choose |
 | | c_ref | 20 fF | 12 to 200 fF | capacitance of the last segment, its precharge device excluded |
 | | w_switch | 2 um | 0.6 to 10 um | width of the reference switch, in two fingers |
@@ -91,7 +91,7 @@ and all three are centred on one vertical line, with the other devices to either
 latch NMOS use units of two fingers with the source on both ends, the latch PMOS units of one finger.
 The tail is split into two halves, one either side of the pair, so that T is fed from both ends. The
 devices come from `MatchLineSA.transistors()`, so the drawing follows whatever sizes the offset sizing
-picks. The 10 mV build draws a pair of 8 fingers at 3.15 um a device and gets longer, not taller.
+picks. The 10 mV build draws a pair of 8 fingers of 1.93 um at 3.87 um and gets longer, not taller.
 
 Metal2 runs along each lane over the devices, on levels 0.41 um apart, and Metal3 crosses between the
 lanes. Metal4 and above are left to the word. The matched nets have fixed levels, each side mirrored
@@ -137,8 +137,8 @@ and REF. There is no guard ring, and the tap strips on both long edges tie the N
 
 The word lands a Via3 from its SE and MATCH lines on Metal4 at y 3.05 and 3.85. Its CH line (Metal4,
 y 2.25 to 2.45) and VREF line only pass over the block. In the internal form CH and VREF have pins of
-the same size at y 2.35 and 4.65. For `w_in=2.0` the block is 36.77 by 10.76 um, ML runs to x 8.105,
-REF starts at x 28.665, SE sits at x 6.505 to 6.705 and MATCH at x 5.68 to 5.88. We checked both
+the same size at y 2.35 and 4.65. For `w_in=2.0` at 30 mV the block is 37.79 by 10.76 um, ML runs to
+x 10.665, REF starts at x 27.125, SE sits at x 8.595 to 8.795 and MATCH at x 6.29 to 6.49. We checked both
 abutments with a scratch row of a cell, the block and a cell mirrored in x (build/scratch, not
 committed), once alone and once with a second row mirrored in y above it. The kit's DRC deck, run by
 `signoff run build/scratch/abut.toml --only drc`, finds nothing in either.
@@ -146,8 +146,9 @@ committed), once alone and once with a second row mirrored in y above it. The ki
 The upper row's NWell band runs the whole width of the block, so that the two well taps serve every
 PMOS of the lane. LU.a allows 20 um from a PMOS to a tie of its well, so a row form wider than about
 40 um would need taps between its edges, which the generator does not draw. It refuses such a block
-with an error instead. The word's 30 mV build is 37.79 um wide, and the 10 mV build (97.8 um) has only
-its stand-alone form; tests/test_mlsa.py lists its row-form cases as expected failures.
+with an error instead. The 30 mV build is 37.79 um wide and the 20 mV build 45.07 um, and the 10 mV
+build (99.15 um) has only its stand-alone form. Its row-form cases are listed as expected failures in the
+tests.
 
 ### Stand-alone form
 
@@ -158,8 +159,9 @@ other. VSS is pinned on the ptap ring's lower side and VDD on the ntap ring's up
 
 | Build | Row form (w x h) | Stand-alone (w x h) |
 |---|---|---|
-| mlsa (`--w-in 2u`) | 36.77 x 10.76 um | 33.97 x 13.72 um (466 um2) |
-| mlsa_10m | 74.97 x 10.76 um | 77.70 x 13.37 um (1039 um2) |
+| mlsa (`--w-in 2u`, 30 mV) | 37.79 x 10.76 um | 34.99 x 14.13 um (494 um2) |
+| mlsa_20m (`--w-in 2u --offset-target 20m`) | 45.07 x 10.76 um | 43.02 x 13.72 um (590 um2) |
+| mlsa_10m | refused | 97.65 x 13.37 um (1306 um2) |
 
 ## Sizing for the offset target
 
@@ -202,14 +204,23 @@ and every term of the pair grew too. With the old figures the row form read 9.6 
 a predicted 5.86 mV. The deck is written from the extracted netlist by benches/sensitivity_deck.py,
 because the extracted devices are numbered, and it must be written again when the layout changes.
 
-A worked example for 20 mV: 3 sigma at 90% of the target is 18 mV, so sigma may be 6.0 mV. With
-2 um fingers the method draws a pair of 4 fingers at 1.87 um (14.96 um2 a device, 4.05 mV for the
-pair), latch NMOS of 6 fingers of 1.765 um at 1.34 um (3.79 mV) and latch PMOS of 4 fingers of
-1.02 um at 1.02 um (1.88 mV), 5.86 mV together. The offset bench read 5.84 mV over 40 samples
-(mlsa_offset). The 30 mV build that the word uses has a pair of 4 fingers at 0.96 um, latch NMOS of
-4 fingers of 1.9 um at 0.96 um and latch PMOS of 2 fingers of 1.445 um at 0.74 um, for a predicted
-8.93 mV, and read 9.38 mV (mlsa_offset_30m). Both runs are `signoff sim signoff/mlsa.toml mlsa_offset
-mlsa_offset_30m --samples 40 --corner tt` on the extracted cells.
+The deck is now written for the 30 mV default build. On it the deck reads 0.948, 10.5, 17.6 and 4.14
+for the pair, 1.58, 7.79, 13.2 and 2.47 for the latch NMOS, and 0.372, 2.37, 6.10 and 0.208 for the
+latch PMOS, with a nominal offset of -0.78 mV (`signoff sim signoff/mlsa.toml mlsa_sensitivity
+--corner tt` on branch mlsa30, 2026-12-24). The latch NMOS terms are 28 to 74% higher than in the
+table. With these figures the 30 mV build would be predicted at 9.71 mV instead of 8.93 mV, against
+the 9.20 mV measured, so the sizing keeps the table.
+
+A worked example for the default 30 mV: 3 sigma at 90% of the target is 27 mV, so sigma may be
+9.0 mV. With 2 um fingers the method draws a pair of 4 fingers at 0.96 um (7.68 um2 a device, 6.43 mV
+for the pair), latch NMOS of 4 fingers of 1.9 um at 0.96 um (5.45 mV) and latch PMOS of 2 fingers of
+1.445 um at 0.74 um (2.94 mV), 8.93 mV together. The offset bench read 9.38 mV over 40 samples in a
+design run. At 20 mV sigma may be 6.0 mV, and the method draws a pair of 4 fingers at 1.87 um
+(14.96 um2 a device, 4.05 mV), latch NMOS of 6 fingers of 1.765 um at 1.34 um (3.79 mV) and latch PMOS
+of 4 fingers of 1.02 um at 1.02 um (1.88 mV), 5.86 mV together, and the bench read 5.84 mV. Both design
+runs were `signoff sim ... --samples 40 --corner tt` on the extracted cells, made before the 30 mV build
+became the default, when the benches were mlsa_offset_30m and mlsa_offset. The sign-off figures are
+under Measured figures.
 
 ### Speed against offset
 
@@ -226,31 +237,32 @@ three ways to keep 20 mV and a fast comparator, each on the extracted stand-alon
 | the same W/L with the sensitivities measured on it | pair 8 x 2 um / 0.79 um, latch 8 x 1.895 um / 0.95 um | sigma 6.77 mV against 5.95 predicted, resolve 1.06 ns, one wrong answer at ss_hot |
 | a second pass of the method on that build | latch 10 x 1.62 um / 1.03 um | offset of -42 mV at ss_hot from the kick of the wider inputs, wrong answers at tt and ss_hot |
 
-The word therefore takes a comparator sized for 30 mV (`TcamWord.offset_target`), the top of the
-range that the review allows. Its match margin at SE must then be at least 1.5 times 28.1 mV
-(3 times the measured 9.38 mV), and the word's margin rows hold 43 mV. The stand-alone `ebecell mlsa`
-cell keeps the specification's example, `MatchLineSA(w_in=2.0)` at 20 mV, and a third build
-(mlsa_30m) is the word's comparator in guard rings with offset rows of its own.
+The default target is therefore 30 mV, the top of the range that the review allows, and the
+specification's example `MatchLineSA(w_in=2.0)` is the same comparator that the word places
+(`TcamWord.offset_target` is 30 mV too). The word's match margin at SE must then be at least 1.5 times
+28.1 mV (3 times the measured 9.38 mV), and its margin rows hold 43 mV. The 20 mV build is kept as a
+named extra (mlsa_20m), stand-alone in guard rings, with offset rows of its own.
 
 ## Measured figures
 
-From `signoff run signoff/mlsa.toml` on main (2026-12-24), on the extracted cells. mlsa is the
-specification's example (2 um input fingers, 20 mV), mlsa_30m the word's comparator. The limits are
-our own and are stated in each row's about.
+From `signoff run signoff/mlsa.toml` on branch mlsa30 (2026-12-24), on the extracted cells. mlsa is the
+specification's example (2 um input fingers, 30 mV), the same comparator as the word's, and mlsa_20m is
+the 20 mV build of 2 um fingers. The limits are our own and are stated in each row's about.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| mlsa_offset, mean and 3 sigma over 40 samples | within 20 mV | -18.7 to +17.3 mV | | |
-| mlsa_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 6.00 mV | | |
-| mlsa_30m_offset, mean and 3 sigma over 40 samples | within 30 mV | -27.8 to +27.4 mV | | |
-| mlsa_30m_offset_prediction, sigma over 40 samples | 7.14 to 10.72 mV (the sizing's 8.93 within 20%) | 9.20 mV | | |
-| mlsa_decision, wrong answers | 0 | 1 | 1 | 1 |
-| mlsa_resolve, SE to MATCH | at most 0.8 ns | no edge | no edge | no edge |
-| match margin before SE (printed) | | 110 mV | 101 mV | 120 mV |
-| mismatch margin before SE (printed) | | 82 mV | 75 mV | 89 mV |
-| line excursion at SE (printed) | | -1208 mV | -981 mV | -1472 mV |
-| REF excursion at SE (printed) | | -1210 mV | -977 mV | -1473 mV |
-| REF below VREF at the end of a search (printed) | | 727 mV | 591 mV | 532 mV |
+| mlsa_offset, mean and 3 sigma over 40 samples | within 30 mV | -27.8 to +27.4 mV | | |
+| mlsa_offset_prediction, sigma over 40 samples | 7.14 to 10.72 mV (the sizing's 8.93 within 20%) | 9.20 mV | | |
+| mlsa_20m_offset, mean and 3 sigma over 40 samples | within 20 mV | -18.7 to +17.3 mV | | |
+| mlsa_20m_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 6.00 mV | | |
+| mlsa_decision, wrong answers | 0 | 0 | 0 | 0 |
+| mlsa_decision_mismatch, wrong answers in 40 samples | 0 | 0 in every sample | | |
+| mlsa_resolve, SE to MATCH | at most 0.8 ns | 0.557 ns | 0.907 ns | 0.379 ns |
+| match margin before SE (printed) | | 118 mV | 108 mV | 130 mV |
+| mismatch margin before SE (printed) | | 75 mV | 69 mV | 82 mV |
+| line excursion at SE (printed) | | -1248 mV | -940 mV | -1511 mV |
+| REF excursion at SE (printed) | | -1251 mV | -916 mV | -1536 mV |
+| REF below VREF at the end of a search (printed) | | 420 mV | 657 mV | 216 mV |
 | vref_level, step below VDD | 88 to 113 mV | 100.5 mV | 90.8 mV | 110.4 mV |
 | vref_level_mismatch, mean and 3 sigma over 40 samples | 97 to 104 mV | 98.8 to 102.3 mV | | |
 | vref_ratio, step against VDD/33 | -1 to 1.5% | 0.55% | 0.89% | 0.36% |
@@ -258,41 +270,46 @@ our own and are stated in each row's about.
 | vref_settle, after 2 ns into 16 references 100 mV low | at most 15 mV | 11.5 mV | 11.3 mV | 11.5 mV |
 | vref_current, EN high | 7.5 to 13 uA | 10.1 uA | 8.9 uA | 11.2 uA |
 | vref_standby, EN low | at most 20 nA | 0.012 nA | 1.86 nA | 0.046 nA |
-| vref_droop, 60 searches of 2 fC a word (stretch) | 20 mV | 49.2 mV | 48.5 mV | |
+| vref_droop, 60 searches of 2 fC a word (stretch) | 20 mV | 49.2 mV | 48.5 mV | 50.8 mV |
 
-The 20 mV example reads the mismatching line as a match at every corner and in every sample, and so
-never raises MATCH for the matching one, which gives no resolve edge. Its offset is in range, so the
-latch is not unbalanced. It is too slow: in a scratch run of the deck at tt, 1.5 ns after SE both
-outputs were still at 1.3 and 1.5 V while X1 and X2 had fallen to about 0.2 V, so the pair had lost
-its difference before the latch decided, and both buffers had switched on the common dip. Its latch
-NMOS are 1.34 um long and its latch PMOS 1.02 um, because the method sizes for offset alone and has
-no bound on regeneration. The earlier 20 mV build (column sensitivities, a latch 0.96 um long)
-decided right at every corner and resolved in 0.85 ns at ss_hot, with a measured sigma of 9.6 mV
-against its predicted 5.86 mV. All three rows stand in signoff/pending. The word's 30 mV build decides
-right in the word at every corner and in 40 samples (tcam16x16 word_decision).
+The 30 mV example decides right at every corner and in every sample, and the planted input mismatch
+(see Fault) is caught. It misses only its resolve row at ss_hot, by 107 ps. Its latch NMOS are 0.96 um
+long, because the method sizes for offset alone and has no bound on regeneration. In the word the same
+comparator takes 1.20 ns from SE to its hold latch at ss_hot, and the search still meets 3 ns
+(tcam16x16 macro, Delay budget at ss_hot). The row stands in signoff/pending.
+
+The 20 mV build is held to its offset rows only, because the decision bench instantiates mlsa by name
+and another deck would be a new bench. When it was the cell mlsa, on main, it read the mismatching line
+as a match at every corner and in every sample, and so never raised MATCH for the matching one, which
+gave no resolve edge. Its offset is in range, so the latch is not unbalanced. It is too slow: in a
+scratch run of the deck at tt, 1.5 ns after SE both outputs were still at 1.3 and 1.5 V while X1 and X2
+had fallen to about 0.2 V, so the pair had lost its difference before the latch decided, and both
+buffers had switched on the common dip. Its latch NMOS are 1.34 um long and its latch PMOS 1.02 um. The
+earlier 20 mV build (column sensitivities, a latch 0.96 um long) decided right at every corner and
+resolved in 0.85 ns at ss_hot, with a measured sigma of 9.6 mV against its predicted 5.86 mV.
 
 REF's capacitor is trimmed to balance the stand-alone's inputs at tt. The trim grows with the input
 pair (REF_TRIM and REF_TRIM_PER_UM2 in mlsa.py), fitted to the offset bench's nominal offset of the two
-2 um builds, -0.9 mV at 20 mV and -0.8 mV at 30 mV with the fit. In the word REF is driven from the
+2 um builds, -0.8 mV at 30 mV and -0.9 mV at 20 mV with the fit. In the word REF is driven from the
 reference segment, so the trim does not apply there.
 
-The areas are 590 um2 for mlsa, 494 um2 for mlsa_30m, 1306 um2 for mlsa_10m and 4875 um2 for the VREF generator
-(signoff's drawn boxes). The static current of the generator is 1.0 to 1.3 fJ a bit of tcam16x16 for
-an 8 ns search, under a tenth of the sense share of the energy budget.
+The areas are 494 um2 for mlsa, 590 um2 for mlsa_20m, 1306 um2 for mlsa_10m and 4875 um2 for the VREF
+generator (signoff's drawn boxes). The static current of the generator is 1.0 to 1.3 fJ a bit of
+tcam16x16 for an 8 ns search, under a tenth of the sense share of the energy budget.
 
 ## Kickback
 
 When SE fires, the input pair's channels form and each input gives up its share of the channel
-charge. With the pair sized for 20 mV, the gate of each input device (about 47 fF) is more than
-twice the 20 fF of the last segment, and both inputs fall by 0.4 to 0.8 V within 300 ps. The
-review's fix, equal capacitance on both inputs, makes this fall common to both, and the decision
-rows show that it holds at every corner. The balance is delicate, though. In scratch runs on the
-extracted default build the offset moved by about 10.5 mV for each fF of difference between the
-line's stand-in and the reference capacitor (22.0 mV and -17.7 mV with the stand-in 2 fF below and
-above the capacitor), and a build with a pair 25% larger than the default had its 110 mV match
-difference reversed by the fall at ss_hot. The word must therefore give REF a copy of its
-last segment (a dummy segment) rather than a capacitor of about the right value, and the word's
-decision deck must show both excursions.
+charge. The gate of each input device is about 36 fF in the 30 mV example and 47 fF at 20 mV, well
+above the 20 fF of the last segment, and both inputs fall by 0.9 to 1.5 V within 300 ps (the
+excursion rows under Measured figures). The review's fix, equal capacitance on both inputs, makes
+this fall common to both, and the decision rows of the 30 mV example show that it holds at every
+corner. The balance is delicate, though. In scratch runs on the extracted 20 mV build the offset
+moved by about 10.5 mV for each fF of difference between the line's stand-in and the reference
+capacitor (22.0 mV and -17.7 mV with the stand-in 2 fF below and above the capacitor), and a build
+with a pair 25% larger than that one had its 110 mV match difference reversed by the fall at ss_hot.
+The word must therefore give REF a copy of its last segment (a dummy segment) rather than a capacitor
+of about the right value, and the word's decision deck must show both excursions.
 
 ## Decision levels
 
@@ -318,11 +335,11 @@ largest figures measured. The rows avt_* hold the 40-sample figures within 30% o
 
 ## Fault
 
-sa_input_mismatch draws the input device on ML with twice the units of the one on REF
-(tests/faults/sa_input_mismatch.patch, applied to a copy). The ratio comes from a sweep of that
-device's width on the schematic of an earlier build, with the offset bench at every corner. The
-offset was not monotonic in the ratio, as the first review found for full-swing sensing: at a ratio
-of 2 it passed +100 mV at ff_cold, more than the 99 mV match margin, and reached -65 mV at ss_hot.
-On the extracted copy the patch reads the single-mismatch line as a match at all three corners, so
-mlsa_decision counts one wrong answer at each and the fault is caught. The product keeps its
-matched pair.
+sa_input_mismatch draws the input device on REF (MINB) with one finger more in each of its units,
+1.5 times the one on ML, in a copy of the project. The ratio comes from a sweep of that device on the
+extracted word, which gave a wrong answer at tt and ss_hot at 1.25 times and at every corner at 1.5
+times. An earlier sweep on the schematic of an older build found the offset not monotonic in the
+ratio, as the first review found for full-swing sensing. On the extracted copy of the 30 mV example
+the patch reads the matching line as a mismatch at all three corners, so mlsa_decision counts one
+wrong answer at each and the fault is caught (`signoff run signoff/mlsa.toml` on branch mlsa30,
+2026-12-24). The product keeps its matched pair.

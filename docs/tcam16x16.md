@@ -89,7 +89,7 @@ The link is drawn with every device turned a quarter turn, so that its fingers r
 
 ### Reference segment and sense amplifier
 
-The sense amplifier (MatchLineSA with 2 um input fingers sized for 30 mV, reference external) sits in the row right after the last segment. The word takes 30 mV rather than the specification example's 20 mV because the 20 mV comparator is too slow for the search (docs/mlsa.md, Speed against offset). It is two cell rows tall, its lower edge on the row's, and the last segment's line enters its left edge on the ML track. REF enters its right edge on the same track from the reference segment, which is a mirror image of the last segment. It holds four cells placed mirrored in x, so that the cells next to the amplifier come first, and then tcam_link_ref, also mirrored, which ends the row.
+The sense amplifier (MatchLineSA with 2 um input fingers sized for 30 mV, reference external) sits in the row right after the last segment. It is the specification's example at its default target of 30 mV. A 20 mV comparator is too slow for the search (Match-line sense amplifier and VREF generator, Speed against offset). It is two cell rows tall, its lower edge on the row's, and the last segment's line enters its left edge on the ML track. REF enters its right edge on the same track from the reference segment, which is a mirror image of the last segment. It holds four cells placed mirrored in x, so that the cells next to the amplifier come first, and then tcam_link_ref, also mirrored, which ends the row.
 
 tcam_link_ref is tcam_link drawn with other nets. Its REF side (the precharge and reset drains, their risers and tracks, and the Metal3 line) has exactly the shapes of a link's ML side. Its precharge device charges REF from VREF, which also feeds its PMOS well, the inverter's PMOS source and the inverter's input, so OUT stays low and the reset device stays off. The VDD strip is therefore cut just past the precharge device, and the part beyond it stays VDD for the reference cells. The link ties MG, WLA and WLB of the reference cells to VSS on its strap, and the word ties their SH and SL columns to the VSS rail below them, so their pull-downs stay off. VREF leaves the link on Metal4 at the row's right edge. We kept the inverter, tied off, rather than drop it, because its OUT track and the reset device's gate sit beside REF's tracks just as in tcam_link.
 
@@ -237,7 +237,7 @@ MG holds 83 fC at tt, 59 fC at ss_hot and 107 fC at ff_cold when the CH pin rise
 
 The minimum CH-low time stays at 6 ns. A discharged last segment is back within a tenth of the VREF step of VDD 1.63 ns after CH falls at tt, 2.51 ns at ss_hot and 1.17 ns at ff_cold (word_restore), so it could come down. We have not lowered it in this issue, because the comparator's kick and the REF recharge were not yet run with VREF from its generator.
 
-The reference step stays at VDD/33 (100 mV at tt). The match margin at SE must be at least 1.5 times the comparator's measured 3-sigma offset, 1.5 times 28.1 mV (mlsa_30m_offset over 40 samples, sigma 9.38 mV in the design run and 9.20 mV in the sign-off run), so word_match_margin holds 43 mV. The mismatch margin must stay at least three steps (word_miss_steps). With the step at 100 mV the matching line keeps 66 to 77 mV, and the mismatching line is 13 to 16 steps below REF, so both rules hold with room, and a larger step would only slow the precharge's restore against it.
+The reference step stays at VDD/33 (100 mV at tt). The match margin at SE must be at least 1.5 times the comparator's measured 3-sigma offset, 1.5 times 28.1 mV (mlsa_offset over 40 samples, sigma 9.38 mV in the design run and 9.20 mV in the sign-off run), so word_match_margin holds 43 mV. The mismatch margin must stay at least three steps (word_miss_steps). With the step at 100 mV the matching line keeps 66 to 77 mV, and the mismatching line is 13 to 16 steps below REF, so both rules hold with room, and a larger step would only slow the precharge's restore against it.
 
 | Figure, extracted | tt | ss_hot | ff_cold |
 |---|---|---|---|
