@@ -1,19 +1,32 @@
 # tcam16x16 macro
 
-The tcam16x16 macro is not built yet. This page states what it must do, and every rule on it is a requirement on the design still to be built. The ternary cell (tcam_cell) and one word of the search path (see One word) exist today, and the figures below that were measured come from that word, not from the macro.
+This page is the datasheet draft of tcam16x16, a ternary CAM of 16 words of 16 bits in the 3.3 V thick-oxide domain of SG13G2. Each bit is one tcam_cell, which stores two latch bits (QA and QB) and pulls its word's match line low through a single device (MS) when the searched value differs from the stored one. A word's match line is split into four segments of four cells, chained so that a mismatch in any segment discharges the last one. At the end of each word a clocked comparator compares the last segment with the word's reference segment (REF, precharged from VREF) when SE fires, and holds the answer on MATCH. SE comes from a replica row at the top of the array, so it tracks the cells and the segment chain. Column drivers below the rows drive the SH and SL lines of every column, and the control corner at the right holds the CH buffer, the VREF generator and the replica's word-line inverter.
 
-The macro is a ternary CAM of 16 words of 16 bits in the 3.3 V thick-oxide domain of SG13G2. Each bit is one tcam_cell, which stores two latch bits (QA and QB) and pulls its word's match line low through a single device (MS) when the searched value differs from the stored one. A word's match line is split into four segments of four cells, chained so that a mismatch in any segment discharges the last one. At the end of each word a clocked comparator compares the last segment with a reference (VREF) when SE fires. SE comes from a replica word beside the array, so it tracks the cells and the segment chain. Column drivers below the array drive the SH and SL lines of every column, and the control corner holds the CH buffer, the SE margin delay and the VREF generator.
+The macro is built by the specification's example, from the command line or from Python, and both write the same views:
+
+```sh
+ebecell tcam --words 16 --bits 16 --segment 4 -o build/tcam16x16
+```
+
+```python
+arr = TcamArray(words=16, bits=16, segment=4, sa=MatchLineSA(w_in=2.0))
+arr.write_spice("build/tcam16x16"); arr.write_gds("build/tcam16x16"); arr.write_lef("build/tcam16x16")
+```
+
+The generator takes 2 to 16 words and 2 to 16 bits, in segments of 1 to 8 cells with at least two segments a word. The CH buffer, the SE driver and the VREF generator are sized for 16 rows of 16 bits, so larger sizes are refused. Only 16 x 16 is signed off. A size out of range gives a one-line error and leaves the output folder as it was.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| SH[15:0], SL[15:0] | in | key and write data of each column (see Encoding). The key is set at least the setup time before CH rises and held while CH is high |
-| WLA[15:0], WLB[15:0] | in | word lines of latches A and B, high only while CH is low |
-| CH | in | precharge, active low. Its rising edge starts a search |
-| EN | in | enables VREF and the sense amplifiers, low in standby |
-| MATCH[15:0] | out | search result, high on match, held until the next search |
-| VDD, VSS | supply | 3.3 V domain |
+| Pin | Direction | Layer | Function |
+|---|---|---|---|
+| SH0 to SH15, SL0 to SL15 | in | Metal2, bottom edge | key and write data of each column (see Encoding), one column driver each. The key is set at least the setup time before CH rises and held while CH is high |
+| WLA0 to WLA15, WLB0 to WLB15 | in | Metal3, left edge | word lines of latches A and B of each row, high only while CH is low. They drive the row's lines directly |
+| CH | in | Metal4, top edge | precharge, active low. Its rising edge starts a search |
+| EN | in | Metal4, top edge | enables VREF, low in standby |
+| MATCH0 to MATCH15 | out | Metal4, right edge | search result of each row, high on match, held until the next search |
+| VDD, VSS | supply | Metal2 straps at the left edge | 3.3 V domain |
+
+Pin SHk is bit k of the specification's SH[15:0], and so on for the other buses.
 
 ## Encoding
 
@@ -24,6 +37,30 @@ The macro is a ternary CAM of 16 words of 16 bits in the 3.3 V thick-oxide domai
 | X | 0, 0 (local mask) | 0, 0 (global mask) |
 
 A stored X matches every search, and a searched X matches every word. The state QA = QB = 1 shorts SH to SL inside the cell and is never written.
+
+## Floorplan
+
+The rows are the word of the next section (tcam16x16_word), sixteen of them stacked directly on each other. A word is two cell rows tall (10.76 um), because its sense amplifier takes two cell rows, and its cells and links use only the lower one. The rows share their VSS rails where they meet, and every SH and SL column line continues on Metal2 through the empty upper half of each row, so a column is one straight line from its driver to the top row. The replica row (tcam16x16_replica) sits 0.8 um above the last row, at the far end of the column lines from their drivers. The gap keeps the contacts of its bottom rail from merging with those of the last sense amplifier's top rail.
+
+| Block | Where | Size (um) |
+|---|---|---|
+| column drivers (tcam16x16_drivers), a two-inverter buffer for every SH and SL line on its column's x | bottom, in a ptap ring (NMOS) and an ntap ring (PMOS) | 153.58 x 13.26 |
+| sixteen rows of tcam16x16_word | above the drivers, from 1.5 um | 232.215 x 10.76 each |
+| replica row with its SE buffer and driver | above the last row | about 210 x 5.38 |
+| four Metal5 lines (SE, VREF, CH to the rows, ENB) | right of the rows | |
+| control corner (tcam16x16_control): CH buffer, ENB inverter, VREF generator | right of the lines, from the first row up | 59.635 x 122.12 |
+
+The control corner and the column drivers are ringed. The cell rows are not, and neither is the column of sense amplifiers at the rows' right end, which is part of the word rows with the well taps of its own rows. A ring around that column would cut each row between its last segment and the comparator's input, and lengthen a line that already misses its 15 fF budget.
+
+Each row's CH, SE and VREF lines (Metal4) run out to their Metal5 line at the right, and MATCH runs on Metal4 under those lines, climbs to Metal5 over the control corner, and comes down to a Metal4 pin at the right edge. The corner's CH and VREF outputs turn left below the first row on Metal5 to their lines. The supplies enter on two Metal2 straps at the left edge, which take every row's rails through Via1 and the drivers' ring pads, and on two Metal3 buses below the drivers, which take the corner's supply pins. Four Metal3 strips above the replica row carry the rows' CH to the replica's CH line, VREF to the replica's SH0 column, ENB to the replica's word lines (through a Metal2 jumper left of the row), and VSS and VDD to its other columns.
+
+The LEF blocks each placed block with one rectangle a metal layer, and lists the macro's own wiring as it is. Its pins lie outside those rectangles, so no pin is under an obstruction.
+
+## The replica row
+
+The replica is a row of the same cells and links, with the SE buffer and driver (tcam_timing, here 6 and 24 fingers of 1 um, PMOS twice as wide) at its end. SE is made from the inverter output of its first link. Its word lines are ENB, so while EN is low every replica cell is written: SH0 is VREF, discharged to 0 V in standby, every other SH is VSS and every SL is VDD, which writes 0 everywhere. When EN rises, ENB closes the word lines long before VREF comes up, and from then on the first cell searches VREF on SH0 over its stored 0, a mismatch in every search with the key held. The other cells search 0 and never mismatch.
+
+A held key is the slower case in this array. In the decision bench the mismatching line with a held key is 0.34 V above VSS when SE starts to rise at ss_hot, against 0.09 V for a key changed 1 ns before CH. Our first replica had SH0 on the rows' CH, so its key rose with CH and it searched the slowest case of all. It made the search 3.18 ns at ss_hot, with the replica's TAP 369 ps behind the first row's first link. With SH0 on VREF that lag is 285 ps (scratch `signoff sim` runs of the search bench on the extracted macro).
 
 ## Search
 
@@ -51,13 +88,13 @@ The latches power up in no defined state, and a cell can come up as QA = QB = 1.
 1. every WLA together, with (SH, SL) = (0, 1) on every column, which clears QA
 2. every WLB together, with (SH, SL) = (1, 0) on every column, which clears QB
 
-Each column driver must overpower the 16 latches of its column at once, and in the first phase also carry the SH to SL current of every cell in its column that came up as QA = QB = 1.
+Each column driver must overpower the 16 latches of its column at once, and in the first phase also carry the SH to SL current of every cell in its column that came up as QA = QB = 1. The drivers keep the sizes of the word bench's stand-in (4 um NMOS and 8 um PMOS last), and no bench has run this initialisation on the macro yet (signoff/pending).
 
 ## Standby and wake-up
 
-Standby is EN, CH, SH, SL and every word line low. CH low keeps every segment precharged, so the segment inverters see full-rail inputs, and SH and SL low keep every MS off. EN low switches off VREF and the sense amplifiers. We do not allow CH to be parked high in standby. The first segments of matching words would then float at VDD, drift toward mid-rail on leakage over milliseconds, and leave their inverters conducting.
+Standby is EN, CH, SH, SL and every word line low. CH low keeps every segment precharged, so the segment inverters see full-rail inputs, and SH and SL low keep every MS off. EN low switches the VREF generator off and discharges VREF, and it writes the replica's cells through their word lines. We do not allow CH to be parked high in standby. The first segments of matching words would then float at VDD, drift toward mid-rail on leakage over milliseconds, and leave their inverters conducting.
 
-VREF is decoupled and starts from its discharged level when EN rises. A search started before it has settled can read a mismatching word as a match, so CH must stay low for a wake-up time after EN rises. That time is not known yet. It will be set by a bench that searches from a settled standby state at every corner.
+VREF is decoupled and starts from 0 V when EN rises, and every word's REF follows it through its precharge device. A search started before they have settled can read a mismatching word as a match, so CH must stay low for the wake-up time after EN rises. We set it at 700 ns, the limit of the VREF generator's own wake-up row (vref_wake, at most 700 ns, 556 ns at worst), and the wake bench searches the whole macro that long after EN rises, from a settled standby with VREF discharged, at every corner.
 
 ## Operating rules
 
@@ -68,9 +105,103 @@ VREF is decoupled and starts from its discharged level when EN rises. A search s
 | Write sequence | A word is written as in the write table, its two pulses in two consecutive CH-low phases | QA = QB = 1 in any cell |
 | Write after power-up | Every word is written before its MATCH output is used | every cell starts unknown, so an unwritten word gives MATCH = X |
 | Standby | EN, CH, SH, SL and every word line low | EN low with CH high |
-| Wake-up | CH rises no sooner than the wake-up time after EN rises | |
+| Wake-up | CH rises no sooner than 700 ns after EN rises | |
+| CH low | at least 6 ns between searches | |
 
-## One word
+The behavioural Verilog is not written yet (signoff/pending).
+
+## Timing
+
+Every figure of the sections Timing, Decision, and Energy, leakage and area is from `signoff run signoff/tcam16x16.toml -j 24` on the extracted macro at commit 652a738 of the array branch (2026-12-24), whose macro is the one on main, unless it names another run.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|---|
+| key setup, SH and SL to CH rising | at least 1 ns | | | | applied by every bench |
+| CH low between searches | at least 6 ns | | | | applied by decision and energy |
+| search delay, CH to MATCH falling, one mismatch in the first segment (ns) | 3 | 1.93 | 2.96 | 1.37 | search_delay |
+| CH to MATCH rising after a full match (ns) | 3 | 1.73 | 2.63 | 1.23 | search_delay_match |
+| word-line pulse | 2 ns, only while CH is low | | | | write rule |
+| write, word-line edge to both nodes of every written latch within 10% (ns) | 5 | 0.32 | 0.52 | 0.20 | write_settle |
+| wake-up, EN rising to CH rising | 700 ns | | | | wake, every answer right at every corner |
+
+The search delay is the slower of rows 0 and 15, the rows nearest to and farthest from the column drivers, which differ by 3 ps. The stages of the search path at ss_hot follow, each from the 50% point of the stage before, on row 0. The SE branch starts from the first link's output, so the chain's links 2 to 4 are off the critical path.
+
+| Stage at ss_hot | Budget (ps) | Macro (ps) | Word alone, stand-in drivers (ps) |
+|---|---|---|---|
+| CH pin to the rows' CH (control corner's buffer) | 400 | 436 | 434 |
+| footers clear MG, first segment through its inverter | 600 | 291 | 299 |
+| links 2, 3 and 4 | 200 each | 192, 185, 165 | 183, 179, 159 |
+| replica lag, row 0's first link to the replica's TAP | | 285 | 170 |
+| SE buffer and driver | | 239 and 278 | 219 and 293 |
+| comparator, SE to the hold latch | 200 | 1222 | 1203 |
+| MATCH driver | 350 | 205 | 169 |
+| CH pin to MATCH falling | 2100 (row 3000) | 2957 | 2786 |
+
+The macro keeps 43 ps of the 3 ns at ss_hot. The replica lags more than in the word's bench, because its key is held at VREF rather than set 1 ns early at VDD, and SE and CH now reach the rows over the array's own lines. The comparator remains the largest stage by far, as in the word.
+
+The key reaches its column line in 169, 250 and 123 ps (tt, ss_hot, ff_cold, SH0 pin to its column through the driver). The trends of the paper, CH to the 50% fall of the last segment, are 0.86 ns for one mismatching bit in the first segment at tt, 0.80 ns for two, 0.47 ns for every bit and 0.58 ns for one in the last segment (1.27, 1.19, 0.70 and 0.81 ns at ss_hot).
+
+## Decision
+
+Over 40 mismatch samples at tt and at every corner no row answered wrong (sense_decision, sense_corners). The decision bench searches every row twice, so the margins are those a search leaves for the next one with VREF from its own generator.
+
+| Figure | tt | ss_hot | ff_cold | 40 samples at tt |
+|---|---|---|---|---|
+| wrong answers of the 16 rows | 0 | 0 | 0 | 0 in every sample |
+| smallest match margin at SE (mV), at least 43 | 111 | 99 | 125 | 108.9 to 112.1 |
+| smallest mismatch margin at SE, in steps of VDD/33, at least 3 | 27.5 | 27.2 | 27.6 | 26.3 to 28.4 |
+| VREF below VDD as CH rises (mV) | 148 | 129 | 168 | 147.1 to 149.3 |
+
+The match margin must be at least 1.5 times the comparator's measured 3-sigma offset (28.1 mV, mlsa_offset over 40 samples), so the row holds 43 mV. The mismatching lines are almost fully discharged when SE rises, which is why the mismatch margin is so large. Note that VREF does not stand at the divider's 100 mV below VDD while the macro searches. The sixteen REF nodes recharge from it in every precharge and pull it down, and the generator's 10 kohm source and 8 pF only slowly bring it back. The step the comparators see is therefore set by that charge, and it is about half as large again as the divider's.
+
+With the reference-side input of every comparator 1.5 times as wide (the planted fault sa_input_mismatch), the six rows that match read a mismatch in every sample, although their printed match margin is 129 mV. The offset acts while the tail draws its kick from both inputs, where the margins do not see it.
+
+## Energy, leakage and area
+
+| Figure | Limit | Value | Row |
+|---|---|---|---|
+| search energy at tt, 8 of 16 key bits changed (fJ a bit) | 150 | 378 | search_energy, missed |
+| the same, no key bit changed / every key bit changed | | 347 / 445 | energy_none, energy_all |
+| standby leakage at 27 C, tt / ss / ff process (nA) | 100 | 0.32 / 0.04 / 3.87 | standby_leakage |
+| area (um2) | goal 20,000 | 64,024 (311.25 x 205.7 um) | goal_macro_area, stretch |
+
+The energy bench integrates the whole macro's supply from the CH edge of one search to the next, 96.7 pJ for 256 bits, with every row mismatching in one bit of its first segment and holding X in the columns whose key changes. The word's own supply took 213 fJ a bit in the word's bench, mostly the comparator's X and OUT nodes (see the word's energy below), and the macro adds its CH buffer of 60 and 120 um, the SE driver of 24 fingers and the column drivers. No saving was tried in this issue.
+
+Leakage is measured with EN, CH, SH, SL and every word line low and the array holding X. The latches of the reference cells have no names in the extracted netlist, because LVS cannot tell the four cells of a reference segment apart, so the bench cannot set them. The operating point leaves them at their trip point, and the bench lets them fall to a side for 18 ns before it averages the supply current over 2 ns.
+
+The area misses its goal by more than three times and exceeds a synthesised 16 x 16 TCAM in the same kit (about 45,800 um2). Each row is two cell rows tall because of its sense amplifier, so about 13,300 um2 over the cells is empty, and the control corner takes 7,300 um2, most of it the VREF generator's decoupling.
+
+## Benches of the macro
+
+The benches are written by benches/array_decks.py, and tests/test_array.py holds the committed decks equal to its output. Each deck drives the macro's pins alone, through its own CH buffer, column drivers, replica and VREF generator, with ideal sources on the pins. Every run starts from the operating point with the latches, CO, segments, link outputs, MG, REF and the comparators' nodes held by .ic, as the word's benches do, and with EN low, so that the replica's word lines write its cells. EN rises 50 ps into the run, VREF is held at its level through the operating point, and the first event comes at least 0.95 ns later. The decks print every 20 ps with steps of at most 100 ps. On the decision bench at tt this moved the match margin from 87.3 to 87.8 mV against steps of at most 20 ps, on an earlier build, and took 3.9 minutes instead of 5.7.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| search | from precharge, key all ones set 1 ns before CH. Rows 0 and 15 mismatch in bit 0, row 1 in bits 0 and 1, row 2 in every bit, row 3 in bit 15, row 4 matches, the rest mismatch in one bit of their first segment | search_delay, search_delay_match, search_answers, the trends and stages |
+| decision | searches P, then CH low for exactly 6 ns and K set 1 ns before CH rises. A third of the rows match K after mismatching P, a third mismatch K in bit 0 with the key changed in precharge, a third in bit 1 with the key held | sense_decision, sense_corners, decision_match_margin, decision_miss_steps, with 40-sample forms |
+| energy, energy_none, energy_all | searches A, B and A, the window from CH rising for B to CH rising for A | search_energy and its stretch rows |
+| write | rows 15 and 0 written from QA = QB = 1 with CH low, each with WLA and WLB and then WLB alone | write_settle, write_values, write_neighbours |
+| standby | every pin low, 20 ns | standby_leakage |
+| wake | from standby with VREF and every REF at 0 V, EN rising and CH 700 ns later. Even rows match and odd rows mismatch in one bit | wake_answers |
+
+### Run times
+
+One extracted macro run takes about 3 minutes on one thread: the signoff and parse time (about 50 s) and the operating point (about 100 s, 24 iterations of the 5,500 devices) are fixed, and the transient adds about 4 s a nanosecond. These were timed as single `signoff sim` runs at tt on a machine that was running other work.
+
+| Bench | Simulated (ns) | Runs in CI | Minutes a run |
+|---|---|---|---|
+| search | 5.4 | 3 | 2.3 to 2.8 |
+| decision | 15 | 43, and 40 more for sa_input_mismatch | 2.8 to 3.2 |
+| energy, energy_none, energy_all | 21.2 | 3 | 4.0 |
+| write | 10.3 | 3 | 3.7 |
+| standby | 20 | 3 | 2.6 |
+| wake | 704 | 3 | 3.8 |
+
+In the sign-off run above the spec check took 2177 s on 8 cores with 24 jobs, where a run takes about three times its own time, and the faults check 2149 s, and the whole run 72 minutes. All five faults were caught. signoff gives each of the five planted faults a fifth of the jobs, so the 40 decision samples of sa_input_mismatch ran four at a time and set the faults check's length.
+
+## The word
+
+The macro's rows are this word, built as tcam_word16 and tcam_replica16 and signed off as cells of the same configuration. The figures of this section come from the word's own benches (benches/word_decks.py) in the sign-off run of the word at main 076675a, with kit devices standing in for the CH buffer, the column drivers and the other rows. Those benches left the sign-off configuration when the macro's benches replaced them, except word_capacitance and word_held, and they are kept as characterisation decks.
 
 One word of the search path is built as a single row on the cell's pitch (tcam_word16, with its replica tcam_replica16). The row starts with tcam_link_first, and then each segment's four cells are followed by a tcam_link, so that the row reads link, four cells, link, four cells and so on. After the last segment comes the sense amplifier in its row form, and beyond it the reference segment (see below). Each cell's MS ends on MG, one line of the whole row, and every link holds a footer from MG to VSS on CH. A link between two segments also holds the precharge PMOS of the segment on its right, the inverter of the segment on its left, and the reset NMOS that discharges the right segment onto MG when that inverter's output (OUT) rises. The reset devices are not gated during precharge (see below).
 
@@ -109,7 +240,7 @@ The word command prints these areas. signoff's LVS gives 2697.5 um2 for tcam_wor
 
 ### Replica timing
 
-The replica is a row of the same cells and links as a word, and it ends in tcam_timing where a word has its sense amplifier and reference segment. The macro or its bench ties every column but the first to VSS and drives SH0 over a stored 0, so the replica's first segment mismatches in every search and its chain falls as a word's does with a mismatch in bit 0.
+The replica is a row of the same cells and links as a word, and it ends in tcam_timing where a word has its sense amplifier and reference segment. The word's benches tie every column but the first to VSS and drive SH0 over a stored 0 (the macro ties them as The replica row describes), so the replica's first segment mismatches in every search and its chain falls as a word's does with a mismatch in bit 0.
 
 SE is made from the inverter output of one of the replica's links, which the tap field selects (link 1 by default, any link from 1 to one less than the segments). We take it early because SE from the last segment came far too late. In a schematic run the mismatching line was already at 0 V when SE fired, after links 2 to 4 and three more gates. The segments after the tap still fall in every search, but nothing waits for them.
 
@@ -324,32 +455,14 @@ The links' largest is between a segment line and its link's OUT, 4.24 V in word_
 | link_v | 4.24 | 4.42 | |
 | replica, key tied (word_held) | 3.84 | | |
 
-### Sign-off run times
-
-In `signoff run signoff/tcam16x16.toml` on main on 8 cores (2026-12-24) the spec check took 222 s and the faults 126 s, with the 40 decision samples among the spec runs and four planted faults. The mlsa configuration's spec check took 342 s with its three 40-sample rows.
-
-## Timing and limits
-
-| Figure | Value | Source |
-|---|---|---|
-| search delay, CH to MATCH | at most 3 ns at every corner | limit of row search_delay; one word measures 1.83, 2.79 and 1.30 ns (tt, ss_hot, ff_cold), and 1.64, 2.48 and 1.18 ns for MATCH rising after a match |
-| CH low | at least 6 ns | kept from the first word; word_restore is 2.51 ns at ss_hot on the row-form word, so it can come down once VREF's generator is in the decision deck |
-| SH and SL to CH rising (key setup) | at least 1 ns | search rule, applied exactly by cell_write |
-| word-line pulse | 2 ns, only while CH is low | write rule |
-| write settling after the word-line edge | at most 5 ns at every corner | limit of row write_settle; one extracted cell on a stand-in of its column settles within 0.53 ns at ss_hot (cell_write_settle) |
-| EN rising to CH rising (wake-up) | not yet known | wake-up bench, not built |
-| search energy | at most 150 fJ per bit per search at tt | limit of row search_energy; one word uses 287 fJ a bit (word_energy) |
-| standby leakage | at most 100 nA at 27 C, every process | limit of row standby_leakage, not measured |
-
 ## Verification
 
-The rows are those of the architecture's Verification section. The operating rules above add these conditions to the benches.
+The rows are those of the architecture's Verification section, on the extracted tcam16x16, and the benches above run them. The cells the macro is built from (tcam_cell, the links, the timing cell, the word and the replica, the column drivers and the control corner) are checked in the same configuration for DRC, LVS and LEF. The planted faults of the macro are:
 
-| Row or bench | Condition |
-|---|---|
-| sense_decision, sense_corners | The decision deck starts before CH rises, with VREF settled from its own generator. The cells, segment chain and replica produce the line levels and SE in every mismatch sample and at every corner, with mismatch on every device of the search path and not only on the comparator |
-| standby_leakage | Leakage is measured in standby as defined above, with the match lines held by the precharge devices |
-| pattern | The row runs on the extracted tcam16x16, on words 0 and 15. If one run takes over 15 minutes, the bench's minutes are raised or the row is listed as pending. tcam4x16 is only an extra run |
-| pattern | Every latch starts at QA = QB = 1, so the initialisation is checked against the worst power-up state |
-| pattern, write_settle | Every write follows the write table, with the word lines high only while CH is low and the two pulses of a word holding an X in two consecutive CH-low phases |
-| wake-up (new bench, no row yet) | From a settled standby state with VREF discharged, EN rises and CH follows after the wake-up time. The first search holds a matching word and a word with a single mismatch, at every corner |
+| Fault | Planted as | Caught by |
+|---|---|---|
+| sa_input_mismatch | the reference-side input of every comparator 1.5 times as wide | sense_decision: the six matching rows read a mismatch in every sample |
+| long_pulldown | MS 1.35 um long in every cell, the replica's too | search_delay: 3.35 ns at ss_hot in a scratch run, every answer right |
+| open_segment_link | the Metal3 segment line under the MLP label cut out of the word's middle link in the built GDS | lvs |
+
+The pattern row, the behavioural Verilog, the Liberty model and the crossings configuration are not built yet (signoff/pending).
