@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from word_decks import (BITS, CH_LOW_MIN, EDGE, SEGMENT, SEGMENTS, SETUP, TAP, cell_ic, key_lines,  # noqa: E402
-                        level, mismatches, ns)
+from word_decks import (BITS, CH_LOW_MIN, EDGE, SEGMENT, SEGMENTS, SETUP, TAP, cell_ic, crossing,  # noqa: E402
+                        key_lines, level, mismatches, ns)
 
 ROWS = 16
 LAST = f"ml{SEGMENTS - 1}"
@@ -146,15 +146,11 @@ def header(title: str, pins: Pins, state: State) -> list[str]:
     return lines
 
 
-def control(stop: float) -> list[str]:
+def control(stop: float, most: str = "0.1n") -> list[str]:
     # Printed every 20 ps with steps of at most 100 ps: on the decision deck at tt this moved the match margin
     # from 87.3 to 87.8 mV against steps of at most 20 ps, and took 3.9 minutes instead of 5.7.
-    return [".control", "set num_threads=1", f"tran 20p {ns(stop)} 0 0.1n", "let half = v(vdd)[0]/2", "set half = $&half",
+    return [".control", "set num_threads=1", f"tran 20p {ns(stop)} 0 {most}", "let half = v(vdd)[0]/2", "set half = $&half",
             "let tenth = v(vdd)[0]/10", "set tenth = $&tenth", ""]
-
-
-def crossing(node: str, edge: str, after: float) -> str:
-    return f"v({node}) val=$half {edge}=1 td={ns(after)}"
 
 
 def sensing(after: float) -> str:
@@ -169,10 +165,6 @@ def answers(expect: list[bool], at: float) -> list[str]:
 
 def smallest(name: str, values: list[str]) -> list[str]:
     return [f"let {name} = {values[0]}", *(f"let {name} = min({name}, {value})" for value in values[1:])]
-
-
-def largest(name: str, values: list[str]) -> list[str]:
-    return [f"let {name} = {values[0]}", *(f"let {name} = max({name}, {value})" for value in values[1:])]
 
 
 def one_miss(bit: int) -> list[int]:
@@ -413,8 +405,7 @@ def wake() -> str:
     lines += ["", "* The run starts in standby with VREF and every REF discharged and each hold latch set against the",
               f"* answer expected. EN rises at {en_time:g} ns and CH {WAKE:g} ns later, with the key (all ones) set 1 ns",
               "* before. Even rows match, and odd rows mismatch in one bit of their first segment.",
-              "", ".control", "set num_threads=1", f"tran 20p {ns(stop)} 0 2n", "let half = v(vdd)[0]/2", "set half = $&half",
-              "let tenth = v(vdd)[0]/10", "set tenth = $&tenth", *answers(expect, stop - 0.1),
+              "", *control(stop, "2n")[:-1], *answers(expect, stop - 0.1),
               f"meas tran vref_at_ch find v(xdut.vref) at={ns(rise)}",
               f"meas tran ref_at_ch find v({row(0)}.ref) at={ns(rise)}",
               "let vref_short_mv = (v(vdd)[0]*32/33 - vref_at_ch)*1000", "let ref_short_mv = (vref_at_ch - ref_at_ch)*1000",
