@@ -2,10 +2,11 @@ import re
 
 import pytest
 
-from ebecell import TcamTile
+from ebecell import TcamCell, TcamTile
 from ebecell.lef import write_lef
 from ebecell.spice import write_spice
 from ebecell.tcam.tile import joined
+from ebecell.views import write_views
 
 
 @pytest.mark.parametrize("field, low, high", [("rows", 1, 16), ("cols", 1, 16)])
@@ -74,3 +75,63 @@ def test_abutting_pieces_join_in_either_order(boxes):
 def test_pieces_of_other_widths_stay_apart():
     assert joined([(0, 0, 1, 2), (0, 2, 2, 4)]) == [(0, 0, 1, 2), (0, 2, 2, 4)]
     assert joined([(0, 0, 1, 2), (0, 3, 1, 4)]) == [(0, 0, 1, 2), (0, 3, 1, 4)]
+
+
+def spice_cells(text):
+    """Body of each subcircuit of a netlist, by name."""
+    return {match[0]: match[1] for match in re.findall(r"^\.subckt (\S+)(.*?)^\.ends", text, re.M | re.S)}
+
+
+def gds_cells(path):
+    """Records of each GDS structure, by name, without the dates of its BGNSTR."""
+    data, cells, at, name = path.read_bytes(), {}, 0, None
+    while at < len(data):
+        size, kind = int.from_bytes(data[at:at + 2], "big"), data[at + 2:at + 4]
+        assert size >= 4, f"garbled GDS record at byte {at} of {path}"
+        record = data[at:at + size]
+        if kind == b"\x06\x06":
+            name = record[4:].rstrip(b"\x00").decode()
+            cells[name] = b""
+        elif kind == b"\x07\x00":
+            name = None
+        elif name is not None:
+            cells[name] += record
+        at += size
+    # KLayout's store of PCell parameters, which no layout places
+    cells.pop("$$$CONTEXT_INFO$$$", None)
+    return cells
+
+
+def same_name_other_content(ours, theirs):
+    return sorted(name for name in ours.keys() & theirs.keys() if ours[name] != theirs[name])
+
+
+def test_a_tile_of_other_sizes_shares_no_cell_name_with_the_default_cell(tmp_path):
+    default, wide = tmp_path / "tcam_cell", tmp_path / "wide"
+    write_views(TcamCell().place(), default)
+    write_views(TcamTile(l=0.5, wn=0.6, wp=0.4, name="tcam_tile2x2_wide").place(), wide)
+    assert same_name_other_content(spice_cells((wide / "tcam_tile2x2_wide.spice").read_text()),
+                                   spice_cells((default / "tcam_cell.spice").read_text())) == []
+    assert same_name_other_content(gds_cells(wide / "tcam_tile2x2_wide.gds"), gds_cells(default / "tcam_cell.gds")) == []
+
+
+def test_each_tile_names_its_own_cell():
+    text = write_spice(TcamTile(name="tcam_tile2x2_wide", wn=0.6).place())
+    assert list(spice_cells(text)) == ["tcam_tile2x2_wide_cell", "tcam_tile2x2_wide"]
+    assert re.findall(r"^X0_0 .* (\S+)$", text, re.M) == ["tcam_tile2x2_wide_cell"]
+
+
+@pytest.mark.parametrize("ours, theirs, found", [
+    ({"a": b"1", "b": b"2"}, {"a": b"1", "b": b"3"}, ["b"]),
+    ({"a": b"1", "b": b"3"}, {"a": b"1", "b": b"2"}, ["b"]),
+    ({"a": b"1"}, {"b": b"1"}, []),
+])
+def test_a_shared_name_is_found_in_either_order(ours, theirs, found):
+    assert same_name_other_content(ours, theirs) == found
+
+
+def test_a_garbled_gds_is_refused(tmp_path):
+    path = tmp_path / "bad.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58\x00\x00\x00\x00")
+    with pytest.raises(AssertionError, match="garbled GDS record"):
+        gds_cells(path)
