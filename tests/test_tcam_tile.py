@@ -37,8 +37,8 @@ def test_ms_width_reaches_the_cell():
 
 def test_netlist_places_the_cell_once_per_bit():
     text = write_spice(TcamTile(rows=2, cols=3).place())
-    assert text.count(".subckt tcam_cell ") == 1
-    assert re.findall(r"^X1_2 (.*) tcam_cell$", text, re.M) == ["SH2 SL2 WLA1 WLB1 ML1 MG1 VDD VSS"]
+    assert text.count(".subckt tcam_tile2x3_cell ") == 1
+    assert re.findall(r"^X1_2 (.*) tcam_tile2x3_cell$", text, re.M) == ["SH2 SL2 WLA1 WLB1 ML1 MG1 VDD VSS"]
     assert len(re.findall(r"^X\d+_\d+ ", text, re.M)) == 6
 
 

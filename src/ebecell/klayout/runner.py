@@ -67,6 +67,12 @@ def main():
     cells = {}
     for spec in job["cells"]:
         cells[spec["name"]] = draw(layout, layers, cells, spec)
+
+    # The kit names every PCell variant after its PCell, so two of our GDS files would both hold an nmosHV of
+    # different sizes and one would replace the other when they are merged; the top cell's name keeps them apart.
+    top = job["cells"][-1]["name"]
+    for index in [cell.cell_index() for cell in layout.each_cell() if cell.is_proxy()]:
+        layout.rename_cell(index, f"{top}_{layout.cell_name(index)}")
     layout.write(out)
 
 

@@ -22,9 +22,9 @@ class TcamTile(CellSizes):
 
     def __post_init__(self):
         super().__post_init__()
-        self.cell = TcamCell(l=self.l, wn=self.wn, wp=self.wp, ms_w=self.ms_w)
         self.name = self.name or f"tcam_tile{self.rows}x{self.cols}"
         check_name(self.name)
+        self.cell = TcamCell(l=self.l, wn=self.wn, wp=self.wp, ms_w=self.ms_w, name=f"{self.name}_cell")
 
     def net(self, port: str, row: int, col: int) -> str:
         if port in ("VDD", "VSS"):

@@ -76,6 +76,10 @@ sizes in the ranges are generated but not signed off; ms_w = 0.45 and 0.6 um at 
 ms_w = 0.6 um at the wide sizes, l = 0.6 um with wn = 0.45 um, wp = 0.6 um and ms_w = 0.5 um, and a
 two-by-two tile at ms_w = 0.6 um were found clean in DRC, LVS and LEF in a scratch build (2026-12-24).
 
+A tile names its cell after itself (`tcam_tile2x2_wide_cell`), as a word does (`tcam16x16_word_cell`), and
+every GDS names the kit's PCell variants after its top cell (`tcam_cell_nmosHV`, `tcam_cell_nmosHV$1`).
+Views of different sizes can then be read into one layout or deck without one cell replacing another.
+
 ## Operation
 
 A word is written with at most two word-line pulses, each while CH is low, so the footers are off and
