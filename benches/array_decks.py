@@ -28,6 +28,10 @@ STANDBY = 20.0
 # CH high in a search, long enough for MATCH at the slowest corner
 EVALUATION = 4.0
 DATA_LEAD = 0.3
+# The datasheet's delays hold for CH driven through two inverters of kit devices, the last 8 um NMOS and 16 um PMOS
+# at 0.45 um, and for 20 fF on every MATCH output.
+CH_DRIVER = ((2.0, 4.0), (8.0, 16.0))
+MATCH_LOAD = "20f"
 
 
 def dut() -> str:
@@ -94,6 +98,8 @@ def cell_state(prefix: str, stored: int, sh: int, sl: int) -> list[str]:
 
 
 def initial(pins: Pins, state: State) -> list[str]:
+    # Every MG, the replica's MGR among them, is left to the operating point, which charges it through a mismatching
+    # cell as a long precharge does.
     start = {line: pins.column(line)[0][1] for bit in range(BITS) for line in (f"sh{bit}", f"sl{bit}")}
     ch = pins.ch[0][1]
     en = pins.en[0][1]
@@ -107,7 +113,7 @@ def initial(pins: Pins, state: State) -> list[str]:
         first = state.discharged[k]
         ic += [f"v({prefix}.ml{s})={level(s < first)}" for s in range(SEGMENTS)]
         ic += [f"v({prefix}.xl{s}.out)={level(s - 1 >= first)}" for s in range(1, SEGMENTS)]
-        ic += [f"v(xdut.mg{k})=0", f"v({prefix}.ref)={state.ref}"]
+        ic.append(f"v({prefix}.ref)={state.ref}")
         sa = f"{prefix}.xsa"
         prior = state.prior_match[k]
         if prior is None:
@@ -120,26 +126,35 @@ def initial(pins: Pins, state: State) -> list[str]:
         expect = state.expect_match[k]
         ic += [f"v({sa}.q)={level(not expect)}", f"v({sa}.qb)={level(expect)}", f"v(match{k})={level(not expect)}"]
 
-    # the replica's first cell holds 0, with SH0 on CH; the others are written while EN is low
-    ic += cell_ic("xdut.xrep.xc0", 0, ch, 1)
+    # The replica's first cell holds 0, and the others are written while EN is low. Its CO is left to the operating
+    # point, which takes it from SH0 as the macro ties it.
+    ic += [node for node in cell_ic("xdut.xrep.xc0", 0, 0, 1) if not node.startswith(("v(xdut.xrep.xc0.co)", "v(xdut.xrep.xc0.nh)"))]
     replica_low = 0 if state.searching else SEGMENTS
     ic += [f"v(xdut.xrep.ml{s})={level(s < replica_low)}" for s in range(SEGMENTS)]
     ic += [f"v(xdut.xrep.xl{s}.out)={level(s - 1 >= replica_low)}" for s in range(1, SEGMENTS) if s != TAP]
-    ic += [f"v(xdut.xrep.tap)={level(state.searching)}", "v(xdut.mgr)=0",
-           f"v(xdut.xrep.xt.seb)={level(not state.searching)}"]
+    ic += [f"v(xdut.xrep.tap)={level(state.searching)}", f"v(xdut.xrep.xt.seb)={level(not state.searching)}"]
     return ic
+
+
+def ch_driver() -> list[str]:
+    lines = ["* the CH pin's driver, on a supply of its own so that the macro's energy leaves it out", "vdrv vdrv 0 {vdd}"]
+    for stage, ((n, p), (node_in, node_out)) in enumerate(zip(CH_DRIVER, (("chin", "chb"), ("chb", "ch"))), 1):
+        fingers = 1 if p <= 10 else 2
+        lines += [f"xchn{stage} {node_out} {node_in} 0 0 sg13_hv_nmos w={n:g}u l=0.45u ng={fingers}",
+                  f"xchp{stage} {node_out} {node_in} vdrv vdrv sg13_hv_pmos w={p:g}u l=0.45u ng={fingers}"]
+    return lines
 
 
 def header(title: str, pins: Pins, state: State) -> list[str]:
     lines = [title, ".lib cornerMOShv.lib mos_tt", f".include ../build/{MACRO}/{MACRO}.spice", ".param vdd=3.3", "",
-             ".options klu", "", "vvdd vdd 0 {vdd}", f"vch ch 0 {steps_pwl(pins.ch)}", f"ven en 0 {steps_pwl(pins.en)}"]
+             ".options klu", "", "vvdd vdd 0 {vdd}", f"vch chin 0 {steps_pwl(pins.ch)}", f"ven en 0 {steps_pwl(pins.en)}"]
     for bit in range(BITS):
         for line in (f"sh{bit}", f"sl{bit}"):
             lines.append(f"v{line} {line} 0 {steps_pwl(pins.column(line))}")
     for k in range(ROWS):
         for name in (f"wla{k}", f"wlb{k}"):
             lines.append(f"v{name} {name} 0 {steps_pwl(pins.word_lines.get(name, [(0.0, 0)]))}")
-    lines += ["", dut(), ""]
+    lines += ["", *ch_driver(), "", dut(), *(f"cmatch{k} match{k} 0 {MATCH_LOAD}" for k in range(ROWS)), ""]
     ic = initial(pins, state)
     for first in range(0, len(ic), 4):
         lines.append(".ic " + " ".join(ic[first:first + 4]))
@@ -167,35 +182,65 @@ def smallest(name: str, values: list[str]) -> list[str]:
     return [f"let {name} = {values[0]}", *(f"let {name} = min({name}, {value})" for value in values[1:])]
 
 
+def greatest(name: str, values: list[str]) -> list[str]:
+    return [f"let {name} = {values[0]}", *(f"let {name} = max({name}, {value})" for value in values[1:])]
+
+
 def one_miss(bit: int) -> list[int]:
     """A word that mismatches a key of all ones in bit alone, with X in every third bit elsewhere."""
     return [0 if b == bit else (2 if b % 3 == 2 else 1) for b in range(BITS)]
 
 
 def search() -> str:
-    """Search delay from the CH pin to MATCH, with the trends of the paper and the stages of the path."""
+    """Search delay from the CH pin to MATCH, first after a long precharge and then after a search and the minimum
+    CH-low time, with the trends of the paper and the stages of the path."""
     stored = [one_miss(0), [0, 0] + [1] * (BITS - 2), [0] * BITS, one_miss(BITS - 1), [1] * BITS]
     stored += [one_miss(k % SEGMENT) for k in range(5, ROWS - 1)] + [one_miss(0)]
-    expect = [False, False, False, False, True] + [False] * (ROWS - 5)
+    first_key = [1] * BITS
+    second_key = [1, 0] + [1] * (BITS - 2)
+    first = [not mismatches(s, first_key) for s in stored]
+    second = [not mismatches(s, second_key) for s in stored]
     key_time = 0.4
     rise = key_time + SETUP
-    stop = rise + 4.0
-    pins = Pins(ch=[(0.0, 0), (rise, 1)], keys=[(0.0, [2] * BITS), (key_time, [1] * BITS)])
-    state = State(stored, [SEGMENTS] * ROWS, [None] * ROWS, expect)
+    fall = rise + EVALUATION
+    rise2 = fall + CH_LOW_MIN
+    stop = rise2 + EVALUATION
+    pins = Pins(ch=[(0.0, 0), (rise, 1), (fall, 0), (rise2, 1)],
+                keys=[(0.0, [1] + [2] * (BITS - 1)), (key_time, first_key), (rise2 - SETUP, second_key)])
+    state = State(stored, [SEGMENTS] * ROWS, [None] * ROWS, first)
+    misses2 = [k for k in range(ROWS) if first[k] and not second[k]]
+    matches2 = [k for k in range(ROWS) if second[k] and not first[k]]
     lines = header(f"search, search delay of {MACRO} from the CH pin to MATCH; generated by benches/array_decks.py", pins, state)
-    lines += ["", "* The previous key was the global mask, so the run starts in precharge with every segment full. The key",
-              "* (all ones) is set 1 ns before CH rises. Rows 0 and 15 mismatch in bit 0, row 1 in bits 0 and 1, row 2",
-              "* in every bit, row 3 in bit 15, and row 4 matches, its MATCH rising from low. The other rows mismatch in",
-              "* one bit of their first segment.",
+    lines += ["", "* The run starts in a long precharge, every segment full, with the previous key 1 in bit 0 and the global",
+              "* mask elsewhere, so that MG of rows 0 and 15, which mismatch in bit 0, and the replica's MGR stand at their",
+              "* operating point. The rest of the first key (all ones) is set 1 ns before CH rises. Row 1 mismatches in",
+              "* bits 0 and 1, row 2 in every bit, row 3 in bit 15, and row 4 matches, its MATCH rising from low. The",
+              "* other rows mismatch in one bit of their first segment. CH then stays low for the minimum time, and the",
+              "* second key (bit 1 at 0) is set 1 ns before CH rises again: row 4 now mismatches in bit 1, and rows",
+              f"* {', '.join(map(str, matches2))} match.",
               "", *control(stop), "* a figure that is never reached reads 1 us"]
+    trig = crossing("ch", "rise", rise - 0.1)
+    trig2 = crossing("ch", "rise", rise2 - 0.1)
     for k in (0, ROWS - 1):
-        lines += [f"let delay{k} = 1e-6", f"meas tran delay{k} trig {crossing('ch', 'rise', rise - 0.1)} targ {crossing(f'match{k}', 'fall', rise)}"]
-    lines += ["let delay_ns = max(delay0, delay15)*1e9", "let delay_match = 1e-6",
-              f"meas tran delay_match trig {crossing('ch', 'rise', rise - 0.1)} targ {crossing('match4', 'rise', rise)}",
-              "let delay_match_ns = delay_match*1e9", *answers(expect, stop - 0.1), "",
-              "* the paper's trends, CH to the 50% fall of the last segment"]
+        lines += [f"let delay{k} = 1e-6", f"meas tran delay{k} trig {trig} targ {crossing(f'match{k}', 'fall', rise)}"]
+    for k in misses2:
+        lines += [f"let again{k} = 1e-6", f"meas tran again{k} trig {trig2} targ {crossing(f'match{k}', 'fall', rise2)}"]
+    lines += ["let delay_match = 1e-6", f"meas tran delay_match trig {trig} targ {crossing('match4', 'rise', rise)}"]
+    for k in matches2:
+        lines += [f"let again_match{k} = 1e-6",
+                  f"meas tran again_match{k} trig {trig2} targ {crossing(f'match{k}', 'rise', rise2)}"]
+    lines += ["let delay_first_ns = max(delay0, delay15)*1e9", *greatest("delay_second", [f"again{k}" for k in misses2]),
+              "let delay_second_ns = delay_second*1e9", "let delay_ns = max(delay_first_ns, delay_second_ns)",
+              *greatest("delay_match_both", ["delay_match"] + [f"again_match{k}" for k in matches2]),
+              "let delay_match_ns = delay_match_both*1e9"]
+    lines += [f"meas tran answer{k} find v(match{k}) at={ns(fall - 0.1)}" for k in range(ROWS)]
+    lines += [f"meas tran second{k} find v(match{k}) at={ns(stop - 0.1)}" for k in range(ROWS)]
+    lines += ["let wrong_outputs = " + " + ".join(
+        [f"(answer{k} {'lt' if match else 'gt'} $half)" for k, match in enumerate(first)]
+        + [f"(second{k} {'lt' if match else 'gt'} $half)" for k, match in enumerate(second)]), "",
+              "* the paper's trends, CH to the 50% fall of the last segment, in the first search"]
     for k, trend in ((0, "1miss"), (1, "2miss"), (2, "allmiss"), (3, "seg4")):
-        lines += [f"meas tran seg_{trend} trig {crossing('ch', 'rise', rise - 0.1)} targ {crossing(f'{row(k)}.{LAST}', 'fall', rise)}",
+        lines += [f"meas tran seg_{trend} trig {trig} targ {crossing(f'{row(k)}.{LAST}', 'fall', rise)}",
                   f"let delay_{trend}_ns = seg_{trend}*1e9"]
     w = row(0)
     stages = [("ch_buffer", "ch", "rise", "xdut.ch_row", "rise"), ("first_segment", "xdut.ch_row", "rise", f"{w}.xl1.out", "rise")]
@@ -207,16 +252,26 @@ def search() -> str:
                ("comparator", "xdut.se", "rise", f"{w}.xsa.qb", "rise"),
                ("match_driver", f"{w}.xsa.qb", "rise", "match0", "fall"),
                ("key_drive", "sh0", "rise", "xdut.csh0", "rise")]
-    lines += [""]
+    lines += ["", "* the stages of the first search's path, through row 0"]
     for name, start, edge, end, edge_end in stages:
         after = key_time - 0.1 if name == "key_drive" else rise - 0.1
         lines += [f"meas tran {name} trig {crossing(start, edge, after)} targ {crossing(end, edge_end, after)}",
                   f"let {name}_ps = {name}*1e12"]
+    lines += ["", "* the driven CH pin's rise, and the replica's MGR and its SE path as each search starts",
+              "let top = v(vdd)[0]*0.9", "set top = $&top",
+              f"meas tran ch_rise trig v(ch) val=$tenth rise=1 td={ns(rise - 0.1)} targ v(ch) val=$top rise=1 td={ns(rise - 0.1)}",
+              "let ch_rise_ps = ch_rise*1e12"]
+    for n, edge in ((1, rise), (2, rise2)):
+        lines += [f"meas tran mgr{n} find v(xdut.mgr) when v(xdut.ch_row)=$tenth rise=1 td={ns(edge - 0.1)}",
+                  f"let mgr{n}_v = mgr{n}",
+                  f"meas tran se_time{n} trig {crossing('ch', 'rise', edge - 0.1)} targ v(xdut.se) val=$tenth rise=1 td={ns(edge - 0.1)}",
+                  f"let se{n}_ps = se_time{n}*1e12"]
     lines += [f"meas tran ml_at_se find v({w}.{LAST}) {sensing(rise)}", f"meas tran ref_at_se find v({w}.ref) {sensing(rise)}",
               "let miss_margin_mv = (ref_at_se - ml_at_se)*1000",
-              "print delay_ns delay_match_ns wrong_outputs miss_margin_mv",
+              "print delay_ns delay_first_ns delay_second_ns delay_match_ns wrong_outputs miss_margin_mv",
               "print delay_1miss_ns delay_2miss_ns delay_allmiss_ns delay_seg4_ns",
-              "print " + " ".join(f"{name}_ps" for name, *_ in stages), ".endc", "", ".end"]
+              "print " + " ".join(f"{name}_ps" for name, *_ in stages),
+              "print ch_rise_ps mgr1_v mgr2_v se1_ps se2_ps", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -176,12 +176,12 @@ def test_ch_low_between_searches_is_the_minimum(decks, name):
 def test_decision_starts_in_precharge_and_searches_twice(decks):
     deck = decks.decision()
     levels = [level for _, level in pwl_edges(deck, "vch")]
-    assert re.search(r"^vch ch 0 pwl\(0 0 ", deck, re.M) and levels == ["{vdd}", "0", "{vdd}"]
+    assert re.search(r"^vch chin 0 pwl\(0 0 ", deck, re.M) and levels == ["{vdd}", "0", "{vdd}"]
 
 
 def test_write_pulses_only_while_ch_is_low_and_data_hold_around_them(decks):
     deck = decks.write()
-    assert re.search(r"^vch ch 0 0$", deck, re.M)
+    assert re.search(r"^vch chin 0 0$", deck, re.M)
     pulses = [pwl_edges(deck, f"vwl{side}{k}") for side in "ab" for k in (0, 15)]
     data = sorted({time for source in re.findall(r"^(vsh\d+|vsl\d+) \S+ 0 pwl", deck, re.M) for time, _ in pwl_edges(deck, source)})
     for edges in pulses:
