@@ -251,7 +251,7 @@ def search() -> str:
                ("se_drive", "xdut.xrep.xt.seb", "fall", "xdut.se", "rise"),
                ("comparator", "xdut.se", "rise", f"{w}.xsa.qb", "rise"),
                ("match_driver", f"{w}.xsa.qb", "rise", "match0", "fall"),
-               ("key_drive", "sh0", "rise", "xdut.csh0", "rise")]
+               ("key_drive", "sh1", "rise", "xdut.csh1", "rise")]
     lines += ["", "* the stages of the first search's path, through row 0"]
     for name, start, edge, end, edge_end in stages:
         after = key_time - 0.1 if name == "key_drive" else rise - 0.1
@@ -266,9 +266,12 @@ def search() -> str:
                   f"let mgr{n}_v = mgr{n}",
                   f"meas tran se_time{n} trig {crossing('ch', 'rise', edge - 0.1)} targ v(xdut.se) val=$tenth rise=1 td={ns(edge - 0.1)}",
                   f"let se{n}_ps = se_time{n}*1e12"]
-    lines += [f"meas tran ml_at_se find v({w}.{LAST}) {sensing(rise)}", f"meas tran ref_at_se find v({w}.ref) {sensing(rise)}",
-              "let miss_margin_mv = (ref_at_se - ml_at_se)*1000",
-              "print delay_ns delay_first_ns delay_second_ns delay_match_ns wrong_outputs miss_margin_mv",
+    lines += ["", "* row 0's line below its REF as SE starts to rise, its key bit held through a long precharge and then",
+              "* through a search and the minimum CH-low time"]
+    for n, edge in ((1, rise), (2, rise2)):
+        lines += [f"meas tran ml_at_se{n} find v({w}.{LAST}) {sensing(edge)}", f"meas tran ref_at_se{n} find v({w}.ref) {sensing(edge)}"]
+    lines += ["let miss_margin_mv = (ref_at_se1 - ml_at_se1)*1000", "let held_margin_mv = (ref_at_se2 - ml_at_se2)*1000",
+              "print delay_ns delay_first_ns delay_second_ns delay_match_ns wrong_outputs miss_margin_mv held_margin_mv",
               "print delay_1miss_ns delay_2miss_ns delay_allmiss_ns delay_seg4_ns",
               "print " + " ".join(f"{name}_ps" for name, *_ in stages),
               "print ch_rise_ps mgr1_v mgr2_v se1_ps se2_ps", ".endc", "", ".end"]

@@ -211,3 +211,48 @@ def test_command_and_python_write_the_same_macro(tmp_path):
     for view in ("spice", "lef"):
         assert (tmp_path / "cli" / f"tcam16x16.{view}").read_text() == (tmp_path / "python" / f"tcam16x16.{view}").read_text()
     assert (tmp_path / "python" / "tcam16x16.gds").stat().st_size == (tmp_path / "cli" / "tcam16x16.gds").stat().st_size
+
+
+@pytest.mark.parametrize("name", DECK_NAMES)
+def test_ch_pin_is_driven_by_kit_inverters_and_every_match_is_loaded(decks, name):
+    deck = (BENCHES / name).read_text()
+    last_n, last_p = decks.CH_DRIVER[-1]
+    assert re.search(rf"^xchn2 ch chb 0 0 sg13_hv_nmos w={last_n:g}u l=0.45u ng=\d$", deck, re.M)
+    assert re.search(rf"^xchp2 ch chb vdrv vdrv sg13_hv_pmos w={last_p:g}u l=0.45u ng=\d$", deck, re.M)
+    assert not re.search(r"^v\S* ch 0 ", deck, re.M)
+    assert re.findall(r"^cmatch(\d+) match\1 0 (\S+)$", deck, re.M) == [(str(k), decks.MATCH_LOAD) for k in range(16)]
+
+
+def test_energy_leaves_the_ch_driver_out(decks):
+    deck = decks.energy()
+    assert "integ psupply" in deck and "let psupply = -v(vdd)*i(vvdd)" in deck
+    assert re.search(r"^xchp\d \S+ \S+ vdrv vdrv ", deck, re.M) and not re.search(r"^xchp\d \S+ \S+ vdd ", deck, re.M)
+
+
+def test_no_deck_sets_a_match_ground(decks):
+    for name in DECK_NAMES:
+        deck = (BENCHES / name).read_text()
+        assert not re.search(r"v\(xdut\.mgr?\d*\)=", deck), name
+        assert not re.search(r"v\(xdut\.xrep\.xc0\.co\)=", deck), name
+
+
+def test_search_measures_again_after_a_search_and_the_minimum_ch_low(decks):
+    deck = decks.search()
+    edges = pwl_edges(deck, "vch")
+    rises = [time for time, level in edges if level != "0"]
+    falls = [time for time, level in edges if level == "0"]
+    assert len(rises) == 2 and len(falls) == 1 and abs(rises[1] - falls[0] - decks.CH_LOW_MIN) < 1e-6
+    assert re.search(r"^meas tran again4 trig v\(ch\) val=\$half rise=1 td=11\.3n targ v\(match4\) val=\$half fall=1", deck, re.M)
+    assert "let delay_ns = max(delay_first_ns, delay_second_ns)" in deck
+
+
+def test_search_holds_bit_zero_through_the_long_precharge(decks):
+    deck = decks.search()
+    assert re.search(r"^vsh0 sh0 0 \{vdd\}$", deck, re.M) and re.search(r"^vsl0 sl0 0 0$", deck, re.M)
+
+
+@pytest.mark.parametrize("values", [["a", "b", "c"], ["c", "b", "a"]])
+def test_greatest_takes_every_value_in_either_order(decks, values):
+    lines = decks.greatest("most", values)
+    assert lines[0] == f"let most = {values[0]}"
+    assert [line.split(", ")[1].rstrip(")") for line in lines[1:]] == values[1:]

@@ -63,7 +63,7 @@ def test_stage_widths_and_nets(placement):
             total[key] = total.get(key, 0.0) + float(device.params["w"].rstrip("u"))
             assert device.params["l"] == "0.45u"
     assert total == pytest.approx({
-        ("sg13_hv_nmos", "CHIN", "CHB", "VSS"): 12.0, ("sg13_hv_pmos", "CHIN", "CHB", "VDD"): 24.0,
+        ("sg13_hv_nmos", "CHIN", "CHB", "VSS"): 20.0, ("sg13_hv_pmos", "CHIN", "CHB", "VDD"): 40.0,
         ("sg13_hv_nmos", "CHB", "CH", "VSS"): 60.0, ("sg13_hv_pmos", "CHB", "CH", "VDD"): 120.0,
         ("sg13_hv_nmos", "EN", "ENB", "VSS"): 1.0, ("sg13_hv_pmos", "EN", "ENB", "VDD"): 2.0,
     })

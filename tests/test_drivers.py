@@ -72,7 +72,7 @@ def test_outputs_sit_on_the_word_columns(bits, segment):
 
 def test_sixteen_bit_columns_are_the_known_ones(default):
     centres = {pin.name: round((pin.box[0] + pin.box[2]) / 2, 3) for pin in default.pins}
-    assert centres["CSH0"] == 6.38 and centres["CSL0"] == 9.70
+    assert centres["CSH0"] == 6.98 and centres["CSL0"] == 10.30
 
 
 @pytest.mark.parametrize("bits, segment", [(16, 4), (8, 2)])

@@ -25,7 +25,8 @@ CAP_L = 2.0
 REF_TRIM = -5.95
 REF_TRIM_PER_UM2 = -0.137
 LOGIC_L = 0.45
-# tail, reset, output inverters and hold latch, sized for speed by schematic runs of mlsa_decision
+# tail, reset, output inverters and hold latch, sized for speed by schematic runs of mlsa_decision; the MATCH
+# driver's NMOS is sized for a falling MATCH into 20 fF in the extracted macro
 TAIL_W = 2.0
 TAIL_NF = 2
 RESET_W = 1.0
@@ -33,7 +34,7 @@ BUFFER_N_W = 0.5
 BUFFER_P_W = 2.0
 HOLD_N_W = 2.0
 HOLD_P_W = 2.0
-OUTPUT_N_W = 1.0
+OUTPUT_N_W = 2.0
 OUTPUT_P_W = 1.0
 
 

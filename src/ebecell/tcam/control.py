@@ -44,8 +44,8 @@ class ControlCorner:
     """CHIN buffered twice onto CH, EN inverted onto ENB for the replica's word lines, and the VREF
     generator switched by EN. Widths are totals, drawn in fingers of finger_n or finger_p."""
 
-    first_n_w: float = fields.length(12.0, 0.30, 20.0, "width of the CH buffer's first NMOS")
-    first_p_w: float = fields.length(24.0, 0.30, 40.0, "width of the CH buffer's first PMOS")
+    first_n_w: float = fields.length(20.0, 0.30, 20.0, "width of the CH buffer's first NMOS")
+    first_p_w: float = fields.length(40.0, 0.30, 40.0, "width of the CH buffer's first PMOS")
     second_n_w: float = fields.length(60.0, 1.0, 60.0, "width of the CH driver's NMOS")
     second_p_w: float = fields.length(120.0, 2.0, 120.0, "width of the CH driver's PMOS")
     enable_n_w: float = fields.length(1.0, 0.30, 10.0, "width of the ENB inverter's NMOS")

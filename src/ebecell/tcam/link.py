@@ -31,10 +31,10 @@ class SegmentLink(CellSizes):
     reference: bool = fields.flag(False, "reference link: REF precharged from VREF, reset held off")
     tap: bool = fields.flag(False, "OUT brought up to Metal4 as a port, for the replica's SE timing")
     precharge_w: float = fields.length(0.60, 0.30, 4.0, "width of the precharge PMOS")
-    inverter_p_w: float = fields.length(1.80, 0.30, 4.0, "width of the inverter's PMOS")
+    inverter_p_w: float = fields.length(2.40, 0.30, 4.0, "width of the inverter's PMOS")
     inverter_n_w: float = fields.length(0.30, 0.30, 4.0, "width of the inverter's NMOS")
-    reset_w: float = fields.length(1.20, 0.30, 4.0, "width of the reset NMOS")
-    footer_w: float = fields.length(1.20, 0.30, 4.0, "width of the footer NMOS")
+    reset_w: float = fields.length(1.80, 0.30, 4.0, "width of the reset NMOS")
+    footer_w: float = fields.length(2.40, 0.30, 4.0, "width of the footer NMOS")
     name: str = "tcam_link"
 
     def __post_init__(self):

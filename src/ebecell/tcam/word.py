@@ -78,6 +78,10 @@ class WordBase(CellSizes):
     def sizes(self) -> dict:
         return dict(l=self.l, wn=self.wn, wp=self.wp, ms_w=self.ms_w)
 
+    def link_sizes(self) -> dict:
+        """Link sizes of this row beyond the cell's; a word takes the link's own."""
+        return {}
+
     def cell(self) -> Placement:
         if self.cell_placement is None:
             self.cell_placement = TcamCell(**self.sizes(), name=f"{self.name}_cell").place()
@@ -86,8 +90,8 @@ class WordBase(CellSizes):
     def row(self) -> list[Slot]:
         """The first link, then each segment's cells followed by the next link."""
         cell = self.cell()
-        first = SegmentLink(**self.sizes(), first=True, name=f"{self.name}_link0").place()
-        link = SegmentLink(**self.sizes(), name=f"{self.name}_link").place()
+        first = SegmentLink(**self.sizes(), **self.link_sizes(), first=True, name=f"{self.name}_link0").place()
+        link = SegmentLink(**self.sizes(), **self.link_sizes(), name=f"{self.name}_link").place()
         common = {"CH": "CH", "MG": "MG", "VDD": "VDD", "VSS": "VSS"}
         row = [Slot("XL0", first, {**common, "ML": "ML0"})]
         for k in range(self.segments):
@@ -286,6 +290,11 @@ class ReplicaWord(WordBase):
     tap: int = fields.integer(1, 1, 7, "link whose inverter output starts SE, from 1 to one less than the segments")
     se_buffer: int = fields.integer(3, 1, 8, "fingers of the SE buffer's NMOS in the timing cell, its PMOS twice as many")
     se_driver: int = fields.integer(12, 1, 64, "fingers of the SE driver's NMOS in the timing cell, its PMOS twice as many")
+    # The first cell's MS lifts MGR to about VDD less a threshold through every precharge, and the tap link's reset
+    # device adds to it after each search, so wide footers clear that charge before it holds up the first segment.
+    footer_w: float = fields.length(4.0, 0.30, 4.0, "width of the footer NMOS in each of the replica's links")
+    tap_p_w: float = fields.length(4.0, 0.30, 4.0, "width of the tap link's inverter PMOS, which drives TAP along the row")
+    tap_n_w: float = fields.length(1.0, 0.30, 4.0, "width of the tap link's inverter NMOS")
 
     def __post_init__(self):
         super().__post_init__()
@@ -295,13 +304,17 @@ class ReplicaWord(WordBase):
     def default_name(self) -> str:
         return f"tcam_replica{self.bits}"
 
+    def link_sizes(self) -> dict:
+        return {"footer_w": self.footer_w}
+
     def end_ports(self) -> list[str]:
         return ["SE"]
 
     def row(self) -> list[Slot]:
         row = super().row()
         index = next(k for k, slot in enumerate(row) if slot.name == f"XL{self.tap}")
-        link = SegmentLink(**self.sizes(), tap=True, name=f"{self.name}_link_tap").place()
+        link = SegmentLink(**self.sizes(), footer_w=self.footer_w, inverter_p_w=self.tap_p_w, inverter_n_w=self.tap_n_w,
+                           tap=True, name=f"{self.name}_link_tap").place()
         row[index] = Slot(row[index].name, link, {**row[index].nets, "OUT": "TAP"})
         return row
 
