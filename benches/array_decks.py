@@ -28,9 +28,9 @@ STANDBY = 20.0
 # CH high in a search, long enough for MATCH at the slowest corner
 EVALUATION = 4.0
 DATA_LEAD = 0.3
-# The datasheet's delays hold for CH driven through two inverters of kit devices, the last 8 um NMOS and 16 um PMOS
-# at 0.45 um, and for 20 fF on every MATCH output.
-CH_DRIVER = ((2.0, 4.0), (8.0, 16.0))
+# The datasheet's delays hold for CH driven by an inverter of kit devices, 8 um NMOS and 16 um PMOS at 0.45 um, and
+# for 20 fF on every MATCH output. A second inverter before it made every run about a third longer.
+CH_DRIVER = (8.0, 16.0)
 MATCH_LOAD = "20f"
 
 
@@ -137,17 +137,15 @@ def initial(pins: Pins, state: State) -> list[str]:
 
 
 def ch_driver() -> list[str]:
-    lines = ["* the CH pin's driver, on a supply of its own so that the macro's energy leaves it out", "vdrv vdrv 0 {vdd}"]
-    for stage, ((n, p), (node_in, node_out)) in enumerate(zip(CH_DRIVER, (("chin", "chb"), ("chb", "ch"))), 1):
-        fingers = 1 if p <= 10 else 2
-        lines += [f"xchn{stage} {node_out} {node_in} 0 0 sg13_hv_nmos w={n:g}u l=0.45u ng={fingers}",
-                  f"xchp{stage} {node_out} {node_in} vdrv vdrv sg13_hv_pmos w={p:g}u l=0.45u ng={fingers}"]
-    return lines
+    n, p = CH_DRIVER
+    return ["* the CH pin's driver, on a supply of its own so that the macro's energy leaves it out", "vdrv vdrv 0 {vdd}",
+            f"xchn ch chb 0 0 sg13_hv_nmos w={n:g}u l=0.45u ng=1",
+            f"xchp ch chb vdrv vdrv sg13_hv_pmos w={p:g}u l=0.45u ng=2"]
 
 
 def header(title: str, pins: Pins, state: State) -> list[str]:
     lines = [title, ".lib cornerMOShv.lib mos_tt", f".include ../build/{MACRO}/{MACRO}.spice", ".param vdd=3.3", "",
-             ".options klu", "", "vvdd vdd 0 {vdd}", f"vch chin 0 {steps_pwl(pins.ch)}", f"ven en 0 {steps_pwl(pins.en)}"]
+             ".options klu", "", "vvdd vdd 0 {vdd}", f"vchb chb 0 {steps_pwl([(time, 1 - high) for time, high in pins.ch])}", f"ven en 0 {steps_pwl(pins.en)}"]
     for bit in range(BITS):
         for line in (f"sh{bit}", f"sl{bit}"):
             lines.append(f"v{line} {line} 0 {steps_pwl(pins.column(line))}")

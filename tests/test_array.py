@@ -151,6 +151,11 @@ def test_decks_drive_every_port_of_the_macro(decks):
         assert re.search(rf"^xdut {re.escape(ports)} tcam16x16$", deck, re.M), name
 
 
+def ch_edges(deck):
+    """Edges of the CH pin, whose driver inverts vchb."""
+    return [(time, "0" if level != "0" else "{vdd}") for time, level in pwl_edges(deck, "vchb")]
+
+
 def pwl_edges(deck, source):
     points = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.M)[1].split()
     pairs = list(zip(points[::2], points[1::2]))
@@ -160,14 +165,14 @@ def pwl_edges(deck, source):
 @pytest.mark.parametrize("name", ["search", "decision", "energy", "wake"])
 def test_key_is_set_one_ns_before_ch_rises(decks, name):
     deck = getattr(decks, name)()
-    rises = [time for time, level in pwl_edges(deck, "vch") if level != "0"]
+    rises = [time for time, level in ch_edges(deck) if level != "0"]
     keys = sorted({time for source in re.findall(r"^(vsh\d+|vsl\d+) \S+ 0 pwl", deck, re.M) for time, _ in pwl_edges(deck, source)})
     assert keys and all(any(abs(rise - 1.0 - key) < 1e-6 for rise in rises) for key in keys)
 
 
 @pytest.mark.parametrize("name", ["decision", "energy"])
 def test_ch_low_between_searches_is_the_minimum(decks, name):
-    edges = pwl_edges(getattr(decks, name)(), "vch")
+    edges = ch_edges(getattr(decks, name)())
     falls = [time for time, level in edges if level == "0"]
     rises = [time for time, level in edges if level != "0"]
     assert falls and all(any(abs(rise - fall - decks.CH_LOW_MIN) < 1e-6 for rise in rises) for fall in falls)
@@ -175,13 +180,13 @@ def test_ch_low_between_searches_is_the_minimum(decks, name):
 
 def test_decision_starts_in_precharge_and_searches_twice(decks):
     deck = decks.decision()
-    levels = [level for _, level in pwl_edges(deck, "vch")]
-    assert re.search(r"^vch chin 0 pwl\(0 0 ", deck, re.M) and levels == ["{vdd}", "0", "{vdd}"]
+    levels = [level for _, level in ch_edges(deck)]
+    assert re.search(r"^vchb chb 0 pwl\(0 \{vdd\} ", deck, re.M) and levels == ["{vdd}", "0", "{vdd}"]
 
 
 def test_write_pulses_only_while_ch_is_low_and_data_hold_around_them(decks):
     deck = decks.write()
-    assert re.search(r"^vch chin 0 0$", deck, re.M)
+    assert re.search(r"^vchb chb 0 \{vdd\}$", deck, re.M)
     pulses = [pwl_edges(deck, f"vwl{side}{k}") for side in "ab" for k in (0, 15)]
     data = sorted({time for source in re.findall(r"^(vsh\d+|vsl\d+) \S+ 0 pwl", deck, re.M) for time, _ in pwl_edges(deck, source)})
     for edges in pulses:
@@ -199,7 +204,7 @@ def test_wake_starts_with_vref_discharged_and_waits_before_ch(decks):
     deck = decks.wake()
     assert "v(xdut.vref)=0" in deck
     (en_rise, _), = pwl_edges(deck, "ven")
-    (ch_rise, _), = pwl_edges(deck, "vch")
+    (ch_rise, _), = ch_edges(deck)
     assert abs(ch_rise - en_rise - decks.WAKE) < 1e-6
 
 
@@ -214,11 +219,11 @@ def test_command_and_python_write_the_same_macro(tmp_path):
 
 
 @pytest.mark.parametrize("name", DECK_NAMES)
-def test_ch_pin_is_driven_by_kit_inverters_and_every_match_is_loaded(decks, name):
+def test_ch_pin_is_driven_by_a_kit_inverter_and_every_match_is_loaded(decks, name):
     deck = (BENCHES / name).read_text()
-    last_n, last_p = decks.CH_DRIVER[-1]
-    assert re.search(rf"^xchn2 ch chb 0 0 sg13_hv_nmos w={last_n:g}u l=0.45u ng=\d$", deck, re.M)
-    assert re.search(rf"^xchp2 ch chb vdrv vdrv sg13_hv_pmos w={last_p:g}u l=0.45u ng=\d$", deck, re.M)
+    n, p = decks.CH_DRIVER
+    assert re.search(rf"^xchn ch chb 0 0 sg13_hv_nmos w={n:g}u l=0.45u ng=1$", deck, re.M)
+    assert re.search(rf"^xchp ch chb vdrv vdrv sg13_hv_pmos w={p:g}u l=0.45u ng=2$", deck, re.M)
     assert not re.search(r"^v\S* ch 0 ", deck, re.M)
     assert re.findall(r"^cmatch(\d+) match\1 0 (\S+)$", deck, re.M) == [(str(k), decks.MATCH_LOAD) for k in range(16)]
 
@@ -226,7 +231,7 @@ def test_ch_pin_is_driven_by_kit_inverters_and_every_match_is_loaded(decks, name
 def test_energy_leaves_the_ch_driver_out(decks):
     deck = decks.energy()
     assert "integ psupply" in deck and "let psupply = -v(vdd)*i(vvdd)" in deck
-    assert re.search(r"^xchp\d \S+ \S+ vdrv vdrv ", deck, re.M) and not re.search(r"^xchp\d \S+ \S+ vdd ", deck, re.M)
+    assert re.search(r"^xchp \S+ \S+ vdrv vdrv ", deck, re.M) and not re.search(r"^xchp \S+ \S+ vdd ", deck, re.M)
 
 
 def test_no_deck_sets_a_match_ground(decks):
@@ -238,7 +243,7 @@ def test_no_deck_sets_a_match_ground(decks):
 
 def test_search_measures_again_after_a_search_and_the_minimum_ch_low(decks):
     deck = decks.search()
-    edges = pwl_edges(deck, "vch")
+    edges = ch_edges(deck)
     rises = [time for time, level in edges if level != "0"]
     falls = [time for time, level in edges if level == "0"]
     assert len(rises) == 2 and len(falls) == 1 and abs(rises[1] - falls[0] - decks.CH_LOW_MIN) < 1e-6
