@@ -103,7 +103,9 @@ def initial(pins: Pins, state: State) -> list[str]:
     start = {line: pins.column(line)[0][1] for bit in range(BITS) for line in (f"sh{bit}", f"sl{bit}")}
     ch = pins.ch[0][1]
     en = pins.en[0][1]
-    ic = [f"v(xdut.ch_row)={level(ch)}", f"v(xdut.enb)={level(not en)}", f"v(xdut.vref)={state.vref}",
+    # The CH pin is held too: with the driver's output free, the operating point of the decision deck at tt fell
+    # into gmin stepping and took about 11 minutes against under 2 with it held (ngspice runs of op and 2 ps).
+    ic = [f"v(ch)={level(ch)}", f"v(xdut.ch_row)={level(ch)}", f"v(xdut.enb)={level(not en)}", f"v(xdut.vref)={state.vref}",
           f"v(xdut.se)={level(state.searching)}"]
     ic += [f"v(xdut.c{line})={level(value)}" for line, value in start.items()]
     for k in range(ROWS):

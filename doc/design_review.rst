@@ -7,7 +7,7 @@ is one row below. Rows O, L and B are the first round (ordinary operation, limit
 budgets), X are the two crossing findings of the same round, D and M are the third round (its
 serious and its minor findings), C1 to C5 are the five cases of the second review, in the order
 they were filed, and R1 to R5 are the fourth round, on the footed match line and the word as one
-row.
+row. S1 was filed against the signed-off macro.
 
 Severity is high where the macro would misbehave in silicon or sign-off would pass a design that
 fails its specification, medium where a check, fault or run could not do its job as planned, and
@@ -55,7 +55,7 @@ signoff/mlsa.toml).
      - medium
      - low-swing sensing, VREF a fixed step below precharge, decoupled and clear of kickback; the
        patch ratio taken from a sweep and confirmed
-     - mlsa_decision and the sa_input_mismatch fault of signoff/mlsa.toml; sense_decision of the macro
+     - mlsa_decision and the sa_input_mismatch fault of signoff/mlsa.toml; sense_corners of the macro
      - VREF is VDD/33 below VDD (90.8 to 110.4 mV over the corners); the patch (line-side input device
        twice as wide) gives one wrong answer at every corner and is caught by mlsa_decision; the
        macro's row is not built (``plan:fault_sa_input_mismatch``)
@@ -359,3 +359,9 @@ signoff/mlsa.toml).
        ff_cold; limit 5 ns), ML is at most 0.68 mV below VDD when CH rises at ss_hot (0.076 of the
        9 mV allowed), and no neighbour is disturbed, on the extracted cell
        (``signoff sim signoff/tcam16x16.toml cell_write`` at each corner, 2026-12-23)
+   * - S1
+     - After a long precharge the replica's held key charges MGR, delaying SE: 3.32 ns at ss_hot
+     - high
+     - 4 um replica footers, faster links, CH buffer and MATCH NMOS
+     - search
+     - 2.91 ns at ss_hot

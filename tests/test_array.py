@@ -237,8 +237,16 @@ def test_energy_leaves_the_ch_driver_out(decks):
 def test_no_deck_sets_a_match_ground(decks):
     for name in DECK_NAMES:
         deck = (BENCHES / name).read_text()
-        assert not re.search(r"v\(xdut\.mgr?\d*\)=", deck), name
-        assert not re.search(r"v\(xdut\.xrep\.xc0\.co\)=", deck), name
+        ic = "\n".join(line for line in deck.splitlines() if line.startswith(".ic "))
+        assert not re.search(r"v\(xdut\.mgr?\d*\)=", ic), name
+        assert not re.search(r"v\(xdut\.xrep\.xc0\.co\)=", ic), name
+
+
+def test_the_ch_pin_is_held_low_through_the_operating_point(decks):
+    for name in DECK_NAMES:
+        deck = (BENCHES / name).read_text()
+        assert re.search(r"^\.ic v\(ch\)=0 ", deck, re.M), name
+        assert ".nodeset" not in deck, name
 
 
 def test_search_measures_again_after_a_search_and_the_minimum_ch_low(decks):

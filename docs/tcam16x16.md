@@ -21,9 +21,9 @@ The generator takes 2 to 16 words and 2 to 16 bits, in segments of 1 to 8 cells 
 |---|---|---|---|
 | SH0 to SH15, SL0 to SL15 | in | Metal2, bottom edge | key and write data of each column (see Encoding), one column driver each. The key is set at least the setup time before CH rises and held while CH is high |
 | WLA0 to WLA15, WLB0 to WLB15 | in | Metal3, left edge | word lines of latches A and B of each row, high only while CH is low. They drive the row's lines directly |
-| CH | in | Metal4, top edge | precharge, active low. Its rising edge starts a search |
+| CH | in | Metal4, top edge | precharge, active low. Its rising edge starts a search. The timing holds for CH driven by an inverter of sg13_hv devices, 8 um NMOS and 16 um PMOS at 0.45 um (CH rising in CHRISE ns, 10% to 90%, at ss_hot) |
 | EN | in | Metal4, top edge | enables VREF, low in standby |
-| MATCH0 to MATCH15 | out | Metal4, right edge | search result of each row, high on match, held until the next search |
+| MATCH0 to MATCH15 | out | Metal4, right edge | search result of each row, high on match, held until the next search. The timing holds for 20 fF on each MATCH |
 | VDD, VSS | supply | Metal2 straps at the left edge | 3.3 V domain |
 
 Pin SHk is bit k of the specification's SH[15:0], and so on for the other buses.
@@ -44,11 +44,11 @@ The rows are the word of the next section (tcam16x16_word), sixteen of them stac
 
 | Block | Where | Size (um) |
 |---|---|---|
-| column drivers (tcam16x16_drivers), a two-inverter buffer for every SH and SL line on its column's x | bottom, in a ptap ring (NMOS) and an ntap ring (PMOS) | 153.58 x 13.26 |
-| sixteen rows of tcam16x16_word | above the drivers, from 1.5 um | 232.215 x 10.76 each |
+| column drivers (tcam16x16_drivers), a two-inverter buffer for every SH and SL line on its column's x | bottom, in a ptap ring (NMOS) and an ntap ring (PMOS) | 156.94 x 13.26 |
+| sixteen rows of tcam16x16_word | above the drivers, from 1.5 um | 236.495 x 10.76 each |
 | replica row with its SE buffer and driver | above the last row | about 210 x 5.38 |
 | four Metal5 lines (SE, VREF, CH to the rows, ENB) | right of the rows | |
-| control corner (tcam16x16_control): CH buffer, ENB inverter, VREF generator | right of the lines, from the first row up | 59.635 x 122.12 |
+| control corner (tcam16x16_control): CH buffer (20 and 40 um, then 60 and 120 um), ENB inverter, VREF generator | right of the lines, from the first row up | 59.635 x 122.12 |
 
 The control corner and the column drivers are ringed. The cell rows are not, and neither is the column of sense amplifiers at the rows' right end, which is part of the word rows with the well taps of its own rows. A ring around that column would cut each row between its last segment and the comparator's input, and lengthen a line that already misses its 15 fF budget.
 
@@ -58,15 +58,17 @@ The LEF blocks each placed block with one rectangle a metal layer, and lists the
 
 ## The replica row
 
-The replica is a row of the same cells and links, with the SE buffer and driver (tcam_timing, here 6 and 24 fingers of 1 um, PMOS twice as wide) at its end. SE is made from the inverter output of its first link. Its word lines are ENB, so while EN is low every replica cell is written: SH0 is VREF, discharged to 0 V in standby, every other SH is VSS and every SL is VDD, which writes 0 everywhere. When EN rises, ENB closes the word lines long before VREF comes up, and from then on the first cell searches VREF on SH0 over its stored 0, a mismatch in every search with the key held. The other cells search 0 and never mismatch.
+The replica is a row of the same cells and links, with the SE buffer and driver (tcam_timing, here 6 and 24 fingers of 1 um, PMOS twice as wide) at its end. SE is made from the inverter output of its first link (TAP). Its word lines are ENB, so while EN is low every replica cell is written: SH0 is VREF, discharged to 0 V in standby, every other SH is VSS and every SL is VDD, which writes 0 everywhere. When EN rises, ENB closes the word lines long before VREF comes up, and from then on the first cell searches VREF on SH0 over its stored 0, a mismatch in every search with the key held. The other cells search 0 and never mismatch.
 
-A held key is the slower case in this array. In the decision bench the mismatching line with a held key is 0.34 V above VSS when SE starts to rise at ss_hot, against 0.09 V for a key changed 1 ns before CH. Our first replica had SH0 on the rows' CH, so its key rose with CH and it searched the slowest case of all. It made the search 3.18 ns at ss_hot, with the replica's TAP 369 ps behind the first row's first link. With SH0 on VREF that lag is 285 ps (scratch `signoff sim` runs of the search bench on the extracted macro).
+A held key is the slow case of a real word, and the replica follows it. Its first cell keeps MS on through every precharge and lifts the replica's floating match ground MGR to about VREF less a threshold, and after each search the tap link's reset device adds to that charge while TAP falls. The footers must return the charge before the first segment can fall. The replica's links therefore carry footers of 4 um where a word's carry 2.4 um, and the tap link's inverter (4 um PMOS, 1 um NMOS) drives TAP along the row to the timing cell. SE then comes early enough for the search delay and late enough for the slowest word (see Search).
 
 ## Search
 
 While CH is low every match-line segment is precharged to VDD and the footers in the segment links are off, so the row's match ground MG floats. The key is set on the SH and SL pins during this time, at least the setup time (1 ns) before CH rises. The column drivers are plain buffers, so the key reaches the columns as soon as it is set. A cell that mismatches the key turns its MS on, but with MG floating it only lifts MG to about CO less a threshold and cannot discharge its segment. The rising edge of CH turns the precharge off and the footers on, MG returns to VSS, and every mismatching cell discharges its segment. The key is held while CH is high. The replica word fires SE from an early link of its own segment chain, and each comparator latches its decision onto MATCH.
 
-The search delay is taken from CH rising through 50% to MATCH crossing 50%, with one mismatching bit in the first segment.
+A mismatching cell keeps MS on for as long as the key is held in precharge, so after a long precharge MG stands at about CO less a threshold (about 1.5 V at ss_hot), and after a mismatching search the reset devices add to it while the segments recover. The footers return that charge when CH rises, which is part of the first segment's delay. A word whose key was held through a long precharge is therefore the slowest, and SE must not rise before its last segment is three steps of VDD/33 below REF. The replica tracks that case (see The replica row).
+
+The search delay is taken from CH rising through 50% to MATCH crossing 50%, with one mismatching bit in the first segment, for CH driven by an inverter of 8 um NMOS and 16 um PMOS and 20 fF on every MATCH (see Pins).
 
 ## Write
 
@@ -173,11 +175,11 @@ The area misses its goal by more than three times and exceeds a synthesised 16 x
 
 ## Benches of the macro
 
-The benches are written by benches/array_decks.py, and tests/test_array.py holds the committed decks equal to its output. Each deck drives the macro's pins alone, through its own CH buffer, column drivers, replica and VREF generator, with ideal sources on the pins. Every run starts from the operating point with the latches, CO, segments, link outputs, MG, REF and the comparators' nodes held by .ic, as the word's benches do, and with EN low, so that the replica's word lines write its cells. EN rises 50 ps into the run, VREF is held at its level through the operating point, and the first event comes at least 0.95 ns later. The decks print every 20 ps with steps of at most 100 ps. On the decision bench at tt this moved the match margin from 87.3 to 87.8 mV against steps of at most 20 ps, on an earlier build, and took 3.9 minutes instead of 5.7.
+The benches are written by benches/array_decks.py, and tests/test_array.py holds the committed decks equal to its output. Each deck drives the macro's pins alone, through its own CH buffer, column drivers, replica and VREF generator. CH is driven by an inverter of kit devices (8 um NMOS, 16 um PMOS) on a supply of its own, so that the energy benches leave it out, every MATCH carries 20 fF, and the other pins have ideal sources with 50 ps edges. Every run starts from the operating point with the latches, segments, link outputs, REF and the comparators' nodes held by .ic, as the word's benches do, and with EN low, so that the replica's word lines write its cells. MG of every row, the replica's MGR and the replica's CO are left to the operating point, which charges a match ground through a mismatching cell as a long precharge does. EN rises 50 ps into the run, VREF is held at its level through the operating point, and the first event comes at least 0.95 ns later. The decks print every 20 ps with steps of at most 100 ps. On the decision bench at tt this moved the match margin from 87.3 to 87.8 mV against steps of at most 20 ps, on an earlier build, and took 3.9 minutes instead of 5.7.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| search | from precharge, key all ones set 1 ns before CH. Rows 0 and 15 mismatch in bit 0, row 1 in bits 0 and 1, row 2 in every bit, row 3 in bit 15, row 4 matches, the rest mismatch in one bit of their first segment | search_delay, search_delay_match, search_answers, the trends and stages |
+| search | from a long precharge with bit 0 of the key held at 1, the rest of the key (all ones) set 1 ns before CH. Rows 0 and 15 mismatch in bit 0, row 1 in bits 0 and 1, row 2 in every bit, row 3 in bit 15, row 4 matches, the rest mismatch in one bit of their first segment. Then CH low for exactly 6 ns and a second search with bit 1 at 0, in which row 4 mismatches in bit 1 and rows 5, 9 and 13 match. Each delay is the slower of the two searches | search_delay, search_delay_match, search_answers, the trends and stages |
 | decision | searches P, then CH low for exactly 6 ns and K set 1 ns before CH rises. A third of the rows match K after mismatching P, a third mismatch K in bit 0 with the key changed in precharge, a third in bit 1 with the key held | sense_decision, sense_corners, decision_match_margin, decision_miss_steps, with 40-sample forms |
 | energy, energy_none, energy_all | searches A, B and A, the window from CH rising for B to CH rising for A | search_energy and its stretch rows |
 | write | rows 15 and 0 written from QA = QB = 1 with CH low, each with WLA and WLB and then WLB alone | write_settle, write_values, write_neighbours |
@@ -208,15 +210,15 @@ One word of the search path is built as a single row on the cell's pitch (tcam_w
 | Device | Field | Width (um) | Chosen for |
 |---|---|---|---|
 | precharge PMOS (MP) | precharge_w | 0.6 | restores the last segment with the node table's load in 2.7 ns at ss_hot |
-| inverter PMOS (MIP) | inverter_p_w | 1.8 | each link within 200 ps at ss_hot with about 16% in hand on a 15 fF segment |
+| inverter PMOS (MIP) | inverter_p_w | 2.4 | links 2 to 4 in about 150 ps at ss_hot in the macro, so that a word whose key was held falls well before SE |
 | inverter NMOS (MIN) | inverter_n_w | 0.3 | a high trip point, so OUT rises early in the fall |
-| reset NMOS (MR) | reset_w | 1.2 | the link delay against the energy of the OUT swing |
-| footer NMOS (MF) | footer_w | 1.2 | clears MG within the first segment's budget |
+| reset NMOS (MR) | reset_w | 1.8 | the link delay against the energy of the OUT swing |
+| footer NMOS (MF) | footer_w | 2.4 | clears MG, which a mismatching cell charges in precharge, within the first segment's budget |
 | cell pull-down (MS) | ms_w | 0.3 | the first segment meets its budget at the minimum width |
 
-The sizes come from schematic runs at ss_hot and tt with the node table's budget loads added as lumped capacitors (15 fF on each segment, 1.2 fF of wiring a cell on MG). There the first segment took 382 ps after a mismatching search with the key held, and the links 168, 162 and 144 ps. Wider devices bought little, because the energy of the row is almost all in the old sense amplifier and reference segment. A reset device of 1.8 um, for example, took links 2 and 3 on the extracted word from 194 and 189 ps to 174 and 170 ps at ss_hot and cost 5.9 fJ a bit at tt, in a run before MG was moved off the match line.
+The first sizes (inverter PMOS 1.8 um, reset and footer 1.2 um) came from schematic runs at ss_hot and tt with the node table's budget loads added as lumped capacitors (15 fF on each segment, 1.2 fF of wiring a cell on MG). The macro's search bench, which starts from a long precharge with MG charged by a held key, took them to the sizes above. In scratch `signoff sim` runs of that bench on the extracted macro at ss_hot, links 2 to 4 went from 190, 185 and 164 ps to 154, 146 and 115 ps, and the first segment of a word whose key was held from 422 to 367 ps. The figures of this section from the word's own benches were taken with the first sizes.
 
-The link is drawn with every device turned a quarter turn, so that its fingers run along the row between a rail and the VDD strip, which lets any width in the fields' range be drawn. At the default sizes tcam_link is 8.775 um wide and tcam_link_first 6.125 um, against 7.66 um for a cell, so the cells and links of the 16-bit row take 155.0 um. Most of a link's width is fixed cost (its well tap and the buried-layer spacing, and the 0.62 um gaps between its well and its NMOS). Each segment's Metal3 line runs straight into the link on its left to the precharge and reset drains and into the link on its right to the inverter's gates, MG and CH pass through on their own tracks, and the link ties the row's two VSS rails together.
+The link is drawn with every device turned a quarter turn, so that its fingers run along the row between a rail and the VDD strip, which lets any width in the fields' range be drawn. At the default sizes tcam_link is 9.695 um wide and tcam_link_first 6.725 um, against 7.66 um for a cell, so the cells and links of the 16-bit row take 158.37 um. Most of a link's width is fixed cost (its well tap and the buried-layer spacing, and the 0.62 um gaps between its well and its NMOS). Each segment's Metal3 line runs straight into the link on its left to the precharge and reset drains and into the link on its right to the inverter's gates, MG and CH pass through on their own tracks, and the link ties the row's two VSS rails together.
 
 ### Reference segment and sense amplifier
 
@@ -228,13 +230,13 @@ SE, VREF and MATCH leave the word on Metal4 at its right edge. SE and MATCH clim
 
 | Part | Length (um) |
 |---|---|
-| cells and links | 155.010 |
+| cells and links | 158.370 |
 | sense amplifier, row form | 37.790 |
 | four reference cells | 30.640 |
-| tcam_link_ref | 8.775 |
-| tcam_word16, 10.76 um tall | 232.215 (2498.6 um2) |
+| tcam_link_ref | 9.695 |
+| tcam_word16, 10.76 um tall | 236.495 (2544.7 um2) |
 | tcam_timing | 29.610 |
-| tcam_replica16, 5.38 um tall | 184.620 (993.3 um2) |
+| tcam_replica16, 5.38 um tall, its links 0.46 um longer for the 4 um footers | 190.395 (1024.3 um2) |
 
 The word command prints these areas. signoff's LVS gives 2697.5 um2 for tcam_word16 and 1150.4 um2 for tcam_replica16, because it counts the rails and implants that stand past the boundary.
 
