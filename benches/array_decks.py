@@ -104,14 +104,18 @@ def initial(pins: Pins, state: State) -> list[str]:
     ch = pins.ch[0][1]
     en = pins.en[0][1]
     # The CH pin is held too: with the driver's output free, the operating point of the decision deck at tt fell
-    # into gmin stepping and took about 11 minutes against under 2 with it held (ngspice runs of op and 2 ps).
+    # into gmin stepping and took about 11 minutes against under 5 with it held (ngspice runs of the deck to 2 ps).
     ic = [f"v(ch)={level(ch)}", f"v(xdut.ch_row)={level(ch)}", f"v(xdut.enb)={level(not en)}", f"v(xdut.vref)={state.vref}",
           f"v(xdut.se)={level(state.searching)}"]
     ic += [f"v(xdut.c{line})={level(value)}" for line, value in start.items()]
     for k in range(ROWS):
         prefix = row(k)
+        # Only QA and QB of a row's cells are held: their inverters set QAB and QBB, and the key sets CO and NH. ngspice
+        # spends time on every held node in each iteration of the operating point, and holding all six nodes of each
+        # cell made it about 8.5 s an iteration against 2.9 (decision deck at tt, 1857 nodes held against 833).
         for bit, stored in enumerate(state.stored[k]):
-            ic += cell_state(f"{prefix}.xc{bit}", stored, start[f"sh{bit}"], start[f"sl{bit}"])
+            ic += [node for node in cell_state(f"{prefix}.xc{bit}", stored, start[f"sh{bit}"], start[f"sl{bit}"])
+                   if node.startswith((f"v({prefix}.xc{bit}.qa)", f"v({prefix}.xc{bit}.qb)"))]
         first = state.discharged[k]
         ic += [f"v({prefix}.ml{s})={level(s < first)}" for s in range(SEGMENTS)]
         ic += [f"v({prefix}.xl{s}.out)={level(s - 1 >= first)}" for s in range(1, SEGMENTS)]

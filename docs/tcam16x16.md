@@ -175,7 +175,7 @@ The area misses its goal by more than three times and exceeds a synthesised 16 x
 
 ## Benches of the macro
 
-The benches are written by benches/array_decks.py, and tests/test_array.py holds the committed decks equal to its output. Each deck drives the macro's pins alone, through its own CH buffer, column drivers, replica and VREF generator. CH is driven by an inverter of kit devices (8 um NMOS, 16 um PMOS) on a supply of its own, so that the energy benches leave it out, every MATCH carries 20 fF, and the other pins have ideal sources with 50 ps edges. Every run starts from the operating point with the latches, segments, link outputs, REF and the comparators' nodes held by .ic, as the word's benches do, and with EN low, so that the replica's word lines write its cells. MG of every row, the replica's MGR and the replica's CO are left to the operating point, which charges a match ground through a mismatching cell as a long precharge does. EN rises 50 ps into the run, VREF is held at its level through the operating point, and the first event comes at least 0.95 ns later. The decks print every 20 ps with steps of at most 100 ps. On the decision bench at tt this moved the match margin from 87.3 to 87.8 mV against steps of at most 20 ps, on an earlier build, and took 3.9 minutes instead of 5.7.
+The benches are written by benches/array_decks.py, and tests/test_array.py holds the committed decks equal to its output. Each deck drives the macro's pins alone, through its own CH buffer, column drivers, replica and VREF generator. CH is driven by an inverter of kit devices (8 um NMOS, 16 um PMOS) on a supply of its own, so that the energy benches leave it out, every MATCH carries 20 fF, and the other pins have ideal sources with 50 ps edges. Every run starts from the operating point with the CH pin, the latches, segments, link outputs, REF and the comparators' nodes held by .ic, as the word's benches do, and with EN low, so that the replica's word lines write its cells. MG of every row, the replica's MGR and the replica's CO are left to the operating point, which charges a row's match ground through a mismatching cell as a long precharge does. The replica's MGR charges only after EN rises, so it is the second search of the search bench, after the minimum CH-low time, that finds MGR charged. With the CH pin left free the operating point of the decision deck at tt fell into gmin stepping and took about 11 minutes, against under 2 with it held. EN rises 50 ps into the run, VREF is held at its level through the operating point, and the first event comes at least 0.95 ns later. The decks print every 20 ps with steps of at most 100 ps. On the decision bench at tt this moved the match margin from 87.3 to 87.8 mV against steps of at most 20 ps, on an earlier build, and took 3.9 minutes instead of 5.7.
 
 | Bench | What it runs | Rows |
 |---|---|---|
@@ -463,7 +463,7 @@ The rows are those of the architecture's Verification section, on the extracted 
 
 | Fault | Planted as | Caught by |
 |---|---|---|
-| sa_input_mismatch | the reference-side input of every comparator 1.5 times as wide | sense_decision: the six matching rows read a mismatch in every sample |
+| sa_input_mismatch | the reference-side input of every comparator 1.5 times as wide | sense_corners. The offset is the same in every sample, so the fault is run at the corners and not in the 40 samples |
 | long_pulldown | MS 1.35 um long in every cell, the replica's too | search_delay: 3.35 ns at ss_hot in a scratch run, every answer right |
 | open_segment_link | the Metal3 segment line under the MLP label cut out of the word's middle link in the built GDS | lvs |
 
