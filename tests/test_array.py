@@ -242,10 +242,11 @@ def test_no_deck_sets_a_match_ground(decks):
         assert not re.search(r"v\(xdut\.xrep\.xc0\.co\)=", ic), name
 
 
-def test_the_ch_pin_is_held_low_through_the_operating_point(decks):
+def test_the_ch_pin_is_held_low_through_the_operating_point_but_from_standby(decks):
     for name in DECK_NAMES:
         deck = (BENCHES / name).read_text()
-        assert re.search(r"^\.ic v\(ch\)=0 ", deck, re.M), name
+        held = bool(re.search(r"^\.ic v\(ch\)=0 ", deck, re.M))
+        assert held == (name != "wake.sp"), name
         assert ".nodeset" not in deck, name
 
 

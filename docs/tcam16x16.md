@@ -175,7 +175,7 @@ The area misses its goal by more than three times and exceeds a synthesised 16 x
 
 ## Benches of the macro
 
-The benches are written by benches/array_decks.py, and tests/test_array.py holds the committed decks equal to its output. Each deck drives the macro's pins alone, through its own CH buffer, column drivers, replica and VREF generator. CH is driven by an inverter of kit devices (8 um NMOS, 16 um PMOS) on a supply of its own, so that the energy benches leave it out, every MATCH carries 20 fF, and the other pins have ideal sources with 50 ps edges. Every run starts from the operating point with the CH pin, the latches, segments, link outputs, REF and the comparators' nodes held by .ic, as the word's benches do, and with EN low, so that the replica's word lines write its cells. MG of every row, the replica's MGR and the replica's CO are left to the operating point, which charges a row's match ground through a mismatching cell as a long precharge does. The replica's MGR charges only after EN rises, so it is the second search of the search bench, after the minimum CH-low time, that finds MGR charged. With the CH pin left free the operating point of the decision deck at tt fell into gmin stepping and took about 11 minutes, against under 2 with it held. EN rises 50 ps into the run, VREF is held at its level through the operating point, and the first event comes at least 0.95 ns later. The decks print every 20 ps with steps of at most 100 ps. On the decision bench at tt this moved the match margin from 87.3 to 87.8 mV against steps of at most 20 ps, on an earlier build, and took 3.9 minutes instead of 5.7.
+The benches are written by benches/array_decks.py, and tests/test_array.py holds the committed decks equal to its output. Each deck drives the macro's pins alone, through its own CH buffer, column drivers, replica and VREF generator. CH is driven by an inverter of kit devices (8 um NMOS, 16 um PMOS) on a supply of its own, so that the energy benches leave it out, every MATCH carries 20 fF, and the other pins have ideal sources with 50 ps edges. Every run starts from the operating point with the CH pin (except in the wake deck, see below), QA and QB of every cell, the segments, link outputs, REF and the comparators' nodes held by .ic, and with EN low, so that the replica's word lines write its cells. MG of every row, the replica's MGR and the replica's CO are left to the operating point, which charges a row's match ground through a mismatching cell as a long precharge does. The replica's MGR charges only after EN rises, so it is the second search of the search bench, after the minimum CH-low time, that finds MGR charged. ngspice spends time on every held node in each iteration of the operating point, so the other nodes of the cells are left to it. With the CH pin left free the operating point of the decision deck at tt fell into gmin stepping and took about 11 minutes, and with all six nodes of each cell held each iteration took about 8.5 s against 2.9 (ngspice runs of the deck to 2 ps). The wake deck starts from standby and leaves the pin free: held, its run at tt stopped 0.59 ns in with a time step too small at the pin, and free it passed (scratch runs). EN rises 50 ps into the run, VREF is held at its level through the operating point, and the first event comes at least 0.95 ns later. The decks print every 20 ps with steps of at most 100 ps. On the decision bench at tt this moved the match margin from 87.3 to 87.8 mV against steps of at most 20 ps, on an earlier build, and took 3.9 minutes instead of 5.7.
 
 | Bench | What it runs | Rows |
 |---|---|---|
