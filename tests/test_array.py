@@ -151,6 +151,11 @@ def test_decks_drive_every_port_of_the_macro(decks):
         assert re.search(rf"^xdut {re.escape(ports)} tcam16x16$", deck, re.M), name
 
 
+def ch_edges(deck):
+    """Edges of the CH pin, whose driver inverts vchb."""
+    return [(time, "0" if level != "0" else "{vdd}") for time, level in pwl_edges(deck, "vchb")]
+
+
 def pwl_edges(deck, source):
     points = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.M)[1].split()
     pairs = list(zip(points[::2], points[1::2]))
@@ -160,14 +165,14 @@ def pwl_edges(deck, source):
 @pytest.mark.parametrize("name", ["search", "decision", "energy", "wake"])
 def test_key_is_set_one_ns_before_ch_rises(decks, name):
     deck = getattr(decks, name)()
-    rises = [time for time, level in pwl_edges(deck, "vch") if level != "0"]
+    rises = [time for time, level in ch_edges(deck) if level != "0"]
     keys = sorted({time for source in re.findall(r"^(vsh\d+|vsl\d+) \S+ 0 pwl", deck, re.M) for time, _ in pwl_edges(deck, source)})
     assert keys and all(any(abs(rise - 1.0 - key) < 1e-6 for rise in rises) for key in keys)
 
 
 @pytest.mark.parametrize("name", ["decision", "energy"])
 def test_ch_low_between_searches_is_the_minimum(decks, name):
-    edges = pwl_edges(getattr(decks, name)(), "vch")
+    edges = ch_edges(getattr(decks, name)())
     falls = [time for time, level in edges if level == "0"]
     rises = [time for time, level in edges if level != "0"]
     assert falls and all(any(abs(rise - fall - decks.CH_LOW_MIN) < 1e-6 for rise in rises) for fall in falls)
@@ -175,13 +180,13 @@ def test_ch_low_between_searches_is_the_minimum(decks, name):
 
 def test_decision_starts_in_precharge_and_searches_twice(decks):
     deck = decks.decision()
-    levels = [level for _, level in pwl_edges(deck, "vch")]
-    assert re.search(r"^vch ch 0 pwl\(0 0 ", deck, re.M) and levels == ["{vdd}", "0", "{vdd}"]
+    levels = [level for _, level in ch_edges(deck)]
+    assert re.search(r"^vchb chb 0 pwl\(0 \{vdd\} ", deck, re.M) and levels == ["{vdd}", "0", "{vdd}"]
 
 
 def test_write_pulses_only_while_ch_is_low_and_data_hold_around_them(decks):
     deck = decks.write()
-    assert re.search(r"^vch ch 0 0$", deck, re.M)
+    assert re.search(r"^vchb chb 0 \{vdd\}$", deck, re.M)
     pulses = [pwl_edges(deck, f"vwl{side}{k}") for side in "ab" for k in (0, 15)]
     data = sorted({time for source in re.findall(r"^(vsh\d+|vsl\d+) \S+ 0 pwl", deck, re.M) for time, _ in pwl_edges(deck, source)})
     for edges in pulses:
@@ -199,7 +204,7 @@ def test_wake_starts_with_vref_discharged_and_waits_before_ch(decks):
     deck = decks.wake()
     assert "v(xdut.vref)=0" in deck
     (en_rise, _), = pwl_edges(deck, "ven")
-    (ch_rise, _), = pwl_edges(deck, "vch")
+    (ch_rise, _), = ch_edges(deck)
     assert abs(ch_rise - en_rise - decks.WAKE) < 1e-6
 
 
@@ -211,3 +216,57 @@ def test_command_and_python_write_the_same_macro(tmp_path):
     for view in ("spice", "lef"):
         assert (tmp_path / "cli" / f"tcam16x16.{view}").read_text() == (tmp_path / "python" / f"tcam16x16.{view}").read_text()
     assert (tmp_path / "python" / "tcam16x16.gds").stat().st_size == (tmp_path / "cli" / "tcam16x16.gds").stat().st_size
+
+
+@pytest.mark.parametrize("name", DECK_NAMES)
+def test_ch_pin_is_driven_by_a_kit_inverter_and_every_match_is_loaded(decks, name):
+    deck = (BENCHES / name).read_text()
+    n, p = decks.CH_DRIVER
+    assert re.search(rf"^xchn ch chb 0 0 sg13_hv_nmos w={n:g}u l=0.45u ng=1$", deck, re.M)
+    assert re.search(rf"^xchp ch chb vdrv vdrv sg13_hv_pmos w={p:g}u l=0.45u ng=2$", deck, re.M)
+    assert not re.search(r"^v\S* ch 0 ", deck, re.M)
+    assert re.findall(r"^cmatch(\d+) match\1 0 (\S+)$", deck, re.M) == [(str(k), decks.MATCH_LOAD) for k in range(16)]
+
+
+def test_energy_leaves_the_ch_driver_out(decks):
+    deck = decks.energy()
+    assert "integ psupply" in deck and "let psupply = -v(vdd)*i(vvdd)" in deck
+    assert re.search(r"^xchp \S+ \S+ vdrv vdrv ", deck, re.M) and not re.search(r"^xchp \S+ \S+ vdd ", deck, re.M)
+
+
+def test_no_deck_sets_a_match_ground(decks):
+    for name in DECK_NAMES:
+        deck = (BENCHES / name).read_text()
+        ic = "\n".join(line for line in deck.splitlines() if line.startswith(".ic "))
+        assert not re.search(r"v\(xdut\.mgr?\d*\)=", ic), name
+        assert not re.search(r"v\(xdut\.xrep\.xc0\.co\)=", ic), name
+
+
+def test_the_ch_pin_is_held_low_through_the_operating_point_but_from_standby(decks):
+    for name in DECK_NAMES:
+        deck = (BENCHES / name).read_text()
+        held = bool(re.search(r"^\.ic v\(ch\)=0 ", deck, re.M))
+        assert held == (name != "wake.sp"), name
+        assert ".nodeset" not in deck, name
+
+
+def test_search_measures_again_after_a_search_and_the_minimum_ch_low(decks):
+    deck = decks.search()
+    edges = ch_edges(deck)
+    rises = [time for time, level in edges if level != "0"]
+    falls = [time for time, level in edges if level == "0"]
+    assert len(rises) == 2 and len(falls) == 1 and abs(rises[1] - falls[0] - decks.CH_LOW_MIN) < 1e-6
+    assert re.search(r"^meas tran again4 trig v\(ch\) val=\$half rise=1 td=11\.3n targ v\(match4\) val=\$half fall=1", deck, re.M)
+    assert "let delay_ns = max(delay_first_ns, delay_second_ns)" in deck
+
+
+def test_search_holds_bit_zero_through_the_long_precharge(decks):
+    deck = decks.search()
+    assert re.search(r"^vsh0 sh0 0 \{vdd\}$", deck, re.M) and re.search(r"^vsl0 sl0 0 0$", deck, re.M)
+
+
+@pytest.mark.parametrize("values", [["a", "b", "c"], ["c", "b", "a"]])
+def test_greatest_takes_every_value_in_either_order(decks, values):
+    lines = decks.greatest("most", values)
+    assert lines[0] == f"let most = {values[0]}"
+    assert [line.split(", ")[1].rstrip(")") for line in lines[1:]] == values[1:]
