@@ -20,10 +20,11 @@ CAP_PER_UM2 = 4.74
 CAP_L = 2.0
 # The capacitor differs from c_ref by a trim that balances the two inputs of the extracted stand-alone at tt.
 # It grows with the input pair, whose kick at SE meets the wiring's imbalance: fitted to the offset bench's
-# nominal offset of the 30 mV and 20 mV builds of 2 um fingers (mlsa_offset and mlsa_offset_20m, both near
-# -1 mV), and set again whenever the floorplan changes.
-REF_TRIM = -5.95
-REF_TRIM_PER_UM2 = -0.137
+# nominal offset of the 30 mV and 20 mV builds of 2 um fingers (mlsa_offset and mlsa_offset_20m, -0.49 and
+# +0.09 mV at tt; 1 fF more on REF moves them by +17.6 and +22.3 mV), and set again whenever the floorplan
+# changes, as it was when the MATCH NMOS went to 2 um.
+REF_TRIM = -5.79
+REF_TRIM_PER_UM2 = -0.1415
 LOGIC_L = 0.45
 # tail, reset, output inverters and hold latch, sized for speed by schematic runs of mlsa_decision; the MATCH
 # driver's NMOS is sized for a falling MATCH into 20 fF in the extracted macro

@@ -64,8 +64,8 @@ previous answer.
 REF's capacitor is an NMOS gate (gate on REF, source, drain and bulk on VSS) of c_ref less REF_TRIM,
 at 4.74 fF a um2 (18.96 fF for 4 um2 at 3.2 V and tt, from a scratch AC run). The trim balances the
 wiring of the two inputs in the extracted stand-alone build, which gives REF a longer route than ML
-(out to MCREF and MSW at the block's right end). It is now -4.0 fF (see Measured figures for how it
-was chosen). The trim matters because the input pair draws far more charge from the
+(out to MCREF and MSW at the block's right end). It is now -6.9 fF in the 30 mV build and -7.9 fF in the
+20 mV build (see Measured figures for how it was chosen). The trim matters because the input pair draws far more charge from the
 floating inputs at SE than the review assumed (see Kickback below), and it has to be set again when the
 floorplan changes.
 
@@ -290,7 +290,10 @@ resolved in 0.85 ns at ss_hot, with a measured sigma of 9.6 mV against its predi
 
 REF's capacitor is trimmed to balance the stand-alone's inputs at tt. The trim grows with the input
 pair (REF_TRIM and REF_TRIM_PER_UM2 in mlsa.py), fitted to the offset bench's nominal offset of the two
-2 um builds, -0.8 mV at 30 mV and -0.9 mV at 20 mV with the fit. In the word REF is driven from the
+2 um builds, -0.49 mV at 30 mV and +0.09 mV at 20 mV with the fit. It was fitted again when the MATCH
+NMOS went from 1 to 2 um and moved the floorplan of lane B: the nominal offsets had moved to -2.2 and
+-2.1 mV, and 1 fF more on REF moved them by +17.6 and +22.3 mV (scratch `signoff sim` runs of
+mlsa_offset and mlsa_offset_20m at tt, 2026-12-25). In the word REF is driven from the
 reference segment, so the trim does not apply there.
 
 The areas are 494 um2 for mlsa, 590 um2 for mlsa_20m, 1306 um2 for mlsa_10m and 4875 um2 for the VREF
