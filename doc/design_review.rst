@@ -364,4 +364,4 @@ signoff/mlsa.toml).
      - high
      - 4 um replica footers, faster links, CH buffer and MATCH NMOS
      - search
-     - 2.91 ns at ss_hot
+     - 2.91 ns at ss_hot (CI run at 02fc55d, 2026-12-25)

@@ -21,7 +21,7 @@ The generator takes 2 to 16 words and 2 to 16 bits, in segments of 1 to 8 cells 
 |---|---|---|---|
 | SH0 to SH15, SL0 to SL15 | in | Metal2, bottom edge | key and write data of each column (see Encoding), one column driver each. The key is set at least the setup time before CH rises and held while CH is high |
 | WLA0 to WLA15, WLB0 to WLB15 | in | Metal3, left edge | word lines of latches A and B of each row, high only while CH is low. They drive the row's lines directly |
-| CH | in | Metal4, top edge | precharge, active low. Its rising edge starts a search. The timing holds for CH driven by an inverter of sg13_hv devices, 8 um NMOS and 16 um PMOS at 0.45 um (CH rising in CHRISE ns, 10% to 90%, at ss_hot) |
+| CH | in | Metal4, top edge | precharge, active low. Its rising edge starts a search. The timing holds for CH driven by an inverter of sg13_hv devices, 8 um NMOS and 16 um PMOS at 0.45 um (CH rising in 523 ps, 10% to 90%, at ss_hot) |
 | EN | in | Metal4, top edge | enables VREF, low in standby |
 | MATCH0 to MATCH15 | out | Metal4, right edge | search result of each row, high on match, held until the next search. The timing holds for 20 fF on each MATCH |
 | VDD, VSS | supply | Metal2 straps at the left edge | 3.3 V domain |
@@ -114,34 +114,35 @@ The behavioural Verilog is not written yet (signoff/pending).
 
 ## Timing
 
-Every figure of the sections Timing, Decision, and Energy, leakage and area is from `signoff run signoff/tcam16x16.toml -j 24` on the extracted macro at commit 652a738 of the array branch (2026-12-24), whose macro is the one on main, unless it names another run.
+Every figure of the sections Timing, Decision, and Energy, leakage and area is from the CI run (`.ci/run`, which runs `signoff run signoff/tcam16x16.toml`) on a clean clone of main at commit 02fc55d (2026-12-25), on the extracted macro, unless it names another run. The benches drive CH through an inverter of sg13_hv devices (8 um NMOS, 16 um PMOS, 0.45 um long) and load every MATCH with 20 fF, and the search delay holds for that driver and load (see Pins).
 
 | Figure | Limit | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
 | key setup, SH and SL to CH rising | at least 1 ns | | | | applied by every bench |
-| CH low between searches | at least 6 ns | | | | applied by decision and energy |
-| search delay, CH to MATCH falling, one mismatch in the first segment (ns) | 3 | 1.93 | 2.96 | 1.37 | search_delay |
-| CH to MATCH rising after a full match (ns) | 3 | 1.73 | 2.63 | 1.23 | search_delay_match |
+| CH low between searches | at least 6 ns | | | | applied by search, decision and energy |
+| search delay, CH to MATCH falling, one mismatch in the first segment (ns) | 3 | 1.86 | 2.91 | 1.30 | search_delay |
+| CH to MATCH rising after a full match (ns) | 3 | 1.74 | 2.72 | 1.22 | search_delay_match |
+| CH pin rising, 10% to 90% (ps) | | 336 | 523 | 226 | printed by search |
 | word-line pulse | 2 ns, only while CH is low | | | | write rule |
-| write, word-line edge to both nodes of every written latch within 10% (ns) | 5 | 0.32 | 0.52 | 0.20 | write_settle |
+| write, word-line edge to both nodes of every written latch within 10% (ns) | 5 | 0.28 | 0.49 | 0.23 | write_settle |
 | wake-up, EN rising to CH rising | 700 ns | | | | wake, every answer right at every corner |
 
-The search delay is the slower of rows 0 and 15, the rows nearest to and farthest from the column drivers, which differ by 3 ps. The stages of the search path at ss_hot follow, each from the 50% point of the stage before, on row 0. The SE branch starts from the first link's output, so the chain's links 2 to 4 are off the critical path.
+The search delay is the slowest of rows 0 and 15 in the first search, after a long precharge with the key's bit 0 held, and of row 4 in the second, after exactly 6 ns of CH low. Rows 0 and 15 are the rows nearest to and farthest from the column drivers. At ss_hot the first search takes 2.892 ns and the second 2.911 ns, and the replica's MGR stands at 1.56 and 1.76 V as CH rises. The stages of the search path at ss_hot follow, each from the 50% point of the stage before, on row 0 in the first search. The SE branch starts from the first link's output, so the chain's links 2 to 4 are off the critical path.
 
-| Stage at ss_hot | Budget (ps) | Macro (ps) | Word alone, stand-in drivers (ps) |
-|---|---|---|---|
-| CH pin to the rows' CH (control corner's buffer) | 400 | 436 | 434 |
-| footers clear MG, first segment through its inverter | 600 | 291 | 299 |
-| links 2, 3 and 4 | 200 each | 192, 185, 165 | 183, 179, 159 |
-| replica lag, row 0's first link to the replica's TAP | | 285 | 170 |
-| SE buffer and driver | | 239 and 278 | 219 and 293 |
-| comparator, SE to the hold latch | 200 | 1222 | 1203 |
-| MATCH driver | 350 | 205 | 169 |
-| CH pin to MATCH falling | 2100 (row 3000) | 2957 | 2786 |
+| Stage at ss_hot | Budget (ps) | Macro (ps) |
+|---|---|---|
+| CH pin to the rows' CH (control corner's buffer) | 400 | 457 |
+| footers clear MG, first segment through its inverter | 600 | 366 |
+| links 2, 3 and 4 | 200 each | 154, 146, 115 |
+| replica lag, row 0's first link to the replica's TAP | | 174 |
+| SE buffer and driver | | 194 and 263 |
+| comparator, SE to the hold latch | 200 | 1232 |
+| MATCH driver, into 20 fF | 350 | 203 |
+| CH pin to MATCH falling | 2100 (row 3000) | 2892 |
 
-The macro keeps 43 ps of the 3 ns at ss_hot. The replica lags more than in the word's bench, because its key is held at VREF rather than set 1 ns early at VDD, and SE and CH now reach the rows over the array's own lines. The comparator remains the largest stage by far, as in the word.
+The macro keeps 89 ps of the 3 ns at ss_hot. The CH buffer is over its budget, because the kit inverter on the pin rises in about half a nanosecond into the buffer's first stage, and the first segment carries the charge that a held mismatch leaves on MG. The comparator remains the largest stage by far, as in the word.
 
-The key reaches its column line in 169, 250 and 123 ps (tt, ss_hot, ff_cold, SH0 pin to its column through the driver). The trends of the paper, CH to the 50% fall of the last segment, are 0.86 ns for one mismatching bit in the first segment at tt, 0.80 ns for two, 0.47 ns for every bit and 0.58 ns for one in the last segment (1.27, 1.19, 0.70 and 0.81 ns at ss_hot).
+The key reaches its column line in 156, 228 and 115 ps (tt, ss_hot, ff_cold, SH0 pin to its column through the driver). The trends of the paper, CH to the 50% fall of the last segment, are 0.80 ns for one mismatching bit in the first segment at tt, 0.72 ns for two, 0.44 ns for every bit and 0.56 ns for one in the last segment (1.24, 1.13, 0.69 and 0.82 ns at ss_hot).
 
 ## Decision
 
@@ -150,28 +151,28 @@ Over 40 mismatch samples at tt and at every corner no row answered wrong (sense_
 | Figure | tt | ss_hot | ff_cold | 40 samples at tt |
 |---|---|---|---|---|
 | wrong answers of the 16 rows | 0 | 0 | 0 | 0 in every sample |
-| smallest match margin at SE (mV), at least 43 | 111 | 99 | 125 | 108.9 to 112.1 |
-| smallest mismatch margin at SE, in steps of VDD/33, at least 3 | 27.5 | 27.2 | 27.6 | 26.3 to 28.4 |
-| VREF below VDD as CH rises (mV) | 148 | 129 | 168 | 147.1 to 149.3 |
+| smallest match margin at SE (mV), at least 43 | 110 | 97 | 124 | 107.8 to 110.5 |
+| smallest mismatch margin at SE, in steps of VDD/33, at least 3 | 29.3 | 28.6 | 29.8 | 28.4 to 29.9 |
+| VREF below VDD as CH rises (mV) | 147 | 128 | 167 | |
 
 The match margin must be at least 1.5 times the comparator's measured 3-sigma offset (28.1 mV, mlsa_offset over 40 samples), so the row holds 43 mV. The mismatching lines are almost fully discharged when SE rises, which is why the mismatch margin is so large. Note that VREF does not stand at the divider's 100 mV below VDD while the macro searches. The sixteen REF nodes recharge from it in every precharge and pull it down, and the generator's 10 kohm source and 8 pF only slowly bring it back. The step the comparators see is therefore set by that charge, and it is about half as large again as the divider's.
 
-With the reference-side input of every comparator 1.5 times as wide (the planted fault sa_input_mismatch), the six rows that match read a mismatch in every sample, although their printed match margin is 129 mV. The offset acts while the tail draws its kick from both inputs, where the margins do not see it.
+With the reference-side input of every comparator 1.5 times as wide (the planted fault sa_input_mismatch), the six rows that match read a mismatch at tt and at ff_cold (6 wrong answers each, match margins printed as 128 and 144 mV) and none at ss_hot, so sense_corners catches it. The offset acts while the tail draws its kick from both inputs, where the margins do not see it.
 
 ## Energy, leakage and area
 
 | Figure | Limit | Value | Row |
 |---|---|---|---|
-| search energy at tt, 8 of 16 key bits changed (fJ a bit) | 150 | 378 | search_energy, missed |
-| the same, no key bit changed / every key bit changed | | 347 / 445 | energy_none, energy_all |
-| standby leakage at 27 C, tt / ss / ff process (nA) | 100 | 0.32 / 0.04 / 3.87 | standby_leakage |
-| area (um2) | goal 20,000 | 64,024 (311.25 x 205.7 um) | goal_macro_area, stretch |
+| search energy at tt, 8 of 16 key bits changed (fJ a bit) | 150 | 388 | search_energy, missed |
+| the same, no key bit changed / every key bit changed | | 356 / 455 | energy_none, energy_all |
+| standby leakage at 27 C, tt / ss / ff process (nA) | 100 | 0.31 / 0.04 / 3.76 | standby_leakage |
+| area (um2) | goal 20,000 | 64,905 (315.53 x 205.7 um) | goal_macro_area, stretch |
 
-The energy bench integrates the whole macro's supply from the CH edge of one search to the next, 96.7 pJ for 256 bits, with every row mismatching in one bit of its first segment and holding X in the columns whose key changes. The word's own supply took 213 fJ a bit in the word's bench, mostly the comparator's X and OUT nodes (see the word's energy below), and the macro adds its CH buffer of 60 and 120 um, the SE driver of 24 fingers and the column drivers. No saving was tried in this issue.
+The energy bench integrates the whole macro's supply from the CH edge of one search to the next, 99.2 pJ for 256 bits, with every row mismatching in one bit of its first segment and holding X in the columns whose key changes. The word's own supply took 213 fJ a bit in the word's bench, mostly the comparator's X and OUT nodes (see the word's energy below), and the macro adds its CH buffer of 60 and 120 um, the SE driver of 24 fingers and the column drivers. No saving was tried in this issue.
 
 Leakage is measured with EN, CH, SH, SL and every word line low and the array holding X. The latches of the reference cells have no names in the extracted netlist, because LVS cannot tell the four cells of a reference segment apart, so the bench cannot set them. The operating point leaves them at their trip point, and the bench lets them fall to a side for 18 ns before it averages the supply current over 2 ns.
 
-The area misses its goal by more than three times and exceeds a synthesised 16 x 16 TCAM in the same kit (about 45,800 um2). Each row is two cell rows tall because of its sense amplifier, so about 13,300 um2 over the cells is empty, and the control corner takes 7,300 um2, most of it the VREF generator's decoupling.
+The area misses its goal by more than three times and exceeds a synthesised 16 x 16 TCAM in the same kit (about 45,800 um2). Each row is two cell rows tall because of its sense amplifier, so about 13,600 um2 over the cells is empty, and the control corner takes 7,300 um2, most of it the VREF generator's decoupling.
 
 ## Benches of the macro
 
@@ -188,18 +189,18 @@ The benches are written by benches/array_decks.py, and tests/test_array.py holds
 
 ### Run times
 
-One extracted macro run takes about 3 minutes on one thread: the signoff and parse time (about 50 s) and the operating point (about 100 s, 24 iterations of the 5,500 devices) are fixed, and the transient adds about 4 s a nanosecond. These were timed as single `signoff sim` runs at tt on a machine that was running other work.
+An extracted macro run spends about 37 s expanding and parsing its flattened deck (1.1 million lines, 61,886 equations), and then its operating point dominates: each iteration with the deck's .ic nodes held takes about 2.9 s, against about 0.07 s for an iteration of the transient. The decision deck at tt took 41 iterations and 147 s in all to 2 ps (ngspice's rusage, run by hand on the deck that signoff wrote).
 
-| Bench | Simulated (ns) | Runs in CI | Minutes a run |
-|---|---|---|---|
-| search | 5.4 | 3 | 2.3 to 2.8 |
-| decision | 15 | 43, and 40 more for sa_input_mismatch | 2.8 to 3.2 |
-| energy, energy_none, energy_all | 21.2 | 3 | 4.0 |
-| write | 10.3 | 3 | 3.7 |
-| standby | 20 | 3 | 2.6 |
-| wake | 704 | 3 | 3.8 |
+| Bench | Simulated (ns) | Runs in CI |
+|---|---|---|
+| search | 15.4 | 3, and 3 more for long_pulldown |
+| decision | 15 | 43, and 3 more for sa_input_mismatch |
+| energy, energy_none, energy_all | 21.2 | 3 |
+| write | 10.3 | 3 |
+| standby | 20 | 3 |
+| wake | 704 | 3 |
 
-In the sign-off run above the spec check took 2177 s on 8 cores with 24 jobs, where a run takes about three times its own time, and the faults check 2149 s, and the whole run 72 minutes. All five faults were caught. signoff gives each of the five planted faults a fifth of the jobs, so the 40 decision samples of sa_input_mismatch ran four at a time and set the faults check's length.
+In the CI run above, on 8 cores with 24 jobs for the macro, the spec check took 3887 s, the faults check 497 s, and all five faults were caught. The whole CI run took 5419 s; its mlsa configuration, run beside the macro with one job, was still in its 40 VREF samples when the macro ended and was stopped, and was run again at once with 8 jobs (see signoff/pending, plan:ci_time).
 
 ## The word
 
@@ -464,7 +465,7 @@ The rows are those of the architecture's Verification section, on the extracted 
 | Fault | Planted as | Caught by |
 |---|---|---|
 | sa_input_mismatch | the reference-side input of every comparator 1.5 times as wide | sense_corners. The offset is the same in every sample, so the fault is run at the corners and not in the 40 samples |
-| long_pulldown | MS 1.35 um long in every cell, the replica's too | search_delay: 3.35 ns at ss_hot in a scratch run, every answer right |
+| long_pulldown | MS 1.35 um long in every cell, the replica's too | search_delay: 3.54 ns at ss_hot, every answer right |
 | open_segment_link | the Metal3 segment line under the MLP label cut out of the word's middle link in the built GDS | lvs |
 
 The pattern row, the behavioural Verilog, the Liberty model and the crossings configuration are not built yet (signoff/pending).
