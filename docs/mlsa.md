@@ -245,31 +245,31 @@ named extra (mlsa_20m), stand-alone in guard rings, with offset rows of its own.
 
 ## Measured figures
 
-From `signoff run signoff/mlsa.toml` on branch mlsa30 (2026-12-24), on the extracted cells. mlsa is the
+From `signoff run signoff/mlsa.toml -j 8` on a clean clone of main at 02fc55d (2026-12-25), on the extracted cells. mlsa is the
 specification's example (2 um input fingers, 30 mV), the same comparator as the word's, and mlsa_20m is
 the 20 mV build of 2 um fingers. The limits are our own and are stated in each row's about.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| mlsa_offset, mean and 3 sigma over 40 samples | within 30 mV | -27.8 to +27.4 mV | | |
-| mlsa_offset_prediction, sigma over 40 samples | 7.14 to 10.72 mV (the sizing's 8.93 within 20%) | 9.20 mV | | |
-| mlsa_20m_offset, mean and 3 sigma over 40 samples | within 20 mV | -18.7 to +17.3 mV | | |
-| mlsa_20m_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 6.00 mV | | |
+| mlsa_offset, mean and 3 sigma over 40 samples | within 30 mV | -23.9 to +26.3 mV | | |
+| mlsa_offset_prediction, sigma over 40 samples | 7.14 to 10.72 mV (the sizing's 8.93 within 20%) | 8.38 mV | | |
+| mlsa_20m_offset, mean and 3 sigma over 40 samples | within 20 mV | -17.8 to +17.5 mV | | |
+| mlsa_20m_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 5.87 mV | | |
 | mlsa_decision, wrong answers | 0 | 0 | 0 | 0 |
 | mlsa_decision_mismatch, wrong answers in 40 samples | 0 | 0 in every sample | | |
-| mlsa_resolve, SE to MATCH | at most 0.8 ns | 0.557 ns | 0.907 ns | 0.379 ns |
-| match margin before SE (printed) | | 118 mV | 108 mV | 130 mV |
-| mismatch margin before SE (printed) | | 75 mV | 69 mV | 82 mV |
+| mlsa_resolve, SE to MATCH | at most 0.8 ns | 0.573 ns | 0.930 ns | 0.393 ns |
+| match margin before SE (printed) | | 119 mV | 108 mV | 130 mV |
+| mismatch margin before SE (printed) | | 75 mV | 68 mV | 81 mV |
 | line excursion at SE (printed) | | -1248 mV | -940 mV | -1511 mV |
-| REF excursion at SE (printed) | | -1251 mV | -916 mV | -1536 mV |
-| REF below VREF at the end of a search (printed) | | 420 mV | 657 mV | 216 mV |
+| REF excursion at SE (printed) | | -1249 mV | -915 mV | -1534 mV |
+| REF below VREF at the end of a search (printed) | | 419 mV | 656 mV | 215 mV |
 | vref_level, step below VDD | 88 to 113 mV | 100.5 mV | 90.8 mV | 110.4 mV |
 | vref_level_mismatch, mean and 3 sigma over 40 samples | 97 to 104 mV | 98.8 to 102.3 mV | | |
 | vref_ratio, step against VDD/33 | -1 to 1.5% | 0.55% | 0.89% | 0.36% |
 | vref_wake, EN to within 5 mV | at most 700 ns | 530 ns | 509 ns | 556 ns |
 | vref_settle, after 2 ns into 16 references 100 mV low | at most 15 mV | 11.5 mV | 11.3 mV | 11.5 mV |
 | vref_current, EN high | 7.5 to 13 uA | 10.1 uA | 8.9 uA | 11.2 uA |
-| vref_standby, EN low | at most 20 nA | 0.012 nA | 1.86 nA | 0.046 nA |
+| vref_standby, EN low | at most 20 nA | 0.0118 nA | 1.86 nA | 0.0462 nA |
 | vref_droop, 60 searches of 2 fC a word (stretch) | 20 mV | 49.2 mV | 48.5 mV | 50.8 mV |
 
 The 30 mV example decides right at every corner and in every sample, and the planted input mismatch
