@@ -91,11 +91,10 @@ class State:
     hold_ch: bool = True
 
 
-def cell_state(prefix: str, stored: int, sh: int, sl: int) -> list[str]:
-    if stored == 3:
-        return [f"v({prefix}.qa)={{vdd}}", f"v({prefix}.qab)=0", f"v({prefix}.qb)={{vdd}}", f"v({prefix}.qbb)=0",
-                f"v({prefix}.co)={level(sh or sl)}", f"v({prefix}.nh)=0"]
-    return cell_ic(prefix, stored, sh, sl)
+def latch_state(prefix: str, stored: int) -> list[str]:
+    """QA and QB of a cell for its stored value (0, 1, 2 for X, 3 for QA = QB = 1)."""
+    qa, qb = {0: (0, 1), 1: (1, 0), 2: (0, 0), 3: (1, 1)}[stored]
+    return [f"v({prefix}.qa)={level(qa)}", f"v({prefix}.qb)={level(qb)}"]
 
 
 def initial(pins: Pins, state: State) -> list[str]:
@@ -118,8 +117,7 @@ def initial(pins: Pins, state: State) -> list[str]:
         # spends time on every held node in each iteration of the operating point, and holding all six nodes of each
         # cell made it about 8.5 s an iteration against 2.9 (decision deck at tt, 1857 nodes held against 833).
         for bit, stored in enumerate(state.stored[k]):
-            ic += [node for node in cell_state(f"{prefix}.xc{bit}", stored, start[f"sh{bit}"], start[f"sl{bit}"])
-                   if node.startswith((f"v({prefix}.xc{bit}.qa)", f"v({prefix}.xc{bit}.qb)"))]
+            ic += latch_state(f"{prefix}.xc{bit}", stored)
         first = state.discharged[k]
         ic += [f"v({prefix}.ml{s})={level(s < first)}" for s in range(SEGMENTS)]
         ic += [f"v({prefix}.xl{s}.out)={level(s - 1 >= first)}" for s in range(1, SEGMENTS)]

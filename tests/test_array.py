@@ -237,9 +237,8 @@ def test_energy_leaves_the_ch_driver_out(decks):
 def test_no_deck_sets_a_match_ground(decks):
     for name in DECK_NAMES:
         deck = (BENCHES / name).read_text()
-        ic = "\n".join(line for line in deck.splitlines() if line.startswith(".ic "))
-        assert not re.search(r"v\(xdut\.mgr?\d*\)=", ic), name
-        assert not re.search(r"v\(xdut\.xrep\.xc0\.co\)=", ic), name
+        assert not re.search(r"v\(xdut\.mgr?\d*\)=", deck), name
+        assert not re.search(r"v\(xdut\.xrep\.xc0\.co\)=", deck), name
 
 
 def test_the_ch_pin_is_held_low_through_the_operating_point_but_from_standby(decks):
