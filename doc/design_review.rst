@@ -7,7 +7,7 @@ is one row below. Rows O, L and B are the first round (ordinary operation, limit
 budgets), X are the two crossing findings of the same round, D and M are the third round (its
 serious and its minor findings), C1 to C5 are the five cases of the second review, in the order
 they were filed, and R1 to R5 are the fourth round, on the footed match line and the word as one
-row. S1 was filed against the signed-off macro.
+row. S1 and S2 were filed against the signed-off macro.
 
 Severity is high where the macro would misbehave in silicon or sign-off would pass a design that
 fails its specification, medium where a check, fault or run could not do its job as planned, and
@@ -365,3 +365,9 @@ signoff/mlsa.toml).
      - 4 um replica footers, faster links, CH buffer and MATCH NMOS
      - search
      - 2.91 ns at ss_hot (CI run at 02fc55d, 2026-12-25)
+   * - S2
+     - The comparator's flip point moves 49 to 120 mV with its previous answer; the offset rows start the hold latch at mid-rail
+     - low
+     - the documents say the offset figures leave it out
+     - decision
+     - 0 wrong (CI at 02fc55d)

@@ -37,7 +37,7 @@ The VREF generator has EN (in, high to enable), VREF (out), VDD and VSS.
 
 | Object | Field | Default | Range | Meaning |
 |---|---|---|---|---|
-| MatchLineSA | offset_target | 30m | 8 to 40 mV | 3-sigma input-referred offset of the whole comparator |
+| MatchLineSA | offset_target | 30m | 8 to 40 mV | 3-sigma input-referred offset of the whole comparator with the hold latch starting at mid-rail; the shift with the previous answer comes on top |
 | | w_in | 0 | 0, or 0.30 to 5 um | finger width of the input devices, 0 lets the sizing choose |
 | | c_ref | 20 fF | 12 to 200 fF | capacitance of the last segment, its precharge device excluded |
 | | w_switch | 2 um | 0.6 to 10 um | width of the reference switch, in two fingers |
@@ -56,10 +56,8 @@ with dummies, and its common source is pulled down by a tail on SE. While SE is
 low, four PMOS hold both outputs and both drains of the pair at VDD. On the SE edge the side with
 the higher input pulls its output down first, and the cross-coupled NMOS and PMOS latch the
 difference to full swing. OUTN falls on a match. Each output drives one inverter, and a NOR latch
-after them holds the answer while SE is low, so MATCH changes only when the next SE fires. The
-inverters keep the NOR latch's load off the comparator outputs. Without them, the latch's held
-state loaded one output more than the other and gave a systematic offset of tens of mV towards the
-previous answer.
+after them holds the answer while SE is low, so MATCH changes only when the next SE fires. The flip
+point still moves towards the previous answer, by tens of mV.
 
 REF's capacitor is an NMOS gate (gate on REF, source, drain and bulk on VSS) of c_ref less REF_TRIM,
 at 4.74 fF a um2 (18.96 fF for 4 um2 at 3.2 V and tt, from a scratch AC run). The trim balances the
@@ -251,9 +249,9 @@ the 20 mV build of 2 um fingers. The limits are our own and are stated in each r
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| mlsa_offset, mean and 3 sigma over 40 samples | within 30 mV | -23.9 to +26.3 mV | | |
+| mlsa_offset, mean and 3 sigma over 40 samples, hold latch starting at mid-rail, without the shift towards the previous answer | within 30 mV | -23.9 to +26.3 mV | | |
 | mlsa_offset_prediction, sigma over 40 samples | 7.14 to 10.72 mV (the sizing's 8.93 within 20%) | 8.38 mV | | |
-| mlsa_20m_offset, mean and 3 sigma over 40 samples | within 20 mV | -17.8 to +17.5 mV | | |
+| mlsa_20m_offset, mean and 3 sigma over 40 samples, hold latch starting at mid-rail, without the shift towards the previous answer | within 20 mV | -17.8 to +17.5 mV | | |
 | mlsa_20m_offset_prediction, sigma over 40 samples | 4.69 to 7.03 mV (the sizing's 5.86 within 20%) | 5.87 mV | | |
 | mlsa_decision, wrong answers | 0 | 0 | 0 | 0 |
 | mlsa_decision_mismatch, wrong answers in 40 samples | 0 | 0 in every sample | | |

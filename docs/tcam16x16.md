@@ -155,7 +155,7 @@ Over 40 mismatch samples at tt and at every corner no row answered wrong (sense_
 | smallest mismatch margin at SE, in steps of VDD/33, at least 3 | 29.3 | 28.6 | 29.8 | 28.4 to 29.9 |
 | VREF below VDD as CH rises (mV) | 147 | 128 | 167 | |
 
-The match margin must be at least 1.5 times the comparator's measured 3-sigma offset (28.1 mV, mlsa_offset over 40 samples), so the row holds 43 mV. The mismatching lines are almost fully discharged when SE rises, which is why the mismatch margin is so large. Note that VREF does not stand at the divider's 100 mV below VDD while the macro searches. The sixteen REF nodes recharge from it in every precharge and pull it down, and the generator's 10 kohm source and 8 pF only slowly bring it back. The step the comparators see is therefore set by that charge, and it is about half as large again as the divider's.
+The match margin must be at least 1.5 times the comparator's measured 3-sigma offset (28.1 mV, mlsa_offset over 40 samples), so the row holds 43 mV. That offset leaves out the shift of the comparator's flip point with its previous answer. The mismatching lines are almost fully discharged when SE rises, which is why the mismatch margin is so large. Note that VREF does not stand at the divider's 100 mV below VDD while the macro searches. The sixteen REF nodes recharge from it in every precharge and pull it down, and the generator's 10 kohm source and 8 pF only slowly bring it back. The step the comparators see is therefore set by that charge, and it is about half as large again as the divider's.
 
 With the reference-side input of every comparator 1.5 times as wide (the planted fault sa_input_mismatch), the six rows that match read a mismatch at tt and at ff_cold (6 wrong answers each, match margins printed as 128 and 144 mV) and none at ss_hot, so sense_corners catches it. The offset acts while the tail draws its kick from both inputs, where the margins do not see it.
 
@@ -371,7 +371,7 @@ MG holds 83 fC at tt, 59 fC at ss_hot and 107 fC at ff_cold when the CH pin rise
 
 The minimum CH-low time stays at 6 ns. A discharged last segment is back within a tenth of the VREF step of VDD 1.63 ns after CH falls at tt, 2.51 ns at ss_hot and 1.17 ns at ff_cold (word_restore), so it could come down. We have not lowered it in this issue, because the comparator's kick and the REF recharge were not yet run with VREF from its generator.
 
-The reference step stays at VDD/33 (100 mV at tt). The match margin at SE must be at least 1.5 times the comparator's measured 3-sigma offset, 1.5 times 28.1 mV (mlsa_offset over 40 samples, sigma 9.38 mV in the design run and 9.20 mV in the sign-off run), so word_match_margin holds 43 mV. The mismatch margin must stay at least three steps (word_miss_steps). With the step at 100 mV the matching line keeps 66 to 77 mV, and the mismatching line is 13 to 16 steps below REF, so both rules hold with room, and a larger step would only slow the precharge's restore against it.
+The reference step stays at VDD/33 (100 mV at tt). The match margin at SE must be at least 1.5 times the comparator's measured 3-sigma offset, 1.5 times 28.1 mV (mlsa_offset over 40 samples, sigma 9.38 mV in the design run and 9.20 mV in the sign-off run), so word_match_margin holds 43 mV. That offset leaves out the shift of the comparator's flip point with its previous answer. The mismatch margin must stay at least three steps (word_miss_steps). With the step at 100 mV the matching line keeps 66 to 77 mV, and the mismatching line is 13 to 16 steps below REF, so both rules hold with room, and a larger step would only slow the precharge's restore against it.
 
 | Figure, extracted | tt | ss_hot | ff_cold |
 |---|---|---|---|
