@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from word_decks import (BITS, CH_LOW_MIN, EDGE, SEGMENT, SEGMENTS, SETUP, TAP, cell_ic, crossing,  # noqa: E402
-                        key_lines, level, mismatches, ns)
+from word_decks import (BITS, CH_LOW_MIN, EDGE, LATCH, SEGMENT, SEGMENTS, SETUP, TAP, crossing,  # noqa: E402
+                        key_lines, latch_ic, level, mismatches, ns)
 
 ROWS = 16
 LAST = f"ml{SEGMENTS - 1}"
@@ -93,7 +93,7 @@ class State:
 
 def latch_state(prefix: str, stored: int) -> list[str]:
     """QA and QB of a cell for its stored value (0, 1, 2 for X, 3 for QA = QB = 1)."""
-    qa, qb = {0: (0, 1), 1: (1, 0), 2: (0, 0), 3: (1, 1)}[stored]
+    qa, qb = (1, 1) if stored == 3 else LATCH[stored]
     return [f"v({prefix}.qa)={level(qa)}", f"v({prefix}.qb)={level(qb)}"]
 
 
@@ -136,7 +136,7 @@ def initial(pins: Pins, state: State) -> list[str]:
 
     # The replica's first cell holds 0, and the others are written while EN is low. Its CO is left to the operating
     # point, which takes it from SH0 as the macro ties it.
-    ic += [node for node in cell_ic("xdut.xrep.xc0", 0, 0, 1) if not node.startswith(("v(xdut.xrep.xc0.co)", "v(xdut.xrep.xc0.nh)"))]
+    ic += latch_ic("xdut.xrep.xc0", 0)
     replica_low = 0 if state.searching else SEGMENTS
     ic += [f"v(xdut.xrep.ml{s})={level(s < replica_low)}" for s in range(SEGMENTS)]
     ic += [f"v(xdut.xrep.xl{s}.out)={level(s - 1 >= replica_low)}" for s in range(1, SEGMENTS) if s != TAP]
@@ -428,7 +428,7 @@ def write() -> str:
     for k in range(1, ROWS - 1, 3):
         for bit in range(BITS):
             value = others[k][bit]
-            qa, qb = {0: (0, 1), 1: (1, 0), 2: (0, 0)}[value]
+            qa, qb = LATCH[value]
             cell = f"{row(k)}.xc{bit}"
             lines.append(f"let disturbed = disturbed + (vecmax((abs(v({cell}.qa) - {qa}*vdd_v) gt band)"
                          f" + (abs(v({cell}.qb) - {qb}*vdd_v) gt band)) gt 0)")

@@ -139,13 +139,21 @@ def pwl(steps: list[tuple[float, int]]) -> str:
     return "pwl(" + " ".join(points) + ")"
 
 
+# QA and QB of a cell for each stored value, 2 being X
+LATCH = {0: (0, 1), 1: (1, 0), 2: (0, 0)}
+
+
+def latch_ic(prefix: str, stored: int) -> list[str]:
+    """The four latch nodes for the stored value."""
+    qa, qb = LATCH[stored]
+    return [f"v({prefix}.qa)={level(qa)}", f"v({prefix}.qab)={level(1 - qa)}", f"v({prefix}.qb)={level(qb)}",
+            f"v({prefix}.qbb)={level(1 - qb)}"]
+
+
 def cell_ic(prefix: str, stored: int, sh: int, sl: int) -> list[str]:
     """Latch nodes for the stored value, and CO and the hold stack's middle node for the lines."""
-    qa, qb = {0: (0, 1), 1: (1, 0), 2: (0, 0)}[stored]
     co = {0: sh, 1: sl, 2: 0}[stored]
-    return [f"v({prefix}.qa)={level(qa)}", f"v({prefix}.qab)={level(1 - qa)}", f"v({prefix}.qb)={level(qb)}",
-            f"v({prefix}.qbb)={level(1 - qb)}", f"v({prefix}.co)={level(co)}",
-            f"v({prefix}.nh)={level(co if stored == 0 else 0)}"]
+    return latch_ic(prefix, stored) + [f"v({prefix}.co)={level(co)}", f"v({prefix}.nh)={level(co if stored == 0 else 0)}"]
 
 
 def link_out(prefix: str, k: int) -> str:
