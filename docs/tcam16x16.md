@@ -200,7 +200,7 @@ An extracted macro run spends about 37 s expanding and parsing its flattened dec
 | standby | 20 | 3 |
 | wake | 704 | 3 |
 
-In the CI run above, on 8 cores with 24 jobs for the macro, the spec check took 3887 s, the faults check 497 s, and all five faults were caught. The whole CI run took 5419 s; its mlsa configuration, run beside the macro with one job, was still in its 40 VREF samples when the macro ended and was stopped, and was run again at once with 8 jobs (see signoff/pending, plan:ci_time).
+In the CI run above, on 8 cores with 24 jobs for the macro, the spec check took 3887 s and the faults check 497 s, and all five faults were caught. In the CI run at 32c8930 (2026-12-25), where the mlsa and primitives configurations ran beside the macro with 8 jobs each, the macro's spec check took 4306 s and its faults check 426 s, mlsa's spec check 3066 s, and the whole CI run 5422 s (see signoff/pending, plan:ci_time).
 
 ## The word
 
