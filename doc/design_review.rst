@@ -7,7 +7,7 @@ is one row below. Rows O, L and B are the first round (ordinary operation, limit
 budgets), X are the two crossing findings of the same round, D and M are the third round (its
 serious and its minor findings), C1 to C5 are the five cases of the second review, in the order
 they were filed, and R1 to R5 are the fourth round, on the footed match line and the word as one
-row. S1 and S2 were filed against the signed-off macro.
+row. S1 to S3 were filed against the signed-off macro.
 
 Severity is high where the macro would misbehave in silicon or sign-off would pass a design that
 fails its specification, medium where a check, fault or run could not do its job as planned, and
@@ -371,3 +371,9 @@ signoff/mlsa.toml).
      - the documents say the offset figures leave it out
      - decision
      - 0 wrong (CI at 02fc55d)
+   * - S3
+     - The VREF generator's decoupling capacitor left N+ Activ 21.7 um from a substrate tie in the middle of its rows (LU.b allows 20 um), in vref, tcam_control and tcam16x16
+     - high
+     - a ptap column between the two capacitor units of every row
+     - the vref tests; the kit's deck (its latchup table) reads LU.b by whole Activ polygon and passes both drawings
+     - 10.98 um at most by the tests' sampled measure, and within 11.25 um by a scratch KLayout probe in 0.25 um steps on the built vref and macro (2026-12-26)

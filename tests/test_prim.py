@@ -6,6 +6,8 @@ import pytest
 
 from conftest import snapshot
 from ebecell import DeviceArray, GuardRing, Mirror, Pair, cli
+from ebecell.prim import ring as rings
+from ebecell.prim.array import Unit, activ_width, draw_array
 from ebecell.spice import write_spice
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -234,3 +236,38 @@ def test_pair_tracks_have_shields_outside():
     tracks = sorted((shape.box[1], shape.net) for shape in placement.shapes
                     if shape.layer == "Metal2" and shape.box[0] == start and shape.box[3] - shape.box[1] == pytest.approx(0.2))
     assert [net for _, net in tracks] == ["VSS", "DB", "DA", "VSS", "S", "VSS", "GA", "GB", "VSS"]
+
+
+# substrate tie column through an array
+
+def tie_rows(count):
+    return [[Unit(f"U{k}", 2, "G", "D", "VSS") for k in range(count)]]
+
+
+def test_tie_column_sits_clear_of_both_neighbours():
+    placement = draw_array("tied", ["G", "D", "VSS"], "sg13_hv_nmos", 1.0, 0.45, tie_rows(3), "ptap", "", tie_after=1)
+    ring = [s.box for s in placement.shapes if s.layer == "Activ" and s.net == "VSS"]
+    bottom, top = min(b[1] for b in ring), max(b[3] for b in ring)
+    column = [b for b in ring if b[1] == bottom and b[3] == top and b[2] - b[0] == pytest.approx(rings.WIDTH)]
+    # the ring's own left and right sides stop at its bottom and top sides, so only the column spans them
+    assert len(column) == 1
+    x0, _, x1, _ = column[0]
+    units = sorted(placement.devices, key=lambda d: d.origin[0])
+    left_end = units[0].origin[0] + activ_width(0.45, 2)
+    assert x0 - left_end == pytest.approx(rings.CLEARANCE["ptap"])
+    assert units[1].origin[0] - x1 == pytest.approx(rings.CLEARANCE["ptap"])
+    assert units[2].origin[0] - units[1].origin[0] == pytest.approx(activ_width(0.45, 2) + 0.21)
+    contacts = [s.box for s in placement.shapes if s.layer == "Cont" and x0 < s.box[0] < x1]
+    assert len(contacts) > 1
+
+
+@pytest.mark.parametrize("ring", ["ntap", "none"])
+def test_tie_column_needs_a_ptap_ring(ring):
+    device = "sg13_hv_pmos" if ring == "ntap" else "sg13_hv_nmos"
+    with pytest.raises(ValueError, match=f"needs a ptap ring, not ring = {ring}"):
+        draw_array("tied", ["G", "D", "VSS"], device, 1.0, 0.45, tie_rows(2), ring, "", tie_after=1)
+
+
+def test_tie_column_past_every_unit_is_refused():
+    with pytest.raises(ValueError, match="tie_after = 2 leaves no unit right of the tie column"):
+        draw_array("tied", ["G", "D", "VSS"], "sg13_hv_nmos", 1.0, 0.45, tie_rows(2), "ptap", "", tie_after=2)

@@ -1,9 +1,11 @@
+import math
 import re
 from dataclasses import replace
 
 import pytest
 
-from ebecell.sense.vref import DECAP_UNIT_FF, VrefGenerator
+from ebecell.prim.array import activ_width
+from ebecell.sense.vref import DECAP_L, DECAP_UNIT_FF, VrefGenerator
 from ebecell.spice import write_spice
 from ebecell.views import write_views
 
@@ -138,3 +140,25 @@ def test_resistor_without_substrate_is_refused():
     placement.devices[1] = replace(device, nets={"plus": device.nets["plus"], "minus": device.nets["minus"]})
     with pytest.raises(ValueError, match=f"device {device.name} of vref_divider lacks b"):
         write_spice(placement)
+
+
+# LU.b: every part of the decoupling capacitor's N+ Activ within 20 um of a ptap
+
+def farthest_from_ptap(placement):
+    taps = [s.box for s in placement.shapes if s.layer == "Activ" and s.net == "VSS"]
+    worst = 0.0
+    for device in placement.devices:
+        x, y = device.origin
+        width = activ_width(DECAP_L, int(device.params["ng"]))
+        height = float(device.params["w"].rstrip("u")) / int(device.params["ng"])
+        for i in range(41):
+            for j in range(11):
+                px, py = x + width * i / 40, y + height * j / 10
+                near = min(math.hypot(max(b[0] - px, 0, px - b[2]), max(b[1] - py, 0, py - b[3])) for b in taps)
+                worst = max(worst, near)
+    return worst
+
+
+@pytest.mark.parametrize("decap", [900.0, 8000.0, 20000.0])
+def test_decap_activ_is_near_a_substrate_tie(decap):
+    assert farthest_from_ptap(VrefGenerator(decap=decap).capacitor()) < 20.0

@@ -68,13 +68,15 @@ def fingers_at(x: float, l: float, fingers: int) -> list[float]:
 
 def draw_array(name: str, ports: list[str], device: str, w: float, l: float, rows: list[list[Unit]],
                ring: str, comment: str, order: tuple[list[str], list[str]] | None = None,
-               balanced: tuple[str, ...] = ()) -> Placement:
+               balanced: tuple[str, ...] = (), tie_after: int = 0) -> Placement:
     """order gives the source/drain tracks from the row down and the gate tracks from the bar up, where a
-    net may repeat as a shield; the stubs of the balanced nets all reach the farthest of their tracks."""
+    net may repeat as a shield; the stubs of the balanced nets all reach the farthest of their tracks.
+    With tie_after, a ptap column crosses the ring between that many units of every row and the rest."""
     mos = kit.device(device)
     rail = RAIL[mos.polarity]
     place = Placement(name=name, ports=list(ports), boundary=(0.0, 0.0, 1.0, 1.0), comment=comment)
     half_track = TRACK / 2
+    tie_x = tie_column(rows, l, ring, tie_after)
 
     # rows from the bottom up, each with its source/drain tracks below and gate tracks above
     tracks: list[Track] = []
@@ -91,7 +93,9 @@ def draw_array(name: str, ports: list[str], device: str, w: float, l: float, row
         gate_reach = max([gate_y[net] for net in balanced if net in gate_y], default=None)
 
         x = 0.0
-        for unit in units:
+        for position, unit in enumerate(units):
+            if tie_after and position == tie_after:
+                x = snap(tie_x + rings.WIDTH + rings.CLEARANCE["ptap"])
             width = activ_width(l, unit.fingers)
             place.devices.append(Device(
                 name=unit.name, pcell=mos.pcell, model=mos.model, origin=(x, y),
@@ -151,6 +155,12 @@ def draw_array(name: str, ports: list[str], device: str, w: float, l: float, row
         place.add("Metal2", (track.x0, track.y - half_track, track.x1, track.y + half_track), track.net)
     content = rings.union([*extent, *[(t.x0, t.y - PAD_Y, t.x1, t.y + PAD_Y) for t in tracks]])
 
+    if tie_after:
+        column = rings.draw_tie_column(place, tie_x, rings.inflate(content, rings.CLEARANCE[ring]))
+        for track in tracks:
+            if track.net == rail:
+                via(place, column, track.y, rail)
+
     # rail tracks reach over the ring's strap on both sides
     if ring != "none":
         inner = rings.inflate(content, rings.CLEARANCE[ring])
@@ -170,6 +180,23 @@ def draw_array(name: str, ports: list[str], device: str, w: float, l: float, row
             use = {"VSS": "GROUND", "VDD": "POWER"}.get(track.net, "SIGNAL")
             place.pins.append(Pin(track.net, "Metal2", (track.x0, track.y - half_track, track.x1, track.y + half_track), use=use))
     return rings.finish(place, content, mos.polarity, ring)
+
+
+def tie_column(rows: list[list[Unit]], l: float, ring: str, tie_after: int) -> float:
+    """Left edge of the tie column's Activ, clear of the widest first tie_after units of any row."""
+    if not tie_after:
+        return 0.0
+    if ring != "ptap":
+        raise ValueError(f"a substrate tie column needs a ptap ring, not ring = {ring}")
+    if all(len(units) <= tie_after for units in rows):
+        raise ValueError(f"tie_after = {tie_after} leaves no unit right of the tie column")
+    right = 0.0
+    for units in rows:
+        x = 0.0
+        for unit in units[:tie_after]:
+            x = snap(x + activ_width(l, unit.fingers) + R.activ_space)
+        right = max(right, snap(x - R.activ_space))
+    return snap(right + rings.CLEARANCE["ptap"])
 
 
 def track_order(units: list[Unit]) -> tuple[list[str], list[str]]:

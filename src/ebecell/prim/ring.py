@@ -68,6 +68,20 @@ def draw_ring(placement: Placement, kind: str, inner: Box) -> Box:
     return outer
 
 
+def draw_tie_column(placement: Placement, x: float, inner: Box) -> float:
+    """A ptap column of the ring's width from x across the opening inner, joined to the ring's bottom and
+    top sides, with contacts as on its vertical sides. Returns the column's centre."""
+    _, y0, _, y1 = inner
+    box = (x, snap(y0 - WIDTH), snap(x + WIDTH), snap(y1 + WIDTH))
+    placement.add("Activ", box, "VSS")
+    placement.add("Metal1", box, "VSS")
+    placement.add("pSD", inflate(box, PSD_OVER_RING), "VSS")
+    centre = snap(x + WIDTH / 2)
+    for y in contacts_along(y0 + R.cont_space, y1 - R.cont_space):
+        placement.add("Cont", (centre - HALF_CONT, y - HALF_CONT, centre + HALF_CONT, y + HALF_CONT), "VSS")
+    return centre
+
+
 def moved(placement: Placement, dx: float, dy: float) -> Placement:
     """The placement shifted by dx, dy, with its boundary and thick-oxide box."""
     def box(b):

@@ -93,7 +93,12 @@ class VrefGenerator:
     def capacitor(self) -> Placement:
         units = [Unit(f"C{k}", DECAP_FINGERS, "VREF", "VSS", "VSS") for k in range(self.decap_units)]
         rows = [units[k:k + DECAP_PER_ROW] for k in range(0, len(units), DECAP_PER_ROW)]
-        return draw_array(f"{self.name}_decap", ["VREF", "VSS"], NMOS, DECAP_FINGER, DECAP_L, rows, "ptap", repr(self))
+
+        # Two units side by side put N+ Activ in the middle of the row farther than 20 um (LU.b) from
+        # the ring, so a ptap column runs between them.
+        tie = 1 if len(units) > 1 else 0
+        return draw_array(f"{self.name}_decap", ["VREF", "VSS"], NMOS, DECAP_FINGER, DECAP_L, rows, "ptap", repr(self),
+                          tie_after=tie)
 
     def nmos(self) -> Placement:
         row = [Unit("INN", 1, "EN", "ENB", "VSS"), Unit("DIS", 1, "ENB", "VREF", "VSS")]

@@ -161,6 +161,15 @@ other. VSS is pinned on the ptap ring's lower side and VDD on the ntap ring's up
 | mlsa_20m (`--w-in 2u --offset-target 20m`) | 45.07 x 10.76 um | 43.02 x 13.72 um (590 um2) |
 | mlsa_10m | refused | 97.65 x 13.37 um (1306 um2) |
 
+### VREF generator
+
+The generator stacks its parts bottom up at the right of a Metal3 channel that carries EN, ENB, TOP,
+VREF, VDD and VSS: the divider, the decoupling capacitor, the NMOS and the PMOS, each in its own guard
+ring. The default build is 50.64 by 96.28 um. The capacitor's 18 units (two fingers of 5 by 10 um
+each) sit two to a row, and a ptap column runs through the ring between the two units of every row.
+No part of its N+ Activ is then farther than about 11 um from a substrate tie (10.98 um by the
+sampled measure in the vref tests, where LU.b allows 20 um).
+
 ## Sizing for the offset target
 
 The target is the 3-sigma offset of the whole comparator, referred to the input. The sizing keeps
