@@ -43,6 +43,15 @@ def contacts_along(start: float, stop: float) -> list[float]:
     return [snap(first + k * CONT_PITCH) for k in range(count)]
 
 
+def draw_tap(placement: Placement, kind: str, box: Box):
+    """Tap Activ with its Metal1 strap, and pSD over it for a ptap."""
+    net = RAIL[kind]
+    placement.add("Activ", box, net)
+    placement.add("Metal1", box, net)
+    if kind == "ptap":
+        placement.add("pSD", inflate(box, PSD_OVER_RING), net)
+
+
 def draw_ring(placement: Placement, kind: str, inner: Box) -> Box:
     """Draws the ring whose Activ opening is inner and returns the ring's outer Activ box."""
     net = RAIL[kind]
@@ -51,10 +60,7 @@ def draw_ring(placement: Placement, kind: str, inner: Box) -> Box:
     ox0, oy0, ox1, oy1 = outer
     sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
     for box in sides:
-        placement.add("Activ", box, net)
-        placement.add("Metal1", box, net)
-        if kind == "ptap":
-            placement.add("pSD", inflate(box, PSD_OVER_RING), net)
+        draw_tap(placement, kind, box)
 
     # contacts along the middle of every side, corners included on the horizontal sides
     half = HALF_CONT
@@ -72,10 +78,7 @@ def draw_tie_column(placement: Placement, x: float, inner: Box) -> float:
     """A ptap column of the ring's width from x across the opening inner, joined to the ring's bottom and
     top sides, with contacts as on its vertical sides. Returns the column's centre."""
     _, y0, _, y1 = inner
-    box = (x, snap(y0 - WIDTH), snap(x + WIDTH), snap(y1 + WIDTH))
-    placement.add("Activ", box, "VSS")
-    placement.add("Metal1", box, "VSS")
-    placement.add("pSD", inflate(box, PSD_OVER_RING), "VSS")
+    draw_tap(placement, "ptap", (x, snap(y0 - WIDTH), snap(x + WIDTH), snap(y1 + WIDTH)))
     centre = snap(x + WIDTH / 2)
     for y in contacts_along(y0 + R.cont_space, y1 - R.cont_space):
         placement.add("Cont", (centre - HALF_CONT, y - HALF_CONT, centre + HALF_CONT, y + HALF_CONT), "VSS")
