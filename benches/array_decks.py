@@ -309,6 +309,11 @@ def decision() -> str:
               "* on store all zeros: they mismatch P, so their segments are discharged, and match K. Rows 1, 4, 7 and",
               "* so on match P and mismatch K in bit 0, whose key changes in precharge. Rows 2, 5, 8 and so on mismatch",
               "* K in bit 1, whose key is held from P.",
+              "",
+              "* Newton gets 1000 iterations at the operating point instead of 100. In one mismatch draw of the",
+              "* extracted macro (tt sample 7) it does not converge in 100, and the gmin stepping that follows",
+              "* did not finish within the bench's hour.",
+              ".options itl1=1000",
               "", *control(stop), "let step = v(vdd)[0]/33", *answers(expect, stop - 0.1)]
     lines += [f"meas tran prior{k} find v(match{k}) at={ns(fall - 0.1)}" for k in range(ROWS)]
     lines += ["let prior_wrong = " + " + ".join(f"(prior{k} {'lt' if match else 'gt'} $half)" for k, match in enumerate(before)),
